@@ -1,0 +1,31 @@
+Lulvox output-stage efficiency at +0.5 FS
+* ----------------------------------------------------------------------------
+* efficiency.sp     Load power over output-stage supply power
+* ----------------------------------------------------------------------------
+
+.param xfs=0.5 run_at=2u
+.include benches/lulvox_bench.inc
+
+.control
+set num_threads=1
+save v(outp) v(coil) v(vddo) i(vddo) v(en) v(vdd) v(vmid) v(xfsn)
+
+* ---------------------------------------------------------------- input level
+op
+let vmid_op = v(vmid)
+if vmid_op < 0.1 * v(vdd)
+  echo "error: no VMID operating point"
+  quit 1
+end
+let vin_dc = vmid_op + v(xfsn) * v(vdd) * 10 / 22
+alter vin dc = vin_dc
+
+* ---------------------------------------------------------------- transient
+* RUN rises at 2 us, and the window holds clocks 100 to 299 after it
+tran 1n 32.1u 0 1n
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata efficiency.data v(outp) v(coil) v(vddo) i(vddo) v(en) v(vdd) v(vmid) v(xfsn)
+.endc
+.end

@@ -1,0 +1,40 @@
+* ----------------------------------------------------------------------------
+* lulvox_bench.inc    Whole-circuit testbench: supplies, stimulus, receiver
+* ----------------------------------------------------------------------------
+
+.include spice/lulvox.sp
+
+* ---------------------------------------------------------------- supplies
+VDD   vdd   0 {vdd}
+VDDO  vddo  0 {vdd}
+VDDD  vddd  0 {vdd}
+
+* ---------------------------------------------------------------- input
+* VIN is set from the control block to VMID + xfs FS, the level that stands
+* behind the coupling capacitor, and drives IN through the source's 1 kohm.
+VIN   inp   0 dc 0.5
+RS    inp   in 1k
+VXFS  xfsn  0 {xfs}
+
+* ---------------------------------------------------------------- clock, reset and enable
+VCLK  clks  0 pulse(0 {vdd} 50n 0.5n 0.5n 49.5n 100n)
+RCLK  clks  clk 200
+VRST  rsts  0 pwl(0 0 30n 0 31n {vdd})
+RRST  rsts  rstb 1k
+VEN   ens   0 pwl(0 0 {run_at} 0 {run_at+1n} {vdd})
+REN   ens   en 1k
+
+* Trim pins strapped to the output supply or ground, at the code that the
+* sweep at typical picked
+.param code = 15
+VT3   trim3 0 {vdd*floor(code/8)}
+VT2   trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+VT1   trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+VT0   trim0 0 {vdd*(code-2*floor(code/2))}
+
+* ---------------------------------------------------------------- circuit and receiver
+XDUT  in vmid clk rstb en trim3 trim2 trim1 trim0 bs outp outn vdd vddo vddd 0 lulvox
+RREC  outp  coil 470
+LREC  coil  outn 1m
+RLOSS coil  outn 1.26Meg
+CBS   bs    0 20f

@@ -1,0 +1,120 @@
+.. ----------------------------------------------------------------------------
+.. design_notes.rst    Design failures met, with cause and fix
+.. ----------------------------------------------------------------------------
+
+===================
+Lulvox design notes
+===================
+
+Each note gives a failure met while designing, its cause and its fix. The
+figures come from ngspice runs of the named bench or of a one-block sweep.
+
+1. Modulator core
+=================
+
+1.1 Trip ratio moves with the corner
+------------------------------------
+
+An integrator inverter sized for a trip point of VDD/2 at tt tripped at 0.477
+VDD at the slow corner and 0.535 VDD at the fast one (DC sweep of one inverter,
+Wn = 0.5 um, L = 2 um). The density is 1 - r for a trip ratio r with a single
+Rdac, so the loop would have been 0.03 off at both ends. For every pair of
+channel lengths there is a PMOS width at which r is equal at slow and fast, but
+that r lies near 0.41 for channels long enough for 36 dB at fast, never at 0.5.
+
+Fix: the inverter is sized for a flat trip ratio (0.406 tt, 0.408 slow, 0.412
+fast), and the offset is nulled by resistor ratios. The DAC has 4 rppd units in
+series with its PMOS, so its high side is 13 units and its low side 9. The
+balance then falls at r = 9/22 = 0.409, and the full scale stays at 0.4545 VDD
+because the two sides add to 22 units against 10 for Rin. The replica stays a
+true half-width copy.
+
+Note that the null tracks process only where N and P move together. At sf and
+fs the trip ratio is 0.428 and 0.385, about 0.02 from the null, so the skewed
+corners will show density errors near 0.02. These are crossings outside CI and
+are not yet run on the whole circuit.
+
+1.2 Wider NMOS units spread the trip ratio
+------------------------------------------
+
+With 1.35 um NMOS units the trip-ratio spread over slow and fast grew from
+0.004 to 0.009, because the narrow-width shift of the NMOS threshold helps to
+match the PMOS temperature and supply behaviour. The integrator uses six units
+of 0.8/6 um NMOS and 2.1/7 um PMOS, which gives 7.6 uA at tt.
+
+1.3 DAC step against integrator transconductance
+------------------------------------------------
+
+The DAC current (2.75 uA) against the inverter's 107 uS (tt) or 60 uS (slow)
+moves X by 30 to 40 mV with the DAC state, so OUT jumps 70 to 80 mV at each DAC
+edge against a 46 mV integration step. The loop then runs in runs of ones and
+zeros (111000) and INT swings about 190 mV peak to peak. With the unequal DAC
+sides the X movement also shifts the null slightly. The density rows are met,
+but the errors reach 0.016 at slow. Three attempts were recorded: the design as
+built (errors above), C halved to 2.5 pF (worse, -0.022 at fast), and 1.5 times
+the integrator current (+0.005 at slow, but over the current budget once the
+replica and comparator follow). The design keeps the budgeted current.
+
+1.4 Gain bench with no crossing
+-------------------------------
+
+With the DAC held at VDD the divider keeps X above 0.43 VDD, above the trip
+point, so OUT never equals X over the sweep. The gain bench holds Q high, so the
+DAC sits at VSS.
+
+1.5 Transient stops under mismatch
+----------------------------------
+
+Five of eight mismatch samples of the density bench stopped with "timestep too
+small" at node IN with the gear method at reltol 1e-4. The trapezoidal method at
+the same reltol ran all eight, in 83 s against 145 s for gear with trtol 1,
+which also passed. The sign-off options use the trapezoidal method.
+
+1.6 Hold inductor in a transient
+--------------------------------
+
+The stability bench's 1 GH inductor from OUT to X stops a transient at t = 0.
+It is used in the DC and AC analyses only.
+
+2. Output stage
+===============
+
+2.1 Dead time too long at code 0
+--------------------------------
+
+The first latch had seven stages (4-input NOR, sense inverter, delay inverter,
+buffer) and gave 0.63 to 0.75 ns of dead time at tt and 1.25 ns at slow at
+code 0. The banks moved onto the NOR output, Q and RUN merged into a NAND ahead
+of a 3-input NOR, and the NOR's PMOS stack was widened.
+
+2.2 The slow corner sets the bank
+---------------------------------
+
+Latch delays at slow are 2.1 to 2.2 times those at tt, so the 1.5 ns limit at
+slow binds before the 1.2 ns at tt. The bank unit was sized from the slow
+corner and shrunk from 8.7 to 6.6 fF.
+
+2.3 Unequal gaps of the two edges
+---------------------------------
+
+The N-off to P-on gap was about 150 ps longer than the P-off to N-on gap,
+because the three-stage P driver turned off later than the two-stage N driver
+and the NOR waited for it. The N driver's turn-off is slowed on purpose.
+
+2.4 Sense thresholds near mid-rail
+----------------------------------
+
+The sense inverter and the NOR input tripped at 0.59 and 0.57 V at tt, near
+mid-rail. They are skewed toward each switch's off level, at a cost of 80 ps of
+dead time at tt and 180 ps at slow. Every device is sg13_lv with one threshold,
+so the trip points cannot pass the switches' own thresholds. The margin comes
+from the stage delays after the trip, which the leg_gap rows show (194 ps at
+fast and code 0).
+
+2.5 Solver settings lose bits
+-----------------------------
+
+At reltol 1e-3 Newton iterations thrashed, and gear at 5e-4 with trtol 20
+stepped over clock edges, so the flip-flop lost 8 of 200 ones at slow. The
+output-stage benches run the trapezoidal method at reltol 5e-4, with no bit lost
+at any corner.

@@ -1,0 +1,217 @@
+# ----------------------------------------------------------------------------
+# blocks.py    Figures of the block benches from ngspice data
+# ----------------------------------------------------------------------------
+"""The integrator gain, stability and start-up decks write their sweeps and
+waveforms with wrdata into the run folder, and this module turns them into
+figures. Run as ``python3 -m lulvox.blocks BENCH``."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from lulvox.measure import MeasureError, column, read_table
+
+# ---------------------------------------------------------------- bench settings
+RAMP_END_S  = 10e-6   # end of the supply ramp in startup.sp
+SETTLE_BAND = 0.01    # of VDD
+
+# Injection files and vectors of each loop in stability.sp
+LOOPS = {
+    "integrator": ("stability_int", "v(x_copy)", "v(gate_int)", "vzint#branch"),
+    "replica":    ("stability_rep", "v(vmid_copy)", "v(gate_rep)", "vzrep#branch"),
+}
+
+
+# ---------------------------------------------------------------- reading
+def read_sweep(path, scale):
+    """Columns of a DC or AC wrdata file written with wr_singlescale and
+    wr_vecnames, whose first column is named scale.
+
+    wrdata writes a complex vector as two adjacent columns under one name,
+    real part first, and they come back as one complex column."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such data file")
+    lines = path.read_text().split("\n")
+    header = lines[0].split()
+    if not header or header[0] != scale:
+        raise MeasureError(f"{path}: no header line naming {scale} and the vectors")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: unreadable line") from None
+        if len(values) != len(header) or not all(map(math.isfinite, values)):
+            raise MeasureError(f"{path}:{number}: expected {len(header)} finite numbers")
+        rows.append(values)
+    if len(rows) < 3:
+        raise MeasureError(f"{path}: fewer than three samples")
+    columns = np.array(rows).T
+
+    table = {scale: columns[0]}
+    index = 1
+    while index < len(header):
+        name = header[index]
+        if name in table:
+            raise MeasureError(f"{path}: vector {name} appears twice")
+        if index + 1 < len(header) and header[index + 1] == name:
+            table[name] = columns[index] + 1j * columns[index + 1]
+            index += 2
+        else:
+            table[name] = columns[index]
+            index += 1
+    if np.any(np.diff(table[scale]) <= 0):
+        raise MeasureError(f"{path}: {scale} does not rise")
+    return table
+
+
+def complex_column(table, name):
+    values = column(table, name)
+    if not np.iscomplexobj(values):
+        raise MeasureError(f"vector {name} has no imaginary column")
+    return values
+
+
+def constant_column(table, name):
+    values = column(table, name)
+    if np.any(values != values[0]):
+        raise MeasureError(f"{name} is not constant over the record")
+    return float(values[0])
+
+
+# ---------------------------------------------------------------- crossings
+def crossings(scale, values, level):
+    """Scale points where values pass level, interpolated linearly as ngspice's
+    meas does, and the direction of each (+1 rising, -1 falling)."""
+    before, after = values[:-1], values[1:]
+    rising = (before < level) & (after >= level)
+    falling = (before > level) & (after <= level)
+    index = np.nonzero(rising | falling)[0]
+    at = scale[index] + (level - before[index]) * (scale[index + 1] - scale[index]) / (after[index] - before[index])
+    return at, np.where(rising[index], 1, -1)
+
+
+# ---------------------------------------------------------------- integrator gain
+def integrator_gain(table):
+    """Slope of OUT against X at the first point of the sweep where they are
+    equal, which is the trip point of the running loop."""
+    sweep = column(table, "v-sweep")
+    out = column(table, "v(out)")
+    x = column(table, "v(xint.x)")
+
+    trips, _ = crossings(sweep, out - x, 0.0)
+    if len(trips) == 0:
+        raise MeasureError("OUT never equals X over the sweep")
+
+    # Both derivatives are taken against the sweep, as ngspice's deriv does
+    with np.errstate(divide="ignore", invalid="ignore"):
+        slope = np.gradient(out, sweep, edge_order=2) / np.gradient(x, sweep, edge_order=2)
+    gain = float(np.interp(trips[0], sweep, slope))
+    if not gain < 0:
+        raise MeasureError("no inverting gain where OUT equals X")
+    return {
+        "x_trip": float(np.interp(trips[0], sweep, x)),
+        "gain": gain,
+        "gain_db": 20 * math.log10(-gain),
+    }
+
+
+# ---------------------------------------------------------------- stability
+def loop_gain(voltage, current, node, gate, branch):
+    """Middlebrook's T = (Tv Ti - 1) / (Tv + Ti + 2) from the voltage and the
+    current injection, positive at low frequency for negative feedback."""
+    frequency = column(voltage, "frequency")
+    if not np.array_equal(frequency, column(current, "frequency")):
+        raise MeasureError("the voltage and current injections have different frequencies")
+    with np.errstate(divide="ignore", invalid="ignore"):
+        tv = -complex_column(voltage, node) / complex_column(voltage, gate)
+        iv = complex_column(current, branch)
+        ti = iv / (1 - iv)
+        gain = (tv * ti - 1) / (tv + ti + 2)
+    if not np.all(np.isfinite(gain)):
+        raise MeasureError("the loop gain is not finite at every frequency")
+    return frequency, gain
+
+
+def phase_margin(frequency, gain):
+    """Unity frequency and phase margin at the last falling unity crossing."""
+    at, direction = crossings(frequency, np.abs(gain), 1.0)
+    falls = at[direction < 0]
+    if len(falls) == 0:
+        raise MeasureError("the loop gain never falls through unity")
+    unity = float(falls[-1])
+    phase = 180 + np.degrees(np.unwrap(np.angle(gain)))
+    return unity, float(np.interp(unity, frequency, phase))
+
+
+def stability(folder):
+    figures = {}
+    for loop, (stem, node, gate, branch) in LOOPS.items():
+        voltage = read_sweep(Path(folder) / f"{stem}_v.data", "frequency")
+        current = read_sweep(Path(folder) / f"{stem}_i.data", "frequency")
+        try:
+            unity, margin = phase_margin(*loop_gain(voltage, current, node, gate, branch))
+        except MeasureError as error:
+            raise MeasureError(f"{loop} loop: {error}") from None
+        figures[f"{loop}_unity_hz"] = unity
+        figures[f"{loop}_pm_deg"] = margin
+    return figures
+
+
+# ---------------------------------------------------------------- start-up
+def startup(table):
+    """Last time VMID is outside the band around its operating point, counted
+    from the end of the supply ramp and never below zero."""
+    time = column(table, "time")
+    vmid = column(table, "v(vmid)")
+    vdd_final = constant_column(table, "vdd_final")
+    vmid_final = constant_column(table, "vmid_final")
+    band = SETTLE_BAND * vdd_final
+
+    if not abs(vmid[-1] - vmid_final) <= band:
+        raise MeasureError("VMID is outside the 1% band at the end of the run")
+    edges, _ = crossings(time, np.abs(vmid - vmid_final), band)
+    if len(edges) == 0:
+        raise MeasureError("VMID never crosses into the 1% band")
+    last_outside = float(edges[-1])
+    return {
+        "last_outside": last_outside,
+        "vmid_final": vmid_final,
+        "vmid_end": float(vmid[-1]),
+        "settle_us": max(0.0, (last_outside - RAMP_END_S) * 1e6),
+    }
+
+
+# ---------------------------------------------------------------- command line
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m lulvox.blocks")
+    parser.add_argument("bench", choices=["integrator_gain", "stability", "startup"])
+    parser.add_argument("--folder", help="run folder holding the data (default: $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+
+    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        if args.bench == "integrator_gain":
+            figures = integrator_gain(read_sweep(folder / "integrator_gain.data", "v-sweep"))
+        elif args.bench == "stability":
+            figures = stability(folder)
+        else:
+            figures = startup(read_table(folder / "startup.data"))
+    except MeasureError as error:
+        print(f"error: {error}")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

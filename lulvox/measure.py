@@ -1,0 +1,165 @@
+# ----------------------------------------------------------------------------
+# measure.py    Figures of the whole-circuit benches from ngspice data
+# ----------------------------------------------------------------------------
+"""Each bench deck writes its waveforms with wrdata (one time column, named
+vectors) into its run folder, and this module turns them into the figures
+that the sign-off rows judge. Run as ``python3 -m lulvox.measure BENCH``."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+# ---------------------------------------------------------------- bench timing
+CLOCK_EDGE_S = 50e-9    # first rising clock edge in lulvox_bench.inc
+PERIOD_S     = 100e-9   # 10 MHz
+SAMPLE_S     = 40e-9    # Q is read this long after each rising edge
+FULL_SCALE   = 10 / 22  # of VDD: Rin over twice the effective Rdac
+LOAD_OHM     = 470.0
+
+
+class MeasureError(Exception):
+    """The data cannot give the figure."""
+
+
+# ---------------------------------------------------------------- reading
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such data file")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    if not names or names[0] != "time":
+        raise MeasureError(f"{path}: no header line naming time and the vectors")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        words = line.split()
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: unreadable line") from None
+        if len(values) != len(names) or not all(map(math.isfinite, values)):
+            raise MeasureError(f"{path}:{number}: expected {len(names)} finite numbers")
+        rows.append(values)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two samples")
+    table = dict(zip(names, np.array(rows).T))
+    if np.any(np.diff(table["time"]) <= 0):
+        raise MeasureError(f"{path}: time does not rise")
+    return table
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasureError(f"no vector {name} in the data")
+    return table[name]
+
+
+def window_mean(time, values, start, stop):
+    """Time average over [start, stop], which must lie inside the record."""
+    if not time[0] <= start < stop <= time[-1] + 1e-15:
+        raise MeasureError(f"window {start:g} to {stop:g} s is not inside the record")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    y = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+    return float(np.sum((y[1:] + y[:-1]) * np.diff(t)) / 2 / (stop - start))
+
+
+# ---------------------------------------------------------------- bitstream
+def sample_bits(time, q, high, first, count):
+    """Q read SAMPLE_S after the rising edges first .. first+count-1, as 0 or 1."""
+    instants = CLOCK_EDGE_S + PERIOD_S * np.arange(first, first + count) + SAMPLE_S
+    if instants[-1] > time[-1]:
+        raise MeasureError("the record ends before the last clock of the window")
+    levels = np.interp(instants, time, q)
+    undecided = np.abs(levels - high / 2) < 0.1 * high
+    if np.any(undecided):
+        raise MeasureError(f"Q is between the rails at {instants[undecided][0]:g} s")
+    return (levels > high / 2).astype(int)
+
+
+def density(table, first=32, count=256):
+    time, vdd = column(table, "time"), column(table, "v(vdd)")
+    xfs = float(np.median(column(table, "v(xfsn)")))
+    bits = sample_bits(time, column(table, "v(bs)"), float(np.median(vdd)), first, count)
+    start = CLOCK_EDGE_S + PERIOD_S * first
+    stop = start + PERIOD_S * count
+    ones = int(bits.sum())
+    return {
+        "density": ones / count,
+        "error": ones / count - (0.5 + 0.5 * xfs),
+        "ones": ones,
+        "vmid": window_mean(time, column(table, "v(vmid)"), start, stop),
+        "int_mean": window_mean(time, column(table, "v(xdut.int)"), start, stop),
+    }
+
+
+# ---------------------------------------------------------------- supplies and load
+def core_current(table, first=50, count=100):
+    time = column(table, "time")
+    start = CLOCK_EDGE_S + PERIOD_S * first
+    idd = -window_mean(time, column(table, "i(vdd)"), start, start + PERIOD_S * count)
+    if idd <= 0:
+        raise MeasureError("the core supply delivers no current")
+    return {"idd_ua": idd * 1e6}
+
+
+def rising_edge(time, values, level):
+    above = np.nonzero(values > level)[0]
+    if len(above) == 0 or above[0] == 0:
+        raise MeasureError(f"no rising crossing of {level:g}")
+    i = above[0]
+    return float(time[i - 1] + (level - values[i - 1]) * (time[i] - time[i - 1]) / (values[i] - values[i - 1]))
+
+
+def efficiency(table, settle=100, count=200):
+    """Load power from the mean load current, over the mean VDDO power, from
+    settle clocks after RUN rises."""
+    time = column(table, "time")
+    run_at = rising_edge(time, column(table, "v(en)"), float(np.median(column(table, "v(vdd)"))) / 2)
+    start = run_at + PERIOD_S * settle
+    stop = start + PERIOD_S * count
+    load = window_mean(time, column(table, "v(outp)") - column(table, "v(coil)"), start, stop) / LOAD_OHM
+    iddo = -window_mean(time, column(table, "i(vddo)"), start, stop)
+    power = window_mean(time, -column(table, "i(vddo)") * column(table, "v(vddo)"), start, stop)
+    if iddo <= 0 or power <= 0:
+        raise MeasureError("the output stage draws no supply current")
+    return {
+        "eff_pct": 100 * LOAD_OHM * load * load / power,
+        "iload_ma": abs(load) * 1e3,
+        "iddo_ua": iddo * 1e6,
+    }
+
+
+# ---------------------------------------------------------------- command line
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m lulvox.measure")
+    parser.add_argument("bench", choices=["density", "core_current", "efficiency"])
+    parser.add_argument("--data", help="wrdata file (default: BENCH.data in $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+
+    data = args.data or Path(os.environ.get("SIGNOFF_DIR", ".")) / f"{args.bench}.data"
+    try:
+        table = read_table(data)
+        if args.bench == "density":
+            figures = density(table)
+        elif args.bench == "core_current":
+            figures = core_current(table)
+        else:
+            figures = efficiency(table)
+    except MeasureError as error:
+        print(f"error: {error}")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

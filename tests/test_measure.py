@@ -1,0 +1,155 @@
+# ----------------------------------------------------------------------------
+# test_measure.py    Known-answer tests of the bench measurements
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lulvox import measure
+
+CASES = Path(__file__).parent / "cases"
+VDD = 1.1
+
+
+# ---------------------------------------------------------------- signal makers
+def bitstream_record(bits, xfs, step=1e-9, edge_delay=1e-9):
+    """Q holding bit k from edge_delay after rising edge k to the next one."""
+    stop = measure.CLOCK_EDGE_S + measure.PERIOD_S * len(bits)
+    time = np.arange(0, stop + step / 2, step)
+    clock = np.floor((time - measure.CLOCK_EDGE_S - edge_delay) / measure.PERIOD_S).astype(int)
+    q = np.where(clock >= 0, np.asarray(bits)[np.clip(clock, 0, len(bits) - 1)], 0) * VDD
+    return {
+        "time": time,
+        "v(bs)": q,
+        "v(xdut.int)": np.full_like(time, 0.45),
+        "v(vmid)": np.full_like(time, 0.44),
+        "v(vdd)": np.full_like(time, VDD),
+        "v(xfsn)": np.full_like(time, xfs),
+    }
+
+
+def write_table(path, table):
+    names = list(table)
+    rows = np.column_stack([table[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows) + "\n")
+
+
+# ---------------------------------------------------------------- density
+def test_density_counts_three_quarters():
+    bits = [0] * 32 + [0, 1, 1, 1] * 64
+    figures = measure.density(bitstream_record(bits, 0.5))
+    assert figures["ones"] == 192
+    assert figures["density"] == pytest.approx(0.75)
+    assert figures["error"] == pytest.approx(0.0)
+
+
+def test_density_error_keeps_its_sign():
+    bits = [1] * 32 + [0, 1, 1, 1] * 64
+    assert measure.density(bitstream_record(bits, 0.0))["error"] == pytest.approx(0.25)
+    assert measure.density(bitstream_record(bits, 1.0))["error"] == pytest.approx(-0.25)
+
+
+def test_density_skips_the_first_32_clocks():
+    bits = [1] * 32 + [0] * 256
+    assert measure.density(bitstream_record(bits, 0.0))["density"] == 0.0
+
+
+def test_density_reads_after_the_edge_not_before():
+    # One-clock bursts: read before the edge, every bit would shift by one.
+    bits = [0] * 32 + [1] + [0] * 254 + [1]
+    assert measure.density(bitstream_record(bits, 0.0))["ones"] == 2
+    late = bitstream_record(bits, 0.0, edge_delay=60e-9)
+    assert measure.density(late)["ones"] == 1
+
+
+def test_density_refuses_q_between_rails():
+    table = bitstream_record([0, 1] * 144, 0.0)
+    table["v(bs)"] = np.full_like(table["time"], VDD / 2)
+    with pytest.raises(measure.MeasureError, match="between the rails"):
+        measure.density(table)
+
+
+def test_density_refuses_a_short_record():
+    with pytest.raises(measure.MeasureError, match="ends before"):
+        measure.density(bitstream_record([0, 1] * 100, 0.0))
+
+
+# ---------------------------------------------------------------- reading
+def test_read_table_round_trip(tmp_path):
+    table = bitstream_record([0, 1, 1, 0] * 72, 0.0)
+    write_table(tmp_path / "density.data", table)
+    back = measure.read_table(tmp_path / "density.data")
+    assert list(back) == list(table)
+    assert measure.density(back)["ones"] == 128
+
+
+def test_read_table_refuses_a_garbled_file():
+    with pytest.raises(measure.MeasureError, match="unreadable"):
+        measure.read_table(CASES / "garbled.data")
+
+
+def test_read_table_refuses_a_missing_file(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no such data file"):
+        measure.read_table(tmp_path / "absent.data")
+
+
+def test_main_fails_on_a_missing_file(tmp_path, capsys):
+    assert measure.main(["density", "--data", str(tmp_path / "absent.data")]) == 1
+    assert capsys.readouterr().out.startswith("error:")
+
+
+# ---------------------------------------------------------------- averages
+def test_window_mean_weights_uneven_steps():
+    # A 1 ns spike of 1 A inside a 100 ns window on a coarse grid around it
+    time = np.array([0, 50e-9, 50.5e-9, 51e-9, 51.5e-9, 200e-9])
+    current = np.array([0, 0, 1.0, 1.0, 0, 0])
+    assert measure.window_mean(time, current, 0, 100e-9) == pytest.approx(0.01)
+
+
+def test_window_mean_refuses_a_window_outside_the_record():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean(time, time, 0.5e-6, 2e-6)
+
+
+def output_record(vload, iddo, run_at=2e-6, stop=33e-6):
+    time = np.linspace(0, stop, 3301)
+    return {
+        "time": time,
+        "v(outp)": np.full_like(time, vload),
+        "v(coil)": np.zeros_like(time),
+        "v(vddo)": np.full_like(time, VDD),
+        "i(vddo)": np.full_like(time, -iddo),
+        "v(en)": np.where(time > run_at, VDD, 0.0),
+        "v(vdd)": np.full_like(time, VDD),
+    }
+
+
+def test_efficiency_known_answer():
+    # 1.17 mA in 470 ohm is 0.6434 mW; 731 uA from 1.1 V is 0.8041 mW
+    figures = measure.efficiency(output_record(0.5499, 731e-6))
+    assert figures["iload_ma"] == pytest.approx(1.17, rel=1e-3)
+    assert figures["eff_pct"] == pytest.approx(80.0, rel=1e-3)
+    assert figures["iddo_ua"] == pytest.approx(731, rel=1e-6)
+
+
+def test_efficiency_counts_from_run_not_from_zero():
+    table = output_record(0.55, 731e-6, run_at=20e-6, stop=60e-6)
+    table["i(vddo)"] = np.where(table["time"] < 30e-6, -2e-3, -731e-6)
+    assert measure.efficiency(table)["iddo_ua"] == pytest.approx(731, rel=1e-6)
+
+
+def test_efficiency_refuses_no_supply_current():
+    with pytest.raises(measure.MeasureError):
+        measure.efficiency(output_record(0.55, 0.0))
+
+
+def test_core_current_is_a_positive_magnitude():
+    time = np.linspace(0, 16e-6, 1601)
+    table = {"time": time, "i(vdd)": np.full_like(time, -12.5e-6)}
+    assert measure.core_current(table)["idd_ua"] == pytest.approx(12.5)
+    table["i(vdd)"] = -table["i(vdd)"]
+    with pytest.raises(measure.MeasureError):
+        measure.core_current(table)
