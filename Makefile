@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/lulvox.toml
 SIM     := signoff sim $(CONFIG)
 
-.PHONY: all typical signoff test crossings plots clean
+.PHONY: all typical signoff test trim-sweep plots clean
 
 all: test signoff
 
@@ -24,6 +24,15 @@ signoff:
 # ---------------------------------------------------------------- tests
 test:
 	$(PYTHON) -m pytest -q tests
+
+# ---------------------------------------------------------------- datasheet plots
+# Block-level trim sweep at typical, every code from the same reset and bitstream
+trim-sweep:
+	$(SIM) output_stage --corner tt --at code=0,1,2,3,5,7,9,11,13,15
+
+# Needs matplotlib, a make signoff run and a trim sweep
+plots:
+	$(PYTHON) scripts/plots.py
 
 clean:
 	rm -rf build

@@ -25,7 +25,7 @@ alter vin dc = vin_dc
 tran 1n 28.9u 0 1n
 set wr_singlescale
 set wr_vecnames
-option numdgt=9
+option numdgt=15
 wrdata density.data v(bs) v(xdut.int) v(vmid) v(vdd) v(xfsn)
 .endc
 .end

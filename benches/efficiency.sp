@@ -25,7 +25,7 @@ alter vin dc = vin_dc
 tran 1n 32.1u 0 1n
 set wr_singlescale
 set wr_vecnames
-option numdgt=9
+option numdgt=15
 wrdata efficiency.data v(outp) v(coil) v(vddo) i(vddo) v(en) v(vdd) v(vmid) v(xfsn)
 .endc
 .end

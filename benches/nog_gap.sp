@@ -9,7 +9,7 @@ Lulvox non-overlap gaps of both bridge legs
 .param code   = 0
 .param period = 100n
 
-.options reltol=5e-4
+.options method=trap reltol=5e-4
 
 * ---------------------------------------------------------------- supplies
 vdd       vdd       0         {vdd}

@@ -12,7 +12,7 @@ Lulvox output stage efficiency at +0.5 FS
 * Trapezoidal integration at reltol 5e-4. Gear at this reltol stopped with
 * "timestep too small" at a clock edge at the slow corner, and with a looser
 * trtol it stepped over clock edges, so the flip-flop lost bits.
-.options reltol=5e-4
+.options method=trap reltol=5e-4
 
 * ---------------------------------------------------------------- supplies
 vdd       vdd       0         {vdd}

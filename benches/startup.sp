@@ -61,7 +61,7 @@ let vdd_final  = {$final_plot}.v(vdd) + 0 * v(vmid)
 let vmid_final = {$final_plot}.v(vmid) + 0 * v(vmid)
 set wr_singlescale
 set wr_vecnames
-option numdgt=9
+option numdgt=15
 wrdata startup.data v(vmid) vdd_final vmid_final
 .endc
 .end

@@ -25,7 +25,7 @@ xsense1_n  spb   GPB   VSS   VSS   sg13_lv_nmos  w=0.5u        l=0.13u  ng=1  ad
 * ---------------------------------------------------------------- phase 1 dead-time bank
 * Binary cap_cmim units on the latch node, each grounded through its
 * TRIM switch. An open switch leaves its cap floating on the junction.
-xbank1_0   n1    n1b0   cap_cmim  w=2.05u l=2.05u                                                                                              $ 8.7 fF unit, code 15 near 1.4 ns slow
+xbank1_0   n1    n1b0   cap_cmim  w=2.05u l=2.05u                                                                                              $ 6.6 fF unit, code 15 at 1.36 ns slow
 xbank1_1   n1    n1b1   cap_cmim  w=2.05u l=4.1u
 xbank1_2   n1    n1b2   cap_cmim  w=4.1u l=4.1u
 xbank1_3   n1    n1b3   cap_cmim  w=4.1u l=8.2u
@@ -69,7 +69,7 @@ xsense2_n  spa   GPA   VSS   VSS   sg13_lv_nmos  w=0.5u        l=0.13u  ng=1  ad
 * ---------------------------------------------------------------- phase 2 dead-time bank
 * Binary cap_cmim units on the latch node, each grounded through its
 * TRIM switch. An open switch leaves its cap floating on the junction.
-xbank2_0   n2    n2b0   cap_cmim  w=2.05u l=2.05u                                                                                              $ 8.7 fF unit, code 15 near 1.4 ns slow
+xbank2_0   n2    n2b0   cap_cmim  w=2.05u l=2.05u                                                                                              $ 6.6 fF unit, code 15 at 1.36 ns slow
 xbank2_1   n2    n2b1   cap_cmim  w=2.05u l=4.1u
 xbank2_2   n2    n2b2   cap_cmim  w=4.1u l=4.1u
 xbank2_3   n2    n2b3   cap_cmim  w=4.1u l=8.2u

@@ -1,0 +1,105 @@
+# ----------------------------------------------------------------------------
+# plots.py    Datasheet plots from the sign-off and sweep runs
+# ----------------------------------------------------------------------------
+"""Writes the datasheet's PNG plots into doc/plots from the folders that
+`make signoff` and `make trim-sweep` leave under build/signoff."""
+
+import csv
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from lulvox import blocks  # noqa: E402
+
+RUN = ROOT / "build/signoff/lulvox"
+SWEEP = ROOT / "build/signoff/lulvox.sim.output_stage/spec/output_stage"
+OUT = ROOT / "doc/plots"
+CORNERS = {"tt": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
+
+
+def figure():
+    fig, axis = plt.subplots(figsize=(5.0, 3.2), dpi=100)
+    axis.grid(True, alpha=0.3)
+    return fig, axis
+
+
+def save(fig, name):
+    fig.tight_layout()
+    fig.savefig(OUT / name)
+    plt.close(fig)
+    print(f"wrote doc/plots/{name}")
+
+
+# ---------------------------------------------------------------- density error
+def density_error():
+    points = {}
+    with open(RUN / "spec/values.csv") as file:
+        for row in csv.DictReader(file):
+            match = re.fullmatch(r"(\w+) xfs=(\S+)", row["where"])
+            if row["row"] == "density" and match:
+                points.setdefault(match[1], []).append((float(match[2]), float(row["value"])))
+    if set(points) != set(CORNERS):
+        raise SystemExit(f"density values missing at {sorted(set(CORNERS) - set(points))}")
+    fig, axis = figure()
+    for corner, color in CORNERS.items():
+        xfs, error = zip(*sorted(points[corner]))
+        axis.plot(xfs, error, "o-", color=color, label=corner)
+    for limit in (-0.02, 0.02):
+        axis.axhline(limit, color="black", linestyle="--", linewidth=1)
+    axis.set_xlabel("DC input (FS)")
+    axis.set_ylabel("density error")
+    axis.set_title("Bitstream density error, 256 clocks")
+    axis.legend()
+    save(fig, "density_error.png")
+
+
+# ---------------------------------------------------------------- integrator transfer
+def integrator_transfer():
+    fig, axis = figure()
+    for corner, color in CORNERS.items():
+        table = blocks.read_sweep(RUN / f"spec/integrator_gain/{corner}/integrator_gain.data", "v-sweep")
+        axis.plot(table["v(xint.x)"], table["v(out)"], color=color, label=corner)
+    axis.plot([0, 1.3], [0, 1.3], color="black", linestyle=":", linewidth=1, label="OUT = X")
+    axis.set_xlim(0.3, 0.65)
+    axis.set_xlabel("X (V)")
+    axis.set_ylabel("OUT (V)")
+    axis.set_title("Integrator inverter transfer")
+    axis.legend()
+    save(fig, "integrator_transfer.png")
+
+
+# ---------------------------------------------------------------- trim sweep
+def trim_sweep():
+    codes, current, efficiency = [], [], []
+    for folder in sorted(SWEEP.glob("tt_code_*"), key=lambda path: int(path.name.split("_")[-1])):
+        figures = dict(re.findall(r"^(\w+) = (\S+)$", (folder / "run.log").read_text(), re.M))
+        if "iddo_ua" not in figures or "eff_pct" not in figures:
+            raise SystemExit(f"{folder}: no iddo_ua or eff_pct")
+        codes.append(int(folder.name.split("_")[-1]))
+        current.append(float(figures["iddo_ua"]))
+        efficiency.append(float(figures["eff_pct"]))
+    if len(codes) < 2:
+        raise SystemExit("no trim sweep found: run make trim-sweep first")
+    fig, axis = figure()
+    axis.plot(codes, current, "o-", color="tab:blue")
+    axis.set_xlabel("TRIM code")
+    axis.set_ylabel("mean VDDO current (uA)", color="tab:blue")
+    other = axis.twinx()
+    other.plot(codes, efficiency, "s--", color="tab:red")
+    other.set_ylabel("efficiency (%)", color="tab:red")
+    axis.set_title("Dead-time trim at tt, +0.5 FS")
+    save(fig, "trim_sweep.png")
+
+
+if __name__ == "__main__":
+    OUT.mkdir(parents=True, exist_ok=True)
+    density_error()
+    integrator_transfer()
+    trim_sweep()
