@@ -12,10 +12,11 @@ all: test signoff
 
 # ---------------------------------------------------------------- whole circuit at typical
 typical:
-	$(SIM) density --corner tt --at xfs=-0.5,0,0.5
+	$(SIM) density --corner tt --at xfs=-0.5,0,0.5 --samples 0 -j 3
 	$(SIM) efficiency --corner tt
 	$(SIM) core_current --corner tt
-	@cat build/signoff/lulvox.sim.core_current/spec/table.md
+	@$(PYTHON) scripts/results_table.py --measured-only --values \
+	  $(foreach bench,density efficiency core_current,build/signoff/lulvox.sim.$(bench)/spec/values.csv)
 
 # ---------------------------------------------------------------- sign-off, every corner
 signoff:
@@ -28,7 +29,7 @@ test:
 # ---------------------------------------------------------------- datasheet plots
 # Block-level trim sweep at typical, every code from the same reset and bitstream
 trim-sweep:
-	$(SIM) output_stage --corner tt --at code=0,1,2,3,5,7,9,11,13,15
+	$(SIM) output_stage --corner tt --at code=0,1,2,3,5,7,9,11,13,15 -j 5
 
 # Needs matplotlib, a make signoff run and a trim sweep
 plots:

@@ -56,72 +56,17 @@ vsense    recv_end  outn      0
 
 .tran 1n 5.6u
 
-* ---------------------------------------------------------------- measurement
-* A switch counts as on once its gate is 0.3 V past its off rail. That is
-* below the kit threshold of the 88 um N and 288 um P switches at every
-* corner (0.32 V and 0.31 V at fast, 0.42 V and 0.43 V at typical), so any
-* conduction is caught as overlap. Edges are paired by count from 2.05 us,
-* the middle of a bit, and a pair more than 5 ns apart fails the run.
+* ---------------------------------------------------------------- data
+* The raw steps are written without linearize, so that the crossings are
+* interpolated between the simulator's own points.
 .control
 set num_threads=1
 save v(gpa) v(gna) v(gpb) v(gnb) v(vddo)
 run
-
-let supply = 0
-meas tran supply avg v(vddo) from=2u to=5.6u
-let th_n = 0.3
-let th_p = supply - 0.3
-
-let gap_a  = 1
-let gap_b  = 1
-let longest = -1
-let broken = 0
-let k = 1
-while k <= 12
-  let t_poff = -1
-  let t_non  = -1
-  let t_noff = -1
-  let t_pon  = -1
-  meas tran t_poff when v(gpa)=$&th_p rise=$&k td=2.05u
-  meas tran t_non  when v(gna)=$&th_n rise=$&k td=2.05u
-  meas tran t_noff when v(gna)=$&th_n fall=$&k td=2.05u
-  meas tran t_pon  when v(gpa)=$&th_p fall=$&k td=2.05u
-  let gap_pn = t_non - t_poff
-  let gap_np = t_pon - t_noff
-  if t_poff < 0 | t_non < 0 | t_noff < 0 | t_pon < 0 | abs(gap_pn) > 5n | abs(gap_np) > 5n
-    let broken = 1
-  end
-  let gap_a = min(gap_a, min(gap_pn, gap_np))
-  let longest = max(longest, max(gap_pn, gap_np))
-
-  let t_poff = -1
-  let t_non  = -1
-  let t_noff = -1
-  let t_pon  = -1
-  meas tran t_poff when v(gpb)=$&th_p rise=$&k td=2.05u
-  meas tran t_non  when v(gnb)=$&th_n rise=$&k td=2.05u
-  meas tran t_noff when v(gnb)=$&th_n fall=$&k td=2.05u
-  meas tran t_pon  when v(gpb)=$&th_p fall=$&k td=2.05u
-  let gap_pn = t_non - t_poff
-  let gap_np = t_pon - t_noff
-  if t_poff < 0 | t_non < 0 | t_noff < 0 | t_pon < 0 | abs(gap_pn) > 5n | abs(gap_np) > 5n
-    let broken = 1
-  end
-  let gap_b = min(gap_b, min(gap_pn, gap_np))
-  let longest = max(longest, max(gap_pn, gap_np))
-  let k = k + 1
-end
-
-if supply < 0.5 | broken > 0
-  echo "error: gate edges missing or out of order"
-else
-  let gap_a_ps = gap_a*1e12
-  let gap_b_ps = gap_b*1e12
-  let dead_ns  = longest*1e9
-  echo "gap_a_ps = $&gap_a_ps"
-  echo "gap_b_ps = $&gap_b_ps"
-  echo "dead_ns = $&dead_ns"
-end
+set wr_singlescale
+set wr_vecnames
+option numdgt=15
+wrdata nog_gap.data v(gpa) v(gna) v(gpb) v(gnb) v(vddo)
 .endc
 
 .end

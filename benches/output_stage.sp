@@ -58,38 +58,17 @@ vsense    recv_end  outn      0
 
 .tran 10n 40u
 
-* ---------------------------------------------------------------- measurement
-* The coil settles with a time constant of about 21 clocks, so the window
-* is clocks 200 to 400.
+* ---------------------------------------------------------------- data
+* The coil settles with a time constant of about 21 clocks, so the run
+* lasts 400 clocks and the figures are read over the last 200.
 .control
 set num_threads=1
 save i(vddo) i(vsense) v(vddo) v(q)
 run
-
-let supply  = 0
-let iddo    = 1
-let iload   = -1
-let q_mean  = -1
-meas tran supply avg v(vddo)    from=20u to=40u
-meas tran iddo   avg i(vddo)    from=20u to=40u
-meas tran iload  avg i(vsense)  from=20u to=40u
-meas tran q_mean avg v(q)       from=20u to=40u
-
-if supply < 0.5
-  echo "error: no VDDO supply in the window"
-else
-  let density = q_mean/supply
-  if iddo >= 0 | iload <= 0 | abs(density - 0.75) > 0.01
-    echo "error: supply current, load current or bitstream density not found"
-  else
-    let eff_pct  = 100*470*iload^2/(supply*(-iddo))
-    let iddo_ua  = -iddo*1e6
-    let iload_ma = iload*1e3
-    echo "eff_pct = $&eff_pct"
-    echo "iddo_ua = $&iddo_ua"
-    echo "iload_ma = $&iload_ma"
-  end
-end
+set wr_singlescale
+set wr_vecnames
+option numdgt=15
+wrdata output_stage.data i(vddo) i(vsense) v(vddo) v(q)
 .endc
 
 .end

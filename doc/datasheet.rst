@@ -2,9 +2,9 @@
 .. datasheet.rst    Lulvox macro datasheet
 .. ----------------------------------------------------------------------------
 
-===============
+================
 Lulvox datasheet
-===============
+================
 
 1. Description
 ==============
@@ -125,9 +125,101 @@ lulvox_bridge       P switches 288/0.13 um (48 fingers), N switches 88/0.13 um
 5. Characteristics
 ==================
 
-RESULTS_SECTION
+All figures in this section come from the schematic, every block as
+transistors with junction areas and estimated wire loads. None comes from an
+extracted layout or from the model, which are not built yet.
+
+5.1 Sign-off rows
+-----------------
+
+The table below gives the worst value of each row at each corner, from
+``signoff run signoff/lulvox.toml`` of 2026-12-22. The corners are tt (1.1 V,
+27 C), slow (ss, 0.95 V, -20 C, wcs passives) and fast (ff, 1.3 V, 85 C, bcs
+passives). The density error is counted over 256 clocks, so it moves in steps
+of 1/256.
+
+=========================  ==============  ==========  ==========  ==========
+Row                        Limit           tt          slow        fast
+=========================  ==============  ==========  ==========  ==========
+Density error, 3 inputs    within 0.02        0.0039      0.0117      -0.0078
+Density error, 8 samples   within 0.02     0.0078
+Efficiency at +0.5 FS      >= 80 %         95.6 %      95.8 %      95.8 %
+Integrator DC gain         >= 30 dB        37.6 dB     38.3 dB     36.6 dB
+Core current at 0 FS       <= 30 uA        15.5 uA
+Integrator phase margin    >= 45 deg       102 deg     109 deg     101 deg
+Replica phase margin       >= 45 deg       87.9 deg    88.9 deg    87.6 deg
+VMID settling after ramp   <= 10 us        0 us        0 us        0 us
+Leg gap, code 0            >= 0 ps                                 193 ps
+=========================  ==============  ==========  ==========  ==========
+
+VMID enters its 1% band before the 10 us supply ramp ends at every corner
+(9.84 to 9.99 us), so the settling figure is 0. The integrator trip point is
+0.446 V at tt, 0.388 V at slow and 0.535 V at fast.
+
+.. image:: plots/density_error.png
+
+.. image:: plots/integrator_transfer.png
+
+5.2 Output stage and trim
+-------------------------
+
+The block-level bench output_stage drives the latch and bridge from the kit
+flip-flop with a fixed 0111 bitstream, every code from the same reset, and
+reads 200 clocks after 200. ``make trim-sweep`` of 2026-12-22 gave the curve
+below at tt. The VDDO current falls by about 0.18 uA a code from 574.0 uA at
+code 0 to 571.2 uA at code 15, so code 15 is committed. The same bench gave
+94.6 % at tt, 92.4 % at slow and 95.1 % at fast at code 15.
+
+The whole-circuit efficiency is higher than the block-level figure because the
+loop emits longer runs than 0111 at +0.5 FS (32 rising edges in 256 clocks at
+tt and 21 at slow, against 64), so fewer edges are hard-switched. The
+block-level figure is the bound for a busier bitstream.
+
+.. image:: plots/trim_sweep.png
+
+The dead time and the smallest gap of a leg, from the nog_gap bench with a
+01010011 pattern, are given in the next table.
+
+======  =====  ==============  ==============
+Corner  Code   Dead time (ns)  Leg gap (ps)
+======  =====  ==============  ==============
+tt      0      0.36            342
+tt      15     0.60            569
+slow    0      0.79            714
+slow    15     1.36            1280
+fast    0      0.20            194
+fast    15     0.31            296
+======  =====  ==============  ==============
+
+A switch counts as on once its gate is 0.3 V past its off rail, which is below
+the switch threshold at every corner, so any conduction shows as overlap.
+
+The plots are written by ``scripts/plots.py`` from the sign-off run and the
+trim sweep.
 
 6. Verification status
 ======================
 
-VERIFICATION_SECTION
+The following was run for this datasheet:
+
+* ``signoff run signoff/lulvox.toml`` at tt, slow and fast, with 8 mismatch
+  samples of the density at tt. It ends in SIGNOFF OPEN, because the rows of
+  the model, the agreement bench and the sequencer stand in
+  ``signoff/pending``.
+* ``make test``, the known-answer tests of the bench measurements in
+  ``lulvox/measure.py`` and ``lulvox/blocks.py``.
+* The trim sweep and the nog_gap bench at codes 0 and 15 at every corner.
+
+The following was not run or not built. Each item stands in
+``signoff/pending``:
+
+* the real-number loop model, its SNDR rows and the agreement bench;
+* the sequencer, its bench, its flow and the power-up run with the coupling
+  capacitor fitted;
+* the production trim procedure;
+* the drawn and extracted core;
+* the four planted faults;
+* the crossings outside CI (slow transistors with bcs passives, fast
+  transistors at 0.95 V and 85 C, sf and fs at 1.1 V). A single-inverter
+  sweep puts the trip ratio at 0.428 (sf) and 0.385 (fs), about 0.02 from the
+  resistor null, so those crossings are expected near the density limit.

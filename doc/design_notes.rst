@@ -62,15 +62,28 @@ With the DAC held at VDD the divider keeps X above 0.43 VDD, above the trip
 point, so OUT never equals X over the sweep. The gain bench holds Q high, so the
 DAC sits at VSS.
 
-1.5 Transient stops under mismatch
-----------------------------------
+1.5 Whole-circuit transients stop with "timestep too small"
+-----------------------------------------------------------
 
 Five of eight mismatch samples of the density bench stopped with "timestep too
-small" at node IN with the gear method at reltol 1e-4. The trapezoidal method at
-the same reltol ran all eight, in 83 s against 145 s for gear with trtol 1,
-which also passed. The sign-off options use the trapezoidal method.
+small" with the gear method at reltol 1e-4, at nodes IN and CLK at random
+times. The trapezoidal method, looser abstol and vntol, a larger itl4 and bench
+capacitors on IN and CLK each cleared some runs and failed others, and the
+failures stayed when the rppd and rhigh units were replaced by ideal resistors
+for a test, so the kit's resistor model is not the cause. Gear with trtol 1
+ran every case tried, and one mismatch sample of the full sign-off still
+stopped at VDDO. Gear at reltol 1e-4 with trtol 1 and rshunt 1e11 (100 Gohm
+on every node, a few pA) ran every run of the sign-off. A whole-circuit run
+then takes 100 to 150 s on one core, over the planned 90 s.
 
-1.6 Hold inductor in a transient
+1.6 Equal time stamps in the data
+---------------------------------
+
+With gear's short steps, two time points printed at nine digits came out equal,
+and the measurement refused the file ("time does not rise"). The benches write
+fifteen digits.
+
+1.7 Hold inductor in a transient
 --------------------------------
 
 The stability bench's 1 GH inductor from OUT to X stops a transient at t = 0.
@@ -118,3 +131,14 @@ At reltol 1e-3 Newton iterations thrashed, and gear at 5e-4 with trtol 20
 stepped over clock edges, so the flip-flop lost 8 of 200 ones at slow. The
 output-stage benches run the trapezoidal method at reltol 5e-4, with no bit lost
 at any corner.
+
+2.6 Efficiency depends on the bitstream
+---------------------------------------
+
+At +0.5 FS the whole circuit gave 95.6 % at tt and 95.8 % at slow, against
+94.6 % and 92.4 % from the block-level bench with a 0111 bitstream. The loop
+emits longer runs (32 rising edges in 256 clocks at tt, 21 at slow, against
+64), because the DAC step moves X by 30 to 40 mV (note 1.3), and fewer
+hard-switched edges lose less. The block-level figure is kept in the datasheet
+as the bound for a busier bitstream.
+

@@ -43,7 +43,10 @@ test that covers it in this design, or says that the part is not built yet.
      - High
      - C = 5 pF, integrator inverter designed for 36 dB at fast, own budget
        line.
-     - Density rows at +-0.5 FS at every corner, integrator_gain row.
+     - Density rows at +-0.5 FS at every corner (worst 0.0117 at slow) and
+       the integrator_gain row. From the measured gain of 36.6 dB at fast,
+       T/(A (Rin||Rdac) C) a quarter step off threshold gives 0.0009, inside
+       the 0.002 line.
    * - 4
      - The core current budget summed to 31 uA with a full replica and the
        sequencer on VDD.

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lulvox.measure import MeasureError, column, read_table
+from lulvox.measure import MeasureError, column, read_table, report
 
 # ---------------------------------------------------------------- bench settings
 RAMP_END_S  = 10e-6   # end of the supply ramp in startup.sp
@@ -198,19 +198,12 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        if args.bench == "integrator_gain":
-            figures = integrator_gain(read_sweep(folder / "integrator_gain.data", "v-sweep"))
-        elif args.bench == "stability":
-            figures = stability(folder)
-        else:
-            figures = startup(read_table(folder / "startup.data"))
-    except MeasureError as error:
-        print(f"error: {error}")
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    compute = {
+        "integrator_gain": lambda: integrator_gain(read_sweep(folder / "integrator_gain.data", "v-sweep")),
+        "stability": lambda: stability(folder),
+        "startup": lambda: startup(read_table(folder / "startup.data")),
+    }[args.bench]
+    return report(compute)
 
 
 if __name__ == "__main__":

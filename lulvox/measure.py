@@ -126,14 +126,19 @@ def efficiency(table, settle=100, count=200):
     start = run_at + PERIOD_S * settle
     stop = start + PERIOD_S * count
     load = window_mean(time, column(table, "v(outp)") - column(table, "v(coil)"), start, stop) / LOAD_OHM
-    iddo = -window_mean(time, column(table, "i(vddo)"), start, stop)
-    power = window_mean(time, -column(table, "i(vddo)") * column(table, "v(vddo)"), start, stop)
-    if iddo <= 0 or power <= 0:
+    return stage_figures(time, column(table, "v(vddo)"), column(table, "i(vddo)"), load, start, stop)
+
+
+def stage_figures(time, vddo, iddo, load, start, stop):
+    """Efficiency and currents from the mean load current and the VDDO waveforms."""
+    current = -window_mean(time, iddo, start, stop)
+    power = window_mean(time, -iddo * vddo, start, stop)
+    if current <= 0 or power <= 0:
         raise MeasureError("the output stage draws no supply current")
     return {
         "eff_pct": 100 * LOAD_OHM * load * load / power,
         "iload_ma": abs(load) * 1e3,
-        "iddo_ua": iddo * 1e6,
+        "iddo_ua": current * 1e6,
     }
 
 
@@ -145,14 +150,14 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     data = args.data or Path(os.environ.get("SIGNOFF_DIR", ".")) / f"{args.bench}.data"
+    figure = {"density": density, "core_current": core_current, "efficiency": efficiency}[args.bench]
+    return report(lambda: figure(read_table(data)))
+
+
+def report(compute):
+    """Prints the figures as name = value, or one error line and returns 1."""
     try:
-        table = read_table(data)
-        if args.bench == "density":
-            figures = density(table)
-        elif args.bench == "core_current":
-            figures = core_current(table)
-        else:
-            figures = efficiency(table)
+        figures = compute()
     except MeasureError as error:
         print(f"error: {error}")
         return 1

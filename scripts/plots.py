@@ -78,11 +78,11 @@ def integrator_transfer():
 # ---------------------------------------------------------------- trim sweep
 def trim_sweep():
     codes, current, efficiency = [], [], []
-    for folder in sorted(SWEEP.glob("tt_code_*"), key=lambda path: int(path.name.split("_")[-1])):
+    for folder in sorted(SWEEP.glob("tt_code_*"), key=lambda path: float(path.name.split("_")[-1])):
         figures = dict(re.findall(r"^(\w+) = (\S+)$", (folder / "run.log").read_text(), re.M))
         if "iddo_ua" not in figures or "eff_pct" not in figures:
             raise SystemExit(f"{folder}: no iddo_ua or eff_pct")
-        codes.append(int(folder.name.split("_")[-1]))
+        codes.append(float(folder.name.split("_")[-1]))
         current.append(float(figures["iddo_ua"]))
         efficiency.append(float(figures["eff_pct"]))
     if len(codes) < 2:

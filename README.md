@@ -34,23 +34,55 @@ failures met so far are in [doc/design_review.rst](doc/design_review.rst) and
 
 ## Results
 
-RESULTS_TABLE
+The table below gives the worst value of each locked and project row at each corner, from the
+schematic (every block as transistors, with junction areas and estimated wire loads), as made by
+`signoff run signoff/lulvox.toml` on 2026-12-22 and written out by `scripts/results_table.py`.
+No figure comes from an extracted layout or from the model yet: the core is not drawn and the
+model is not built. Rows marked not measured stand in `signoff/pending`. The sign-off run ends
+in SIGNOFF OPEN, because those rows are open.
+
+| Row | Limit | Unit | tt | slow | fast | From |
+|---|---|---|---|---|---|---|
+| density_typical | >= -0.02 and <= 0.02 |  | 0.003906 |  |  | schematic |
+| density | >= -0.02 and <= 0.02 |  | 0.003906 | 0.01172 | -0.007812 | schematic |
+| density_mismatch | >= -0.02 and <= 0.02 |  | 0.007812 |  |  | schematic |
+| efficiency | >= 80 | % | 95.64 | 95.85 | 95.82 | schematic |
+| efficiency_typical (stretch) | >= 90 | % | 95.64 |  |  | schematic |
+| integrator_gain | >= 30 | dB | 37.59 | 38.29 | 36.59 | schematic |
+| core_current | <= 30 | uA | 15.54 |  |  | schematic |
+| integrator_phase_margin | >= 45 | deg | 102.1 | 109 | 100.7 | schematic |
+| replica_phase_margin | >= 45 | deg | 87.91 | 88.9 | 87.56 | schematic |
+| replica_startup | <= 10 | us | 0 | 0 | 0 | schematic |
+| sndr | >= 50 | dB |  |  |  | not measured |
+| sndr_stretch (stretch) | >= 60 | dB |  |  |  | not measured |
+| model_agreement | >= -0.01 and <= 0.01 |  |  |  |  | not measured |
+| logic_bench | <= 0 |  |  |  |  | not measured |
+| logic_setup_slack | >= 0 | ns |  |  |  | not measured |
+| logic_hold_slack | >= 0 | ns |  |  |  | not measured |
+| logic_violations | <= 0 |  |  |  |  | not measured |
+| leg_gap_a | >= 0 | ps |  |  | 193 | schematic |
+| leg_gap_b | >= 0 | ps |  |  | 192 | schematic |
 
 ## Use
 
 Two commands on a fresh machine with the tools below. The first runs the
-whole circuit at typical and prints the results table, the second runs the
-project's tests.
+whole circuit at typical (density at -0.5, 0 and +0.5 FS, efficiency and core
+current) and prints the results table, the second runs the project's tests.
 
     make typical
     make test
 
 `make signoff` runs the whole sign-off at every corner, as CI does.
+`make trim-sweep` runs the block-level dead-time sweep at typical, and
+`make plots` writes the datasheet plots in doc/plots from the last sign-off
+run and the sweep (it needs matplotlib). The plots in the repository were
+written this way from the runs of 2026-12-22.
 
 ## Tools
 
-The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3
-with NumPy and pytest, and the sign-off command `signoff`. `signoff` is a
+The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make,
+Python 3 with NumPy and pytest (`python3 -m pip install numpy pytest`), and
+the sign-off command `signoff`. `signoff` is a
 tool of the machine, not of this project: it simulates the benches at the
 corners, holds each figure to the locked limits and prints a verdict on its
 last line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means
