@@ -207,7 +207,7 @@ The following was run for this datasheet:
   the model, the agreement bench and the sequencer stand in
   ``signoff/pending``.
 * ``make test``, the known-answer tests of the bench measurements in
-  ``lulvox/measure.py`` and ``lulvox/blocks.py``.
+  ``lulvox/measure.py``, ``lulvox/blocks.py`` and ``lulvox/output_stage.py``.
 * The trim sweep and the nog_gap bench at codes 0 and 15 at every corner.
 
 The following was not run or not built. Each item stands in

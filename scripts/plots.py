@@ -79,7 +79,7 @@ def integrator_transfer():
 def trim_sweep():
     codes, current, efficiency = [], [], []
     for folder in sorted(SWEEP.glob("tt_code_*"), key=lambda path: float(path.name.split("_")[-1])):
-        figures = dict(re.findall(r"^(\w+) = (\S+)$", (folder / "run.log").read_text(), re.M))
+        figures = dict(re.findall(r"^(\w+) = (\S+)$", (folder / "post.log").read_text(), re.M))
         if "iddo_ua" not in figures or "eff_pct" not in figures:
             raise SystemExit(f"{folder}: no iddo_ua or eff_pct")
         codes.append(float(folder.name.split("_")[-1]))
