@@ -36,7 +36,8 @@ failures met so far are in [doc/design_review.rst](doc/design_review.rst) and
 
 The table below gives the worst value of each locked and project row at each corner, from the
 schematic (every block as transistors, with junction areas and estimated wire loads), as made by
-`signoff run signoff/lulvox.toml` on 2026-12-22 and written out by `scripts/results_table.py`.
+`signoff run signoff/lulvox.toml` in the CI run of 2026-12-22 and written out by
+`scripts/results_table.py`.
 No figure comes from an extracted layout or from the model yet: the core is not drawn and the
 model is not built. Rows marked not measured stand in `signoff/pending`. The sign-off run ends
 in SIGNOFF OPEN, because those rows are open.
@@ -60,8 +61,8 @@ in SIGNOFF OPEN, because those rows are open.
 | logic_setup_slack | >= 0 | ns |  |  |  | not measured |
 | logic_hold_slack | >= 0 | ns |  |  |  | not measured |
 | logic_violations | <= 0 |  |  |  |  | not measured |
-| leg_gap_a | >= 0 | ps |  |  | 193 | schematic |
-| leg_gap_b | >= 0 | ps |  |  | 192 | schematic |
+| leg_gap_a | >= 0 | ps |  |  | 193.2 | schematic |
+| leg_gap_b | >= 0 | ps |  |  | 192.8 | schematic |
 
 ## Use
 
