@@ -130,14 +130,17 @@ def efficiency(table, settle=100, count=200):
 
 
 def stage_figures(time, vddo, iddo, load, start, stop):
-    """Efficiency and currents from the mean load current and the VDDO waveforms."""
+    """Efficiency and currents from the mean load current and the VDDO waveforms.
+    Both benches run at +0.5 FS, so the load current must flow from OUTP to OUTN."""
+    if not load > 0:
+        raise MeasureError("no load current from OUTP to OUTN")
     current = -window_mean(time, iddo, start, stop)
     power = window_mean(time, -iddo * vddo, start, stop)
     if current <= 0 or power <= 0:
         raise MeasureError("the output stage draws no supply current")
     return {
         "eff_pct": 100 * LOAD_OHM * load * load / power,
-        "iload_ma": abs(load) * 1e3,
+        "iload_ma": load * 1e3,
         "iddo_ua": current * 1e6,
     }
 

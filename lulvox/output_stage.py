@@ -89,10 +89,7 @@ def output_stage(table):
     if not abs(density - DENSITY) <= DENSITY_TOLERANCE:
         raise MeasureError(f"bitstream density {density:.4f}, not {DENSITY} within {DENSITY_TOLERANCE}")
 
-    # The receiver current flows from OUTP to OUTN at a positive density
     load = window_mean(time, column(table, "i(vsense)"), *STAGE_WINDOW_S)
-    if not load > 0:
-        raise MeasureError("no load current from OUTP to OUTN")
     return stage_figures(time, vddo, column(table, "i(vddo)"), load, *STAGE_WINDOW_S)
 
 

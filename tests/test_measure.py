@@ -146,6 +146,11 @@ def test_efficiency_refuses_no_supply_current():
         measure.efficiency(output_record(0.55, 0.0))
 
 
+def test_efficiency_refuses_a_reversed_load():
+    with pytest.raises(measure.MeasureError, match="OUTP to OUTN"):
+        measure.efficiency(output_record(-0.55, 731e-6))
+
+
 def test_core_current_is_a_positive_magnitude():
     time = np.linspace(0, 16e-6, 1601)
     table = {"time": time, "i(vdd)": np.full_like(time, -12.5e-6)}
