@@ -9,16 +9,11 @@ Lulvox bitstream density at a DC input
 .control
 set num_threads=1
 save v(bs) v(xdut.int) v(vmid) v(vdd) v(xfsn)
+.endc
 
-* ---------------------------------------------------------------- input level
-op
-let vmid_op = v(vmid)
-if vmid_op < 0.1 * v(vdd)
-  echo "error: no VMID operating point"
-  quit 1
-end
-let vin_dc = vmid_op + v(xfsn) * v(vdd) * 10 / 22
-alter vin dc = vin_dc
+.include benches/input_level.inc
+
+.control
 
 * ---------------------------------------------------------------- transient
 * Clocks 32 to 287 are counted by the post script

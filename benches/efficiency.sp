@@ -9,16 +9,11 @@ Lulvox output-stage efficiency at +0.5 FS
 .control
 set num_threads=1
 save v(outp) v(coil) v(vddo) i(vddo) v(en) v(vdd) v(vmid) v(xfsn)
+.endc
 
-* ---------------------------------------------------------------- input level
-op
-let vmid_op = v(vmid)
-if vmid_op < 0.1 * v(vdd)
-  echo "error: no VMID operating point"
-  quit 1
-end
-let vin_dc = vmid_op + v(xfsn) * v(vdd) * 10 / 22
-alter vin dc = vin_dc
+.include benches/input_level.inc
+
+.control
 
 * ---------------------------------------------------------------- transient
 * RUN rises at 2 us, and the window holds clocks 100 to 299 after it

@@ -19,7 +19,9 @@ VXFS  xfsn  0 {xfs}
 * ---------------------------------------------------------------- clock, reset and enable
 VCLK  clks  0 pulse(0 {vdd} 50n 0.5n 0.5n 49.5n 100n)
 RCLK  clks  clk 200
-VRST  rsts  0 pwl(0 0 30n 0 31n {vdd})
+* RESET_B is asserted again at reset_at, by default long after every run ends
+.param reset_at = 1
+VRST  rsts  0 pwl(0 0 30n 0 31n {vdd} {reset_at} {vdd} {reset_at+1n} 0)
 RRST  rsts  rstb 1k
 VEN   ens   0 pwl(0 0 {run_at} 0 {run_at+1n} {vdd})
 REN   ens   en 1k

@@ -5,70 +5,24 @@ Lulvox integrator and replica loop phase margins
 
 .include spice/lulvox_replica.sp
 .include spice/lulvox_integrator.sp
+.include spice/lulvox_comparator.sp
 .include spice/lulvox_dac.sp
 
-* ---------------------------------------------------------------- bench copies
-* Both loops close inside a block, so each block is copied here with its
-* inverter gate brought out to a probe. The control block compares every copy
-* with its original and stops when they differ, so the copies must follow any
-* change to lulvox_integrator or lulvox_replica. The tolerances pass device
-* mismatch (copy and original draw apart) and catch a changed device count.
+* ---------------------------------------------------------------- probed copies
+* Both loops close inside a block, so each block is built again here from its
+* own inner subcircuits, with the inverter gate brought out to a probe. The
+* control block compares every copy with its original and stops when they
+* differ, which catches a part left out of the copy.
 
-* Integrator inverter, also the comparator's first stage
-.subckt inverter_copy A Y VDD VSS
-XMN1  Y A VSS VSS  sg13_lv_nmos  w=0.8u  l=6u  ng=1  ad=0.272p  as=0.272p  pd=2.28u  ps=2.28u
-XMN2  Y A VSS VSS  sg13_lv_nmos  w=0.8u  l=6u  ng=1  ad=0.272p  as=0.272p  pd=2.28u  ps=2.28u
-XMN3  Y A VSS VSS  sg13_lv_nmos  w=0.8u  l=6u  ng=1  ad=0.272p  as=0.272p  pd=2.28u  ps=2.28u
-XMN4  Y A VSS VSS  sg13_lv_nmos  w=0.8u  l=6u  ng=1  ad=0.272p  as=0.272p  pd=2.28u  ps=2.28u
-XMN5  Y A VSS VSS  sg13_lv_nmos  w=0.8u  l=6u  ng=1  ad=0.272p  as=0.272p  pd=2.28u  ps=2.28u
-XMN6  Y A VSS VSS  sg13_lv_nmos  w=0.8u  l=6u  ng=1  ad=0.272p  as=0.272p  pd=2.28u  ps=2.28u
-XMP1  Y A VDD VDD  sg13_lv_pmos  w=2.1u  l=7u  ng=1  ad=0.714p  as=0.714p  pd=4.88u  ps=4.88u
-XMP2  Y A VDD VDD  sg13_lv_pmos  w=2.1u  l=7u  ng=1  ad=0.714p  as=0.714p  pd=4.88u  ps=4.88u
-XMP3  Y A VDD VDD  sg13_lv_pmos  w=2.1u  l=7u  ng=1  ad=0.714p  as=0.714p  pd=4.88u  ps=4.88u
-XMP4  Y A VDD VDD  sg13_lv_pmos  w=2.1u  l=7u  ng=1  ad=0.714p  as=0.714p  pd=4.88u  ps=4.88u
-XMP5  Y A VDD VDD  sg13_lv_pmos  w=2.1u  l=7u  ng=1  ad=0.714p  as=0.714p  pd=4.88u  ps=4.88u
-XMP6  Y A VDD VDD  sg13_lv_pmos  w=2.1u  l=7u  ng=1  ad=0.714p  as=0.714p  pd=4.88u  ps=4.88u
-.ends inverter_copy
-
-.subckt replica_copy GATE VMID VDD VSS
-XMN1  VMID GATE VSS VSS  sg13_lv_nmos  w=0.8u  l=6u  ng=1  ad=0.272p  as=0.272p  pd=2.28u  ps=2.28u
-XMN2  VMID GATE VSS VSS  sg13_lv_nmos  w=0.8u  l=6u  ng=1  ad=0.272p  as=0.272p  pd=2.28u  ps=2.28u
-XMN3  VMID GATE VSS VSS  sg13_lv_nmos  w=0.8u  l=6u  ng=1  ad=0.272p  as=0.272p  pd=2.28u  ps=2.28u
-XMP1  VMID GATE VDD VDD  sg13_lv_pmos  w=2.1u  l=7u  ng=1  ad=0.714p  as=0.714p  pd=4.88u  ps=4.88u
-XMP2  VMID GATE VDD VDD  sg13_lv_pmos  w=2.1u  l=7u  ng=1  ad=0.714p  as=0.714p  pd=4.88u  ps=4.88u
-XMP3  VMID GATE VDD VDD  sg13_lv_pmos  w=2.1u  l=7u  ng=1  ad=0.714p  as=0.714p  pd=4.88u  ps=4.88u
-XCD     VMID  VSS  cap_cmim  w=36.5u  l=36.5u
-CWVMID  VMID  VSS  5f  $ wire estimate
+.subckt replica_copy GATE NET VMID VDD VSS
+XAMP  GATE VMID VDD VSS  lulvox_replica_amp
+XNET  VMID NET VDD VSS   lulvox_replica_net
+XCD   VMID VSS  cap_cmim  w=36.5u  l=36.5u
 .ends replica_copy
 
 .subckt integrator_copy IN DAC VMID GATE X OUT VDD VSS
-XINV  GATE OUT VDD VSS  inverter_copy
-XRIN1   IN     RIN1   VSS  rppd  w=1u  l=70.5u
-XRIN2   RIN1   RIN2   VSS  rppd  w=1u  l=70.5u
-XRIN3   RIN2   RIN3   VSS  rppd  w=1u  l=70.5u
-XRIN4   RIN3   RIN4   VSS  rppd  w=1u  l=70.5u
-XRIN5   RIN4   RIN5   VSS  rppd  w=1u  l=70.5u
-XRIN6   RIN5   RIN6   VSS  rppd  w=1u  l=70.5u
-XRIN7   RIN6   RIN7   VSS  rppd  w=1u  l=70.5u
-XRIN8   RIN7   RIN8   VSS  rppd  w=1u  l=70.5u
-XRIN9   RIN8   RIN9   VSS  rppd  w=1u  l=70.5u
-XRIN10  RIN9   X      VSS  rppd  w=1u  l=70.5u
-XRDAC1   DAC    RDAC1  VSS  rppd  w=1u  l=70.5u
-XRDAC2   RDAC1  RDAC2  VSS  rppd  w=1u  l=70.5u
-XRDAC3   RDAC2  RDAC3  VSS  rppd  w=1u  l=70.5u
-XRDAC4   RDAC3  RDAC4  VSS  rppd  w=1u  l=70.5u
-XRDAC5   RDAC4  RDAC5  VSS  rppd  w=1u  l=70.5u
-XRDAC6   RDAC5  RDAC6  VSS  rppd  w=1u  l=70.5u
-XRDAC7   RDAC6  RDAC7  VSS  rppd  w=1u  l=70.5u
-XRDAC8   RDAC7  RDAC8  VSS  rppd  w=1u  l=70.5u
-XRDAC9   RDAC8  X      VSS  rppd  w=1u  l=70.5u
-XCI     X     OUT   cap_cmim  w=57.7u  l=57.7u
-XRB     IN    VMID  VSS  rhigh  w=0.5u  l=310u
-CWX     X     VSS   5f  $ wire estimate
-CWOUT   OUT   VSS   5f  $ wire estimate
-CWIN    IN    VSS   3f  $ wire estimate
-CWDAC   DAC   VSS   3f  $ wire estimate
-CWVMID  VMID  VSS   2f  $ wire estimate
+XAMP  GATE OUT VDD VSS         lulvox_integrator_amp
+XNET  IN DAC VMID X OUT VSS    lulvox_integrator_net
 .ends integrator_copy
 
 * ---------------------------------------------------------------- supplies
@@ -77,9 +31,9 @@ VDDC  vdd_copy  0  {vdd}
 
 * ---------------------------------------------------------------- input and DAC levels
 * Q is held high, so the DAC sinks Vtrip / 9 units from X. IN is set from the
-* control block to 19/9 VMID, whose current through Rin cancels that, so
-* the inverter rests at its trip point with no output current, as in the
-* running loop.
+* control block to 19/9 of the replica's gate, which rests at the trip
+* point, so the current through Rin cancels the DAC's and the inverter rests
+* at its trip point with no output current, as in the running loop.
 VIN   in_source  0  dc 0 ac 0
 RS    in_source  in       1k
 RSC   in_source  in_copy  1k
@@ -88,21 +42,26 @@ RQ    q_source   q        1k
 RQC   q_source   q_copy   1k
 
 * ---------------------------------------------------------------- original blocks
+* The comparator loads OUT as in the circuit, with its clock stopped and its
+* flip-flop in reset.
+VCLK  clk_source  0  0
+RCLK  clk_source  clk  200
+VRST  rst_source  0  0
+RRST  rst_source  rstb  1k
+
 XREP   vmid vdd_real 0                       lulvox_replica
 XINT   in dac vmid out vdd_real 0            lulvox_integrator
 XDAC   q dac vdd_real 0                      lulvox_dac
-XLOAD  out stage vdd_real 0                  inverter_copy
-CSTG   stage  0  5f
+XCMP   out clk rstb bs qb vdd_real 0         lulvox_comparator
 
 * ---------------------------------------------------------------- copies with probes
-XREPC   gate_rep vmid_copy vdd_copy 0                                  replica_copy
+XREPC   gate_rep net_rep vmid_copy vdd_copy 0                          replica_copy
 XINTC   in_copy dac_copy vmid_copy gate_int x_copy out_copy vdd_copy 0  integrator_copy
 XDACC   q_copy dac_copy vdd_copy 0                                     lulvox_dac
-XLOADC  out_copy stage_copy vdd_copy 0                                 inverter_copy
-CSTGC   stage_copy  0  5f
+XCMPC   out_copy clk rstb bs_copy qb_copy vdd_copy 0                   lulvox_comparator
 
 * Middlebrook double injection: series voltage and shunt current at each gate
-VZREP  gate_rep  vmid_copy  dc 0 ac 0
+VZREP  gate_rep  net_rep    dc 0 ac 0
 IZREP  0         gate_rep   dc 0 ac 0
 VZINT  gate_int  x_copy     dc 0 ac 0
 IZINT  0         gate_int   dc 0 ac 0
@@ -121,7 +80,7 @@ set num_threads=1
 
 * ---------------------------------------------------------------- operating point
 op
-let vin_level = v(vmid) * 19 / 9
+let vin_level = v(xrep.gate) * 19 / 9
 alter vin dc = vin_level
 op
 let trip_diff   = abs(v(out) - v(out_copy))
@@ -189,7 +148,7 @@ wrdata stability_int_v.data v(x_copy) v(gate_int)
 setplot $int_current
 wrdata stability_int_i.data vzint#branch
 setplot $rep_voltage
-wrdata stability_rep_v.data v(vmid_copy) v(gate_rep)
+wrdata stability_rep_v.data v(net_rep) v(gate_rep)
 setplot $rep_current
 wrdata stability_rep_i.data vzrep#branch
 .endc

@@ -22,7 +22,7 @@ SETTLE_BAND = 0.01    # of VDD
 # Injection files and vectors of each loop in stability.sp
 LOOPS = {
     "integrator": ("stability_int", "v(x_copy)", "v(gate_int)", "vzint#branch"),
-    "replica":    ("stability_rep", "v(vmid_copy)", "v(gate_rep)", "vzrep#branch"),
+    "replica":    ("stability_rep", "v(net_rep)", "v(gate_rep)", "vzrep#branch"),
 }
 
 
@@ -104,8 +104,8 @@ def integrator_gain(table):
     """Slope of OUT against X at the first point of the sweep where they are
     equal, which is the trip point of the running loop."""
     sweep = column(table, "v-sweep")
-    out = column(table, "v(out)")
-    x = column(table, "v(xint.x)")
+    out = column(table, "v(int)")
+    x = column(table, "v(xdut.xint.x)")
 
     trips, _ = crossings(sweep, out - x, 0.0)
     if len(trips) == 0:

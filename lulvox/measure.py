@@ -84,6 +84,13 @@ def sample_bits(time, q, high, first, count):
     return (levels > high / 2).astype(int)
 
 
+def rising_bits(bits):
+    """Count of 0 to 1 steps inside the window. A first-order loop gives
+    count * min(d, 1 - d) of them, and runs of equal bits give fewer."""
+    bits = np.asarray(bits)
+    return int(np.sum((bits[1:] == 1) & (bits[:-1] == 0)))
+
+
 def density(table, first=32, count=256):
     time, vdd = column(table, "time"), column(table, "v(vdd)")
     xfs = float(np.median(column(table, "v(xfsn)")))
@@ -95,6 +102,7 @@ def density(table, first=32, count=256):
         "density": ones / count,
         "error": ones / count - (0.5 + 0.5 * xfs),
         "ones": ones,
+        "edges": rising_bits(bits),
         "vmid": window_mean(time, column(table, "v(vmid)"), start, stop),
         "int_mean": window_mean(time, column(table, "v(xdut.int)"), start, stop),
     }

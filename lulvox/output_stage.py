@@ -2,8 +2,9 @@
 # output_stage.py    Figures of the latch and bridge benches
 # ----------------------------------------------------------------------------
 """The nog_gap and output_stage decks drive the non-overlap latch and the
-bridge from the kit flip-flop and write their waveforms with wrdata into the
-run folder, and this module turns them into figures. Run as
+bridge from the kit flip-flop, the reset deck runs the whole circuit into a
+reset, and each writes its waveforms with wrdata into the run folder. This
+module turns them into figures. Run as
 ``python3 -m lulvox.output_stage BENCH``."""
 
 import argparse
@@ -14,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from lulvox.blocks import crossings
-from lulvox.measure import MeasureError, column, read_table, report, stage_figures, window_mean
+from lulvox.measure import LOAD_OHM, PERIOD_S, MeasureError, column, read_table, report, stage_figures, window_mean
 
 # ---------------------------------------------------------------- bench settings
 # A switch counts as on once its gate is 0.3 V past its off rail. That is
@@ -32,6 +33,10 @@ STAGE_WINDOW_S    = (20e-6, 40e-6)   # clocks 200 to 400, once the coil has sett
 DENSITY           = 0.75             # the 0111 pattern at +0.5 FS
 DENSITY_TOLERANCE = 0.01
 MIN_SUPPLY_V      = 0.5
+
+RESET_GATES       = {"GPA": ("v(xdut.gpa)", "p"), "GNA": ("v(xdut.gna)", "n"),
+                     "GPB": ("v(xdut.gpb)", "p"), "GNB": ("v(xdut.gnb)", "n")}
+LOAD_TAIL_S       = 1e-6             # load current averaged over the end of the record
 
 
 # ---------------------------------------------------------------- non-overlap
@@ -93,15 +98,72 @@ def output_stage(table):
     return stage_figures(time, vddo, column(table, "i(vddo)"), load, *STAGE_WINDOW_S)
 
 
+# ---------------------------------------------------------------- reset
+def off_margin(gate, vddo, kind):
+    """How far a gate is inside the band near its off rail, positive when off."""
+    if kind == "p":
+        return gate - (vddo - GATE_MARGIN_V)
+    return GATE_MARGIN_V - gate
+
+
+def settled_off_at(time, margin, name):
+    """Instant from which the switch stays off to the end of the record."""
+    on = np.nonzero(margin < 0)[0]
+    if len(on) == 0:
+        return -np.inf
+    last = on[-1]
+    if last == len(time) - 1:
+        raise MeasureError(f"the {name} switch is still on at the end of the record")
+    before, after = margin[last], margin[last + 1]
+    return float(time[last] + -before * (time[last + 1] - time[last]) / (after - before))
+
+
+def reset_release(table):
+    """Clocks from RESET_B falling until the last bridge switch is off, and
+    the receiver current over the end of the record, which must be held in
+    reset throughout."""
+    time = column(table, "time")
+    vddd = column(table, "v(vddd)")
+    vddo = column(table, "v(vddo)")
+    if np.median(vddd) < MIN_SUPPLY_V or np.median(vddo) < MIN_SUPPLY_V:
+        raise MeasureError("no VDDD or VDDO supply")
+
+    rstb = column(table, "v(rstb)") - vddd / 2
+    at, sense = crossings(time, rstb, 0.0)
+    falls = at[sense < 0]
+    if len(falls) == 0:
+        raise MeasureError("RESET_B never falls")
+    if rstb[-1] >= 0:
+        raise MeasureError("RESET_B is released again before the end of the record")
+    reset_at = float(falls[-1])
+
+    margins = {gate: off_margin(column(table, name), vddo, kind) for gate, (name, kind) in RESET_GATES.items()}
+    running = (time >= reset_at - PERIOD_S) & (time <= reset_at)
+    if not any(np.any(margin[running] < 0) for margin in margins.values()):
+        raise MeasureError("no bridge switch is on in the clock before RESET_B falls")
+    last_off = max(settled_off_at(time, margin, name) for name, margin in margins.items())
+
+    stop = float(time[-1])
+    start = stop - LOAD_TAIL_S
+    if start < reset_at:
+        raise MeasureError(f"RESET_B falls inside the last {LOAD_TAIL_S * 1e6:g} us of the record")
+    drop = column(table, "v(outp)") - column(table, "v(coil)")
+    load = window_mean(time, drop, start, stop) / LOAD_OHM
+    return {
+        "off_clocks": max(last_off - reset_at, 0.0) / PERIOD_S,
+        "load_ua": abs(load) * 1e6,
+    }
+
+
 # ---------------------------------------------------------------- command line
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lulvox.output_stage")
-    parser.add_argument("bench", choices=["nog_gap", "output_stage"])
+    parser.add_argument("bench", choices=["nog_gap", "output_stage", "reset"])
     parser.add_argument("--data", help="wrdata file (default: BENCH.data in $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
 
     data = args.data or Path(os.environ.get("SIGNOFF_DIR", ".")) / f"{args.bench}.data"
-    figure = {"nog_gap": nog_gap, "output_stage": output_stage}[args.bench]
+    figure = {"nog_gap": nog_gap, "output_stage": output_stage, "reset": reset_release}[args.bench]
     return report(lambda: figure(read_table(data)))
 
 

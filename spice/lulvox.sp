@@ -6,23 +6,22 @@
 + VDD VDDO VDDD VSS
 
 * ---------------------------------------------------------------- modulator core
-XREP  VMID VDD VSS                      lulvox_replica
-XINT  IN DAC VMID INT VDD VSS           lulvox_integrator
-XCMP  INT CLK RESET_B BS QB VDD VSS     lulvox_comparator
-XDAC  BS DAC VDD VSS                    lulvox_dac
+XCORE IN VMID CLK RESET_B BS QB INT VDD VSS  lulvox_core
+
+* ---------------------------------------------------------------- run gate
+* RUN is EN qualified by RESET_B on VDDD until the sequencer takes its place.
+* A reset holds Q low, which alone would leave one bridge diagonal on.
+XRUN  RUN EN RESET_B VDDD VSS  sg13g2_and2_1
 
 * ---------------------------------------------------------------- output stage
-* RUN is EN directly until the sequencer on VDDD is placed, so VDDD has no
-* load in this netlist.
-XNOG  BS QB EN TRIM3 TRIM2 TRIM1 TRIM0 GPA GNA GPB GNB VDDO VSS  lulvox_nog
-XBR   GPA GNA GPB GNB OUTP OUTN VDDO VSS                         lulvox_bridge
+XNOG  BS QB RUN TRIM3 TRIM2 TRIM1 TRIM0 GPA GNA GPB GNB VDDO VSS  lulvox_nog
+XBR   GPA GNA GPB GNB OUTP OUTN VDDO VSS                          lulvox_bridge
 
 * ---------------------------------------------------------------- wire estimates
-* Routing between blocks: BS runs to the DAC and the latch, QB to the latch
-CWBS  BS   VSS 10f
-CWQB  QB   VSS 8f
-CWDAC DAC  VSS 4f
-CWINT INT  VSS 3f
+* Routes outside the drawn core: BS and QB to the latch, EN and RUN
+CWBS  BS   VSS 6f
+CWQB  QB   VSS 6f
 CWEN  EN   VSS 4f
+CWRUN RUN  VSS 4f
 
 .ends lulvox

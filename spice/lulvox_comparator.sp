@@ -25,11 +25,4 @@ XM3P  D  S2 VDD VDD sg13_lv_pmos w=0.6u  l=0.13u ng=1 ad=0.204p as=0.204p pd=1.8
 * ---------------------------------------------------------------- sampler
 XFF   Q QB CLK D RESET_B VDD VSS sg13g2_dfrbp_1
 
-* ---------------------------------------------------------------- wire estimates
-CWS1  S1  VSS 2f
-CWS2  S2  VSS 2f
-CWD   D   VSS 2f
-CWQ   Q   VSS 5f
-CWQB  QB  VSS 3f
-
 .ends lulvox_comparator

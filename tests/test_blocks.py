@@ -86,7 +86,7 @@ def inverter_sweep(gain, trip=0.45, bend=200.0, step=1e-3):
     sweep = np.arange(0, 1.1 + step / 2, step)
     x = 0.2 + 0.4 * sweep - 0.05 * sweep**2
     out = trip - gain * (x - trip) - bend * (x - trip) ** 2
-    return {"v-sweep": sweep, "v(out)": out, "v(xint.x)": x}
+    return {"v-sweep": sweep, "v(int)": out, "v(xdut.xint.x)": x}
 
 
 def test_integrator_gain_known_answer():
@@ -104,7 +104,7 @@ def test_integrator_gain_refuses_a_follower():
 
 def test_integrator_gain_refuses_a_sweep_without_the_trip_point():
     table = inverter_sweep(75.0)
-    table["v(out)"] = table["v(xint.x)"] + 0.1
+    table["v(int)"] = table["v(xdut.xint.x)"] + 0.1
     with pytest.raises(blocks.MeasureError, match="never equals"):
         blocks.integrator_gain(table)
 
@@ -123,7 +123,7 @@ def test_integrator_gain_fails_on_a_garbled_file(tmp_path, capsys):
 
 # ---------------------------------------------------------------- stability
 INTEGRATOR = ("v(x_copy)", "v(gate_int)", "vzint#branch")
-REPLICA    = ("v(vmid_copy)", "v(gate_rep)", "vzrep#branch")
+REPLICA    = ("v(net_rep)", "v(gate_rep)", "vzrep#branch")
 
 
 def injections(gain, ratio, names=INTEGRATOR):

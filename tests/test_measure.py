@@ -45,6 +45,19 @@ def test_density_counts_three_quarters():
     assert figures["error"] == pytest.approx(0.0)
 
 
+def test_density_counts_rising_edges():
+    alternate = [0] * 32 + [0, 1] * 128
+    paired = [0] * 32 + [0, 0, 1, 1] * 64
+    assert measure.density(bitstream_record(alternate, 0.0))["edges"] == 128
+    assert measure.density(bitstream_record(paired, 0.0))["edges"] == 64
+
+
+def test_density_edges_ignore_falling_steps():
+    # One rising step inside the window, the fall comes first
+    bits = [1] * 32 + [1] * 100 + [0] * 100 + [1] * 56
+    assert measure.density(bitstream_record(bits, 0.0))["edges"] == 1
+
+
 def test_density_error_keeps_its_sign():
     bits = [1] * 32 + [0, 1, 1, 1] * 64
     assert measure.density(bitstream_record(bits, 0.0))["error"] == pytest.approx(0.25)

@@ -244,3 +244,142 @@ def test_main_fails_on_a_bad_file(bench, case, message, capsys):
     out = capsys.readouterr().out
     assert out.startswith("error:")
     assert message in out
+
+
+# ---------------------------------------------------------------- reset
+# RESET_B passes half the supply exactly at RESET_AT. A gate listed in on_until
+# is on from the start until that delay after RESET_AT and then swings to its
+# off rail in RAMP, passing its margin 0.75 RAMP later. The receiver carries
+# 1.2 mA until 0.5 us after reset and then tail_ua, with a 10 MHz ring of
+# 50 uA that averages out over the last 1 us.
+RESET_AT = 10e-6
+RESET_STOP = 14e-6
+P_GATES = ("v(xdut.gpa)", "v(xdut.gpb)")
+
+
+def switch(name, intervals, vddo=VDDO):
+    """Gate of one switch, on over each (start, stop) interval."""
+    on, off = (0.0, vddo) if name in P_GATES else (vddo, 0.0)
+    times, levels = [0.0], [off]
+    for start, stop in intervals:
+        times += [start, start + RAMP, stop, stop + RAMP]
+        levels += [off, on, on, off]
+    return np.array(times), np.array(levels)
+
+
+def reset_record(on_until, tail_ua=-3.0, reset_at=RESET_AT, asserted=True, stop=RESET_STOP, vddo=VDDO):
+    intervals = {name: [] for name in ["v(xdut.gpa)", "v(xdut.gna)", "v(xdut.gpb)", "v(xdut.gnb)"]}
+    for name, delays in on_until.items():
+        for start, delay in zip([2e-6] + [reset_at + d + 5e-9 for d in delays[:-1]], delays):
+            intervals[name].append((start, reset_at + delay))
+    shapes = {name: switch(name, spans, vddo) for name, spans in intervals.items()}
+
+    points = [np.linspace(0, stop, int(round(stop / 1e-9)) + 1)] + [corners for corners, _ in shapes.values()]
+    time = np.unique(np.round(np.concatenate(points) * 1e13)) / 1e13
+    time = time[time <= stop]
+    table = {"time": time}
+    for name, (corners, levels) in shapes.items():
+        table[name] = np.interp(time, corners, levels, right=levels[-1])
+
+    rstb_corners = [0.0, 30e-9, 31e-9]
+    rstb_levels = [0.0, 0.0, vddo]
+    if asserted:
+        rstb_corners += [reset_at - 0.5e-9, reset_at + 0.5e-9]
+        rstb_levels += [vddo, 0.0]
+    table["v(rstb)"] = np.interp(time, rstb_corners, rstb_levels)
+
+    current = np.where(time < RESET_AT + 0.5e-6, 1.2e-3, tail_ua * 1e-6)
+    current = current + 50e-6 * np.sin(2 * np.pi * 10e6 * time) * (time >= RESET_AT + 0.5e-6)
+    table["v(coil)"] = np.full_like(time, 0.5)
+    table["v(outp)"] = 0.5 + 470 * current
+    table["v(vddd)"] = np.full_like(time, vddo)
+    table["v(vddo)"] = np.full_like(time, vddo)
+    return table
+
+
+def test_reset_known_answer():
+    # Diagonal A on at reset: GPA off 12.75 ns after RESET_B, GNB 40.75 ns
+    figures = output_stage.reset_release(reset_record({"v(xdut.gpa)": [12e-9], "v(xdut.gnb)": [40e-9]}))
+    assert figures["off_clocks"] == pytest.approx(0.4075, abs=1e-6)
+    assert figures["load_ua"] == pytest.approx(3.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("last", ["v(xdut.gpa)", "v(xdut.gna)", "v(xdut.gpb)", "v(xdut.gnb)"])
+def test_reset_waits_for_the_last_switch(last):
+    delays = dict(zip(["v(xdut.gpa)", "v(xdut.gna)", "v(xdut.gpb)", "v(xdut.gnb)"], [10e-9, 20e-9, 30e-9, 25e-9]))
+    delays[last] = 60e-9
+    figures = output_stage.reset_release(reset_record({name: [delay] for name, delay in delays.items()}))
+    assert figures["off_clocks"] == pytest.approx(0.6075, abs=1e-6)
+
+
+def test_reset_counts_a_switch_that_turns_on_again():
+    # GNB turns off at 20 ns, back on at 25 ns and off for good at 150 ns
+    figures = output_stage.reset_release(reset_record({"v(xdut.gpa)": [12e-9], "v(xdut.gnb)": [20e-9, 150e-9]}))
+    assert figures["off_clocks"] == pytest.approx(1.5075, abs=1e-6)
+
+
+def test_reset_with_every_switch_off_already():
+    # GPA turns off just before RESET_B passes half the supply
+    figures = output_stage.reset_release(reset_record({"v(xdut.gpa)": [-2e-9]}))
+    assert figures["off_clocks"] == 0.0
+
+
+@pytest.mark.parametrize("tail_ua", [-3.0, 3.0])
+def test_reset_load_is_a_magnitude(tail_ua):
+    figures = output_stage.reset_release(reset_record({"v(xdut.gpa)": [12e-9]}, tail_ua=tail_ua))
+    assert figures["load_ua"] == pytest.approx(3.0, abs=1e-3)
+
+
+def test_reset_refuses_a_switch_left_on():
+    table = reset_record({"v(xdut.gpa)": [12e-9], "v(xdut.gnb)": [RESET_STOP]})
+    with pytest.raises(MeasureError, match="GNB switch is still on"):
+        output_stage.reset_release(table)
+
+
+def test_reset_refuses_a_record_without_reset():
+    table = reset_record({"v(xdut.gpa)": [12e-9]}, asserted=False)
+    with pytest.raises(MeasureError, match="RESET_B never falls"):
+        output_stage.reset_release(table)
+
+
+def test_reset_refuses_a_reset_released_again():
+    table = reset_record({"v(xdut.gpa)": [12e-9]})
+    table["v(rstb)"] = np.where(table["time"] > 13e-6, VDDO, table["v(rstb)"])
+    with pytest.raises(MeasureError, match="released again"):
+        output_stage.reset_release(table)
+
+
+def test_reset_refuses_a_bridge_that_was_not_running():
+    with pytest.raises(MeasureError, match="no bridge switch is on"):
+        output_stage.reset_release(reset_record({}))
+
+
+def test_reset_refuses_a_reset_inside_the_load_window():
+    table = reset_record({"v(xdut.gpa)": [12e-9]}, reset_at=13.5e-6)
+    with pytest.raises(MeasureError, match="inside the last 1 us"):
+        output_stage.reset_release(table)
+
+
+def test_reset_refuses_a_dead_supply():
+    table = reset_record({"v(xdut.gpa)": [12e-9]})
+    table["v(vddo)"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError, match="no VDDD or VDDO supply"):
+        output_stage.reset_release(table)
+
+
+def test_reset_from_a_file(tmp_path, capsys):
+    write_table(tmp_path / "reset.data", reset_record({"v(xdut.gpa)": [12e-9], "v(xdut.gnb)": [40e-9]}))
+    assert output_stage.main(["reset", "--data", str(tmp_path / "reset.data")]) == 0
+    assert capsys.readouterr().out.splitlines() == ["off_clocks = 0.4075", "load_ua = 3"]
+
+
+@pytest.mark.parametrize("case, message", [
+    ("reset_garbled.data", "unreadable line"),
+    ("reset_no_rstb.data", "no vector v(rstb)"),
+    ("reset_absent.data", "no such data file"),
+])
+def test_reset_fails_on_a_bad_file(case, message, capsys):
+    assert output_stage.main(["reset", "--data", str(CASES / case)]) == 1
+    out = capsys.readouterr().out
+    assert out.startswith("error:")
+    assert message in out

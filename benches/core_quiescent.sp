@@ -1,0 +1,33 @@
+Lulvox core quiescent current
+* ----------------------------------------------------------------------------
+* core_quiescent.sp    Mean supply current of the drawn core
+* ----------------------------------------------------------------------------
+
+* ---------------------------------------------------------------- supply and stimulus
+VDD   vdd   0     {vdd}
+VIN   inp   0     dc 0.5
+RS    inp   in    1k
+VCLK  clks  0     pulse(0 {vdd} 50n 0.5n 0.5n 49.5n 100n)
+RCLK  clks  clk   200
+VRST  rsts  0     pwl(0 0 30n 0 31n {vdd})
+RRST  rsts  rstb  1k
+
+* ---------------------------------------------------------------- core and loads
+XDUT  in vmid clk rstb bs qb int vdd 0  lulvox_core
+CBS   bs    0     20f
+CQB   qb    0     20f
+
+.control
+set num_threads=1
+
+* ---------------------------------------------------------------- input at VMID
+op
+let vmid_op = v(vmid)
+alter vin dc = vmid_op
+
+* ---------------------------------------------------------------- clocks 50 to 149
+tran 1n 15.1u 0 1n
+let supply_ua = -1e6 * i(vdd)
+meas tran idd_ua avg supply_ua from=5.05u to=15.05u
+.endc
+.end

@@ -1,0 +1,30 @@
+Lulvox bridge release on a reset asserted mid-run at +0.5 FS
+* ----------------------------------------------------------------------------
+* reset.sp    Bridge turn-off and receiver current under reset
+* ----------------------------------------------------------------------------
+
+.param xfs=0.5 run_at=2u
+.include benches/lulvox_bench.inc
+
+* ngspice keeps the last definition of a parameter, so the reset time is set
+* after the include that holds its default.
+.param reset_at=10u
+
+.control
+set num_threads=1
+save v(xdut.gpa) v(xdut.gna) v(xdut.gpb) v(xdut.gnb) v(outp) v(coil) v(rstb) v(vddd) v(vddo) v(vdd) v(vmid) v(xfsn)
+.endc
+
+.include benches/input_level.inc
+
+.control
+
+* ---------------------------------------------------------------- transient
+* 80 clocks of running loop, then 40 clocks with RESET_B held low
+tran 1n 14u 0 1n
+set wr_singlescale
+set wr_vecnames
+option numdgt=15
+wrdata reset.data v(xdut.gpa) v(xdut.gna) v(xdut.gpb) v(xdut.gnb) v(outp) v(coil) v(rstb) v(vddd) v(vddo)
+.endc
+.end
