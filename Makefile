@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/lulvox.toml
 SIM     := signoff sim $(CONFIG)
 
-.PHONY: all typical signoff test trim-sweep plots clean
+.PHONY: all typical signoff crossings test trim-sweep plots layout layout-plot clean
 
 all: test signoff
 
@@ -19,8 +19,14 @@ typical:
 	  $(foreach bench,density efficiency core_current,build/signoff/lulvox.sim.$(bench)/spec/values.csv)
 
 # ---------------------------------------------------------------- sign-off, every corner
-signoff:
+signoff: layout
+	signoff run signoff/lulvox_core.toml
 	signoff run $(CONFIG)
+
+# ---------------------------------------------------------------- crossings outside CI
+# About an hour at two workers, one core each
+crossings:
+	$(PYTHON) scripts/crossings.py
 
 # ---------------------------------------------------------------- tests
 test:
@@ -34,6 +40,15 @@ trim-sweep:
 # Needs matplotlib, a make signoff run and a trim sweep
 plots:
 	$(PYTHON) scripts/plots.py
+
+# ---------------------------------------------------------------- core layout
+# PYTHON_EXE names a Python with the klayout module and the kit's PCells
+layout:
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set"; exit 1; }
+	$(PYTHON_EXE) scripts/draw_core.py
+
+layout-plot: layout
+	$(PYTHON_EXE) scripts/plot_core.py
 
 clean:
 	rm -rf build
