@@ -29,10 +29,8 @@ balance then falls at r = 9/22 = 0.409, and the full scale stays at 0.4545 VDD
 because the two sides add to 22 units against 10 for Rin. The replica stays a
 true half-width copy.
 
-Note that the null tracks process only where N and P move together. At sf and
-fs the trip ratio is 0.428 and 0.385, about 0.02 from the null, so the skewed
-corners will show density errors near 0.02. These are crossings outside CI and
-are not yet run on the whole circuit.
+The null tracked process only where N and P moved together. At sf and fs the
+trip ratio is 0.428 and 0.385, about 0.02 from the null, which note 1.8 repairs.
 
 1.2 Wider NMOS units spread the trip ratio
 ------------------------------------------
@@ -44,6 +42,8 @@ of 0.8/6 um NMOS and 2.1/7 um PMOS, which gives 7.6 uA at tt.
 
 1.3 DAC step against integrator transconductance
 ------------------------------------------------
+
+This note describes the first circuit. Note 1.10 removes the OUT jump.
 
 The DAC current (2.75 uA) against the inverter's 107 uS (tt) or 60 uS (slow)
 moves X by 30 to 40 mV with the DAC state, so OUT jumps 70 to 80 mV at each DAC
@@ -59,8 +59,11 @@ replica and comparator follow). The design keeps the budgeted current.
 -------------------------------
 
 With the DAC held at VDD the divider keeps X above 0.43 VDD, above the trip
-point, so OUT never equals X over the sweep. The gain bench holds Q high, so the
-DAC sits at VSS.
+point, so OUT never equals X over a sweep of IN from 0 to VDD. The first gain
+bench held Q high with a bench source, so the DAC sat at VSS. Once the bench
+drives the whole lulvox_core, Q comes from the kit flip-flop and is held low by
+reset, so the sweep of IN starts at -0.5 V, where X passes the trip point at
+every corner (note 1.12).
 
 1.5 Whole-circuit transients stop with "timestep too small"
 -----------------------------------------------------------
@@ -76,6 +79,10 @@ stopped at VDDO. Gear at reltol 1e-4 with trtol 1 and rshunt 1e11 (100 Gohm
 on every node, a few pA) ran every run of the sign-off. A whole-circuit run
 then takes 100 to 150 s on one core, over the planned 90 s.
 
+The same failure came back once in the crossings, at fs, 0.95 V and -20 C on
+the schematic core, at the clock node after 207 clocks. The same case on the
+extracted core ran through. No setting was changed for it.
+
 1.6 Equal time stamps in the data
 ---------------------------------
 
@@ -88,6 +95,94 @@ fifteen digits.
 
 The stability bench's 1 GH inductor from OUT to X stops a transient at t = 0.
 It is used in the DC and AC analyses only.
+
+1.8 Resistor null at the skewed corners
+---------------------------------------
+
+A density of one half at 0 FS needs the mean DAC current to vanish, which the
+unit ratios of note 1.1 give only at a trip ratio of 9/22. At sf and fs the
+trip ratio moves by about 0.02, worth -0.019 and +0.025 of density at 0 FS.
+
+Fix: IN is biased at the DAC's balance point rather than at the trip point.
+The replica inverter's input GATE gets 10 units from VMID, 26 units to VDD and
+18 to VSS, so GATE rests at the trip point Vt and
+(VMID - Vt)/10 = Vt/18 - (VDD - Vt)/26. The input current through Rin then
+cancels the DAC's mean at a density of one half at any trip point. The network
+draws 1.4 uA, and the replica loop keeps 67 deg of phase margin at tt
+(stability bench).
+
+1.9 Equal DAC sides with the balance network
+--------------------------------------------
+
+With the balance network the DAC no longer needs unequal sides, so 11 units a
+side without Rp was tried, with a 5/11/11 network. VMID then sits 80 mV below
+the trip point, and the replica inverter must sink the 0.9 uA that the
+feedback resistor carries. Its input moves by I/gm, 17 mV at tt, and the density
+was off by +0.023 to +0.047 at every corner. These figures come from ngspice
+runs of the core alone with the density bench's stimulus, made while
+designing and not kept, as do those of notes 1.10 and 1.11. The 13/9 sides
+with Rp were kept, where VMID stays within 25 mV of the
+trip point and the replica's output current stays under 0.15 uA.
+
+1.10 Zero-nulling resistor
+--------------------------
+
+The feedforward through C moved OUT the wrong way by I/gm at each DAC edge
+(note 1.3), so the loop ran in pairs (1100 at 0 FS and tt, 32 rising edges
+in 256 clocks at +0.5 FS). One rppd unit (18.2 kohm) in series with C, near
+1/gm at slow and above it at tt and fast, removes that jump. The core alone
+then gave 114 to 125 rising edges at 0 FS at tt, sf, fs and fast, and 61 to
+65 at +-0.5 FS, close to the 128 and 64 of a first-order loop. The slow corner
+still runs in pairs at 0 FS (63 edges), because there 1/gm is nearest the
+resistor and INT swings least.
+
+1.11 DAC high side settles slowly
+---------------------------------
+
+The four Rp units sit between the DAC PMOS and the DAC node, so on the high
+side the node and the 9 units of Rdac charge through 73 kohm, while the low
+side discharges through the NMOS alone. Each rppd unit has about 10 fF to the
+substrate, and the high level arrives about 2.8 ns late. With X held at its
+trip point by a source in a bench of the DAC and Rdac alone, the mean DAC current moved by -0.070 to -0.095 uA
+between a static and a 1010 pattern over the corners, worth -0.013 to -0.017
+of density at 0 FS, where a first-order loop toggles every clock. The whole
+circuit with the extracted core read -0.0195 at sf and 0 FS, one count from
+the limit.
+
+Fix: a 0.27 pF cap_cmim across Rp, sized so that Rp Cs equals the time
+constant of the DAC node, makes both edges equally fast. The pattern error is
+then between -0.002 and +0.012 uA at tt, slow, fast and fs (0.002 of density).
+A sweep of Cs at sf gave -0.081 uA with no capacitor, -0.052 at 96 fF,
+-0.017 at 216 fF and +0.004 at 294 fF. Equal DAC sides would avoid the error
+too, at the cost of note 1.9.
+
+1.12 Integrator gain from the drawn core
+----------------------------------------
+
+The integrator gain row must come from the extracted core, so the gain bench
+drives lulvox_core with its clock stopped and reset held. The DAC then sits at
+VDD and X stays above the trip point unless IN goes below ground, so IN is
+swept from -0.5 V to VDD. The gain is read where OUT equals X, as before.
+
+1.13 Input level against a moving VMID
+--------------------------------------
+
+A bench that forces IN to a DC level drives x / Rb into VMID, and VMID's
+output resistance of about 31 kohm (1/gm of the replica over its 0.51 feedback
+factor) moves the pin by 3 % of x. Behind a coupling capacitor IN rests at
+VMID with no current in Rb, so the benches take the rest level from an
+operating point with VIN on VMID and apply x on top of it. The run log prints
+the input against the rest level and against the moved pin (0.5 and 0.485 FS
+at +0.5 FS, tt).
+
+1.14 Probe names in the extracted core
+--------------------------------------
+
+signoff rewrites a bench's probe of an inner net to the extracted netlist's
+flat name, so v(xdut.xint.x) is written to the data file as
+v(xdut.xint_x), and the gain measurement found no X column on the drawn
+core. The measurement now takes exactly one of the two names and fails on
+none or both.
 
 2. Output stage
 ===============

@@ -11,8 +11,11 @@ Lulvox plan review results
 
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan, and a second set of cases was read from the plan
-later. Each finding below held for the plan. The last column names the run or
-test that covers it in this design, or says that the part is not built yet.
+later. Rows 1 to 12 held for the plan. Rows 13 to 17 were worked by hand from
+the first circuit's netlists, benches and documents, and each was then shown
+by the shortest simulation named in its row before it was repaired. The last
+column names the run or test that covers each row, or says that the part is
+not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -43,10 +46,11 @@ test that covers it in this design, or says that the part is not built yet.
      - High
      - C = 5 pF, integrator inverter designed for 36 dB at fast, own budget
        line.
-     - Density rows at +-0.5 FS at every corner (worst 0.0117 at slow) and
-       the integrator_gain row. From the measured gain of 36.6 dB at fast,
-       T/(A (Rin||Rdac) C) a quarter step off threshold gives 0.0009, inside
-       the 0.002 line.
+     - Density rows at +-0.5 FS at every corner and the integrator_gain
+       row. With INT anywhere in its 95 mV half-swing and the lowest
+       measured gain (36.6 dB at fast), X moves by at most 1.4 mV, worth
+       0.0025 of density. The density runs put the mean of INT within 25 mV
+       of the trip point at +-0.5 FS, worth 0.0007.
    * - 4
      - The core current budget summed to 31 uA with a full replica and the
        sequencer on VDD.
@@ -113,3 +117,54 @@ test that covers it in this design, or says that the part is not built yet.
        least 200 clocks after RUN. On the tester, 10 ms a code.
      - Not built yet (trim procedure, pending). The block-level code sweep
        in output_stage follows the rule.
+   * - 13
+     - The density is one half at 0 FS only at a trip ratio of 9/22, and the
+       trip ratio is 0.428 at sf and 0.385 at fs, worth -0.019 and +0.025.
+     - High
+     - IN biased at the DAC's balance point. The replica's input gets 10
+       units from VMID, 26 to VDD and 18 to VSS, so VMID follows the trip
+       point. Equal DAC sides were tried and dropped (design notes 1.8, 1.9).
+     - density rows at the sf and fs corners, which the sign-off
+       configuration carries beside tt, slow and fast.
+   * - 14
+     - gm T / C is 2.1 at tt and 1.2 at slow, so OUT jumps the wrong way by
+       I/gm at each DAC edge and the loop runs in pairs (1100 at 0 FS, 32
+       rising edges in 256 clocks at +0.5 FS at tt).
+     - High
+     - One rppd unit in series with C nulls the Miller zero. The X movement
+       and the DAC's slow high side have their own lines in the density
+       budget (datasheet section 6.2, design notes 1.10, 1.11).
+     - The density bench prints the rising edges of its window at every
+       corner. On the extracted core at sf and fs (signoff sim of
+       2026-12-23) it gave 62 to 66 at +-0.5 FS and 100 to 128 at 0 FS.
+   * - 15
+     - The benches took VMID from an operating point with VIN at 0.5 V,
+       whose current through Rb pulled VMID by 3.7 mV at slow.
+     - Medium
+     - VMID is taken again with VIN on VMID, which is the rest level behind
+       a coupling capacitor, and the input is applied on top of it.
+     - The run log of density, efficiency, core_current and reset prints
+       input_fs (against the rest level) and input_pin_fs (against the moved
+       pin), 0.5 and 0.485 at +0.5 FS and tt.
+   * - 16
+     - RESET_B low forces Q low while RUN = EN stays high, so one bridge
+       diagonal stays on and 2.3 to 2.7 mA of DC flows in the receiver.
+     - Medium
+     - RUN is EN AND RESET_B, a kit AND gate on VDDD at the top level, until
+       the sequencer takes its place.
+     - reset bench and the rows reset_off_clocks (at most 2 clocks) and
+       reset_load_ua (at most 10 uA) at every corner. At tt the last switch
+       is off 1.2 ns after RESET_B falls.
+   * - 17
+     - The bridge's Ron comments bound the slow efficiency at 95.5 %, below
+       the reported 95.85 %. The leak line assumed INT a quarter step off
+       threshold while INT swings 190 mV. The gain, stability and start-up
+       benches loaded OUT with three times the comparator's first stage.
+     - Low
+     - Ron measured at five corners and the comments corrected (slow: P 11.7
+       ohm, N 11.7 ohm, bound 95.25 %). The leak line now takes the whole
+       INT excursion. The gain and start-up benches drive lulvox_core, whose
+       comparator loads OUT, and the stability bench loads OUT with a
+       lulvox_comparator.
+     - bridge_ron bench at every corner; integrator_gain, stability and
+       startup rows.

@@ -26,6 +26,10 @@ LOOPS = {
 }
 
 
+# The integrator's X as the schematic names it, and as the extracted core does
+X_PROBES = ("v(xdut.xint.x)", "v(xdut.xint_x)")
+
+
 # ---------------------------------------------------------------- reading
 def read_sweep(path, scale):
     """Columns of a DC or AC wrdata file written with wr_singlescale and
@@ -73,6 +77,13 @@ def read_sweep(path, scale):
     return table
 
 
+def first_present(table, names):
+    found = [name for name in names if name in table]
+    if len(found) != 1:
+        raise MeasureError(f"expected exactly one of {', '.join(names)} in the data")
+    return found[0]
+
+
 def complex_column(table, name):
     values = column(table, name)
     if not np.iscomplexobj(values):
@@ -105,7 +116,7 @@ def integrator_gain(table):
     equal, which is the trip point of the running loop."""
     sweep = column(table, "v-sweep")
     out = column(table, "v(int)")
-    x = column(table, "v(xdut.xint.x)")
+    x = column(table, first_present(table, X_PROBES))
 
     trips, _ = crossings(sweep, out - x, 0.0)
     if len(trips) == 0:

@@ -21,7 +21,7 @@ from lulvox import blocks  # noqa: E402
 RUN = ROOT / "build/signoff/lulvox"
 SWEEP = ROOT / "build/signoff/lulvox.sim.output_stage/spec/output_stage"
 OUT = ROOT / "doc/plots"
-CORNERS = {"tt": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
+CORNERS = {"tt": "tab:blue", "slow": "tab:green", "fast": "tab:red", "sf": "tab:purple", "fs": "tab:orange"}
 
 
 def figure():
@@ -65,7 +65,7 @@ def integrator_transfer():
     fig, axis = figure()
     for corner, color in CORNERS.items():
         table = blocks.read_sweep(RUN / f"spec/integrator_gain/{corner}/integrator_gain.data", "v-sweep")
-        axis.plot(table["v(xint.x)"], table["v(out)"], color=color, label=corner)
+        axis.plot(table[blocks.first_present(table, blocks.X_PROBES)], table["v(int)"], color=color, label=corner)
     axis.plot([0, 1.3], [0, 1.3], color="black", linestyle=":", linewidth=1, label="OUT = X")
     axis.set_xlim(0.3, 0.65)
     axis.set_xlabel("X (V)")

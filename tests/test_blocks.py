@@ -96,6 +96,26 @@ def test_integrator_gain_known_answer():
     assert figures["x_trip"] == pytest.approx(0.45, abs=1e-5)
 
 
+def test_integrator_gain_reads_the_extracted_probe_name():
+    table = inverter_sweep(75.0)
+    table["v(xdut.xint_x)"] = table.pop("v(xdut.xint.x)")
+    assert blocks.integrator_gain(table)["gain"] == pytest.approx(-75.0, rel=1e-4)
+
+
+def test_integrator_gain_refuses_two_probes_of_x():
+    table = inverter_sweep(75.0)
+    table["v(xdut.xint_x)"] = table["v(xdut.xint.x)"] + 0.01
+    with pytest.raises(blocks.MeasureError, match="exactly one"):
+        blocks.integrator_gain(table)
+
+
+def test_integrator_gain_refuses_a_sweep_without_x():
+    table = inverter_sweep(75.0)
+    del table["v(xdut.xint.x)"]
+    with pytest.raises(blocks.MeasureError, match="exactly one"):
+        blocks.integrator_gain(table)
+
+
 def test_integrator_gain_refuses_a_follower():
     table = inverter_sweep(-75.0, bend=0.0)
     with pytest.raises(blocks.MeasureError, match="no inverting gain"):

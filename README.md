@@ -11,25 +11,29 @@ integrator sums the input current and the 1-bit DAC current on its virtual
 ground, three inverters slice the integrator output, and a kit flip-flop
 clocked at 10 MHz samples it. The flip-flop output is the PDM bitstream. It
 feeds the DAC and a non-overlap generator that switches a full H-bridge into
-the receiver with no LC filter. A self-biased half-width replica of the
-integrator inverter sets VMID for the input.
+the receiver with no LC filter. A half-width replica of the integrator
+inverter with a resistor network at its input sets VMID at the DAC's balance
+point, so the input rests where the density is one half at any trip point.
 
 ```
-                 VMID <---[replica]
-                   |
-                  Rb               C (cap_cmim, 5 pF)
-                   |           +-----||------+
- IN --Rs--||--+----+---Rin-----+---[inv]-----+--[inv]-[inv]-[inv]--D  Q---+---> BS
-   (source, Cc)               X|  integrator     comparator         FF    |
-                               +---Rdac---Rp/[DAC inv]<-------------------+
+                VMID <---[replica + network]
+                  |
+                 Rb               Rz   C (cap_cmim, 5 pF)
+                  |           +---/\/\---||---+
+ IN --Rs--||--+---+---Rin-----+---[inv]------+--[inv]-[inv]-[inv]--D  Q---+---> BS
+   (source, Cc)              X|  integrator        comparator       FF    |
+                              +---Rdac---Rp/[DAC inv]<---------------------+
                                                                           |
  TRIM[3:0] --> [NOR latch + cap banks + drivers] ==GPA GNA GPB GNB==> H-bridge --> OUTP, OUTN
- EN --(RUN)--> ^                                 <== four gates sensed back       (470 ohm + 1 mH)
+ EN, RESET_B --[AND]--RUN--> ^                   <== four gates sensed back     (470 ohm + 1 mH)
 ```
 
-The design, its sizes and the reasons for them are in
-[doc/datasheet.rst](doc/datasheet.rst). The plan review and the design
-failures met so far are in [doc/design_review.rst](doc/design_review.rst) and
+The modulator core (replica, integrator, comparator with its flip-flop, DAC)
+is drawn as the cell lulvox_core by a klayout.db script, and its extracted
+netlist is what the benches simulate. The design, its sizes and the reasons
+for them are in [doc/datasheet.rst](doc/datasheet.rst). The plan review and
+the design failures met so far are in
+[doc/design_review.rst](doc/design_review.rst) and
 [doc/design_notes.rst](doc/design_notes.rst).
 
 ## Results
@@ -66,14 +70,19 @@ in SIGNOFF OPEN, because those rows are open.
 
 ## Use
 
-Two commands on a fresh machine with the tools below. The first runs the
-whole circuit at typical (density at -0.5, 0 and +0.5 FS, efficiency and core
-current) and prints the results table, the second runs the project's tests.
+Three commands on a fresh machine with the tools below. The first draws the
+core into build/gds, the second runs the whole circuit at typical (density at
+-0.5, 0 and +0.5 FS, efficiency and core current) and prints the results
+table, the third runs the project's tests.
 
+    make layout
     make typical
     make test
 
-`make signoff` runs the whole sign-off at every corner, as CI does.
+`make signoff` runs the whole sign-off of both configurations at every
+corner, as CI does. `make crossings` runs the block benches at the crossings
+of the supply, temperature and process ranges (about an hour), and writes
+doc/crossings.csv.
 `make trim-sweep` runs the block-level dead-time sweep at typical, and
 `make plots` writes the datasheet plots in doc/plots from the last sign-off
 run and the sweep (it needs matplotlib). The plots in the repository were
@@ -82,8 +91,9 @@ written this way from the runs of 2026-12-22.
 ## Tools
 
 The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make,
-Python 3 with NumPy and pytest (`python3 -m pip install numpy pytest`), and
-the sign-off command `signoff`. `signoff` is a
+Python 3 with NumPy and pytest (`python3 -m pip install numpy pytest`), a
+Python with the klayout module named by `$PYTHON_EXE` for the layout, Magic
+and Netgen for the layout checks, and the sign-off command `signoff`. `signoff` is a
 tool of the machine, not of this project: it simulates the benches at the
 corners, holds each figure to the locked limits and prints a verdict on its
 last line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means
