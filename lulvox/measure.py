@@ -154,15 +154,20 @@ def stage_figures(time, vddo, iddo, load, start, stop):
 
 
 # ---------------------------------------------------------------- command line
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m lulvox.measure")
-    parser.add_argument("bench", choices=["density", "core_current", "efficiency"])
+def command_line(prog, figures, argv=None):
+    """Runs the figure function of one bench on BENCH.data in its run folder."""
+    parser = argparse.ArgumentParser(prog=prog)
+    parser.add_argument("bench", choices=list(figures))
     parser.add_argument("--data", help="wrdata file (default: BENCH.data in $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
 
     data = args.data or Path(os.environ.get("SIGNOFF_DIR", ".")) / f"{args.bench}.data"
-    figure = {"density": density, "core_current": core_current, "efficiency": efficiency}[args.bench]
-    return report(lambda: figure(read_table(data)))
+    return report(lambda: figures[args.bench](read_table(data)))
+
+
+def main(argv=None):
+    figures = {"density": density, "core_current": core_current, "efficiency": efficiency}
+    return command_line("python3 -m lulvox.measure", figures, argv)
 
 
 def report(compute):

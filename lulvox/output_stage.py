@@ -7,15 +7,12 @@ reset, and each writes its waveforms with wrdata into the run folder. This
 module turns them into figures. Run as
 ``python3 -m lulvox.output_stage BENCH``."""
 
-import argparse
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from lulvox.blocks import crossings
-from lulvox.measure import LOAD_OHM, PERIOD_S, MeasureError, column, read_table, report, stage_figures, window_mean
+from lulvox.measure import LOAD_OHM, PERIOD_S, MeasureError, column, command_line, stage_figures, window_mean
 
 # ---------------------------------------------------------------- bench settings
 # A switch counts as on once its gate is 0.3 V past its off rail. That is
@@ -157,14 +154,8 @@ def reset_release(table):
 
 # ---------------------------------------------------------------- command line
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m lulvox.output_stage")
-    parser.add_argument("bench", choices=["nog_gap", "output_stage", "reset"])
-    parser.add_argument("--data", help="wrdata file (default: BENCH.data in $SIGNOFF_DIR)")
-    args = parser.parse_args(argv)
-
-    data = args.data or Path(os.environ.get("SIGNOFF_DIR", ".")) / f"{args.bench}.data"
-    figure = {"nog_gap": nog_gap, "output_stage": output_stage, "reset": reset_release}[args.bench]
-    return report(lambda: figure(read_table(data)))
+    figures = {"nog_gap": nog_gap, "output_stage": output_stage, "reset": reset_release}
+    return command_line("python3 -m lulvox.output_stage", figures, argv)
 
 
 if __name__ == "__main__":
