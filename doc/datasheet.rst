@@ -76,12 +76,14 @@ from VMID, 26 units to VDD and 18 units to VSS, so that
 
 which is the current that cancels the DAC's mean at a density of one half for
 any trip point. At tt VMID lies within 3 mV of Vt. At sf and fs, where N and P
-move apart, VMID moves 20 to 25 mV away from Vt and the density stays centred.
+move apart, VMID moves 17 to 23 mV away from Vt and the density stays centred.
 The network draws 1.4 uA.
 
 Rz cancels the zero that the feedforward through C would put at gm / (2 pi C),
-below the clock, so OUT no longer jumps the wrong way at a DAC edge and the
-loop toggles as a first-order loop should (1010 at 0 FS, 0111 at +0.5 FS).
+below the clock, so OUT no longer jumps the wrong way at a DAC edge. At
++-0.5 FS the loop then gives the 0111 and 1000 patterns of a first-order loop
+at every corner but slow, and at 0 FS 75 to 128 rising edges in 256 clocks at tt, sf,
+fs and fast, against 128 for 1010. The slow corner still runs in pairs.
 Rz is 18.2 kohm, near 1/gm at slow and above it at tt and fast, where the
 small residual step goes the right way.
 
@@ -153,8 +155,8 @@ lulvox (top)        lulvox_core, sg13g2_and2_1 run gate, lulvox_nog,
 =========
 
 lulvox_core is drawn by ``scripts/draw_core.py`` (``make layout``) from the
-kit's PCells and the kit's flip-flop layout (``make layout``, and
-``make layout-plot`` for the picture below). The cell is 130.3 um by 172.3 um
+kit's PCells and the kit's flip-flop layout, and ``make layout-plot`` writes
+the picture below. The cell is 130.3 um by 172.3 um
 (22456 um2).
 
 * The integrator (6 + 6), replica (3 + 3) and comparator first-stage (2 + 2)
@@ -172,15 +174,15 @@ kit's PCells and the kit's flip-flop layout (``make layout``, and
   under the VDD rail. The rails are 1.6 um Metal1 with 1.2 um Metal3 risers.
 
 The table below gives the sign-off of the drawn core, from
-``signoff run signoff/lulvox_core.toml`` of 2026-12-23.
+``signoff run signoff/lulvox_core.toml`` in the CI run of 2026-12-23.
 
 ==================================  ==========================================
 Check                               Result
 ==================================  ==========================================
 DRC (kit KLayout deck)              no violation
 LVS (Magic and Netgen)              match, devices, ports and port order
-PEX (capacitance only)              1395 fF of wiring, 919 fF of it on VSS
-Quiescent current, tt, extracted    17.7 uA, limit 30 uA
+PEX (capacitance only)              1402 fF of wiring
+Quiescent current, tt, extracted    17.9 uA, limit 30 uA
 Planted layout slip                 caught by LVS
 ==================================  ==========================================
 
@@ -198,13 +200,25 @@ netlist.
 6.1 Sign-off rows
 -----------------
 
-The table below gives the worst value of each row at each corner, from the
-sign-off run named under it. The corners are tt (1.1 V, 27 C), slow (ss,
-0.95 V, -20 C, wcs passives), fast (ff, 1.3 V, 85 C, bcs passives), and sf
-and fs (1.1 V, 27 C, typical passives). The density error is counted over 256
-clocks, so it moves in steps of 1/256.
+The table below gives the worst value of each row at each corner, from
+``signoff run signoff/lulvox.toml`` in the CI run of 2026-12-23 on a fresh
+clone. The corners are tt (1.1 V, 27 C), slow (ss, 0.95 V, -20 C, wcs
+passives), fast (ff, 1.3 V, 85 C, bcs passives), and sf and fs (1.1 V, 27 C,
+typical passives). The last column gives the netlists that each row's runs
+simulated. The density error is counted over 256 clocks, so it moves in steps
+of 1/256. Rows with no value stand in ``signoff/pending``.
 
 .. include:: results.rst
+
+The density runs printed 33 to 128 rising edges in the window (64 at -0.5 FS
+and 75 at 0 FS at tt), and the 8 mismatch samples at 0 FS read -0.0039 to 0.
+The planted Rin fault (11 units, drawn and netlisted alike) moved the density
+error at tt to +0.0234 at -0.5 FS and -0.0234 at +0.5 FS, one count past the
+limit at both inputs, and the density_typical row caught it.
+
+.. image:: plots/density_error.png
+
+.. image:: plots/integrator_transfer.png
 
 6.2 Density budget
 ------------------
@@ -374,3 +388,6 @@ The following was not run or not built. Each item stands in
   capacitor fitted;
 * the production trim procedure and its code row;
 * the integrator fault, which needs the model, and the sequencer fault.
+
+The CI run of 2026-12-23 took 34 minutes on 8 cores, over the 30 minutes
+aimed at. The whole-circuit transients on the extracted core take most of it.

@@ -134,7 +134,10 @@ in 256 clocks at +0.5 FS). One rppd unit (18.2 kohm) in series with C, near
 then gave 114 to 125 rising edges at 0 FS at tt, sf, fs and fast, and 61 to
 65 at +-0.5 FS, close to the 128 and 64 of a first-order loop. The slow corner
 still runs in pairs at 0 FS (63 edges), because there 1/gm is nearest the
-resistor and INT swings least.
+resistor and INT swings least. With the DAC's speed-up capacitor (note 1.11)
+and the extracted core, the CI run of 2026-12-23 gave 60 to 66 edges at
++-0.5 FS except at slow (33 to 60), and 75 (tt), 100 (sf), 128 (fs), 125
+(fast) and 56 (slow) at 0 FS.
 
 1.11 DAC high side settles slowly
 ---------------------------------

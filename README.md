@@ -38,35 +38,46 @@ the design failures met so far are in
 
 ## Results
 
-The table below gives the worst value of each locked and project row at each corner, from the
-schematic (every block as transistors, with junction areas and estimated wire loads), as made by
-`signoff run signoff/lulvox.toml` in the CI run of 2026-12-22 and written out by
-`scripts/results_table.py`.
-No figure comes from an extracted layout or from the model yet: the core is not drawn and the
-model is not built. Rows marked not measured stand in `signoff/pending`. The sign-off run ends
-in SIGNOFF OPEN, because those rows are open.
+The table below gives the worst value of each locked and project row at each corner, as made by
+`bash .ci/run` in a fresh clone on 2026-12-23 (`signoff run` of both configurations) and written
+out by `scripts/results_table.py`. The last column says which netlists the row's runs simulated.
+The modulator core is its extracted layout (capacitance only) wherever a bench instantiates it.
+The output stage and run gate stay schematic, and the stability rows come from the schematic,
+because that bench must open loops that close inside the drawn cell. No figure comes from the
+model, which is not built yet. Rows marked not measured stand in `signoff/pending`, so the
+sign-off of signoff/lulvox.toml ends in SIGNOFF OPEN. The drawn core's own configuration,
+signoff/lulvox_core.toml, ends in SIGNOFF PASS with zero DRC errors, an LVS match and its
+extracted netlist.
 
-| Row | Limit | Unit | tt | slow | fast | From |
-|---|---|---|---|---|---|---|
-| density_typical | >= -0.02 and <= 0.02 |  | 0.003906 |  |  | schematic |
-| density | >= -0.02 and <= 0.02 |  | 0.003906 | 0.01172 | -0.007812 | schematic |
-| density_mismatch | >= -0.02 and <= 0.02 |  | 0.007812 |  |  | schematic |
-| efficiency | >= 80 | % | 95.64 | 95.85 | 95.82 | schematic |
-| efficiency_typical (stretch) | >= 90 | % | 95.64 |  |  | schematic |
-| integrator_gain | >= 30 | dB | 37.59 | 38.29 | 36.59 | schematic |
-| core_current | <= 30 | uA | 15.54 |  |  | schematic |
-| integrator_phase_margin | >= 45 | deg | 102.1 | 109 | 100.7 | schematic |
-| replica_phase_margin | >= 45 | deg | 87.91 | 88.9 | 87.56 | schematic |
-| replica_startup | <= 10 | us | 0 | 0 | 0 | schematic |
-| sndr | >= 50 | dB |  |  |  | not measured |
-| sndr_stretch (stretch) | >= 60 | dB |  |  |  | not measured |
-| model_agreement | >= -0.01 and <= 0.01 |  |  |  |  | not measured |
-| logic_bench | <= 0 |  |  |  |  | not measured |
-| logic_setup_slack | >= 0 | ns |  |  |  | not measured |
-| logic_hold_slack | >= 0 | ns |  |  |  | not measured |
-| logic_violations | <= 0 |  |  |  |  | not measured |
-| leg_gap_a | >= 0 | ps |  |  | 193.2 | schematic |
-| leg_gap_b | >= 0 | ps |  |  | 192.8 | schematic |
+| Row | Limit | Unit | tt | slow | fast | sf | fs | From |
+|---|---|---|---|---|---|---|---|---|
+| density_typical | >= -0.02 and <= 0.02 |  | -0.003906 |  |  |  |  | lulvox_core extracted, output stage schematic |
+| density | >= -0.02 and <= 0.02 |  | -0.003906 | 0.007812 | -0.007812 | -0.007812 | 0.003906 | lulvox_core extracted, output stage schematic |
+| density_mismatch | >= -0.02 and <= 0.02 |  | -0.003906 |  |  |  |  | lulvox_core extracted, output stage schematic |
+| efficiency | >= 80 | % | 93.64 | 92.42 | 95.51 | 93.86 | 94.46 | lulvox_core extracted, output stage schematic |
+| efficiency_typical (stretch) | >= 90 | % | 93.64 |  |  |  |  | lulvox_core extracted, output stage schematic |
+| integrator_gain | >= 30 | dB | 37.61 | 38.29 | 36.64 | 37.79 | 37.42 | lulvox_core extracted |
+| core_current | <= 30 | uA | 17.51 |  |  |  |  | lulvox_core extracted, output stage schematic |
+| integrator_phase_margin | >= 45 | deg | 76.4 | 86.67 | 74.47 | 76.72 | 75.91 | schematic |
+| replica_phase_margin | >= 45 | deg | 67.16 | 82.5 | 61.53 | 66.88 | 67.38 | schematic |
+| replica_startup | <= 10 | us | 0 | 0.2969 | 0 | 0 | 0 | lulvox_core extracted |
+| sndr | >= 50 | dB |  |  |  |  |  | not measured |
+| sndr_stretch (stretch) | >= 60 | dB |  |  |  |  |  | not measured |
+| model_agreement | >= -0.01 and <= 0.01 |  |  |  |  |  |  | not measured |
+| logic_bench | <= 0 |  |  |  |  |  |  | not measured |
+| logic_setup_slack | >= 0 | ns |  |  |  |  |  | not measured |
+| logic_hold_slack | >= 0 | ns |  |  |  |  |  | not measured |
+| logic_violations | <= 0 |  |  |  |  |  |  | not measured |
+| leg_gap_a | >= 0 | ps |  |  | 193.2 |  |  | schematic |
+| leg_gap_b | >= 0 | ps |  |  | 192.8 |  |  | schematic |
+| reset_off_clocks | <= 2 | clocks | 0.01198 | 0.02301 | 0.007292 | 0.01199 | 0.01204 | lulvox_core extracted, output stage schematic |
+| reset_load_ua | <= 10 | uA | 0.00845 | 0.005458 | 0.0005177 | 0.000967 | 0.009558 | lulvox_core extracted, output stage schematic |
+| core_quiescent | <= 30 | uA | 17.88 |  |  |  |  | lulvox_core extracted |
+
+The Rin fault (11 units, drawn and netlisted alike) was caught by the density_typical row
+(+0.0234 and -0.0234 at -0.5 and +0.5 FS, tt), and the layout slip by LVS. That CI run took
+34 minutes on 8 cores, over the 30 minutes aimed at. Each whole-circuit transient on the
+extracted core takes 4 to 8 minutes under full load, and there are about 40 of them.
 
 ## Use
 
@@ -85,8 +96,10 @@ of the supply, temperature and process ranges (about an hour), and writes
 doc/crossings.csv.
 `make trim-sweep` runs the block-level dead-time sweep at typical, and
 `make plots` writes the datasheet plots in doc/plots from the last sign-off
-run and the sweep (it needs matplotlib). The plots in the repository were
-written this way from the runs of 2026-12-22.
+run and the sweep (it needs matplotlib). The density and integrator plots were
+written this way from the CI run of 2026-12-23, the trim sweep from the sweep
+of 2026-12-22 (the output stage has not changed since), and the layout picture
+by `make layout-plot`.
 
 ## Tools
 
