@@ -66,6 +66,19 @@ IZREP  0         gate_rep   dc 0 ac 0
 VZINT  gate_int  x_copy     dc 0 ac 0
 IZINT  0         gate_int   dc 0 ac 0
 
+* ---------------------------------------------------------------- wire loads
+* The blocks carry no wire estimates of their own, because the drawn core's
+* extraction gives them. These are the wire capacitances of its extracted
+* netlist on the loop nodes, on the originals and on the copies alike.
+CWX     xint.x     0  69f
+CWXC    x_copy     0  69f
+CWOUT   out        0  74f
+CWOUTC  out_copy   0  74f
+CWGATE  xrep.gate  0  65f
+CWGATEC net_rep    0  65f
+CWVMID  vmid       0  62f
+CWVMIDC vmid_copy  0  62f
+
 * ---------------------------------------------------------------- DC hold
 * Open above a few Hz, so the integrator loop is the inverter and C alone
 LHOLD   out       xint.x  1G

@@ -190,8 +190,9 @@ Planted layout slip                 caught by LVS
 
 The stability bench must open the integrator and replica loops, which close
 inside the drawn cell, so it builds both blocks from their own inner
-subcircuits with a probe at each inverter gate. Its rows therefore come from
-the schematic. Every other row that involves the core simulates the extracted
+subcircuits with a probe at each inverter gate, and adds the extracted wire
+capacitance of the loop nodes (X 69 fF, OUT 74 fF, GATE 65 fF, VMID 62 fF).
+Its rows therefore come from the schematic. Every other row that involves the core simulates the extracted
 netlist.
 
 6. Characteristics

@@ -165,6 +165,7 @@ not built yet.
        ohm, N 11.7 ohm, bound 95.25 %). The leak line now takes the whole
        INT excursion. The gain and start-up benches drive lulvox_core, whose
        comparator loads OUT, and the stability bench loads OUT with a
-       lulvox_comparator.
+       lulvox_comparator and the loop nodes with their extracted wire
+       capacitance.
      - bridge_ron bench at every corner; integrator_gain, stability and
        startup rows.
