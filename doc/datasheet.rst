@@ -337,7 +337,9 @@ fs            1.3    85    37.09   73.5/63.5  0         0.42    241/243        4
 ============  =====  ====  ======  =========  ========  ======  =============  =============  ======
 
 Every figure meets its row. The replica's phase margin is lowest at 1.3 V and
--20 C (54 deg), where its gm is highest. The whole-circuit efficiency at the
+-20 C (54 deg), where its gm is highest. The stability figures were taken
+before that bench gained the extracted wire loads of its loop nodes, which
+lowered the replica's margin by 0.6 to 0.8 deg at tt and fast. The whole-circuit efficiency at the
 slow corner with the committed code 15 was 93.13 % in the same set of runs.
 
 The density error at each crossing is given in the next table, with the count
