@@ -202,8 +202,8 @@ netlist.
 -----------------
 
 The table below gives the worst value of each row at each corner, from
-``signoff run signoff/lulvox.toml`` in the CI run of 2026-12-23 on a fresh
-clone. The corners are tt (1.1 V, 27 C), slow (ss, 0.95 V, -20 C, wcs
+``signoff run signoff/lulvox.toml`` in the final CI run of 2026-12-23 on a
+fresh clone. The corners are tt (1.1 V, 27 C), slow (ss, 0.95 V, -20 C, wcs
 passives), fast (ff, 1.3 V, 85 C, bcs passives), and sf and fs (1.1 V, 27 C,
 typical passives). The last column gives the netlists that each row's runs
 simulated. The density error is counted over 256 clocks, so it moves in steps
@@ -392,5 +392,5 @@ The following was not run or not built. Each item stands in
 * the production trim procedure and its code row;
 * the integrator fault, which needs the model, and the sequencer fault.
 
-The CI run of 2026-12-23 took 34 minutes on 8 cores, over the 30 minutes
+The final CI run of 2026-12-23 took 35 minutes on 8 cores, over the 30 minutes
 aimed at. The whole-circuit transients on the extracted core take most of it.

@@ -39,7 +39,7 @@ the design failures met so far are in
 ## Results
 
 The table below gives the worst value of each locked and project row at each corner, as made by
-`bash .ci/run` in a fresh clone on 2026-12-23 (`signoff run` of both configurations) and written
+the final `bash .ci/run` in a fresh clone on 2026-12-23 (`signoff run` of both configurations) and written
 out by `scripts/results_table.py`. The last column says which netlists the row's runs simulated.
 The modulator core is its extracted layout (capacitance only) wherever a bench instantiates it.
 The output stage and run gate stay schematic, and the stability rows come from the schematic,
@@ -58,8 +58,8 @@ extracted netlist.
 | efficiency_typical (stretch) | >= 90 | % | 93.64 |  |  |  |  | lulvox_core extracted, output stage schematic |
 | integrator_gain | >= 30 | dB | 37.61 | 38.29 | 36.64 | 37.79 | 37.42 | lulvox_core extracted |
 | core_current | <= 30 | uA | 17.51 |  |  |  |  | lulvox_core extracted, output stage schematic |
-| integrator_phase_margin | >= 45 | deg | 76.4 | 86.67 | 74.47 | 76.72 | 75.91 | schematic |
-| replica_phase_margin | >= 45 | deg | 67.16 | 82.5 | 61.53 | 66.88 | 67.38 | schematic |
+| integrator_phase_margin | >= 45 | deg | 76.87 | 87.45 | 74.76 | 77.16 | 76.43 | schematic |
+| replica_phase_margin | >= 45 | deg | 66.39 | 81.7 | 60.91 | 66.12 | 66.6 | schematic |
 | replica_startup | <= 10 | us | 0 | 0.2969 | 0 | 0 | 0 | lulvox_core extracted |
 | sndr | >= 50 | dB |  |  |  |  |  | not measured |
 | sndr_stretch (stretch) | >= 60 | dB |  |  |  |  |  | not measured |
@@ -76,7 +76,7 @@ extracted netlist.
 
 The Rin fault (11 units, drawn and netlisted alike) was caught by the density_typical row
 (+0.0234 and -0.0234 at -0.5 and +0.5 FS, tt), and the layout slip by LVS. That CI run took
-34 minutes on 8 cores, over the 30 minutes aimed at. Each whole-circuit transient on the
+35 minutes on 8 cores, over the 30 minutes aimed at. Each whole-circuit transient on the
 extracted core takes 4 to 8 minutes under full load, and there are about 40 of them.
 
 ## Use
