@@ -7,6 +7,7 @@ Lulvox core quiescent current
 VDD   vdd   0     {vdd}
 VIN   inp   0     dc 0.5
 RS    inp   in    1k
+VXFS  xfsn  0     0
 VCLK  clks  0     pulse(0 {vdd} 50n 0.5n 0.5n 49.5n 100n)
 RCLK  clks  clk   200
 VRST  rsts  0     pwl(0 0 30n 0 31n {vdd})
@@ -19,11 +20,11 @@ CQB   qb    0     20f
 
 .control
 set num_threads=1
+.endc
 
-* ---------------------------------------------------------------- input at VMID
-op
-let vmid_op = v(vmid)
-alter vin dc = vmid_op
+.include benches/input_level.inc
+
+.control
 
 * ---------------------------------------------------------------- clocks 50 to 149
 tran 1n 15.1u 0 1n

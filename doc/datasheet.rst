@@ -182,9 +182,14 @@ Check                               Result
 DRC (kit KLayout deck)              no violation
 LVS (Magic and Netgen)              match, devices, ports and port order
 PEX (capacitance only)              1402 fF of wiring
-Quiescent current, tt, extracted    17.9 uA, limit 30 uA
+Quiescent current, tt, extracted    17.5 uA, limit 30 uA (see below)
 Planted layout slip                 caught by LVS
 ==================================  ==========================================
+
+The quiescent current is from ``signoff sim signoff/lulvox_core.toml
+core_quiescent`` after the CI run, once its bench took the input level from the
+same operating points as the other benches. The CI run gave 17.9 uA with VMID
+read while VIN sat at 0.5 V.
 
 .. image:: plots/core_layout.png
 

@@ -72,7 +72,11 @@ extracted netlist.
 | leg_gap_b | >= 0 | ps |  |  | 192.8 |  |  | schematic |
 | reset_off_clocks | <= 2 | clocks | 0.01198 | 0.02301 | 0.007292 | 0.01199 | 0.01204 | lulvox_core extracted, output stage schematic |
 | reset_load_ua | <= 10 | uA | 0.00845 | 0.005458 | 0.0005177 | 0.000967 | 0.009558 | lulvox_core extracted, output stage schematic |
-| core_quiescent | <= 30 | uA | 17.88 |  |  |  |  | lulvox_core extracted |
+| core_quiescent | <= 30 | uA | 17.49 |  |  |  |  | lulvox_core extracted |
+
+The core_quiescent figure is from `signoff sim signoff/lulvox_core.toml core_quiescent` after
+that run, once its bench took the input level from benches/input_level.inc like the others (17.88 uA
+in the CI run, with VMID read while VIN sat at 0.5 V).
 
 The Rin fault (11 units, drawn and netlisted alike) was caught by the density_typical row
 (+0.0234 and -0.0234 at -0.5 and +0.5 FS, tt), and the layout slip by LVS. That CI run took
