@@ -187,6 +187,14 @@ v(xdut.xint_x), and the gain measurement found no X column on the drawn
 core. The measurement now takes exactly one of the two names and fails on
 none or both.
 
+1.15 Operating-point vectors do not survive the next point
+-----------------------------------------------------------
+
+The first shared input-level block kept the rest level of VMID in a vector
+and read it after the next operating point, which had replaced the plot, so
+every whole-circuit bench stopped with "vector is not available". The rest
+level now rides in a control variable, and VIN is read back from its source.
+
 2. Output stage
 ===============
 
