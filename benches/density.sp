@@ -3,7 +3,10 @@ Lulvox bitstream density at a DC input
 * density.sp        Whole-circuit bitstream density against the ideal
 * ----------------------------------------------------------------------------
 
-.param xfs=0 run_at=10n
+* EN stays low, so the output stage is idle while the loop runs. The bridge
+* sits outside the loop on its own supply, and idle it takes a third off
+* the run time.
+.param xfs=0 run_at=1
 .include benches/lulvox_bench.inc
 
 .control

@@ -248,3 +248,34 @@ emits longer runs (32 rising edges in 256 clocks at tt, 21 at slow, against
 hard-switched edges lose less. The block-level figure is kept in the datasheet
 as the bound for a busier bitstream.
 
+
+3. Verification runs
+====================
+
+3.1 Whole-circuit runs set the CI time
+--------------------------------------
+
+CI took 31 to 35 minutes on 8 cores with about 40 whole-circuit transients on
+the extracted core. One 289-clock density run at tt took 5.2 minutes on one
+core with the bridge switching, 3.4 minutes with EN held low, 3.3 minutes with
+the core and the latch alone, and 2.1 minutes with the core alone (runs of
+2026-12-23 on an idle machine, ngspice's own timing). The latch's 52 devices
+cost about as much as the bridge's switching, and every device is evaluated
+at every time point whether it switches or not. With EN low the integrator
+output moved by less than 0.2 mV against the switching bridge and the count of
+ones was the same (tt, +0.5 FS), because the bridge has its own supply and
+feeds nothing back into the loop.
+
+Fix: the density bench holds EN low. The efficiency, reset and core current
+benches still run the bridge, and the efficiency and reset rows cover the
+whole circuit at every corner.
+
+3.2 Looser tolerances stop the flip-flop
+----------------------------------------
+
+With reltol 1e-3, or with trtol 7 at reltol 1e-4, the core alone ran 2.0 to
+2.3 times faster, but after 50 to 80 clocks the flip-flop stopped toggling and
+Q stayed high, which read 215 to 220 ones in 256 clocks at +0.5 FS against 192.
+The trapezoidal method at reltol 1e-4 kept every bit and moved INT by under
+0.1 mV, but saved only 11 %. The options of the sign-off configuration stay
+at gear, reltol 1e-4 and trtol 1.
