@@ -1,0 +1,216 @@
+# ----------------------------------------------------------------------------
+# trim_search.py    Trim search bench: every code, tester log, pick
+# ----------------------------------------------------------------------------
+"""Command bench trim_search. Simulates the output stage at every TRIM code
+from benches/trim_search.sp at the corner that signoff gives, writes the
+tester's log into the run folder and runs the trim procedure on it. Run as
+``python3 -m lulvox.trim_search`` from the project's root."""
+
+import csv
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import zlib
+from pathlib import Path
+
+import numpy as np
+
+from lulvox import trim
+from lulvox.measure import PERIOD_S, MeasureError, column, read_table, stage_figures, window_mean
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ---------------------------------------------------------------- bench settings
+DECK            = ROOT / "benches/trim_search.sp"
+COMMITTED       = ROOT / "benches/lulvox_bench.inc"
+SPICEINIT       = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+WINDOW_START    = 200     # clocks after RUN
+WINDOW_CLOCKS   = 40      # ten 0111 patterns
+DENSITY         = 0.75
+INPUT_FS        = 0.5
+RESOLUTION_UA   = 0.01
+SAMPLE_S        = 50e-9   # Q is read half a period after each rising clock edge
+MIN_SUPPLY_V    = 0.5
+SPICE_FAILURES  = ("timestep too small", "simulation(s) aborted", "error:", "singular matrix")
+
+
+class SearchError(Exception):
+    """The search cannot give a pick."""
+
+
+# ---------------------------------------------------------------- committed code
+def committed_code(path=COMMITTED):
+    """The .param code line of the efficiency bench's include."""
+    path = Path(path)
+    if not path.is_file():
+        raise SearchError(f"{path}: no such file, so the committed code is unknown")
+    found = re.findall(r"^\s*\.param\s+code\s*=\s*(\S+)\s*$", path.read_text(), re.M | re.I)
+    if len(found) != 1:
+        raise SearchError(f"{path}: expected one .param code line, found {len(found)}")
+    if not re.fullmatch(r"[0-9]+", found[0]) or int(found[0]) not in trim.CODES:
+        raise SearchError(f"{path}: committed code {found[0]!r} is not a code of 0 to 15")
+    return int(found[0])
+
+
+# ---------------------------------------------------------------- one code's record
+def rising_edge(time, values, level):
+    above = np.nonzero(values > level)[0]
+    if len(above) == 0 or above[0] == 0:
+        raise MeasureError(f"RUN never rises through {level:g} V")
+    i = above[0]
+    return float(time[i - 1] + (level - values[i - 1]) * (time[i] - time[i - 1]) / (values[i] - values[i - 1]))
+
+
+def window_bits(time, q, high, start, count):
+    """Q half a period after each rising clock edge inside the window."""
+    first_edge = np.ceil(start / PERIOD_S - 1e-9) * PERIOD_S
+    instants = first_edge + PERIOD_S * np.arange(count) + SAMPLE_S
+    if instants[-1] > time[-1]:
+        raise MeasureError("the record ends before the last clock of the window")
+    levels = np.interp(instants, time, q)
+    if np.any(np.abs(levels - high / 2) < 0.1 * high):
+        raise MeasureError("Q is between the rails at a sampling instant")
+    return (levels > high / 2).astype(int)
+
+
+def signature(bits):
+    """CRC-32 of the window's bits, first bit first, as 8 hex digits."""
+    return f"{zlib.crc32(''.join(str(bit) for bit in bits).encode()):08x}"
+
+
+def code_reading(table, start_clock=WINDOW_START, count=WINDOW_CLOCKS):
+    """Window, bitstream and supply figures of one code's record."""
+    time = column(table, "time")
+    vddo = column(table, "v(vddo)")
+    supply = float(np.median(vddo))
+    if supply < MIN_SUPPLY_V:
+        raise MeasureError("no VDDO supply")
+
+    run_at = rising_edge(time, column(table, "v(run)"), supply / 2)
+    start = run_at + PERIOD_S * start_clock
+    stop = start + PERIOD_S * count
+    bits = window_bits(time, column(table, "v(q)"), supply, start, count)
+    load = window_mean(time, column(table, "i(vsense)"), start, stop)
+    figures = stage_figures(time, vddo, column(table, "i(vddo)"), load, start, stop)
+    return {
+        "start": start_clock,
+        "clocks": count,
+        "ones": int(bits.sum()),
+        "signature": signature(bits),
+        "vddo_v": window_mean(time, vddo, start, stop),
+        **figures,
+    }
+
+
+# ---------------------------------------------------------------- tester log
+def log_text(readings, vdd, input_fs=INPUT_FS, resolution=RESOLUTION_UA):
+    """The tester's log: the header, then one line a code at the resolution."""
+    digits = max(0, -int(np.floor(np.log10(resolution) + 1e-9)))
+    lines = [f"{trim.HEADER_WORD} vdd_v={vdd:.3f} input_fs={input_fs:.3f} resolution_ua={resolution:g}"]
+    for code, reading in sorted(readings.items()):
+        lines.append(f"code={code} start={reading['start']} clocks={reading['clocks']} ones={reading['ones']} "
+                     f"signature={reading['signature']} iddo_ua={reading['iddo_ua']:.{digits}f}")
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------- simulation
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "PDK_ROOT")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SearchError(f"{', '.join(missing)} not set")
+    spiceinit = Path(os.environ["PDK_ROOT"]) / SPICEINIT
+    if not spiceinit.is_file():
+        raise SearchError(f"{spiceinit}: no such file")
+    return Path(os.environ["SIGNOFF_DIR"]), spiceinit
+
+
+def write_deck(folder, code, header, netlist):
+    title, *body = DECK.read_text().split("\n")
+    lines = [title, f'.include "{header}"', f'.include "{netlist}"', f".param code = {code}", *body]
+    (folder / "trim_search.sp").write_text("\n".join(lines))
+
+
+def simulate(folder, spiceinit):
+    """One ngspice run in its own folder. Any ngspice failure is fatal."""
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "trim_search.sp"], cwd=folder, env=env,
+                                stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "run.log").read_text().lower()
+    if result.returncode != 0:
+        raise SearchError(f"{folder.name}: ngspice exited with {result.returncode}")
+    failed = [failure for failure in SPICE_FAILURES if failure in text]
+    if failed:
+        raise SearchError(f"{folder.name}: ngspice reports {failed[0]!r}")
+    return read_table(folder / "trim.data")
+
+
+def search():
+    committed = committed_code()
+    run_folder, spiceinit = environment()
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+
+    readings = {}
+    for code in trim.CODES:
+        folder = run_folder / f"code_{code:02d}"
+        folder.mkdir(exist_ok=True)
+        write_deck(folder, code, header, netlist)
+        try:
+            readings[code] = code_reading(simulate(folder, spiceinit))
+        except MeasureError as error:
+            raise SearchError(f"code {code}: {error}") from None
+        if readings[code]["ones"] != round(DENSITY * WINDOW_CLOCKS):
+            raise SearchError(f"code {code}: {readings[code]['ones']} ones in {WINDOW_CLOCKS} clocks, "
+                              f"the 0111 pattern gives {round(DENSITY * WINDOW_CLOCKS)}")
+    return committed, run_folder, readings
+
+
+def write_table(path, readings, pick):
+    names = ["code", "iddo_ua", "eff_pct", "iload_ma", "vddo_v", "ones", "signature", "picked"]
+    with open(path, "w", newline="") as file:
+        writer = csv.writer(file)
+        writer.writerow(names)
+        for code, reading in sorted(readings.items()):
+            writer.writerow([code, f"{reading['iddo_ua']:.4f}", f"{reading['eff_pct']:.4f}",
+                             f"{reading['iload_ma']:.5f}", f"{reading['vddo_v']:.4f}", reading["ones"],
+                             reading["signature"], int(code == pick)])
+
+
+# ---------------------------------------------------------------- command line
+def main():
+    try:
+        committed, run_folder, readings = search()
+    except SearchError as error:
+        print(f"error: {error}")
+        return 1
+
+    for code, reading in sorted(readings.items()):
+        print(f"iddo_ua_code_{code} = {reading['iddo_ua']:.6g}")
+        print(f"eff_pct_code_{code} = {reading['eff_pct']:.6g}")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"16 codes took {cpu.ru_utime + cpu.ru_stime:.0f} s of ngspice CPU time")
+
+    log = run_folder / "trim.log"
+    log.write_text(log_text(readings, float(os.environ["SIGNOFF_VDD"])))
+    procedure = subprocess.run([sys.executable, "-m", "lulvox.trim", str(log)], cwd=ROOT,
+                               capture_output=True, text=True)
+    answer = re.fullmatch(r"pick = ([0-9]+)\n", procedure.stdout)
+    if procedure.returncode != 0 or not answer:
+        write_table(run_folder / "trim.csv", readings, None)
+        print(f"the trim procedure refused {log.name}: {procedure.stdout.strip() or procedure.stderr.strip()}")
+        return 1
+
+    pick = int(answer[1])
+    write_table(run_folder / "trim.csv", readings, pick)
+    print(f"pick = {pick}")
+    print(f"pick_offset = {pick - committed}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
