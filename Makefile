@@ -33,9 +33,10 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # ---------------------------------------------------------------- datasheet plots
-# Block-level trim sweep at typical, every code from the same reset and bitstream
+# Trim search at tt, slow, fast, sf and fs, two corners at once (about 20
+# minutes). Writes doc/trim_sweep.csv and, with matplotlib, its plot.
 trim-sweep:
-	$(SIM) output_stage --corner tt --at code=0,1,2,3,5,7,9,11,13,15 -j 5
+	$(PYTHON) scripts/trim_sweep.py
 
 # Needs matplotlib, a make signoff run and a trim sweep
 plots:

@@ -9,9 +9,11 @@ Lulvox trim search, output stage at one code
 .param run_at = 1.05u
 .param stop   = 25.1u
 
-* Trapezoidal integration at reltol 5e-4, as in the output_stage bench.
-* Gear at this reltol stopped with "timestep too small" at the slow corner.
-.options method=trap reltol=5e-4
+* Trapezoidal integration at reltol 5e-4, as in the output_stage bench,
+* whose gear runs stopped with "timestep too small" at the slow corner. The
+* default trtol of 7 replaces the header's 1 to halve the run time (28 s a
+* code at tt), and it moved the mean VDDO current by 0.03 uA at codes 0 and 15.
+.options method=trap reltol=5e-4 trtol=7
 
 * ---------------------------------------------------------------- supplies
 vdd       vdd       0         {vdd}
