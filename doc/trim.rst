@@ -12,7 +12,7 @@ Lulvox dead-time trim
 The dead time of the bridge is set by the 4-bit binary cap_cmim bank of
 lulvox_nog, coded on TRIM3..TRIM0. Code 0 is the shortest dead time. Each die
 is trimmed once on the tester at 1.1 V with a DC input of +0.5 FS, and the
-code is strapped or fused onto the TRIM pins.
+picked code is then held on the TRIM pins.
 
 For every code from 0 to 15 the tester asserts RESET_B, sets the code, releases
 reset, raises EN and waits at least 200 clocks, because the receiver's time
@@ -33,11 +33,11 @@ so the lower code wins (the shorter dead time).
 At +0.5 FS the coil current never reverses, so every rising edge of an output
 is hard-switched, and the bridge is outside the loop. Each added ns of dead
 time delays the hard-switched edge, lowers the mean load voltage and with it
-the mean VDDO current, so the current falls at every step of the code. The
+the mean VDDO current, so the current falls as the code rises. The
 minimum-current rule therefore picks the top code, code 15, at every corner
 (section 5). The efficiency falls with the code too, because the extra dead
 time is spent in diode conduction, so code 15 is the code of least efficiency
-at +0.5 FS. The cost is 0.14 points at tt (section 4), and the efficiency
+at +0.5 FS. The cost is 0.14 points at tt (section 5), and the efficiency
 rows are met at code 15.
 
 2. Tester's log
@@ -49,13 +49,13 @@ reading of one code. Each line is a list of ``name=value`` words separated by
 spaces, in any order, and every name must be present exactly once. The header
 line starts with the word ``lulvox-trim`` and holds the fields below.
 
-=============  ============  ======================================  ==========
+=============  ============  ======================================  ============
 Field          Type          Meaning                                 Required
-=============  ============  ======================================  ==========
+=============  ============  ======================================  ============
 vdd_v          number        Supply of VDD, VDDO and VDDD (V)        1.1 +- 0.01
 input_fs       number        DC input above VMID, in full scale      0.5 +- 0.005
 resolution_ua  number        Step of the current readings (uA)       above 0
-=============  ============  ======================================  ==========
+=============  ============  ======================================  ============
 
 Each code line holds the fields below.
 
@@ -162,35 +162,13 @@ holds pick_offset at exactly 0 at tt. The current and efficiency at each code
 are printed as ``iddo_ua_code_N`` and ``eff_pct_code_N``, which no row judges.
 
 ``signoff sim signoff/lulvox.toml trim_search --corner tt`` picked code 15,
-the committed code, so pick_offset is 0. The 16 runs took 482 s of CPU time on
-one core (28 to 31 s a code), and the whole command took 8 minutes. The
-readings at tt are given in the next table.
-
-=====  ==============  ==========  ==============
-Code   VDDO (uA)       Load (mA)   Efficiency (%)
-=====  ==============  ==========  ==============
-0      573.95          1.1283      94.77
-1      573.74          1.1281      94.77
-2      573.57          1.1278      94.76
-3      573.38          1.1276      94.75
-4      573.20          1.1274      94.75
-5      573.02          1.1272      94.73
-6      572.84          1.1269      94.73
-7      572.66          1.1267      94.72
-8      572.48          1.1265      94.71
-9      572.30          1.1263      94.70
-10     572.12          1.1260      94.69
-11     571.94          1.1258      94.68
-12     571.77          1.1255      94.67
-13     571.57          1.1253      94.66
-14     571.39          1.1250      94.65
-15     571.24          1.1248      94.63
-=====  ==============  ==========  ==============
-
-The current falls by 0.17 to 0.20 uA at every step (2.71 uA from code 0 to
-code 15), far above the 0.01 uA resolution of the log and the 0.03 uA by
-which the solver settings of section 4.1 move a reading, so the pick is not
-decided by numerical noise.
+the committed code, so pick_offset is 0 and the trim_code row is met. The 16
+runs took 482 s of ngspice CPU time on one core (28 to 31 s a code), and the
+whole command 8 minutes. The readings at tt are those of the tt column in
+section 5, to the last digit. The current falls by 0.15 to 0.21 uA at every
+step, 2.71 uA from code 0 to code 15, which is far above the 0.01 uA
+resolution of the log and the 0.03 uA by which the solver settings of section
+4.1 moved a reading.
 
 4.1 Run time
 ------------
@@ -214,4 +192,67 @@ trap, reltol 5e-4, trtol 7 (used)      30          571.240
 5. Trim at every corner
 =======================
 
-SWEEP
+``make trim-sweep`` (``scripts/trim_sweep.py``) ran the trim search once at
+each corner with ``signoff sim signoff/lulvox.toml trim_search --corner X``,
+two corners at a time, from 06:22 to 06:48 UTC on 2026-12-23. It wrote
+``doc/trim_sweep.csv``, which names the run folder and start time of each
+corner, and the plot below. The corners are tt (1.1 V, 27 C), slow (ss,
+0.95 V, -20 C, wcs passives), fast (ff, 1.3 V, 85 C, bcs passives), and sf
+and fs (1.1 V, 27 C). Each corner took 489 to 562 s of ngspice CPU time,
+the slow corner the longest. The mean VDDO current (uA) and the efficiency
+(%) at each code are given in the next table.
+
+=====  =======  =====  =======  =====  =======  =====  =======  =====  =======  =====
+Code   tt uA    %      slow uA  %      fast uA  %      sf uA    %      fs uA    %
+=====  =======  =====  =======  =====  =======  =====  =======  =====  =======  =====
+0      573.95   94.77  482.08   93.03  686.75   95.16  574.73   94.88  573.33   94.66
+1      573.74   94.77  481.45   92.99  686.85   95.16  574.57   94.87  573.12   94.66
+2      573.57   94.76  481.03   92.95  686.65   95.16  574.41   94.86  572.93   94.65
+3      573.38   94.75  480.51   92.91  686.60   95.16  574.24   94.86  572.72   94.64
+4      573.20   94.75  480.01   92.87  686.59   95.16  574.08   94.85  572.52   94.64
+5      573.02   94.73  479.45   92.82  686.50   95.15  573.97   94.84  572.32   94.63
+6      572.84   94.73  478.89   92.77  686.44   95.15  573.76   94.83  572.12   94.62
+7      572.66   94.72  478.40   92.73  686.39   95.14  573.60   94.82  571.91   94.61
+8      572.48   94.71  478.02   92.69  686.34   95.14  573.44   94.81  571.71   94.60
+9      572.30   94.70  477.51   92.65  686.30   95.13  573.28   94.81  571.51   94.59
+10     572.12   94.69  476.97   92.60  686.25   95.13  573.10   94.80  571.32   94.58
+11     571.94   94.68  476.47   92.55  686.21   95.12  572.95   94.78  571.11   94.56
+12     571.77   94.67  475.97   92.51  686.15   95.12  572.79   94.77  570.92   94.55
+13     571.57   94.66  475.42   92.47  686.11   95.12  572.65   94.77  570.70   94.54
+14     571.39   94.65  475.00   92.43  686.08   95.11  572.49   94.76  570.51   94.53
+15     571.24   94.63  474.43   92.38  686.01   95.11  572.33   94.74  570.30   94.52
+=====  =======  =====  =======  =====  =======  =====  =======  =====  =======  =====
+
+.. image:: plots/trim_sweep.png
+
+The outcome at each corner is summarised in the next table. The lowest code
+is the procedure's rule applied to the log of that corner. At slow and fast
+the procedure refused the log, as it must, because the supply was not 1.1 V.
+The dead time at codes 0 and 15 is that of the nog_gap bench in the
+datasheet's section on the output stage (runs of 2026-12-22), which was not
+run at sf and fs.
+
+======  ======  ==============  ============  ===========  ==================
+Corner  Supply  Dead time (ns)  Fall, code    Lowest code  Procedure
+        (V)     code 0 to 15    0 to 15 (uA)
+======  ======  ==============  ============  ===========  ==================
+tt      1.1     0.36 to 0.60    2.71          15           pick = 15
+slow    0.95    0.79 to 1.36    7.66          15           refused, 0.95 V
+fast    1.3     0.20 to 0.31    0.74          15           refused, 1.3 V
+sf      1.1                     2.39          15           pick = 15
+fs      1.1                     3.03          15           pick = 15
+======  ======  ==============  ============  ===========  ==================
+
+The minimum lies on code 15 at every corner, for the reason given in
+section 1. The current falls by 11 uA per ns of added dead time at tt, 13 uA at slow
+and 7 uA at fast, and the mean load current falls with it (1.1283 to 1.1248
+mA at tt), because the hard-switched rising edge starts later and the output
+rests on the body diode meanwhile. The efficiency is highest at code 0 at every
+corner, and code 15 costs 0.14 points at tt, 0.66 at slow and 0.06 at fast.
+At fast the bank adds only 0.11 ns, so the current falls by 0.05 uA a code,
+and the reading at code 1 is 0.10 uA above that at code 0. The cause of that
+step was not looked into. It does not move the minimum, which is 0.74 uA
+below code 0.
+
+Closing the loop around the bridge, so that the minimum of the supply current
+becomes the optimum of efficiency, is later work.
