@@ -68,8 +68,9 @@ clocks     whole number  Window length in clocks                      equal at
                                                                       every code
 ones       whole number  Count of ones of BS in the window            equal at
                                                                       every code
-signature  8 hex digits  CRC-32 of the window's bits, first bit       equal at
-                         first, each bit as the character 0 or 1      every code
+signature  8 hex digits  CRC-32 of the window's bits in lower-case   equal at
+                         hex, first bit first, each bit as the        every code
+                         character 0 or 1
 iddo_ua    number        Mean VDDO current over the window (uA)       above 0
 =========  ============  ===========================================  ============
 

@@ -65,7 +65,8 @@ def rising_edge(time, values, level):
 
 
 def window_bits(time, q, high, start, count):
-    """Q half a period after each rising clock edge inside the window."""
+    """Q half a period after each rising clock edge inside the window. The
+    deck's clock rises at whole periods from time 0."""
     first_edge = np.ceil(start / PERIOD_S - 1e-9) * PERIOD_S
     instants = first_edge + PERIOD_S * np.arange(count) + SAMPLE_S
     if instants[-1] > time[-1]:
