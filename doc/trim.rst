@@ -68,9 +68,9 @@ clocks     whole number  Window length in clocks                      equal at
                                                                       every code
 ones       whole number  Count of ones of BS in the window            equal at
                                                                       every code
-signature  8 hex digits  CRC-32 of the window's bits in lower-case   equal at
-                         hex, first bit first, each bit as the        every code
-                         character 0 or 1
+signature  8 hex digits  Lower-case CRC-32 of the window's bits,      equal at
+                         first bit first, each bit as the character   every code
+                         0 or 1
 iddo_ua    number        Mean VDDO current over the window (uA)       above 0
 =========  ============  ===========================================  ============
 
