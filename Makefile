@@ -33,7 +33,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # ---------------------------------------------------------------- datasheet plots
-# Trim search at tt, slow, fast, sf and fs, two corners at once (about 20
+# Trim search at tt, slow, fast, sf and fs, two corners at once (about 25
 # minutes). Writes doc/trim_sweep.csv and, with matplotlib, its plot.
 trim-sweep:
 	$(PYTHON) scripts/trim_sweep.py
