@@ -38,7 +38,7 @@ test:
 trim-sweep:
 	$(PYTHON) scripts/trim_sweep.py
 
-# Needs matplotlib, a make signoff run and a trim sweep
+# Needs matplotlib and a make signoff run
 plots:
 	$(PYTHON) scripts/plots.py
 

@@ -1,8 +1,8 @@
 # ----------------------------------------------------------------------------
 # plots.py    Datasheet plots from the sign-off and sweep runs
 # ----------------------------------------------------------------------------
-"""Writes the datasheet's PNG plots into doc/plots from the folders that
-`make signoff` and `make trim-sweep` leave under build/signoff."""
+"""Writes the density and integrator plots of the datasheet into doc/plots
+from the folders that `make signoff` leaves under build/signoff."""
 
 import csv
 import re
@@ -19,7 +19,6 @@ sys.path.insert(0, str(ROOT))
 from lulvox import blocks  # noqa: E402
 
 RUN = ROOT / "build/signoff/lulvox"
-SWEEP = ROOT / "build/signoff/lulvox.sim.output_stage/spec/output_stage"
 OUT = ROOT / "doc/plots"
 CORNERS = {"tt": "tab:blue", "slow": "tab:green", "fast": "tab:red", "sf": "tab:purple", "fs": "tab:orange"}
 
@@ -75,31 +74,7 @@ def integrator_transfer():
     save(fig, "integrator_transfer.png")
 
 
-# ---------------------------------------------------------------- trim sweep
-def trim_sweep():
-    codes, current, efficiency = [], [], []
-    for folder in sorted(SWEEP.glob("tt_code_*"), key=lambda path: float(path.name.split("_")[-1])):
-        figures = dict(re.findall(r"^(\w+) = (\S+)$", (folder / "post.log").read_text(), re.M))
-        if "iddo_ua" not in figures or "eff_pct" not in figures:
-            raise SystemExit(f"{folder}: no iddo_ua or eff_pct")
-        codes.append(float(folder.name.split("_")[-1]))
-        current.append(float(figures["iddo_ua"]))
-        efficiency.append(float(figures["eff_pct"]))
-    if len(codes) < 2:
-        raise SystemExit("no trim sweep found: run make trim-sweep first")
-    fig, axis = figure()
-    axis.plot(codes, current, "o-", color="tab:blue")
-    axis.set_xlabel("TRIM code")
-    axis.set_ylabel("mean VDDO current (uA)", color="tab:blue")
-    other = axis.twinx()
-    other.plot(codes, efficiency, "s--", color="tab:red")
-    other.set_ylabel("efficiency (%)", color="tab:red")
-    axis.set_title("Dead-time trim at tt, +0.5 FS")
-    save(fig, "trim_sweep.png")
-
-
 if __name__ == "__main__":
     OUT.mkdir(parents=True, exist_ok=True)
     density_error()
     integrator_transfer()
-    trim_sweep()
