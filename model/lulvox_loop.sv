@@ -339,12 +339,15 @@ module lulvox_loop (
 
     initial begin : start
         integer k;
+        // Wait one femtosecond, so the testbench has set vin before the
+        // operating point is taken
+        #0.000001;
         read_parameters();
         cached = 0;
         dac_level = 0;
         bs = 1'b0;
         noise_now = 0.0;
-        last_time = 0.0;
+        last_time = $realtime;
         last_vin = vin;
         for (k = 0; k < SIZE; k = k + 1) node[k] = 0.0;
         node[X] = vt;
@@ -356,6 +359,11 @@ module lulvox_loop (
             clamp = 1;
             settle();
         end
+        // The coupling capacitor starts where the running loop holds it, with
+        // X at the trip point, as a precharge of IN would leave it. Charged
+        // by the reset point it would take seconds of record to decay.
+        if (cc > 0)
+            node[CC] = vin - ((vmid / (rb + r_vmid) + vt / rin) / (1.0 / (rb + r_vmid) + 1.0 / rin));
         update_clamp();
         out_v = node[OUT];
         decision = (out_v < vth);

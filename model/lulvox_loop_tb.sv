@@ -37,7 +37,7 @@ module lulvox_loop_tb;
         if (!$value$plusargs("phase=%f", phase)) phase = 0.0;
         handle = $fopen(record, "w");
         if (handle == 0) $fatal(1, "lulvox_loop_tb: cannot write %s", record);
-        vin = source(0.0);
+        vin = level;
         #30 reset_b = 1'b1;
         #20 forever begin
             clk = 1'b1;
@@ -46,7 +46,8 @@ module lulvox_loop_tb;
         end
     end
 
-    // The source for the coming period is set mid-period, to its value at the next edge
+    // The source for the coming period is set mid-period, to its value at
+    // the next edge. It rests at level until the first of these.
     always @(negedge clk) vin = source($realtime + 50.0);
 
     // ------------------------------------------------------------ record

@@ -1,0 +1,71 @@
+Lulvox loop model characterisation, DC points of the core
+* ----------------------------------------------------------------------------
+* model_dc.sp    Trip point, gain, gm, network and comparator threshold
+* ----------------------------------------------------------------------------
+
+.include header.spice
+.include cells.spice
+.include model_nodes.inc
+
+* ---------------------------------------------------------------- supply and input
+VDD   vdd   0  {vdd}
+VIN   inp   0  0
+RS    inp   in    1k
+
+* ---------------------------------------------------------------- clock held low, reset asserted
+* Reset holds Q low, so the DAC drives X from VDD through its high side.
+VCLK  clks  0  0
+RCLK  clks  clk   200
+VRST  rsts  0  0
+RRST  rsts  rstb  1k
+
+* ---------------------------------------------------------------- OUT forcing
+* ROUT starts open, so OUT is free for the trip point and gain. It then
+* drops to 1 kohm, and VOUT holds OUT for gm and the comparator threshold.
+VOUT  outs  0  0
+ROUT  outs  int   1e12
+
+* ---------------------------------------------------------------- core and its load
+XDUT  in vmid clk rstb bs qb int vdd 0  lulvox_core
+CBS   bs    0  20f
+CQB   qb    0  20f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=15
+
+* ---------------------------------------------------------------- OUT free
+* X crosses the trip point with IN near ground at every corner
+dc VIN -0.4 0.3 0.5m
+wrdata model_free.data v(in) v(inp) v(int) v($node_x) v($node_dac) v(vmid)
+let above = v(int) - v($node_x)
+meas dc vin_trip when above=0
+if vin_trip < -0.4
+  echo "error: OUT never equals X"
+  quit 1
+end
+let x_at = v($node_x)
+meas dc vt_point find x_at when above=0
+
+* Vectors of one sweep are gone at the next, so the points ride in variables
+set vin_trip = $&vin_trip
+set vt_point = $&vt_point
+
+* ---------------------------------------------------------------- OUT held at the trip point
+alter ROUT = 1k
+alter VOUT dc = $vt_point
+let low = $vin_trip - 0.03
+let high = $vin_trip + 0.03
+dc VIN $&low $&high 0.5m
+wrdata model_forced.data v(in) v(inp) v(int) v(outs) v($node_x) v($node_dac) v(vmid)
+
+* ---------------------------------------------------------------- comparator threshold
+alter VIN dc = $vin_trip
+let low = $vt_point - 0.08
+let high = $vt_point + 0.08
+dc VOUT $&low $&high 0.2m
+wrdata model_threshold.data v(int) v($node_x) v($node_d) v(vdd)
+.endc
+.end

@@ -1,0 +1,44 @@
+Lulvox loop model characterisation, comparator and DAC timing of the core
+* ----------------------------------------------------------------------------
+* model_tran.sp    Comparator delay, clock-to-DAC delays and the DAC low side
+* ----------------------------------------------------------------------------
+
+.include header.spice
+.include cells.spice
+.include model_nodes.inc
+.include model_point.inc
+
+* ---------------------------------------------------------------- supply and input
+VDD   vdd   0  {vdd}
+VIN   inp   0  {vin_trip}
+RS    inp   in    1k
+
+* ---------------------------------------------------------------- clock and reset as in the whole-circuit benches
+VCLK  clks  0  pulse(0 {vdd} 50n 0.5n 0.5n 49.5n 100n)
+RCLK  clks  clk   200
+VRST  rsts  0  pwl(0 0 30n 0 31n {vdd})
+RRST  rsts  rstb  1k
+
+* ---------------------------------------------------------------- OUT ramps across the threshold
+* Below the threshold up to 120 ns, so Q rises at the 50 ns edge. Then
+* 0.55 mV/ns, the slope of one DAC step a clock, up across the threshold
+* near 193 ns and down across it near 393 ns, so Q falls at 250 ns and
+* rises again at 450 ns.
+VOUT  outs  0  pwl(0 {vth_point-0.1} 100n {vth_point-0.1} 120n {vth_point-0.04}
++                  265n {vth_point+0.04} 320n {vth_point+0.04} 465n {vth_point-0.04})
+ROUT  outs  int   1k
+
+XDUT  in vmid clk rstb bs qb int vdd 0  lulvox_core
+CBS   bs    0  20f
+CQB   qb    0  20f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+save v(clk) v(int) v(bs) v(in) v($node_x) v($node_dac) v($node_d)
+tran 0.05n 500n 0 0.05n
+wrdata model_tran.data v(clk) v(int) v(bs) v(in) v($node_x) v($node_dac) v($node_d)
+.endc
+.end
