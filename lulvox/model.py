@@ -49,7 +49,7 @@ WINDOW_COUNT = 256
 
 NAMES = ("vdd", "vmid", "r_vmid", "period", "rs", "cc", "rb", "rin", "vt", "gm", "gain", "rz",
          "c_int", "c_x", "c_out", "dac_high_v", "dac_high_r", "dac_low_v", "dac_low_r",
-         "dac_rise_s", "dac_fall_s", "vth", "cmp_delay_s", "noise_v", "seed")
+         "dac_rise_s", "dac_fall_s", "dac_tail_v", "dac_tail_s", "dac_sag_s", "vth", "cmp_up_s", "cmp_down_s", "noise_v", "seed")
 
 # Inner nets of the core as the extracted netlist names them, and as the schematic does
 NODES = {
@@ -368,26 +368,63 @@ def timing(folder, nodes, points, vdd):
             raise ModelError(f"no crossing of {level:.3g} V after {after * 1e9:.0f} ns")
         return float(found[0])
 
-    # DAC edges at the middle of their own swing, from the nominal clock edges
-    low, high = at(240e-9, v_dac), at(440e-9, v_dac)
-    middle = (low + high) / 2
-    fall = first(v_dac, middle, 450e-9, -1) - 450e-9
-    rise = first(v_dac, middle, 250e-9, 1) - 250e-9
+    # DAC low side: X drives the DAC node through Rdac into the NMOS
+    x_low, dac_low = at(240e-9, v_x), at(240e-9, v_dac)
+    dac_low_r = points["rdac"] * x_low / (x_low - dac_low)
+
+    # DAC edges. The low side is a step that carries the same charge into X
+    # as the real edge. The high side is a step at its 50% point less a
+    # shortfall that builds up as the speed-up capacitor shares its charge and
+    # decays through Rp, fitted as the difference of two exponentials.
+    through_rdac = (v_dac - v_x) / points["rdac"]
+    high = (points["dac_high_v"] - v_x) / points["dac_high_r"]
+    low = -v_x / dac_low_r
+    fall = step_time(time, through_rdac, high, low, 450e-9, 45e-9)
+    rise = first((through_rdac - low) / (high - low), 0.5, 250e-9, 1) - 250e-9
+    shortfall_charge = (step_time(time, through_rdac, low, high, 250e-9, 100e-9) - rise) * float(
+        np.mean((high - low)[(time > 250e-9) & (time < 350e-9)]))
+    tail_i, tail_s = shortfall(time, high - through_rdac, 250e-9 + rise)
+    sag_s = tail_s - shortfall_charge / tail_i
+    if not 0 < sag_s < tail_s:
+        raise ModelError(f"the DAC high side's shortfall does not fit two exponentials ({sag_s:.3g} s)")
 
     # Comparator delay from OUT crossing the threshold to D crossing half the
     # supply, less the clock pin's own delay, since the flip-flop samples D there
     up = first(d, vdd / 2, first(out, points["vth"], 120e-9, 1), -1) - first(out, points["vth"], 120e-9, 1)
     down = first(d, vdd / 2, first(out, points["vth"], 320e-9, -1), 1) - first(out, points["vth"], 320e-9, -1)
     clock_pin = first(clock, vdd / 2, 440e-9, 1) - 450e-9
-    delay = (up + down) / 2 - clock_pin
 
-    # DAC low side: X drives the DAC node through Rdac into the NMOS
-    x_low, dac_low = at(240e-9, v_x), at(240e-9, v_dac)
-    dac_low_r = points["rdac"] * x_low / (x_low - dac_low)
-    if not (0 < fall < 20e-9 and 0 < rise < 20e-9 and 0 < delay < 60e-9 and dac_low_r > 0):
-        raise ModelError(f"timing out of range: fall {fall:.3g} s, rise {rise:.3g} s, comparator {delay:.3g} s")
-    return {"dac_fall_s": fall, "dac_rise_s": rise, "cmp_delay_s": delay, "cmp_up_s": up, "cmp_down_s": down,
-            "dac_low_r": dac_low_r, "dac_low_v": 0.0}
+    up, down = up - clock_pin, down - clock_pin
+    if not (0 < fall < 20e-9 and 0 < rise < 20e-9 and 0 < up < 90e-9 and 0 < down < 90e-9 and dac_low_r > 0):
+        raise ModelError(f"timing out of range: DAC {fall:.3g} and {rise:.3g} s, comparator {up:.3g} and {down:.3g} s")
+    return {"dac_fall_s": fall, "dac_rise_s": rise, "cmp_up_s": up, "cmp_down_s": down,
+            "dac_low_r": dac_low_r, "dac_low_v": 0.0, "dac_tail_v": tail_i * points["dac_high_r"],
+            "dac_tail_s": tail_s, "dac_sag_s": sag_s}
+
+
+def step_time(time, current, before, after, edge, span, lead=5e-9):
+    """Delay after edge of a step from before to after (arrays over time)
+    that moves the same charge as current does from edge - lead to edge + span."""
+    inside = (time >= edge - lead) & (time <= edge + span)
+    if inside.sum() < 20:
+        raise ModelError(f"too few points around the DAC edge at {edge * 1e9:.0f} ns")
+    t, i = time[inside], current[inside]
+    step = float(np.mean(after[inside]) - np.mean(before[inside]))
+    if abs(step) < 1e-9:
+        raise ModelError(f"no DAC step at {edge * 1e9:.0f} ns")
+    return float(np.trapezoid(after[inside] - i, t)) / step - lead
+
+
+def shortfall(time, deficit, edge, start=10e-9, stop=60e-9):
+    """Amplitude at the edge and time constant of an exponential fitted to
+    the high side's current shortfall from start to stop after the edge."""
+    inside = (time >= edge + start) & (time <= edge + stop)
+    if inside.sum() < 20 or np.any(deficit[inside] <= 0):
+        raise ModelError("the DAC high side shows no settling shortfall to fit")
+    slope, intercept = fit_line(time[inside] - edge, np.log(deficit[inside]))
+    if not slope < 0:
+        raise ModelError("the DAC high side's shortfall does not decay")
+    return math.exp(intercept), -1 / slope
 
 
 # ---------------------------------------------------------------- characterisation
@@ -431,9 +468,7 @@ def compile_model(folder):
 def run_model(folder, parameters, clocks, level, amplitude=0.0, frequency=0.0, phase=0.0, name="loop"):
     """Bits after each clock edge and OUT at each edge, clocks 0 to clocks-1."""
     folder = Path(folder)
-    program = folder / "lulvox_loop.vvp"
-    if not program.is_file():
-        program = compile_model(folder)
+    program = compile_model(folder)
     parameter_file = folder / f"{name}.params"
     record = folder / f"{name}.record"
     write_parameters(parameter_file, parameters)
@@ -504,7 +539,8 @@ def bench():
         "vth_mv": parameters["vth"] * 1e3,
         "c_int_pf": parameters["c_int"] * 1e12,
         "rz_kohm": parameters["rz"] * 1e-3,
-        "cmp_delay_ns": parameters["cmp_delay_s"] * 1e9,
+        "cmp_up_ns": parameters["cmp_up_s"] * 1e9,
+        "cmp_down_ns": parameters["cmp_down_s"] * 1e9,
         "noise_uv": points["noise_rms"] * 1e6,
     }
 

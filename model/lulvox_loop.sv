@@ -34,13 +34,17 @@ module lulvox_loop (
     real dac_low_v;      // DAC Thevenin level with Q high
     real dac_low_r;      // DAC Thevenin resistance with Q high, Rdac included
     real dac_rise_s;     // clock edge to the DAC rising (Q falling)
+    real dac_tail_v;     // high-side shortfall after a rise, settling through Rp
+    real dac_tail_s;     // time constant of that shortfall
+    real dac_sag_s;      // time constant of its build-up, as the speed-up capacitor shares charge
     real dac_fall_s;     // clock edge to the DAC falling (Q rising)
     real vth;            // comparator threshold on OUT
-    real cmp_delay_s;    // OUT crossing to D crossing
+    real cmp_up_s;       // OUT rising through vth to D falling, at the flip-flop
+    real cmp_down_s;     // OUT falling through vth to D rising, at the flip-flop
     real noise_v;        // input-referred noise, rms of one sample a clock
     integer seed;        // noise sequence seed
 
-    localparam integer NAMES = 25;
+    localparam integer NAMES = 29;
     integer found [0:NAMES-1];
     real    given [0:NAMES-1];
 
@@ -53,8 +57,9 @@ module lulvox_loop (
             12: name_of = "c_int";       13: name_of = "c_x";         14: name_of = "c_out";
             15: name_of = "dac_high_v";  16: name_of = "dac_high_r";  17: name_of = "dac_low_v";
             18: name_of = "dac_low_r";   19: name_of = "dac_rise_s";  20: name_of = "dac_fall_s";
-            21: name_of = "vth";         22: name_of = "cmp_delay_s"; 23: name_of = "noise_v";
-            24: name_of = "seed";
+            21: name_of = "vth";         22: name_of = "cmp_up_s";    23: name_of = "cmp_down_s";
+            24: name_of = "noise_v";     25: name_of = "seed";        26: name_of = "dac_tail_v";
+            27: name_of = "dac_tail_s";  28: name_of = "dac_sag_s";
             default: name_of = "";
         endcase
     endfunction
@@ -121,25 +126,38 @@ module lulvox_loop (
             dac_rise_s  = given[19];
             dac_fall_s  = given[20];
             vth         = given[21];
-            cmp_delay_s = given[22];
-            noise_v     = given[23];
-            seed        = $rtoi(given[24]);
+            cmp_up_s    = given[22];
+            cmp_down_s  = given[23];
+            noise_v     = given[24];
+            seed        = $rtoi(given[25]);
+            dac_tail_v  = given[26];
+            dac_tail_s  = given[27];
+            dac_sag_s   = given[28];
             if (rs <= 0 || rb <= 0 || rin <= 0 || rz <= 0 || gm <= 0 || gain <= 0 || c_int <= 0
                 || c_x <= 0 || c_out <= 0 || dac_high_r <= 0 || dac_low_r <= 0 || cc < 0 || r_vmid < 0
-                || noise_v < 0)
+                || noise_v < 0 || dac_tail_s <= 0 || dac_sag_s <= 0 || dac_sag_s >= dac_tail_s)
                 $fatal(1, "lulvox_loop: %s: a resistance, capacitance, gm or gain is not positive", file);
-            if (cmp_delay_s <= 0 || dac_rise_s <= 0 || dac_fall_s <= 0
-                || dac_rise_s >= period - cmp_delay_s || dac_fall_s >= period - cmp_delay_s)
+            if (cmp_up_s <= 0 || cmp_down_s <= 0 || dac_rise_s <= 0 || dac_fall_s <= 0
+                || dac_rise_s >= period - late_delay() || dac_fall_s >= period - late_delay())
                 $fatal(1, "lulvox_loop: %s: the DAC must switch before the comparator is read", file);
         end
     endtask
 
+    function automatic real late_delay;
+        late_delay = (cmp_up_s > cmp_down_s) ? cmp_up_s : cmp_down_s;
+    endfunction
+
+    function automatic real early_delay;
+        early_delay = (cmp_up_s > cmp_down_s) ? cmp_down_s : cmp_up_s;
+    endfunction
+
     // ------------------------------------------------------------ network equations
-    // State: coupling capacitor, X, integrating capacitor (ZERO less OUT), OUT.
-    // Inputs: the source voltage and a constant one.
-    localparam integer STATES = 4;
-    localparam integer SIZE   = 6;
-    localparam integer CC = 0, X = 1, CI = 2, OUT = 3, VIN = 4, ONE = 5;
+    // State: coupling capacitor, X, integrating capacitor (ZERO less OUT), OUT
+    // and the two terms of the DAC's high-side shortfall. Inputs: the source
+    // voltage and a constant one.
+    localparam integer STATES = 6;
+    localparam integer SIZE   = 8;
+    localparam integer CC = 0, X = 1, CI = 2, OUT = 3, TAIL = 4, SAG = 5, VIN = 6, ONE = 7;
 
     real node  [0:SIZE-1];
     real probe [0:SIZE-1];
@@ -160,13 +178,15 @@ module lulvox_loop (
                        / (g_source + g_bias + g_in);
             i_source = g_source * (probe[VIN] - probe[CC] - v_in);
             i_zero   = (probe[X] - probe[CI] - probe[OUT]) / rz;
-            i_dac    = (dac_v * probe[ONE] - probe[X]) / dac_r;
+            i_dac    = (dac_v * probe[ONE] - (dac ? 0.0 : probe[TAIL] + probe[SAG]) - probe[X]) / dac_r;
             i_amp    = -gm * (probe[X] - vt * probe[ONE]) - gm / gain * (probe[OUT] - vt * probe[ONE]);
 
             slope[CC]  = cc > 0 ? i_source / cc : 0.0;
             slope[X]   = (g_in * (v_in - probe[X]) + i_dac - i_zero) / c_x;
             slope[CI]  = i_zero / c_int;
             slope[OUT] = clamped ? 0.0 : (i_zero + i_amp) / c_out;
+            slope[TAIL] = -probe[TAIL] / dac_tail_s;
+            slope[SAG]  = -probe[SAG] / dac_sag_s;
             slope[VIN] = 0.0;
             slope[ONE] = 0.0;
         end
@@ -259,60 +279,97 @@ module lulvox_loop (
         end
     endtask
 
-    // ------------------------------------------------------------ cache of interval solutions
-    // Keyed by DAC level, clamp and duration; a clocked run needs about ten
+    // ------------------------------------------------------------ interval solutions
+    // Keyed by DAC level, clamp and duration. A clocked run needs ten of
+    // them, and a start from reset a few more.
     localparam integer ENTRIES = 64;
+    localparam integer BLOCK   = SIZE * SIZE;
     integer cached;
     integer cache_dac [0:ENTRIES-1];
     integer cache_clamped [0:ENTRIES-1];
     real    cache_duration [0:ENTRIES-1];
-    real    cache_matrix [0:ENTRIES*SIZE*SIZE-1];
+    real    cache_matrix [0:ENTRIES*BLOCK-1];
 
     integer dac_level;    // Q as the DAC sees it
-    real    last_time;    // ns
-    real    last_vin;
-    real    noise_now;
     integer clamp;        // 0 linear, -1 OUT at VSS, 1 OUT at VDD
+    real    last_time;    // ns, the time of the state in node[]
 
-    task automatic advance_to(input real now_ns);
-        integer entry, k, row;
-        real duration, sum;
-        real state [0:SIZE-1];
+    task automatic lookup(input integer dac, input integer clamped, input real duration, output integer solution);
+        integer entry, k;
         begin
-            duration = (now_ns - last_time) * 1e-9;
-            if (duration > 0) begin
-                entry = -1;
-                for (k = 0; k < cached; k = k + 1)
-                    if (cache_dac[k] == dac_level && cache_clamped[k] == (clamp != 0)
-                        && (cache_duration[k] - duration < 1e-16) && (duration - cache_duration[k] < 1e-16))
-                        entry = k;
-                if (entry < 0) begin
-                    if (cached == ENTRIES) $fatal(1, "lulvox_loop: interval cache full");
-                    build_system(dac_level, clamp != 0);
-                    exponential(duration);
-                    entry = cached;
-                    cache_dac[entry] = dac_level;
-                    cache_clamped[entry] = (clamp != 0);
-                    cache_duration[entry] = duration;
-                    for (k = 0; k < SIZE * SIZE; k = k + 1) cache_matrix[entry * SIZE * SIZE + k] = result[k];
-                    cached = cached + 1;
-                end
+            solution = -1;
+            for (entry = 0; entry < cached; entry = entry + 1)
+                if (cache_dac[entry] == dac && cache_clamped[entry] == clamped
+                    && cache_duration[entry] - duration < 1e-16 && duration - cache_duration[entry] < 1e-16)
+                    solution = entry;
+            if (solution < 0) begin
+                if (cached == ENTRIES) $fatal(1, "lulvox_loop: too many interval durations");
+                build_system(dac, clamped);
+                exponential(duration);
+                solution = cached;
+                cache_dac[cached] = dac;
+                cache_clamped[cached] = clamped;
+                cache_duration[cached] = duration;
+                for (k = 0; k < BLOCK; k = k + 1) cache_matrix[cached * BLOCK + k] = result[k];
+                cached = cached + 1;
+            end
+        end
+    endtask
 
-                // Trapezoidal input over the interval
-                node[VIN] = 0.5 * (last_vin + vin) + noise_now;
-                node[ONE] = 1.0;
-                for (row = 0; row < SIZE; row = row + 1) state[row] = node[row];
-                for (row = 0; row < STATES; row = row + 1) begin
-                    sum = 0.0;
-                    for (k = 0; k < SIZE; k = k + 1)
-                        sum = sum + cache_matrix[entry * SIZE * SIZE + row * SIZE + k] * state[k];
-                    node[row] = sum;
+    // State after one interval of entry, with the source at u
+    task automatic apply(input integer entry, input real u);
+        integer base;
+        real s0, s1, s2, s3, s4, s5;
+        begin
+            base = entry * BLOCK;
+            s0 = node[0]; s1 = node[1]; s2 = node[2]; s3 = node[3]; s4 = node[4]; s5 = node[5];
+            node[0] = cache_matrix[base]      * s0 + cache_matrix[base + 1]  * s1 + cache_matrix[base + 2]  * s2
+                    + cache_matrix[base + 3]  * s3 + cache_matrix[base + 4]  * s4 + cache_matrix[base + 5]  * s5
+                    + cache_matrix[base + 6]  * u  + cache_matrix[base + 7];
+            node[1] = cache_matrix[base + 8]  * s0 + cache_matrix[base + 9]  * s1 + cache_matrix[base + 10] * s2
+                    + cache_matrix[base + 11] * s3 + cache_matrix[base + 12] * s4 + cache_matrix[base + 13] * s5
+                    + cache_matrix[base + 14] * u  + cache_matrix[base + 15];
+            node[2] = cache_matrix[base + 16] * s0 + cache_matrix[base + 17] * s1 + cache_matrix[base + 18] * s2
+                    + cache_matrix[base + 19] * s3 + cache_matrix[base + 20] * s4 + cache_matrix[base + 21] * s5
+                    + cache_matrix[base + 22] * u  + cache_matrix[base + 23];
+            node[3] = cache_matrix[base + 24] * s0 + cache_matrix[base + 25] * s1 + cache_matrix[base + 26] * s2
+                    + cache_matrix[base + 27] * s3 + cache_matrix[base + 28] * s4 + cache_matrix[base + 29] * s5
+                    + cache_matrix[base + 30] * u  + cache_matrix[base + 31];
+            node[4] = cache_matrix[base + 32] * s0 + cache_matrix[base + 33] * s1 + cache_matrix[base + 34] * s2
+                    + cache_matrix[base + 35] * s3 + cache_matrix[base + 36] * s4 + cache_matrix[base + 37] * s5
+                    + cache_matrix[base + 38] * u  + cache_matrix[base + 39];
+            node[5] = cache_matrix[base + 40] * s0 + cache_matrix[base + 41] * s1 + cache_matrix[base + 42] * s2
+                    + cache_matrix[base + 43] * s3 + cache_matrix[base + 44] * s4 + cache_matrix[base + 45] * s5
+                    + cache_matrix[base + 46] * u  + cache_matrix[base + 47];
+            update_clamp();
+        end
+    endtask
+
+    // The linear intervals of a clocked period are looked up once, at the
+    // first period, in these slots
+    localparam integer SLOT_PRE  = 0;   // edge to DAC edge, at the level before it
+    localparam integer SLOT_POST = 2;   // DAC edge to the first comparator reading
+    localparam integer SLOT_FULL = 4;   // edge to the first reading, DAC unchanged
+    localparam integer SLOT_GAP  = 6;   // first reading to the second
+    localparam integer SLOT_END  = 8;   // second reading to the next edge
+    integer slot [0:9];
+
+    task automatic interval(input integer which, input integer dac, input real duration, input real u);
+        integer entry;
+        begin
+            if (duration > 0) begin
+                if (clamp != 0) begin
+                    lookup(dac, 1, duration, entry);
+                    apply(entry, u);
+                end
+                else begin
+                    if (slot[which + dac] < 0) begin
+                        lookup(dac, 0, duration, entry);
+                        slot[which + dac] = entry;
+                    end
+                    apply(slot[which + dac], u);
                 end
             end
-            last_time = now_ns;
-            last_vin = vin;
-            update_clamp();
-            out_v = node[OUT];
         end
     endtask
 
@@ -344,73 +401,80 @@ module lulvox_loop (
         #0.000001;
         read_parameters();
         cached = 0;
+        for (k = 0; k < 10; k = k + 1) slot[k] = -1;
         dac_level = 0;
         bs = 1'b0;
-        noise_now = 0.0;
-        last_time = $realtime;
-        last_vin = vin;
         for (k = 0; k < SIZE; k = k + 1) node[k] = 0.0;
         node[X] = vt;
         node[OUT] = 0.0;
-        clamp = -1;
-        settle();
+        lookup(0, 1, 1.0, k);
+        apply(k, vin);
         if (node[X] < vt) begin
             node[OUT] = vdd;
-            clamp = 1;
-            settle();
+            apply(k, vin);
         end
+
         // The coupling capacitor starts where the running loop holds it, with
         // X at the trip point, as a precharge of IN would leave it. Charged
         // by the reset point it would take seconds of record to decay.
         if (cc > 0)
             node[CC] = vin - ((vmid / (rb + r_vmid) + vt / rin) / (1.0 / (rb + r_vmid) + 1.0 / rin));
         update_clamp();
+        last_time = $realtime;
         out_v = node[OUT];
         decision = (out_v < vth);
     end
 
-    task automatic settle;
-        integer row, k;
-        real sum;
-        real state [0:SIZE-1];
-        begin
-            build_system(0, 1);
-            exponential(1.0);
-            node[VIN] = vin;
-            node[ONE] = 1.0;
-            for (row = 0; row < SIZE; row = row + 1) state[row] = node[row];
-            for (row = 0; row < STATES; row = row + 1) begin
-                sum = 0.0;
-                for (k = 0; k < SIZE; k = k + 1) sum = sum + result[row * SIZE + k] * state[k];
-                node[row] = sum;
-            end
-        end
-    endtask
-
     // ------------------------------------------------------------ clocked loop
-    // At each rising edge Q takes the comparator's decision, the DAC follows
-    // after its own delay, and the comparator reads OUT cmp_delay_s before
-    // the next edge.
+    // At each rising edge Q takes the comparator's decision, and the DAC
+    // follows after its own delay. The comparator's output at the edge
+    // reflects OUT one delay earlier, and the delay differs for the two
+    // directions, so OUT is read at both instants before the next edge.
+    // The whole period is solved at its first edge, with the source held at
+    // the value that the testbench set half a period before.
+    real    noise_now;
+    integer running = 0;
+
     always @(posedge clk) begin : clocked
-        integer bit_now;
-        real edge_ns, dac_ns, sample_ns;
+        integer bit_now, older, newer, entry;
+        real edge_ns, u, change;
+
         edge_ns = $realtime;
-        advance_to(edge_ns);
+        if (edge_ns - last_time > 1e-6 || last_time - edge_ns > 1e-6) begin
+            if (running || last_time > edge_ns)
+                $fatal(1, "lulvox_loop: clock edge at %0.3f ns, the model expects a period of %g s", edge_ns, period);
+            lookup(dac_level, clamp != 0, (edge_ns - last_time) * 1e-9, entry);
+            apply(entry, vin);
+        end
+        running = 1;
+        out_v = node[OUT];
         noise_now = noise_v * $dist_normal(seed, 0, 1000000) / 1.0e6;
+        u = vin + noise_now;
 
         bit_now = reset_b ? decision : 0;
         bs = bit_now;
         if (bit_now != dac_level) begin
-            dac_ns = edge_ns + 1e9 * (bit_now ? dac_fall_s : dac_rise_s);
-            #(dac_ns - edge_ns);
-            advance_to(dac_ns);
+            change = bit_now ? dac_fall_s : dac_rise_s;
+            interval(SLOT_PRE, dac_level, change, u);
+            if (!bit_now) begin
+                node[TAIL] = dac_tail_v;
+                node[SAG]  = -dac_tail_v;
+            end
             dac_level = bit_now;
+            interval(SLOT_POST, dac_level, period - late_delay() - change, u);
         end
+        else
+            interval(SLOT_FULL, dac_level, period - late_delay(), u);
 
-        sample_ns = edge_ns + 1e9 * (period - cmp_delay_s);
-        #(sample_ns - $realtime);
-        advance_to(sample_ns);
-        decision = (out_v < vth);
+        older = (node[OUT] < vth);
+        interval(SLOT_GAP, dac_level, late_delay() - early_delay(), u);
+        newer = (node[OUT] < vth);
+        interval(SLOT_END, dac_level, early_delay(), u);
+
+        // A crossing between the two instants has reached D only if its own
+        // delay is the shorter one
+        decision = (cmp_down_s >= cmp_up_s) ? (older && newer) : (older || newer);
+        last_time = edge_ns + period * 1e9;
     end
 
     // Asynchronous reset of the flip-flop

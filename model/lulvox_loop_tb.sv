@@ -46,9 +46,10 @@ module lulvox_loop_tb;
         end
     end
 
-    // The source for the coming period is set mid-period, to its value at
-    // the next edge. It rests at level until the first of these.
-    always @(negedge clk) vin = source($realtime + 50.0);
+    // The model holds the source over each period at the value that it reads
+    // at the period's first edge, so the value for the middle of the next
+    // period is set half a period ahead. It rests at level until then.
+    always @(negedge clk) vin = source($realtime + 100.0);
 
     // ------------------------------------------------------------ record
     // One line a clock: Q after the edge, OUT at the edge
