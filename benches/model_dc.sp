@@ -66,6 +66,6 @@ alter VIN dc = $vin_trip
 let low = $vt_point - 0.08
 let high = $vt_point + 0.08
 dc VOUT $&low $&high 0.2m
-wrdata model_threshold.data v(int) v($node_x) v($node_d) v(vdd)
+wrdata model_threshold.data v(int) v($node_x) v($node_d) v($node_s1) v(vdd)
 .endc
 .end

@@ -37,8 +37,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(clk) v(int) v(bs) v(in) v($node_x) v($node_dac) v($node_d)
+save v(clk) v(int) v(bs) v(in) v($node_x) v($node_dac) v($node_d) v($node_s1)
 tran 0.05n 500n 0 0.05n
-wrdata model_tran.data v(clk) v(int) v(bs) v(in) v($node_x) v($node_dac) v($node_d)
+wrdata model_tran.data v(clk) v(int) v(bs) v(in) v($node_x) v($node_dac) v($node_d) v($node_s1)
 .endc
 .end

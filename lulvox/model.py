@@ -49,7 +49,8 @@ WINDOW_COUNT = 256
 
 NAMES = ("vdd", "vmid", "r_vmid", "period", "rs", "cc", "rb", "rin", "vt", "gm", "gain", "rz",
          "c_int", "c_x", "c_out", "dac_high_v", "dac_high_r", "dac_low_v", "dac_low_r",
-         "dac_rise_s", "dac_fall_s", "dac_tail_v", "dac_tail_s", "dac_sag_s", "vth", "cmp_up_s", "cmp_down_s", "noise_v", "seed")
+         "dac_rise_s", "dac_fall_s", "dac_tail_v", "dac_tail_s", "dac_sag_s", "vth", "cmp_trip", "cmp_gain", "cmp_low", "cmp_high",
+         "cmp_tau_s", "cmp_delay_s", "noise_v", "seed")
 
 # Inner nets of the core as the extracted netlist names them, and as the schematic does
 NODES = {
@@ -58,6 +59,7 @@ NODES = {
     "node_dac":  ("dac", "dac"),
     "node_high": ("xdac_high", "xdac.high"),
     "node_d":    ("xcmp_d", "xcmp.d"),
+    "node_s1":   ("xcmp_s1", "xcmp.s1"),
 }
 
 
@@ -264,50 +266,69 @@ def dc_points(folder, nodes, vdd):
     if not gm > 0:
         raise ModelError("no positive gm at the trip point")
 
-    # Comparator threshold: D falls as OUT rises through it
+    # Comparator threshold: D falls as OUT rises through it. The first stage
+    # S1 is taken as linear between its two rails, with its gain at the
+    # threshold and at the trip point.
     threshold = read_sweep(folder / "model_threshold.data", "v-sweep")
     t_out, t_d = column_of(threshold, "v(int)"), column_of(threshold, nodes["node_d"])
+    t_s1 = column_of(threshold, nodes["node_s1"])
     falls, direction = crossings(t_out, t_d, vdd / 2)
     falls = falls[direction < 0]
     if len(falls) != 1:
         raise ModelError(f"D crosses half the supply {len(falls)} times going down, once expected")
+    stage_slope = -np.gradient(t_s1, t_out)
 
     return {
         "vin_trip": float(trips[0]), "vt": vt, "gain": gain, "gm": gm, "rin": rin, "rb": rb,
         "rdac": rdac, "dac_high_v": dac_high_v, "dac_high_r": dac_high_r, "vmid": vmid,
         "r_vmid": max(r_vmid, 0.0), "vth": float(falls[0]),
+        "cmp_trip": float(np.interp(falls[0], t_out, t_s1)),
+        "cmp_gain": float(np.interp(falls[0], t_out, stage_slope)),
+        "cmp_gain_at_vt": float(np.interp(vt, t_out, stage_slope)),
+        "cmp_low": float(t_s1.min()), "cmp_high": float(t_s1.max()),
     }
 
 
 # ---------------------------------------------------------------- small signal and noise
 def ac_points(folder, nodes, points, temperature):
+    """Capacitances and Rz from the node voltages of the AC run, by least
+    squares over its frequencies, with gm and the output conductance taken
+    from the DC points."""
     folder = Path(folder)
     ac = read_sweep(folder / "model_ac.data", "frequency")
-    index = int(np.argmax(ac["frequency"]))
-    omega = 2 * np.pi * ac["frequency"][index]
-    v_in, v_x = column_of(ac, "v(in)")[index], column_of(ac, nodes["node_x"])[index]
-    v_zero, v_out = column_of(ac, nodes["node_zero"])[index], column_of(ac, "v(int)")[index]
-    v_dac = column_of(ac, nodes["node_dac"])[index]
-    if not all(np.iscomplexobj(value) for value in (v_in, v_x, v_zero, v_out, v_dac)):
+    omega = 2 * np.pi * ac["frequency"]
+    v_in, v_x = column_of(ac, "v(in)"), column_of(ac, nodes["node_x"])
+    v_zero, v_out = column_of(ac, nodes["node_zero"]), column_of(ac, "v(int)")
+    v_dac, v_s1 = column_of(ac, nodes["node_dac"]), column_of(ac, nodes["node_s1"])
+    if not all(np.iscomplexobj(value) for value in (v_in, v_x, v_zero, v_out, v_dac, v_s1)):
         raise ModelError("the AC data holds no complex node voltages")
 
     # X: Rin and Rdac bring current, Cx and Rz take it
     into_x = (v_in - v_x) / points["rin"] + (v_dac - v_x) / points["rdac"]
     across = v_x - v_zero
-    matrix = np.array([[omega * v_x.imag, -across.real], [-omega * v_x.real, -across.imag]])
-    c_x, g_zero = np.linalg.solve(matrix, [-into_x.real, -into_x.imag])
+    matrix = np.concatenate([np.column_stack([omega * v_x.imag, -across.real]),
+                             np.column_stack([-omega * v_x.real, -across.imag])])
+    (c_x, g_zero), *_ = np.linalg.lstsq(matrix, np.concatenate([-into_x.real, -into_x.imag]), rcond=None)
 
     # ZERO: the current of Rz charges C
     i_zero = g_zero * across
-    c_int = float((i_zero / (1j * omega * (v_zero - v_out))).real)
+    c_int = float(np.mean((i_zero / (1j * omega * (v_zero - v_out))).real))
 
     # OUT: C's current against the inverter and the load capacitance
-    go = points["gm"] / points["gain"]
-    matrix = np.array([[-v_x.real, omega * v_out.imag], [-v_x.imag, -omega * v_out.real]])
-    gm_ac, c_out = np.linalg.solve(matrix, [-(i_zero.real - go * v_out.real), -(i_zero.imag - go * v_out.imag)])
+    rest = i_zero - points["gm"] * v_x - points["gm"] / points["gain"] * v_out
+    drive = 1j * omega * v_out
+    c_out = float(np.sum((np.conj(drive) * rest).real) / np.sum(np.abs(drive) ** 2))
     for name, value in (("C", c_int), ("Cx", c_x), ("Cout", c_out), ("Rz", 1 / g_zero)):
         if not value > 0:
             raise ModelError(f"the AC points give no positive {name}")
+
+    # Comparator first stage: one pole, read at the lowest frequency, with its
+    # gain at the AC operating point from the threshold sweep
+    response = np.abs(v_s1[0] / v_out[0])
+    stage_gain = points["cmp_gain_at_vt"]
+    if not stage_gain > response:
+        raise ModelError("the comparator's first stage shows no pole below the AC frequencies")
+    cmp_tau = math.sqrt((stage_gain / response) ** 2 - 1) / omega[0]
 
     # Noise, trusted only once the lone rppd unit shows its thermal noise
     op = read_table_any(folder / "model_op.data")
@@ -325,8 +346,8 @@ def ac_points(folder, nodes, points, temperature):
         raise ModelError("the noise run does not cover the band")
     noise_rms = math.sqrt(float(np.trapezoid(density[band] ** 2, frequency[band])))
 
-    return {"c_int": c_int, "c_x": float(c_x), "c_out": float(c_out), "rz": float(1 / g_zero),
-            "gm_ac": float(gm_ac), "noise_rms": noise_rms, "rppd_noise_ratio": measured / thermal}
+    return {"c_int": c_int, "c_x": float(c_x), "c_out": c_out, "rz": float(1 / g_zero), "cmp_tau_s": cmp_tau,
+            "noise_rms": noise_rms, "rppd_noise_ratio": measured / thermal}
 
 
 def read_table_any(path):
@@ -388,16 +409,19 @@ def timing(folder, nodes, points, vdd):
     if not 0 < sag_s < tail_s:
         raise ModelError(f"the DAC high side's shortfall does not fit two exponentials ({sag_s:.3g} s)")
 
-    # Comparator delay from OUT crossing the threshold to D crossing half the
-    # supply, less the clock pin's own delay, since the flip-flop samples D there
-    up = first(d, vdd / 2, first(out, points["vth"], 120e-9, 1), -1) - first(out, points["vth"], 120e-9, 1)
-    down = first(d, vdd / 2, first(out, points["vth"], 320e-9, -1), 1) - first(out, points["vth"], 320e-9, -1)
+    # Second and third stages: S1 crossing its trip level to D crossing half
+    # the supply, less the clock pin's own delay, since the flip-flop samples
+    # D there
+    s1 = column_of(table, nodes["node_s1"])
+    up_s1 = first(s1, points["cmp_trip"], 120e-9, -1)
+    down_s1 = first(s1, points["cmp_trip"], 320e-9, 1)
+    up = first(d, vdd / 2, up_s1, -1) - up_s1
+    down = first(d, vdd / 2, down_s1, 1) - down_s1
     clock_pin = first(clock, vdd / 2, 440e-9, 1) - 450e-9
-
-    up, down = up - clock_pin, down - clock_pin
-    if not (0 < fall < 20e-9 and 0 < rise < 20e-9 and 0 < up < 90e-9 and 0 < down < 90e-9 and dac_low_r > 0):
-        raise ModelError(f"timing out of range: DAC {fall:.3g} and {rise:.3g} s, comparator {up:.3g} and {down:.3g} s")
-    return {"dac_fall_s": fall, "dac_rise_s": rise, "cmp_up_s": up, "cmp_down_s": down,
+    delay = (up + down) / 2 - clock_pin
+    if not (0 < fall < 20e-9 and 0 < rise < 20e-9 and 0 < delay < 30e-9 and dac_low_r > 0):
+        raise ModelError(f"timing out of range: DAC {fall:.3g} and {rise:.3g} s, comparator {delay:.3g} s")
+    return {"dac_fall_s": fall, "dac_rise_s": rise, "cmp_delay_s": delay,
             "dac_low_r": dac_low_r, "dac_low_v": 0.0, "dac_tail_v": tail_i * points["dac_high_r"],
             "dac_tail_s": tail_s, "dac_sag_s": sag_s}
 
@@ -539,8 +563,7 @@ def bench():
         "vth_mv": parameters["vth"] * 1e3,
         "c_int_pf": parameters["c_int"] * 1e12,
         "rz_kohm": parameters["rz"] * 1e-3,
-        "cmp_up_ns": parameters["cmp_up_s"] * 1e9,
-        "cmp_down_ns": parameters["cmp_down_s"] * 1e9,
+        "cmp_tau_ns": parameters["cmp_tau_s"] * 1e9,
         "noise_uv": points["noise_rms"] * 1e6,
     }
 

@@ -12,6 +12,11 @@ module lulvox_loop (
     output real  out_v     // integrator output, V
 );
 
+    // ------------------------------------------------------------ interval pieces
+    localparam integer SHORT   = 5;
+    localparam real    SHORT_S = 3e-9;
+    localparam integer LONG    = 4;
+
     // ------------------------------------------------------------ parameters
     // Read at time 0 from +params=FILE, one "name value" line each, SI units
     real vdd;            // core supply
@@ -39,12 +44,16 @@ module lulvox_loop (
     real dac_sag_s;      // time constant of its build-up, as the speed-up capacitor shares charge
     real dac_fall_s;     // clock edge to the DAC falling (Q rising)
     real vth;            // comparator threshold on OUT
-    real cmp_up_s;       // OUT rising through vth to D falling, at the flip-flop
-    real cmp_down_s;     // OUT falling through vth to D rising, at the flip-flop
+    real cmp_trip;       // first-stage output S1 where D flips
+    real cmp_gain;       // first-stage gain, S1 against OUT
+    real cmp_low;        // S1 rails
+    real cmp_high;
+    real cmp_tau_s;      // first-stage pole
+    real cmp_delay_s;    // S1 crossing to D crossing at the flip-flop
     real noise_v;        // input-referred noise, rms of one sample a clock
     integer seed;        // noise sequence seed
 
-    localparam integer NAMES = 29;
+    localparam integer NAMES = 33;
     integer found [0:NAMES-1];
     real    given [0:NAMES-1];
 
@@ -57,9 +66,10 @@ module lulvox_loop (
             12: name_of = "c_int";       13: name_of = "c_x";         14: name_of = "c_out";
             15: name_of = "dac_high_v";  16: name_of = "dac_high_r";  17: name_of = "dac_low_v";
             18: name_of = "dac_low_r";   19: name_of = "dac_rise_s";  20: name_of = "dac_fall_s";
-            21: name_of = "vth";         22: name_of = "cmp_up_s";    23: name_of = "cmp_down_s";
+            21: name_of = "vth";         22: name_of = "cmp_trip";    23: name_of = "cmp_gain";
             24: name_of = "noise_v";     25: name_of = "seed";        26: name_of = "dac_tail_v";
-            27: name_of = "dac_tail_s";  28: name_of = "dac_sag_s";
+            27: name_of = "dac_tail_s";  28: name_of = "dac_sag_s";   29: name_of = "cmp_low";
+            30: name_of = "cmp_high";    31: name_of = "cmp_tau_s";   32: name_of = "cmp_delay_s";
             default: name_of = "";
         endcase
     endfunction
@@ -126,30 +136,29 @@ module lulvox_loop (
             dac_rise_s  = given[19];
             dac_fall_s  = given[20];
             vth         = given[21];
-            cmp_up_s    = given[22];
-            cmp_down_s  = given[23];
+            cmp_trip    = given[22];
+            cmp_gain    = given[23];
             noise_v     = given[24];
             seed        = $rtoi(given[25]);
             dac_tail_v  = given[26];
             dac_tail_s  = given[27];
             dac_sag_s   = given[28];
+            cmp_low     = given[29];
+            cmp_high    = given[30];
+            cmp_tau_s   = given[31];
+            cmp_delay_s = given[32];
             if (rs <= 0 || rb <= 0 || rin <= 0 || rz <= 0 || gm <= 0 || gain <= 0 || c_int <= 0
                 || c_x <= 0 || c_out <= 0 || dac_high_r <= 0 || dac_low_r <= 0 || cc < 0 || r_vmid < 0
                 || noise_v < 0 || dac_tail_s <= 0 || dac_sag_s <= 0 || dac_sag_s >= dac_tail_s)
                 $fatal(1, "lulvox_loop: %s: a resistance, capacitance, gm or gain is not positive", file);
-            if (cmp_up_s <= 0 || cmp_down_s <= 0 || dac_rise_s <= 0 || dac_fall_s <= 0
-                || dac_rise_s >= period - late_delay() || dac_fall_s >= period - late_delay())
+            if (cmp_gain <= 0 || cmp_tau_s <= 0 || cmp_high <= cmp_low || cmp_trip <= cmp_low || cmp_trip >= cmp_high)
+                $fatal(1, "lulvox_loop: %s: the comparator's first stage is not an inverting stage between its rails", file);
+            if (cmp_delay_s <= 0 || dac_rise_s <= 0 || dac_fall_s <= 0
+                || dac_rise_s + SHORT * SHORT_S >= period - cmp_delay_s
+                || dac_fall_s + SHORT * SHORT_S >= period - cmp_delay_s)
                 $fatal(1, "lulvox_loop: %s: the DAC must switch before the comparator is read", file);
         end
     endtask
-
-    function automatic real late_delay;
-        late_delay = (cmp_up_s > cmp_down_s) ? cmp_up_s : cmp_down_s;
-    endfunction
-
-    function automatic real early_delay;
-        early_delay = (cmp_up_s > cmp_down_s) ? cmp_down_s : cmp_up_s;
-    endfunction
 
     // ------------------------------------------------------------ network equations
     // State: coupling capacitor, X, integrating capacitor (ZERO less OUT), OUT
@@ -346,18 +355,23 @@ module lulvox_loop (
     endtask
 
     // The linear intervals of a clocked period are looked up once, at the
-    // first period, in these slots
+    // first period, in these slots. The stretch up to the comparator's
+    // reading is cut into pieces, so that the first stage sees OUT as a
+    // chain of straight pieces: SHORT pieces of SHORT_S while X and OUT
+    // settle after the DAC edge, then LONG pieces.
     localparam integer SLOT_PRE  = 0;   // edge to DAC edge, at the level before it
-    localparam integer SLOT_POST = 2;   // DAC edge to the first comparator reading
-    localparam integer SLOT_FULL = 4;   // edge to the first reading, DAC unchanged
-    localparam integer SLOT_GAP  = 6;   // first reading to the second
-    localparam integer SLOT_END  = 8;   // second reading to the next edge
+    localparam integer SLOT_SHORT = 2;  // a short piece after an edge
+    localparam integer SLOT_POST = 4;   // a long piece up to the reading, after a DAC edge
+    localparam integer SLOT_FULL = 6;   // a long piece up to the reading, DAC unchanged
+    localparam integer SLOT_END  = 8;   // reading to the next edge
     integer slot [0:9];
 
     task automatic interval(input integer which, input integer dac, input real duration, input real u);
         integer entry;
+        real out_before;
         begin
             if (duration > 0) begin
+                out_before = node[OUT];
                 if (clamp != 0) begin
                     lookup(dac, 1, duration, entry);
                     apply(entry, u);
@@ -369,7 +383,35 @@ module lulvox_loop (
                     end
                     apply(slot[which + dac], u);
                 end
+                first_stage(duration, out_before, node[OUT]);
             end
+        end
+    endtask
+
+    // ------------------------------------------------------------ comparator first stage
+    // S1 follows cmp_trip - cmp_gain (OUT - vth) through one pole and stays
+    // between its rails. OUT is taken as straight over each interval, and a
+    // rail is left at the instant that the drive turns back.
+    real s1;
+
+    task automatic first_stage(input real duration, input real out_start, input real out_end);
+        real drive, rate, decay, leave;
+        begin
+            drive = cmp_trip - cmp_gain * (out_start - vth);
+            rate = -cmp_gain * (out_end - out_start) / duration;
+            leave = 0.0;
+            if (s1 >= cmp_high && drive >= cmp_high)
+                leave = (rate < 0) ? (cmp_high - drive) / rate : duration;
+            else if (s1 <= cmp_low && drive <= cmp_low)
+                leave = (rate > 0) ? (cmp_low - drive) / rate : duration;
+            if (leave < duration) begin
+                drive = drive + rate * leave;
+                decay = $exp(-(duration - leave) / cmp_tau_s);
+                s1 = drive + rate * (duration - leave) - rate * cmp_tau_s
+                     + (s1 - drive + rate * cmp_tau_s) * decay;
+            end
+            if (s1 > cmp_high) s1 = cmp_high;
+            if (s1 < cmp_low) s1 = cmp_low;
         end
     endtask
 
@@ -422,29 +464,33 @@ module lulvox_loop (
         update_clamp();
         last_time = $realtime;
         out_v = node[OUT];
-        decision = (out_v < vth);
+        s1 = cmp_trip - cmp_gain * (out_v - vth);
+        if (s1 > cmp_high) s1 = cmp_high;
+        if (s1 < cmp_low) s1 = cmp_low;
+        decision = (s1 > cmp_trip);
     end
 
     // ------------------------------------------------------------ clocked loop
     // At each rising edge Q takes the comparator's decision, and the DAC
-    // follows after its own delay. The comparator's output at the edge
-    // reflects OUT one delay earlier, and the delay differs for the two
-    // directions, so OUT is read at both instants before the next edge.
-    // The whole period is solved at its first edge, with the source held at
-    // the value that the testbench set half a period before.
+    // follows after its own delay. The flip-flop sees S1 as it was
+    // cmp_delay_s before the next edge. The whole period is solved at its
+    // first edge, with the source held at the value that the testbench set
+    // half a period before.
     real    noise_now;
     integer running = 0;
 
     always @(posedge clk) begin : clocked
-        integer bit_now, older, newer, entry;
-        real edge_ns, u, change;
+        integer bit_now, entry, piece;
+        real edge_ns, u, change, out_before;
 
         edge_ns = $realtime;
         if (edge_ns - last_time > 1e-6 || last_time - edge_ns > 1e-6) begin
             if (running || last_time > edge_ns)
                 $fatal(1, "lulvox_loop: clock edge at %0.3f ns, the model expects a period of %g s", edge_ns, period);
+            out_before = node[OUT];
             lookup(dac_level, clamp != 0, (edge_ns - last_time) * 1e-9, entry);
             apply(entry, vin);
+            first_stage((edge_ns - last_time) * 1e-9, out_before, node[OUT]);
         end
         running = 1;
         out_v = node[OUT];
@@ -461,19 +507,20 @@ module lulvox_loop (
                 node[SAG]  = -dac_tail_v;
             end
             dac_level = bit_now;
-            interval(SLOT_POST, dac_level, period - late_delay() - change, u);
+            for (piece = 0; piece < SHORT; piece = piece + 1)
+                interval(SLOT_SHORT, dac_level, SHORT_S, u);
+            for (piece = 0; piece < LONG; piece = piece + 1)
+                interval(SLOT_POST, dac_level, (period - cmp_delay_s - change - SHORT * SHORT_S) / LONG, u);
         end
-        else
-            interval(SLOT_FULL, dac_level, period - late_delay(), u);
+        else begin
+            for (piece = 0; piece < SHORT; piece = piece + 1)
+                interval(SLOT_SHORT, dac_level, SHORT_S, u);
+            for (piece = 0; piece < LONG; piece = piece + 1)
+                interval(SLOT_FULL, dac_level, (period - cmp_delay_s - SHORT * SHORT_S) / LONG, u);
+        end
 
-        older = (node[OUT] < vth);
-        interval(SLOT_GAP, dac_level, late_delay() - early_delay(), u);
-        newer = (node[OUT] < vth);
-        interval(SLOT_END, dac_level, early_delay(), u);
-
-        // A crossing between the two instants has reached D only if its own
-        // delay is the shorter one
-        decision = (cmp_down_s >= cmp_up_s) ? (older && newer) : (older || newer);
+        decision = (s1 > cmp_trip);
+        interval(SLOT_END, dac_level, cmp_delay_s, u);
         last_time = edge_ns + period * 1e9;
     end
 

@@ -1,0 +1,177 @@
+# ----------------------------------------------------------------------------
+# test_model.py    Known-answer tests of the loop model and its measurements
+# ----------------------------------------------------------------------------
+
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lulvox import model
+from lulvox.measure import FULL_SCALE
+
+CASES = Path(__file__).parent / "cases"
+N = 4096
+
+
+def tones(*pairs, count=N):
+    n = np.arange(count)
+    return sum(amplitude * np.sin(2 * np.pi * bin_ * n / count + 0.3) for bin_, amplitude in pairs)
+
+
+# ---------------------------------------------------------------- SNDR
+def test_sndr_of_a_tone_and_one_in_band_spur():
+    # Band of 10 kHz at 10 MHz over 4096 samples ends at bin 4
+    record = tones((13, 1.0), (39, 1e-3), count=65536)
+    assert model.sndr_db(record, tone_bin=13) == pytest.approx(60.0, abs=0.01)
+
+
+def test_sndr_follows_the_spur_power():
+    record = tones((13, 1.0), (39, 2e-3), count=65536)
+    assert model.sndr_db(record, tone_bin=13) == pytest.approx(20 * math.log10(500), abs=0.01)
+
+
+def test_sndr_leaves_out_spurs_beyond_the_band():
+    near = tones((13, 1.0), (39, 1e-3), count=65536)
+    far = near + tones((900, 0.1), count=65536)
+    assert model.sndr_db(far, tone_bin=13) == pytest.approx(model.sndr_db(near, tone_bin=13), abs=0.01)
+
+
+def test_sndr_of_the_wrong_bin_is_far_off():
+    record = tones((13, 1.0), (39, 1e-3), count=65536)
+    assert model.sndr_db(record, tone_bin=21) < 0
+
+
+def test_sndr_refuses_a_short_record():
+    with pytest.raises(model.ModelError):
+        model.sndr_db(tones((13, 1.0), count=512), tone_bin=13)
+
+
+def test_sndr_refuses_a_record_with_no_noise():
+    with pytest.raises(model.ModelError):
+        model.sndr_db(tones((13, 1.0), count=65536), tone_bin=13)
+
+
+def test_bitstream_levels_refuse_other_values():
+    assert list(model.bits_to_levels([0, 1, 1])) == [-1.0, 1.0, 1.0]
+    with pytest.raises(model.ModelError):
+        model.bits_to_levels([0, 2, 1])
+
+
+# ---------------------------------------------------------------- parameter files
+def test_parameter_file_reads_every_name():
+    parameters = model.read_parameters(CASES / "model_tt.params")
+    assert set(parameters) == set(model.NAMES)
+    assert parameters["period"] == pytest.approx(100e-9)
+
+
+def test_parameter_file_round_trip(tmp_path):
+    parameters = model.read_parameters(CASES / "model_tt.params")
+    model.write_parameters(tmp_path / "copy.params", parameters)
+    again = model.read_parameters(tmp_path / "copy.params")
+    for name in model.NAMES:
+        assert again[name] == pytest.approx(parameters[name], rel=1e-8)
+
+
+def test_garbled_parameter_file_fails():
+    with pytest.raises(model.ModelError, match="not a number"):
+        model.read_parameters(CASES / "model_garbled.params")
+
+
+def test_short_parameter_file_fails():
+    with pytest.raises(model.ModelError, match="missing"):
+        model.read_parameters(CASES / "model_short.params")
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.read_parameters(tmp_path / "none.params")
+
+
+# ---------------------------------------------------------------- density with the integrator state
+def test_dac_step_of_equal_sides():
+    parameters = {"dac_high_v": 1.1, "dac_low_v": 0.0, "vt": 0.55, "dac_high_r": 200e3,
+                  "dac_low_r": 200e3, "period": 100e-9, "c_int": 5e-12}
+    assert model.dac_step(parameters) == pytest.approx(0.110)
+
+
+def test_density_takes_a_rise_of_out_off_the_ones():
+    assert model.density_with_state(130, 256, 0.40, 0.51, 0.11) == pytest.approx(129 / 256)
+
+
+def test_density_adds_a_fall_of_out_to_the_ones():
+    assert model.density_with_state(130, 256, 0.51, 0.40, 0.11) == pytest.approx(131 / 256)
+
+
+def test_density_refuses_a_step_that_is_not_positive():
+    with pytest.raises(model.ModelError):
+        model.density_with_state(130, 256, 0.4, 0.5, 0.0)
+
+
+# ---------------------------------------------------------------- characterisation helpers
+def test_step_time_of_a_delayed_step():
+    time = np.linspace(0, 200e-9, 2001)
+    before, after = np.full_like(time, -2e-6), np.full_like(time, 3e-6)
+    current = np.where(time < 103e-9, -2e-6, 3e-6)
+    assert model.step_time(time, current, before, after, 100e-9, 80e-9) == pytest.approx(3e-9, abs=0.1e-9)
+
+
+def test_shortfall_of_a_known_exponential():
+    time = np.linspace(0, 200e-9, 4001)
+    deficit = 400e-9 * np.exp(-(time - 50e-9) / 25e-9)
+    amplitude, constant = model.shortfall(time, deficit, 50e-9)
+    assert amplitude == pytest.approx(400e-9, rel=1e-3)
+    assert constant == pytest.approx(25e-9, rel=1e-3)
+
+
+def test_sine_drive_without_and_with_the_coupling_capacitor():
+    parameters = model.read_parameters(CASES / "model_tt.params")
+    level = 10 ** (-6 / 20) * FULL_SCALE * parameters["vdd"]
+    direct = dict(parameters, cc=0.0)
+    assert model.sine_drive(direct, -6.0, 991.8)[0] == pytest.approx(level)
+    amplitude, phase = model.sine_drive(parameters, -6.0, 991.8)
+    assert amplitude > level * 1.004
+    assert 0 < phase < math.pi / 2
+
+
+# ---------------------------------------------------------------- Icarus runs of the model
+def test_model_density_at_half_scale(tmp_path):
+    parameters = dict(model.read_parameters(CASES / "model_tt.params"), cc=0.0, noise_v=0.0)
+    step = model.dac_step(parameters)
+    for xfs in (-0.5, 0.5):
+        level = parameters["vmid"] + xfs * FULL_SCALE * parameters["vdd"]
+        bits, out = model.run_model(tmp_path, parameters, 289, level)
+        density = model.density_with_state(int(bits[32:288].sum()), 256, out[32], out[288], step)
+        assert density == pytest.approx(0.5 + 0.5 * xfs, abs=0.01)
+
+
+def icarus_run(folder, parameter_file):
+    program = model.compile_model(folder)
+    return subprocess.run(["vvp", "-n", str(program), f"+params={parameter_file}", "+clocks=10",
+                           f"+record={folder / 'loop.record'}"], capture_output=True, text=True)
+
+
+def test_model_refuses_a_garbled_parameter_file(tmp_path):
+    done = icarus_run(tmp_path, CASES / "model_garbled.params")
+    assert done.returncode != 0
+    assert "expected a name and a number" in done.stdout
+
+
+def test_model_refuses_a_short_parameter_file(tmp_path):
+    done = icarus_run(tmp_path, CASES / "model_short.params")
+    assert done.returncode != 0
+    assert "once needed" in done.stdout
+
+
+def test_model_run_reports_a_garbled_parameter_file(tmp_path):
+    parameters = model.read_parameters(CASES / "model_tt.params")
+    parameters["gm"] = float("nan")
+    with pytest.raises(model.ModelError):
+        model.run_model(tmp_path, parameters, 10, 0.44)
+
+
+def test_icarus_is_installed():
+    assert shutil.which("iverilog") and shutil.which("vvp")
