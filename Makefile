@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/lulvox.toml
 SIM     := signoff sim $(CONFIG)
 
-.PHONY: all typical signoff crossings test trim-sweep plots layout layout-plot clean
+.PHONY: all typical signoff crossings test trim-sweep plots spectrum sndr-sweep layout layout-plot clean
 
 all: test signoff
 
@@ -40,6 +40,24 @@ trim-sweep:
 # Needs matplotlib, a make signoff run and a trim sweep
 plots:
 	$(PYTHON) scripts/plots.py
+
+# ---------------------------------------------------------------- loop model long records
+# Both run the model at the tt parameters of a model-bench run, which is
+# made first if missing, and need matplotlib for their plots
+MODEL_PARAMS := build/signoff/lulvox.sim.model/spec/model/tt/model.params
+
+$(MODEL_PARAMS):
+	$(SIM) model --corner tt
+
+# 2^20 clocks, 991.8 Hz at -6 dBFS, about 4 minutes
+spectrum: $(MODEL_PARAMS)
+	$(PYTHON) -m lulvox.model spectrum --params $(MODEL_PARAMS) --clocks 1048576 --tone-bin 104 \
+	  --output build/model_records/spectrum.txt --plot doc/plots/output_spectrum.png
+
+# -60 to 0 dBFS, 131072 clocks a level, about 5 minutes
+sndr-sweep: $(MODEL_PARAMS)
+	$(PYTHON) -m lulvox.model sweep --params $(MODEL_PARAMS) --table doc/sndr_sweep.csv \
+	  --plot doc/plots/sndr_level.png
 
 # ---------------------------------------------------------------- core layout
 # PYTHON_EXE names a Python with the klayout module and the kit's PCells
