@@ -565,6 +565,7 @@ def bench():
         "rz_kohm": parameters["rz"] * 1e-3,
         "cmp_tau_ns": parameters["cmp_tau_s"] * 1e9,
         "noise_uv": points["noise_rms"] * 1e6,
+        "rppd_noise_ratio": points["rppd_noise_ratio"],
     }
 
 
@@ -647,7 +648,7 @@ def spectrum(parameter_file, clocks, tone_bin, output, plot):
         axes.axvline(BAND_HZ, color="grey", linestyle="--", linewidth=0.8)
         axes.set_xlabel("Frequency (Hz)")
         axes.set_ylabel("Power relative to the tone (dB)")
-        axes.set_title(f"Model bitstream, {LEVEL_DBFS:g} dBFS, {clocks} clocks, Hann: SNDR {sndr:.1f} dB in 10 kHz")
+        axes.set_title(f"Model bitstream, {LEVEL_DBFS:g} dBFS, {clocks} clocks: SNDR {sndr:.1f} dB", fontsize=10)
         axes.set_ylim(-160, 5)
         axes.grid(True, which="both", linewidth=0.3)
         figure.tight_layout()
