@@ -225,7 +225,8 @@ module lulvox_loop (
         end
     endtask
 
-    task automatic multiply(input integer into_result);
+    // result = result * power
+    task automatic multiply;
         integer row, col, k;
         real sum;
         begin
@@ -237,7 +238,7 @@ module lulvox_loop (
                     work[row * SIZE + col] = sum;
                 end
             for (k = 0; k < SIZE * SIZE; k = k + 1)
-                if (into_result) result[k] = work[k]; else power[k] = work[k];
+                result[k] = work[k];
         end
     endtask
 
@@ -283,7 +284,7 @@ module lulvox_loop (
 
             for (term = 0; term < squarings; term = term + 1) begin
                 for (k = 0; k < SIZE * SIZE; k = k + 1) power[k] = result[k];
-                multiply(1);
+                multiply();
             end
         end
     endtask
