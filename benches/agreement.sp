@@ -50,8 +50,8 @@ save v(bs) v(int) v(vmid) v(vdd) v(xfsn) v(inp)
 
 * ---------------------------------------------------------------- transient
 * 289 clocks: the window is clocks 32 to 287, and OUT is read at the edges
-* that open and close it
-tran 1n 28.9u 0 1n
+* that open and close it. The largest step comes from agreement_point.inc.
+tran 1n 28.9u 0 $max_step
 set wr_singlescale
 set wr_vecnames
 option numdgt=15

@@ -129,10 +129,12 @@ Corner  SNDR (dB)  Run
 tt      50.2       ``signoff sim signoff/lulvox.toml model --corner tt``
 slow    55.5       ``signoff sim signoff/lulvox.toml model --corner slow``
 fast    45.4       ``signoff sim signoff/lulvox.toml model --corner fast``
+sf      48.5       ``signoff sim signoff/lulvox.toml model --corner sf``
+fs      53.6       ``signoff sim signoff/lulvox.toml model --corner fs``
 ======  =========  ==============================================================
 
 The limit is 50 dB at every corner and the stretch 60 dB, so the row is missed
-at fast and the stretch everywhere. The second harmonic sets the figure. The
+at fast and sf and the stretch everywhere. The second harmonic sets the figure. The
 charge error of each DAC edge, from the X movement and the high side's
 shortfall, depends on the count of edges, which is an even function of the
 input, and it is largest where Rz is far above 1/gm (2.0/gm at tt, 2.4/gm at
@@ -156,9 +158,25 @@ where OUT is read at the rising edges and step = (I_high + I_low) T / C is the
 OUT change between a clock of Q = 0 and one of Q = 1 (114 mV at tt). A one pulls
 the DAC's low current out of X and raises OUT, so a rise of OUT over the window
 stands for ones that the input did not call for. A transistor run takes about
-3.5 minutes on one core.
+3.5 minutes on one core. If it stops with "timestep too small", the bench runs
+it once more with a largest step of 0.5 ns in place of 1 ns, which the fs
+corner at 0 FS needed (4.8 minutes).
+
+The table below gives the density difference (model less transistors) and the
+rising edges of both in the window, from ``signoff sim signoff/lulvox.toml
+agreement --corner CORNER --at xfs=X`` of each case with the model of this
+datasheet. The limit of model_agreement is 0.01 and that of the project row
+model_edges 10 %.
 
 AGREEMENT_TABLE
+
+The density agrees within 0.005 in every case. The edges agree at +-0.5 FS at
+tt, fast, sf and fs. At 0 FS the loop sits between two limit cycles (1010 and
+1100), and which one it keeps depends on a few mV of OUT at the comparator, so
+the model is 15 % high at tt and 26 % low at fast. At slow the transistors run
+in pairs at +-0.5 FS (0011000000) and the model switches between pairs and
+single ones, 30 % high at -0.5 FS and 25 % low at +0.5 FS. The model_edges row
+is missed there.
 
 4. Output spectrum
 ==================
@@ -224,7 +242,8 @@ held 50.2 dB down to an integrator gain of 20 and fell only to 45.9 dB at a
 gain of 5, while the shortest channel that the kit allows still gave a gain of
 17 (integrator_gain bench at tt on a patched copy). Against gm the SNDR did not
 fall steadily (58.1 dB at half gm, 50.7 dB at a third). Two units of Rz gave
-43.9 dB at tt (``signoff sim signoff/lulvox.toml model --corner tt`` on a
-patched copy after ``make layout``, LVS matched), against 50.2 dB unpatched.
-The row is also missed unpatched at fast, so only the tt and slow corners show
-the fault alone.
+43.9 dB at tt and 46.3 dB at slow (``signoff sim signoff/lulvox.toml model
+--corner tt`` and ``--corner slow`` on a patched copy after ``make layout``,
+LVS matched), against 50.2 and 55.5 dB unpatched. The row is also missed
+unpatched at fast and sf, so only the tt, slow and fs corners can show the
+fault alone, and fs was not run patched.

@@ -96,13 +96,13 @@ for these. Real ports work in Icarus 13 as declared.
 2.1 SNDR limited by the second harmonic
 ---------------------------------------
 
-The model gives 50.2 dB at tt, 55.5 dB at slow and 45.4 dB at fast, so the
-SNDR row is missed at fast. The second harmonic sets it (-49.7 dBc at tt in an
-earlier model version, against -75 dB for the rest of the in-band noise). The
+The model gives 50.2 dB at tt, 55.5 dB at slow, 45.4 dB at fast, 48.5 dB at
+sf and 53.6 dB at fs, so the SNDR row is missed at fast and sf. The second
+harmonic sets it (about -51 dBc at tt in the long record of the datasheet). The
 charge error of each DAC edge, from the X movement of I/gm and the high side's
 shortfall, depends on the count of edges, which is an even function of the
-input. Model runs at tt gave 57.5 dB with Rz at 0.8/gm (7.4 kohm) against 50.2
-dB with the drawn 18.7 kohm (2/gm), and 56.7 dB with no Rz. At fast, Rz of half
-a unit gave 51.3 dB. Halving gm at tt, which brings Rz to 1/gm, gave 58.1 dB,
-so the SNDR does not fall steadily with gm. No change to the circuit was made
-here, since the circuit files belong to the core design.
+input. Model runs at tt gave 58.1 dB with Rz at 0.8/gm (7.5 kohm) and 53.8 dB
+at 1/gm, against 50.2 dB with the drawn 18.7 kohm (2/gm), and 56.7 dB with no
+Rz. At fast, Rz of half a unit gave 51.5 dB. Halving gm at tt, which brings Rz
+to 1/gm, gave 58.1 dB, so the SNDR does not fall steadily with gm. The circuit
+was not changed, and Rz of half a unit has not been simulated on transistors.

@@ -172,7 +172,7 @@ def spice(folder, deck):
         raise ModelError(f"ngspice failed on {deck}, see {log}")
 
 
-def prepare(folder, netlist_cells):
+def prepare(folder):
     """Header, netlist, .spiceinit and the inner net names in the run folder."""
     folder = Path(folder)
     header = Path(os.environ.get("SIGNOFF_HEADER", ""))
@@ -457,7 +457,7 @@ def characterise(folder):
     folder = Path(folder)
     vdd = float(os.environ["SIGNOFF_VDD"])
     temperature = float(os.environ["SIGNOFF_TEMP"])
-    nodes = prepare(folder, ["lulvox_core"])
+    nodes = prepare(folder)
 
     spice(folder, "model_dc.sp")
     points = dc_points(folder, nodes, vdd)
@@ -597,10 +597,19 @@ def agreement():
     write_parameters(folder / "agreement.params", parameters)
     step = dac_step(parameters)
 
-    # Transistors: the core with its next stage, at the density bench's input
-    (folder / "agreement_point.inc").write_text(f".param xfs={xfs:.9g}\n")
+    # Transistors: the core with its next stage, at the density bench's input.
+    # A run that stops with "timestep too small" is run once more with half
+    # the largest step, which got the fs corner at 0 FS through.
     shutil.copy(BENCHES / "input_level.inc", folder / "input_level.inc")
-    spice(folder, "agreement.sp")
+    for max_step in ("1n", "0.5n"):
+        (folder / "agreement_point.inc").write_text(
+            f".param xfs={xfs:.9g}\n.control\nset max_step = {max_step}\n.endc\n")
+        try:
+            spice(folder, "agreement.sp")
+            break
+        except ModelError:
+            if max_step != "1n" or "timestep too small" not in (folder / "agreement.log").read_text().lower():
+                raise
     transistors = transistor_window(folder, step)
 
     # Model: the same source level from the same reset
