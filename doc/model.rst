@@ -2,9 +2,9 @@
 .. model.rst    Loop model: equations, parameters and figures
 .. ----------------------------------------------------------------------------
 
-==============
+==========
 Loop model
-==============
+==========
 
 1. Model
 ========
@@ -168,15 +168,34 @@ agreement --corner CORNER --at xfs=X`` of each case with the model of this
 datasheet. The limit of model_agreement is 0.01 and that of the project row
 model_edges 10 %.
 
-AGREEMENT_TABLE
+======  ======  ============  ===========  =================  ==========
+Corner  xfs     density_diff  Edges model  Edges transistors  Difference
+======  ======  ============  ===========  =================  ==========
+tt      -0.5    +0.0003       64           64                 +0.0 %
+tt      +0.0    -0.0003       86           75                 +14.7 %
+tt      +0.5    +0.0001       65           64                 +1.6 %
+slow    -0.5    -0.0041       43           33                 +30.3 %
+slow    +0.0    -0.0017       58           56                 +3.6 %
+slow    +0.5    +0.0001       45           60                 -25.0 %
+fast    -0.5    +0.0005       64           64                 +0.0 %
+fast    +0.0    +0.0041       93           125                -25.6 %
+fast    +0.5    -0.0004       65           65                 +0.0 %
+sf      -0.5    +0.0012       63           64                 -1.6 %
+sf      +0.0    +0.0016       91           101                -9.9 %
+sf      +0.5    +0.0017       66           66                 +0.0 %
+fs      -0.5    +0.0012       65           65                 +0.0 %
+fs      +0.0    +0.0027       117          128                -8.6 %
+fs      +0.5    -0.0002       63           62                 +1.6 %
+======  ======  ============  ===========  =================  ==========
 
-The density agrees within 0.005 in every case. The edges agree at +-0.5 FS at
-tt, fast, sf and fs. At 0 FS the loop sits between two limit cycles (1010 and
-1100), and which one it keeps depends on a few mV of OUT at the comparator, so
-the model is 15 % high at tt and 26 % low at fast. At slow the transistors run
-in pairs at +-0.5 FS (0011000000) and the model switches between pairs and
-single ones, 30 % high at -0.5 FS and 25 % low at +0.5 FS. The model_edges row
-is missed there.
+The density agrees within 0.005 in every case. The edges agree within 2 % at
++-0.5 FS at tt, fast, sf and fs. At 0 FS the loop sits between two limit
+cycles (1010 and 1100), and which one it keeps depends on a few mV of OUT at
+the comparator, so the model is 15 % high at tt and 26 % low at fast, and
+within 10 % at slow, sf and fs. At slow the transistors run in pairs at +-0.5
+FS (0011000000), while the model switches between pairs and single ones, 30 %
+high at -0.5 FS and 25 % low at +0.5 FS. The model_edges row is missed in
+these four cases.
 
 4. Output spectrum
 ==================
