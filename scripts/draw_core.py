@@ -18,6 +18,7 @@ OUTPUT = Path(__file__).resolve().parent.parent / "build/gds/lulvox_core.gds"
 RIN_UNITS        = 10
 RDAC_UNITS       = 9
 RZ_UNITS         = 1
+RZ_PARALLEL      = 1
 RP_UNITS         = 4
 RF_UNITS         = 10
 RU_UNITS         = 26
@@ -179,12 +180,13 @@ def riser(net, x, fixed=False):
 CHAINS = [
     ("rin",  RIN_UNITS,  "IN",   "X",    "top"),
     ("rdac", RDAC_UNITS, "DAC",  "X",    "bottom"),
-    ("rz",   RZ_UNITS,   "X",    "ZERO", "top"),
     ("rp",   RP_UNITS,   "HIGH", "DAC",  "top"),
     ("rf",   RF_UNITS,   "VMID", "GATE", "top"),
     ("ru",   RU_UNITS,   "GATE", "VDD",  "top"),
     ("rl",   RL_UNITS,   "GATE", "VSS",  "top"),
 ]
+# Rz is RZ_PARALLEL single units side by side, each a chain of its own
+CHAINS[2:2] = [(f"rz{index}", RZ_UNITS, "X", "ZERO", "top") for index in range(RZ_PARALLEL)]
 chains = {name: (count, first, last, side) for name, count, first, last, side in CHAINS}
 columns = [("dummy", 0)] * RPPD_DUMMIES + spread([(name, count) for name, count, *_ in CHAINS]) + [("dummy", 0)] * RPPD_DUMMIES
 rppd = device("rppd", RPPD_UNIT)
