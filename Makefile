@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/lulvox.toml
 SIM     := signoff sim $(CONFIG)
 
-.PHONY: all typical signoff crossings test trim-sweep plots layout layout-plot clean
+.PHONY: all typical signoff crossings test trim-sweep plots layout layout-plot seq-vvp flow powerup clean
 
 all: test signoff
 
@@ -27,6 +27,25 @@ signoff: layout
 # About an hour at two workers, one core each
 crossings:
 	$(PYTHON) scripts/crossings.py
+
+# ---------------------------------------------------------------- sequencer
+# The whole-circuit benches run lulvox_seq's RTL in Icarus through d_cosim
+SEQ_VVP := build/seq/lulvox_seq.vvp
+
+seq-vvp: $(SEQ_VVP)
+
+$(SEQ_VVP): rtl/lulvox_seq.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $<
+
+# Stock ORFS flow of the sequencer, under build/flow
+flow:
+	scripts/flow.sh
+
+# Power-up run with the coupling capacitor fitted, about 90 minutes on one core
+powerup: seq-vvp layout
+	$(SIM) powerup --corner tt --out build/powerup
+	$(PYTHON) -m lulvox.powerup --data build/powerup/sim/powerup/tt/powerup.data --plot doc/plots/powerup.png
 
 # ---------------------------------------------------------------- tests
 test:

@@ -6,14 +6,11 @@ Lulvox modulator core quiescent current
 .param xfs=0 run_at=10n
 .include benches/lulvox_bench.inc
 
-.control
-set num_threads=1
-save i(vdd) v(vdd) v(vmid) v(xfsn)
-.endc
-
 .include benches/input_level.inc
 
 .control
+set num_threads=1
+save i(vdd) v(vdd) v(vmid) v(xfsn)
 
 * ---------------------------------------------------------------- transient
 * Clocks 50 to 149, after the loop has settled, on VDD alone

@@ -6,14 +6,11 @@ Lulvox bitstream density at a DC input
 .param xfs=0 run_at=10n
 .include benches/lulvox_bench.inc
 
-.control
-set num_threads=1
-save v(bs) v(xdut.int) v(vmid) v(vdd) v(xfsn)
-.endc
-
 .include benches/input_level.inc
 
 .control
+set num_threads=1
+save v(bs) v(xdut.int) v(vmid) v(vdd) v(xfsn)
 
 * ---------------------------------------------------------------- transient
 * Clocks 32 to 287 are counted by the post script

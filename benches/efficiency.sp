@@ -6,21 +6,19 @@ Lulvox output-stage efficiency at +0.5 FS
 .param xfs=0.5 run_at=2u
 .include benches/lulvox_bench.inc
 
-.control
-set num_threads=1
-save v(outp) v(coil) v(vddo) i(vddo) v(en) v(vdd) v(vmid) v(xfsn)
-.endc
-
 .include benches/input_level.inc
 
 .control
+set num_threads=1
+save v(outp) v(coil) v(vddo) i(vddo) v(xdut.run) v(vdd) v(vmid) v(xfsn)
 
 * ---------------------------------------------------------------- transient
-* RUN rises at 2 us, and the window holds clocks 100 to 299 after it
-tran 1n 32.1u 0 1n
+* EN rises at 2 us and RUN 34 clocks later, after the synchroniser and the
+* shortest hold. The window holds clocks 100 to 299 after RUN.
+tran 1n 35.6u 0 1n
 set wr_singlescale
 set wr_vecnames
 option numdgt=15
-wrdata efficiency.data v(outp) v(coil) v(vddo) i(vddo) v(en) v(vdd) v(vmid) v(xfsn)
+wrdata efficiency.data v(outp) v(coil) v(vddo) i(vddo) v(xdut.run) v(vdd) v(vmid) v(xfsn)
 .endc
 .end

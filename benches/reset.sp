@@ -8,20 +8,18 @@ Lulvox bridge release on a reset asserted mid-run at +0.5 FS
 
 * ngspice keeps the last definition of a parameter, so the reset time is set
 * after the include that holds its default.
-.param reset_at=10u
-
-.control
-set num_threads=1
-save v(xdut.gpa) v(xdut.gna) v(xdut.gpb) v(xdut.gnb) v(outp) v(coil) v(rstb) v(vddd) v(vddo) v(vdd) v(vmid) v(xfsn)
-.endc
+.param reset_at=13.4u
 
 .include benches/input_level.inc
 
 .control
+set num_threads=1
+save v(xdut.gpa) v(xdut.gna) v(xdut.gpb) v(xdut.gnb) v(outp) v(coil) v(rstb) v(vddd) v(vddo) v(vdd) v(vmid) v(xfsn)
 
 * ---------------------------------------------------------------- transient
-* 80 clocks of running loop, then 40 clocks with RESET_B held low
-tran 1n 14u 0 1n
+* RUN rises 34 clocks after EN at 2 us, the loop drives the bridge for 80
+* clocks, then RESET_B is held low for 40 clocks
+tran 1n 17.4u 0 1n
 set wr_singlescale
 set wr_vecnames
 option numdgt=15

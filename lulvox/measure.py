@@ -128,9 +128,9 @@ def rising_edge(time, values, level):
 
 def efficiency(table, settle=100, count=200):
     """Load power from the mean load current, over the mean VDDO power, from
-    settle clocks after RUN rises."""
+    settle clocks after the sequencer's RUN rises."""
     time = column(table, "time")
-    run_at = rising_edge(time, column(table, "v(en)"), float(np.median(column(table, "v(vdd)"))) / 2)
+    run_at = rising_edge(time, column(table, "v(xdut.run)"), float(np.median(column(table, "v(vdd)"))) / 2)
     start = run_at + PERIOD_S * settle
     stop = start + PERIOD_S * count
     load = window_mean(time, column(table, "v(outp)") - column(table, "v(coil)"), start, stop) / LOAD_OHM

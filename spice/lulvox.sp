@@ -2,16 +2,33 @@
 * lulvox.sp    Lulvox top level, modulator and output stage
 * ----------------------------------------------------------------------------
 
-.subckt lulvox IN VMID CLK RESET_B EN TRIM3 TRIM2 TRIM1 TRIM0 BS OUTP OUTN
+.subckt lulvox IN VMID CLK RESET_B EN HOLD1 HOLD0 TRIM3 TRIM2 TRIM1 TRIM0 BS OUTP OUTN
 + VDD VDDO VDDD VSS
 
 * ---------------------------------------------------------------- modulator core
 XCORE IN VMID CLK RESET_B BS QB INT VDD VSS  lulvox_core
 
-* ---------------------------------------------------------------- run gate
-* RUN is EN qualified by RESET_B on VDDD until the sequencer takes its place.
-* A reset holds Q low, which alone would leave one bridge diagonal on.
-XRUN  RUN EN RESET_B VDDD VSS  sg13g2_and2_1
+* ---------------------------------------------------------------- sequencer
+* lulvox_seq runs as its RTL in Icarus, compiled by make seq-vvp. Each
+* input sees the routed block's pin load, and the bridges switch at mid-rail
+* with no unknown band, so a clock edge is never seen twice.
+.model seq_in   adc_bridge  in_low={vdd/2} in_high={vdd/2}
+.model seq_out  dac_bridge  out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
+.model seq_rtl  d_cosim     simulation="ivlng" sim_args=["$ROOT/build/seq/lulvox_seq.vvp"]
+
+ASEQIN  [CLK RESET_B EN HOLD1 HOLD0] [dclk dreset_b den dhold1 dhold0]  seq_in
+ASEQ    [dclk dreset_b den dhold1 dhold0] [drun]                        seq_rtl
+ASEQOUT [drun] [run_rtl]                                                seq_out
+
+* Input pin loads of the routed block, one port buffer each
+CSCLK   CLK      VSS  2.6f
+CSRSTB  RESET_B  VSS  2.3f
+CSEN    EN       VSS  2.3f
+CSH1    HOLD1    VSS  2.3f
+CSH0    HOLD0    VSS  2.3f
+
+* The macro's RUN output cell, at transistor level, gives the latch a real edge
+XRUNBUF RUN run_rtl VDDD VSS  sg13g2_buf_1
 
 * ---------------------------------------------------------------- output stage
 XNOG  BS QB RUN TRIM3 TRIM2 TRIM1 TRIM0 GPA GNA GPB GNB VDDO VSS  lulvox_nog

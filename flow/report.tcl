@@ -1,0 +1,31 @@
+# ----------------------------------------------------------------------------
+# report.tcl    Routed lulvox_seq: slack per corner and violations
+# ----------------------------------------------------------------------------
+
+set results $::env(RESULTS_DIR)
+set reports $::env(REPORTS_DIR)
+
+# ---------------------------------------------------------------- design
+read_db $results/6_final.odb
+define_corners slow fast
+read_liberty -corner slow $::env(SLOW_LIB)
+read_liberty -corner fast $::env(FAST_LIB)
+read_sdc $results/6_final.sdc
+set_propagated_clock [all_clocks]
+read_spef $results/6_final.spef
+
+# ---------------------------------------------------------------- slack
+foreach corner {slow fast} {
+  puts "corner $corner"
+  report_checks -path_delay max -scenes $corner -format slack_only -digits 4
+  report_checks -path_delay min -scenes $corner -format slack_only -digits 4
+}
+
+# ---------------------------------------------------------------- input loads
+# The pin loads of the SPICE top level come from here
+foreach port {CLK RESET_B EN HOLD1 HOLD0} {
+  report_net -digits 5 $port
+}
+
+# ---------------------------------------------------------------- antennas
+check_antennas -report_file $reports/final_antennas.rpt
