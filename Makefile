@@ -45,7 +45,7 @@ flow:
 # Power-up run with the coupling capacitor fitted, about 90 minutes on one core
 powerup: seq-vvp layout
 	$(SIM) powerup --corner tt --out build/powerup
-	$(PYTHON) -m lulvox.powerup --data build/powerup/sim/powerup/tt/powerup.data --plot doc/plots/powerup.png
+	$(PYTHON) -m lulvox.measure powerup --data build/powerup/spec/powerup/tt/powerup.data --plot doc/plots/powerup.png
 
 # ---------------------------------------------------------------- tests
 test:

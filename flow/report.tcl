@@ -10,15 +10,16 @@ read_db $results/6_final.odb
 define_corners slow fast
 read_liberty -corner slow $::env(SLOW_LIB)
 read_liberty -corner fast $::env(FAST_LIB)
-read_sdc $results/6_final.sdc
+read_sdc $::env(SDC_FILE)
 set_propagated_clock [all_clocks]
 read_spef $results/6_final.spef
 
 # ---------------------------------------------------------------- slack
 foreach corner {slow fast} {
-  puts "corner $corner"
-  report_checks -path_delay max -scenes $corner -format slack_only -digits 4
-  report_checks -path_delay min -scenes $corner -format slack_only -digits 4
+  foreach {check delay} {setup max hold min} {
+    puts "slack $check $corner"
+    report_checks -path_delay $delay -scenes $corner -format slack_only -digits 4
+  }
 }
 
 # ---------------------------------------------------------------- input loads

@@ -153,20 +153,88 @@ def stage_figures(time, vddo, iddo, load, start, stop):
     }
 
 
+# ---------------------------------------------------------------- power-up
+POWERUP_CLOCKS = 20    # clocks after RUN over which the receiver current is read
+
+
+def powerup(table, clocks=POWERUP_CLOCKS):
+    """Receiver current over the first clocks after RUN rises, and how far
+    IN still is from VMID at that instant."""
+    time = column(table, "time")
+    vdd = column(table, "v(vdd)")
+    final = float(vdd[-1])
+    if final < 0.5:
+        raise MeasureError("no supply at the end of the record")
+    run_at = rising_edge(time, column(table, "v(xdut.run)"), final / 2)
+    stop = run_at + PERIOD_S * clocks
+    if stop > time[-1]:
+        raise MeasureError(f"the record ends before {clocks} clocks after RUN")
+
+    load = (column(table, "v(outp)") - column(table, "v(coil)")) / LOAD_OHM
+    after = (time >= run_at) & (time <= stop)
+    offset = float(np.interp(run_at, time, column(table, "v(in)") - column(table, "v(vmid)")))
+    return {
+        "run_us": run_at * 1e6,
+        "iload_peak_ua": float(np.max(np.abs(load[after]))) * 1e6,
+        "iload_mean_ua": abs(window_mean(time, load, run_at, stop)) * 1e6,
+        "in_offset_mv": offset * 1e3,
+    }
+
+
+def powerup_plot(table, path):
+    """IN against VMID over the whole run, and the receiver current after RUN."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    time = column(table, "time")
+    run_at = rising_edge(time, column(table, "v(xdut.run)"), float(column(table, "v(vdd)")[-1]) / 2)
+    offset = column(table, "v(in)") - column(table, "v(vmid)")
+    load = (column(table, "v(outp)") - column(table, "v(coil)")) / LOAD_OHM
+
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(7, 5.5))
+    step = max(1, len(time) // 20000)
+    upper.plot(time[::step] * 1e6, offset[::step] * 1e3, lw=1)
+    upper.axvline(run_at * 1e6, color="k", ls="--", lw=0.8)
+    upper.set_xlabel("time (us)")
+    upper.set_ylabel("IN - VMID (mV)")
+    upper.set_title("Power-up, Cc 1.04 nF (160 us), HOLD 8192 clocks, tt")
+    upper.grid(alpha=0.3)
+
+    near = time >= run_at - 10 * PERIOD_S
+    lower.plot((time[near] - run_at) * 1e6, load[near] * 1e3, lw=0.8)
+    lower.set_xlabel("time after RUN (us)")
+    lower.set_ylabel("receiver current (mA)")
+    lower.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+
+
 # ---------------------------------------------------------------- command line
 def command_line(prog, figures, argv=None):
     """Runs the figure function of one bench on BENCH.data in its run folder."""
     parser = argparse.ArgumentParser(prog=prog)
     parser.add_argument("bench", choices=list(figures))
     parser.add_argument("--data", help="wrdata file (default: BENCH.data in $SIGNOFF_DIR)")
+    parser.add_argument("--plot", help="power-up only: write the plot to this PNG (needs matplotlib)")
     args = parser.parse_args(argv)
 
     data = args.data or Path(os.environ.get("SIGNOFF_DIR", ".")) / f"{args.bench}.data"
-    return report(lambda: figures[args.bench](read_table(data)))
+    if args.plot and args.bench != "powerup":
+        parser.error("--plot serves the powerup bench only")
+
+    def compute():
+        table = read_table(data)
+        if args.plot:
+            powerup_plot(table, args.plot)
+        return figures[args.bench](table)
+
+    return report(compute)
 
 
 def main(argv=None):
-    figures = {"density": density, "core_current": core_current, "efficiency": efficiency}
+    figures = {"density": density, "core_current": core_current, "efficiency": efficiency,
+               "powerup": powerup}
     return command_line("python3 -m lulvox.measure", figures, argv)
 
 

@@ -35,6 +35,7 @@ if [ "$target" = finish ]; then
   REPORTS_DIR="$work/reports/ihp-sg13g2/lulvox_seq/base" \
   SLOW_LIB="$platform_lib/sg13g2_stdcell_slow_1p08V_125C.lib" \
   FAST_LIB="$platform_lib/sg13g2_stdcell_fast_1p32V_m40C.lib" \
+  SDC_FILE="$work/design/constraint.sdc" \
   openroad -exit -no_init "$work/design/report.tcl" > "$work/report.log" 2>&1 \
     || { tail -20 "$work/report.log"; echo "error: timing report failed, log in $work/report.log"; exit 1; }
 fi

@@ -21,7 +21,7 @@ module lulvox_seq_tb;
   logic hold0   = 1'b0;
   logic run;
   logic bs;
-  real  vin     = 0.25;
+  real  vin     = 0.701;   // +0.5 FS above VMID of the settings file
   real  out_v;
 
   always #(PERIOD / 2) clk = ~clk;

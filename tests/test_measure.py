@@ -135,7 +135,7 @@ def output_record(vload, iddo, run_at=2e-6, stop=33e-6):
         "v(coil)": np.zeros_like(time),
         "v(vddo)": np.full_like(time, VDD),
         "i(vddo)": np.full_like(time, -iddo),
-        "v(en)": np.where(time > run_at, VDD, 0.0),
+        "v(xdut.run)": np.where(time > run_at, VDD, 0.0),
         "v(vdd)": np.full_like(time, VDD),
     }
 
@@ -152,6 +152,22 @@ def test_efficiency_counts_from_run_not_from_zero():
     table = output_record(0.55, 731e-6, run_at=20e-6, stop=60e-6)
     table["i(vddo)"] = np.where(table["time"] < 30e-6, -2e-3, -731e-6)
     assert measure.efficiency(table)["iddo_ua"] == pytest.approx(731, rel=1e-6)
+
+
+def test_efficiency_counts_from_run_not_from_en():
+    # EN rises at 2 us and RUN 9 clocks later. The bridge draws 2 mA until
+    # 100 clocks after RUN, so a window taken from EN would read it.
+    table = output_record(0.55, 731e-6, run_at=2.9e-6)
+    table["v(en)"] = np.where(table["time"] > 2e-6, VDD, 0.0)
+    table["i(vddo)"] = np.where(table["time"] < 12.9e-6, -2e-3, -731e-6)
+    assert measure.efficiency(table)["iddo_ua"] == pytest.approx(731, rel=1e-6)
+
+
+def test_efficiency_refuses_a_record_without_run():
+    table = output_record(0.55, 731e-6)
+    del table["v(xdut.run)"]
+    with pytest.raises(measure.MeasureError, match="xdut.run"):
+        measure.efficiency(table)
 
 
 def test_efficiency_refuses_no_supply_current():
@@ -171,3 +187,56 @@ def test_core_current_is_a_positive_magnitude():
     table["i(vdd)"] = -table["i(vdd)"]
     with pytest.raises(measure.MeasureError):
         measure.core_current(table)
+
+
+# ---------------------------------------------------------------- power-up
+def powerup_record(run_at=831.4e-6, stop=836.4e-6, offset=-2.5e-3, load_ma=0.2, step=1e-9):
+    """IN offset from VMID, RUN rising at run_at, and a receiver current of
+    load_ma for the first 5 clocks after RUN and 0.05 mA after them."""
+    time = np.arange(run_at - 2e-6, stop + step / 2, step)
+    load = np.where(time < run_at, 0.0, np.where(time < run_at + 0.5e-6, load_ma, 0.05)) * 1e-3
+    return {
+        "time": time,
+        "v(in)": np.full_like(time, 0.45 + offset),
+        "v(vmid)": np.full_like(time, 0.45),
+        "v(xdut.run)": np.where(time > run_at, VDD, 0.0),
+        "v(outp)": 0.6 + load * measure.LOAD_OHM,
+        "v(coil)": np.full_like(time, 0.6),
+        "v(vdd)": np.full_like(time, VDD),
+    }
+
+
+def test_powerup_known_answer():
+    # 5 clocks at 0.2 mA and 15 at 0.05 mA average to 0.0875 mA
+    figures = measure.powerup(powerup_record())
+    assert figures["run_us"] == pytest.approx(831.4, abs=2e-3)
+    assert figures["iload_peak_ua"] == pytest.approx(200, rel=1e-3)
+    assert figures["iload_mean_ua"] == pytest.approx(87.5, rel=1e-2)
+    assert figures["in_offset_mv"] == pytest.approx(-2.5, rel=1e-6)
+
+
+@pytest.mark.parametrize("offset", [-30e-3, 30e-3])
+def test_powerup_offset_keeps_its_sign(offset):
+    assert measure.powerup(powerup_record(offset=offset))["in_offset_mv"] == pytest.approx(offset * 1e3)
+
+
+def test_powerup_peak_is_a_magnitude():
+    figures = measure.powerup(powerup_record(load_ma=-0.3))
+    assert figures["iload_peak_ua"] == pytest.approx(300, rel=1e-3)
+
+
+def test_powerup_refuses_a_record_ending_too_soon():
+    with pytest.raises(measure.MeasureError, match="ends before"):
+        measure.powerup(powerup_record(stop=832e-6))
+
+
+def test_powerup_refuses_no_run():
+    table = powerup_record()
+    table["v(xdut.run)"] = np.zeros_like(table["time"])
+    with pytest.raises(measure.MeasureError, match="no rising crossing"):
+        measure.powerup(table)
+
+
+def test_powerup_fails_on_a_garbled_file(capsys):
+    assert measure.main(["powerup", "--data", str(CASES / "garbled.data")]) == 1
+    assert capsys.readouterr().out.startswith("error:")
