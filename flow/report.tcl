@@ -22,6 +22,19 @@ foreach corner {slow fast} {
   }
 }
 
+# ---------------------------------------------------------------- clear to RUN
+# Delay of RUN falling after EN or RESET_B falls, for the datasheet. The
+# clear arcs are traced for this report alone, with the exceptions lifted.
+unset_path_exceptions -from [get_ports {EN RESET_B}]
+set_input_delay 0 -clock clk [get_ports {EN RESET_B}]
+set sta_preset_clear_arcs_enabled 1
+foreach corner {slow fast} {
+  foreach port {EN RESET_B} {
+    puts "clear $port $corner"
+    report_checks -from [get_ports $port] -to [get_ports RUN] -fall_to [get_ports RUN] -scenes $corner -format end
+  }
+}
+
 # ---------------------------------------------------------------- input loads
 # The pin loads of the SPICE top level come from here
 foreach port {CLK RESET_B EN HOLD1 HOLD0} {

@@ -100,12 +100,14 @@ def plain(text):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lulvox.flow")
     parser.add_argument("--reports", help="read the reports of an earlier run in this folder, run nothing")
+    parser.add_argument("--work", help="run the flow under WORK/flow (default: $SIGNOFF_DIR, else build)")
     args = parser.parse_args(argv)
 
     if args.reports:
         work = Path(args.reports)
     else:
-        work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build")).resolve() / "flow"
+        base = args.work or os.environ.get("SIGNOFF_DIR") or ROOT / "build"
+        work = Path(base).resolve() / "flow"
         try:
             done = subprocess.run(["bash", str(FLOW), str(work)], cwd=ROOT, capture_output=True,
                                   text=True, timeout=FLOW_LIMIT_S)

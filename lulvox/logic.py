@@ -4,8 +4,13 @@
 """Compiles and runs the self-checking bench of lulvox_seq around the loop
 model, and the reset test on the RTL and on the stock flow's synthesised
 netlist with the kit's cell models. Prints the total count of failures.
-Run as ``python3 -m lulvox.logic``."""
+Run as ``python3 -m lulvox.logic``.
 
+Under signoff the loop model takes its parameters from the drawn core,
+characterised in $SIGNOFF_NETLIST at the run's corner. Outside it, --params
+names a settings file."""
+
+import argparse
 import os
 import re
 import subprocess
@@ -23,6 +28,7 @@ FLOW       = ROOT / "scripts/flow.sh"
 CELL_DIR   = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 NETLIST    = "results/ihp-sg13g2/lulvox_seq/base/1_2_yosys.v"
 
+FULL_SCALE  = 10 / 22  # of VDD
 RUN_LIMIT_S = 900    # guard against a hung simulator, far above the 40 s a run takes
 
 SUMMARY = re.compile(r"^SUMMARY bench (\S+) checks (\d+) failures (\d+)\s*$")
@@ -88,11 +94,32 @@ def synthesise(work):
     return netlist
 
 
-def benches(work):
+def loop_parameters(work, given):
+    """Settings file of the loop model: the one given, or the core's own."""
+    if given:
+        if not Path(given).is_file():
+            raise LogicError(f"no settings file {given}")
+        return Path(given).resolve()
+    if not os.environ.get("SIGNOFF_NETLIST"):
+        raise LogicError("no $SIGNOFF_NETLIST to characterise the core from, and no --params")
+    from lulvox import model
+    try:
+        parameters, _ = model.characterise(work)
+    except (model.ModelError, KeyError, ValueError) as error:
+        raise LogicError(f"core characterisation: {error}") from None
+    # The bench drives a DC level, as at the shortest hold, which is meant
+    # for a DC-coupled input
+    parameters["cc"] = 0.0
+    path = work / "loop.params"
+    model.write_parameters(path, parameters)
+    return path
+
+
+def benches(work, params):
     cells = [CELL_DIR / "sg13g2_udp.v", CELL_DIR / "sg13g2_stdcell.v"]
     results = {
         "bench_rtl": simulate(work, "bench_rtl", "lulvox_seq_tb", [RTL, MODEL, BENCH],
-                              [f"+params={PARAMS}"]),
+                              [f"+params={params}", f"+vin={input_level(params):.9g}"]),
         "reset_rtl": simulate(work, "reset_rtl", "lulvox_seq_reset_tb", [RTL, RESET_TEST]),
     }
     netlist = synthesise(work)
@@ -101,19 +128,38 @@ def benches(work):
     return results
 
 
+def input_level(params):
+    """Source level of +0.5 FS above the settings' VMID, DC-coupled."""
+    values = {}
+    for line in Path(params).read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and not words[0].startswith("#"):
+            values[words[0]] = words[1]
+    try:
+        return float(values["vmid"]) + 0.5 * FULL_SCALE * float(values["vdd"])
+    except (KeyError, ValueError):
+        raise LogicError(f"{params}: no readable vmid and vdd") from None
+
+
 # ---------------------------------------------------------------- command line
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m lulvox.logic")
+    parser.add_argument("--params", help=f"loop model settings, for runs outside signoff (such as {PARAMS.relative_to(ROOT)})")
+    parser.add_argument("--check", action="store_true", help="exit with status 1 when a bench fails")
+    args = parser.parse_args(argv)
+
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/logic")).resolve()
     work.mkdir(parents=True, exist_ok=True)
     try:
-        results = benches(work)
+        results = benches(work, loop_parameters(work, args.params))
     except LogicError as error:
         print("error: " + str(error).replace(" = ", ": "))
         return 1
     for name, (checks, failures) in results.items():
         print(f"{name}: {checks} checks, {failures} failures")
-    print(f"failures = {sum(failures for _, failures in results.values())}")
-    return 0
+    total = sum(failures for _, failures in results.values())
+    print(f"failures = {total}")
+    return 1 if args.check and total else 0
 
 
 if __name__ == "__main__":

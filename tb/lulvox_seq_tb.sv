@@ -21,7 +21,7 @@ module lulvox_seq_tb;
   logic hold0   = 1'b0;
   logic run;
   logic bs;
-  real  vin     = 0.701;   // +0.5 FS above VMID of the settings file
+  real  vin;               // source level, +vin=VOLTS
   real  out_v;
 
   always #(PERIOD / 2) clk = ~clk;
@@ -134,6 +134,8 @@ module lulvox_seq_tb;
   int runs_before;
 
   initial begin
+    if (!$value$plusargs("vin=%f", vin)) $fatal(1, "lulvox_seq_tb: no +vin=VOLTS");
+
     // Power-up, RESET_B released ahead of EN
     straps(2'b00);
     clocks(3);
