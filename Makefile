@@ -11,7 +11,7 @@ SIM     := signoff sim $(CONFIG)
 all: test signoff
 
 # ---------------------------------------------------------------- whole circuit at typical
-typical:
+typical: seq-vvp
 	$(SIM) density --corner tt --at xfs=-0.5,0,0.5 --samples 0 -j 3
 	$(SIM) efficiency --corner tt
 	$(SIM) core_current --corner tt
@@ -19,7 +19,7 @@ typical:
 	  $(foreach bench,density efficiency core_current,build/signoff/lulvox.sim.$(bench)/spec/values.csv)
 
 # ---------------------------------------------------------------- sign-off, every corner
-signoff: layout
+signoff: layout seq-vvp
 	signoff run signoff/lulvox_core.toml
 	signoff run $(CONFIG)
 

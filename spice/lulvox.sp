@@ -9,12 +9,13 @@
 XCORE IN VMID CLK RESET_B BS QB INT VDD VSS  lulvox_core
 
 * ---------------------------------------------------------------- sequencer
-* lulvox_seq runs as its RTL in Icarus, compiled by make seq-vvp. Each
-* input sees the routed block's pin load, and the bridges switch at mid-rail
-* with no unknown band, so a clock edge is never seen twice.
-.model seq_in   adc_bridge  in_low={vdd/2} in_high={vdd/2}
+* lulvox_seq runs as its RTL in Icarus, compiled by make seq-vvp. The input
+* bridges switch at mid-rail with no unknown band, so a clock edge is never
+* seen twice. Their 1 ns and the 1 ns of d_cosim stand for the routed
+* block's delay, 1.3 ns from EN or RESET_B to RUN at its slow corner.
+.model seq_in   adc_bridge  in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
 .model seq_out  dac_bridge  out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
-.model seq_rtl  d_cosim     simulation="ivlng" sim_args=["$ROOT/build/seq/lulvox_seq.vvp"]
+.model seq_rtl  d_cosim     simulation="ivlng" sim_args=["$ROOT/build/seq/lulvox_seq.vvp"] delay=1n
 
 ASEQIN  [CLK RESET_B EN HOLD1 HOLD0] [dclk dreset_b den dhold1 dhold0]  seq_in
 ASEQ    [dclk dreset_b den dhold1 dhold0] [drun]                        seq_rtl
