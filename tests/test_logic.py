@@ -108,3 +108,27 @@ def test_flow_command_prints_the_figures(tmp_path, capsys):
     assert flow.main(["--reports", str(flow_folder(tmp_path, "flow_report.log"))]) == 0
     assert capsys.readouterr().out.splitlines() == [
         "setup_slack_ns = 12.5", "hold_slack_ns = 0.083", "violations = 6"]
+
+
+# ---------------------------------------------------------------- loop settings
+def test_input_level_is_half_scale_above_vmid():
+    # VMID 0.451 V and FS 0.4545 x 1.1 V give 0.451 + 0.25 V
+    assert logic.input_level(CASES / "logic_loop_tt.params") == pytest.approx(0.701, abs=1e-9)
+
+
+def test_input_level_refuses_settings_without_vmid(tmp_path):
+    settings = tmp_path / "loop.params"
+    settings.write_text("vdd 1.1\nperiod 1e-7\n")
+    with pytest.raises(logic.LogicError, match="vmid"):
+        logic.input_level(settings)
+
+
+def test_loop_parameters_need_a_netlist_or_a_file(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(logic.LogicError, match="SIGNOFF_NETLIST"):
+        logic.loop_parameters(tmp_path, None)
+
+
+def test_loop_parameters_refuse_a_missing_file(tmp_path):
+    with pytest.raises(logic.LogicError, match="no settings file"):
+        logic.loop_parameters(tmp_path, tmp_path / "none.params")
