@@ -136,7 +136,42 @@ detailed router left 0 violations and the antenna check found 0. The flow took
 59 s on this machine. The worst setup path is RUN to its output, which is
 given a quarter of the period.
 
-7. Power-up
+7. Whole circuit
+================
+
+The whole-circuit benches run the sequencer's RTL in Icarus through d_cosim
+(``make seq-vvp`` builds build/seq/lulvox_seq.vvp, which .ci/run calls ahead
+of sign-off). Each input bridge is loaded by the routed block's pin
+capacitance (2.3 fF, 2.6 fF on CLK), and RUN reaches the latch through an
+sg13g2_buf_1 at transistor level. libvvp runs once in an ngspice process,
+so the benches take their operating points with tf analyses and the
+transient is their first analysis to start the RTL. With HOLD at 00 RUN rises
+34 clocks after EN. The efficiency window (clocks 100 to 299) is counted from
+RUN, and the reset bench asserts RESET_B 80 clocks after RUN.
+
+The next table gives the figures at tt with the sequencer in the circuit,
+from ``signoff sim signoff/lulvox.toml BENCH --corner tt``, against those of
+the kit AND gate that RUN came from before.
+
+=================  ==============  ==============  ==============================
+Row                Sequencer       AND gate        Limit
+=================  ==============  ==============  ==============================
+efficiency         95.53 %         93.66 %         at least 80 %
+reset_off_clocks   0.0313 clocks   0.0120 clocks   at most 2 clocks
+reset_load_ua      0.0056 uA       0.0085 uA       at most 10 uA
+core_current       17.51 uA        17.51 uA        at most 30 uA
+=================  ==============  ==============  ==============================
+
+The efficiency window held 150 ones against 149 with the AND gate, because
+it now starts 34 clocks later in the loop's run, and one count moves the
+figure by about two points. The reset figure is 3.1 ns, of which 2 ns are the
+input bridge and d_cosim delays that stand for the block's 1.3 ns. The
+co-simulation costs no measurable time per simulated microsecond. The reset
+bench took 162 s for 17.4 us against 130 s for 14 us with the AND gate, both
+at tt on one core, so the added time is that of the 34 clocks of hold and
+synchroniser.
+
+8. Power-up
 ===========
 
-The power-up run is described in section 7.1 once its result is in.
+The power-up run is described in section 8.1 once its result is in.
