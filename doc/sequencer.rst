@@ -162,7 +162,9 @@ reset_load_ua      0.0056 uA       0.0085 uA       at most 10 uA
 core_current       17.51 uA        17.51 uA        at most 30 uA
 =================  ==============  ==============  ==============================
 
-The efficiency window held 150 ones against 149 with the AND gate, because
+The density bench at +0.5 FS printed an error of 0 (192 ones in 256
+clocks) with the sequencer in the circuit. The efficiency window held 150
+ones against 149 with the AND gate, because
 it now starts 34 clocks later in the loop's run, and one count moves the
 figure by about two points. The reset figure is 3.1 ns, of which 2 ns are the
 input bridge and d_cosim delays that stand for the block's 1.3 ns. The
