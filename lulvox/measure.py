@@ -194,10 +194,10 @@ def powerup_plot(table, path):
 
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(7, 5.5))
     step = max(1, len(time) // 20000)
-    upper.plot(time[::step] * 1e6, offset[::step] * 1e3, lw=1)
+    upper.semilogy(time[::step] * 1e6, np.abs(offset[::step]) * 1e3, lw=1)
     upper.axvline(run_at * 1e6, color="k", ls="--", lw=0.8)
     upper.set_xlabel("time (us)")
-    upper.set_ylabel("IN - VMID (mV)")
+    upper.set_ylabel("|IN - VMID| (mV)")
     upper.set_title("Power-up, Cc 1.04 nF (160 us), HOLD 8192 clocks, tt")
     upper.grid(alpha=0.3)
 
