@@ -176,4 +176,18 @@ synchroniser.
 8. Power-up
 ===========
 
-The power-up run is described in section 8.1 once its result is in.
+``make powerup`` runs benches/powerup.sp at tt on one core with the coupling
+capacitor fitted. The source sits at 0 V ahead of Rs (1 kohm) and Cc
+(1.04 nF, 160 us with Rb parallel to Rin). All three supplies ramp from 0
+over 10 us, the clock starts after the ramp, RESET_B and EN rise together at
+12 us, and HOLD is strapped to 01 (8192 clocks), so RUN rises at about
+831.4 us. The run ends 50 clocks later. Its post step prints RUN's time, the
+peak and mean receiver current over the first 20 clocks after RUN, and IN
+less VMID at RUN, and the make target writes doc/plots/powerup.png.
+
+The run started at 06:26 and had not finished at 08:10, after 102 minutes
+of CPU time (``signoff sim signoff/lulvox.toml powerup --corner tt --out
+build/powerup``). ngspice prints no progress in batch mode, so how far it
+got is not known. A 40 us run of the same deck took 183 s, about 6 s per
+simulated microsecond, which puts the whole run near 85 minutes on an idle
+core.
