@@ -2,9 +2,9 @@
 .. sequencer.rst    Datasheet section of the run sequencer lulvox_seq
 .. ----------------------------------------------------------------------------
 
-=======================
+========================
 Run sequencer lulvox_seq
-=======================
+========================
 
 1. Design
 =========
