@@ -57,7 +57,7 @@ save v(in) v(vmid) v(xdut.run) v(outp) v(coil) v(vdd)
 tran 1n 836.4u 0 1n
 set wr_singlescale
 set wr_vecnames
-option numdgt=9
+option numdgt=12
 wrdata powerup.data v(in) v(vmid) v(xdut.run) v(outp) v(coil) v(vdd)
 .endc
 .end

@@ -77,3 +77,10 @@ the sequencer does.
 The reset test sampled RUN on a 5 ns grid that met the whole-ns instants at
 which the inputs change, and read RUN before the clear had acted, 9 false
 failures in 216099 checks. The grid is now offset by 0.5 ns.
+
+3.3 Power-up data refused
+-------------------------
+
+The power-up run wrote its time column with 9 digits, and 76 of its 1987261
+points repeated the time before them, which the reader refuses. The deck now
+writes 12 digits.

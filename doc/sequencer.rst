@@ -185,9 +185,24 @@ over 10 us, the clock starts after the ramp, RESET_B and EN rise together at
 peak and mean receiver current over the first 20 clocks after RUN, and IN
 less VMID at RUN, and the make target writes doc/plots/powerup.png.
 
-The run started at 06:26 and had not finished at 08:10, after 102 minutes
-of CPU time (``signoff sim signoff/lulvox.toml powerup --corner tt --out
-build/powerup``). ngspice prints no progress in batch mode, so how far it
-got is not known. A 40 us run of the same deck took 183 s, about 6 s per
-simulated microsecond, which puts the whole run near 85 minutes on an idle
-core.
+The run took 118 minutes on one core (``signoff sim signoff/lulvox.toml
+powerup --corner tt --out build/powerup``). Its data held 76 repeated time
+points, which the post step refused, so the figures below and the plot were
+computed from the same data with the repeats dropped (benches/powerup.sp now
+writes 12 digits). The next table gives the result.
+
+=================================================  ==========
+Figure                                             tt
+=================================================  ==========
+RUN rises at                                       831.35 us
+Peak receiver current, first 20 clocks after RUN   209 uA
+Mean receiver current, first 20 clocks after RUN   69.8 uA
+IN less VMID at RUN                                +11.7 mV
+=================================================  ==========
+
+IN carries about 15 mV of clock ripple from the running loop, which sets the
+offset at RUN. The receiver current is the ripple of a bitstream near 0 FS
+and decays from the first clock, against about 2.3 mA of DC that a bridge
+started with IN at 0 V would drive.
+
+.. image:: plots/powerup.png
