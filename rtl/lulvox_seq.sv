@@ -50,6 +50,8 @@ module lulvox_seq (
   end
 
   // ---------------------------------------------------------------- hold counter and RUN
+  // The compare is at-or-past rather than equal, so straps moved to a
+  // shorter hold while counting end it at once, not after the counter wraps.
   logic [COUNT_BITS-1:0] count;
 
   always_ff @(posedge CLK or negedge clear_b) begin
@@ -58,7 +60,7 @@ module lulvox_seq (
       RUN   <= 1'b0;
     end else if (sync[1] && !RUN) begin
       count <= count + 1'b1;
-      if (count == last) RUN <= 1'b1;
+      if (count >= last) RUN <= 1'b1;
     end
   end
 

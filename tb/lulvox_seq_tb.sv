@@ -73,16 +73,21 @@ module lulvox_seq_tb;
   // Every rising edge: RUN low while cleared, and high from exactly the
   // synchroniser latency plus the hold, never before. A clear between two
   // edges restarts the count.
+  // Once due, RUN stays due until a clear, whatever the straps do.
+  bit due = 0;
+
   always @(posedge clk) begin
     if (en === 1'b1 && reset_b === 1'b1) released++;
     else                                 released = 0;
     #(SETTLE);
     check(!$isunknown(run), "RUN unknown");
-    if (released == 0)
+    if (released == 0) begin
+      due = 0;
       check(run === 1'b0, "RUN high while EN or RESET_B is low");
-    else
-      check(run === (released >= SYNC_CLOCKS + hold_clocks({hold1, hold0})),
-            released >= SYNC_CLOCKS + hold_clocks({hold1, hold0}) ? "RUN late" : "RUN early");
+    end else begin
+      due = due || released >= SYNC_CLOCKS + hold_clocks({hold1, hold0});
+      check(run === due, due ? "RUN late" : "RUN early");
+    end
   end
 
   // ---------------------------------------------------------------- asynchronous checks
@@ -231,6 +236,20 @@ module lulvox_seq_tb;
     // Every hold setting, long ones too, each in both orders of change
     for (int code = 0; code < 4; code++) full_hold(code[1:0]);
     for (int code = 3; code >= 0; code--) full_hold(code[1:0]);
+
+    // Straps moved while counting and after RUN
+    en = 1'b0;
+    clocks(2);
+    straps(2'b01);
+    clocks(1);
+    en = 1'b1;
+    clocks(1000);
+    straps(2'b00);
+    clocks(3);
+    check(run === 1'b1, "no RUN after the straps shortened the hold");
+    straps(2'b11);
+    clocks(10);
+    check(run === 1'b1, "RUN fell when the straps lengthened the hold");
 
     // RUN once high stays high while EN and RESET_B stay high
     runs_before = runs;
