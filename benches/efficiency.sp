@@ -10,7 +10,7 @@ Lulvox output-stage efficiency at +0.5 FS
 
 .control
 set num_threads=1
-save v(outp) v(coil) v(vddo) i(vddo) v(xdut.run) v(vdd) v(vmid) v(xfsn)
+save v(outp) v(coil) v(vddo) i(vddo) v(xdut.run) v(bs) v(vdd) v(vmid) v(xfsn)
 
 * ---------------------------------------------------------------- transient
 * EN rises at 2 us and RUN 34 clocks later, after the synchroniser and the
@@ -19,6 +19,6 @@ tran 1n 35.6u 0 1n
 set wr_singlescale
 set wr_vecnames
 option numdgt=15
-wrdata efficiency.data v(outp) v(coil) v(vddo) i(vddo) v(xdut.run) v(vdd) v(vmid) v(xfsn)
+wrdata efficiency.data v(outp) v(coil) v(vddo) i(vddo) v(xdut.run) v(bs) v(vdd) v(vmid) v(xfsn)
 .endc
 .end

@@ -134,7 +134,15 @@ def efficiency(table, settle=100, count=200):
     start = run_at + PERIOD_S * settle
     stop = start + PERIOD_S * count
     load = window_mean(time, column(table, "v(outp)") - column(table, "v(coil)"), start, stop) / LOAD_OHM
-    return stage_figures(time, column(table, "v(vddo)"), column(table, "i(vddo)"), load, start, stop)
+    figures = stage_figures(time, column(table, "v(vddo)"), column(table, "i(vddo)"), load, start, stop)
+
+    # Density over the same window, with the bridge switching
+    first = math.ceil((start - CLOCK_EDGE_S) / PERIOD_S - 1e-6)
+    bits = sample_bits(time, column(table, "v(bs)"), float(np.median(column(table, "v(vdd)"))), first, count)
+    xfs = float(np.median(column(table, "v(xfsn)")))
+    figures["ones"] = int(bits.sum())
+    figures["density_error"] = bits.sum() / count - (0.5 + 0.5 * xfs)
+    return figures
 
 
 def stage_figures(time, vddo, iddo, load, start, stop):

@@ -69,13 +69,13 @@ module lulvox_seq_tb;
     end
   endtask
 
+  // Once due, RUN stays due until a clear, whatever the straps do.
+  bit due = 0;
+
   // ---------------------------------------------------------------- clocked checks
   // Every rising edge: RUN low while cleared, and high from exactly the
   // synchroniser latency plus the hold, never before. A clear between two
   // edges restarts the count.
-  // Once due, RUN stays due until a clear, whatever the straps do.
-  bit due = 0;
-
   always @(posedge clk) begin
     if (en === 1'b1 && reset_b === 1'b1) released++;
     else                                 released = 0;
@@ -93,6 +93,7 @@ module lulvox_seq_tb;
   // ---------------------------------------------------------------- asynchronous checks
   always @(negedge en or negedge reset_b) begin
     released = 0;
+    due      = 0;
     #(SETTLE);
     check(run === 1'b0, "RUN not low at once after EN or RESET_B fell");
   end

@@ -127,8 +127,11 @@ def test_window_mean_refuses_a_window_outside_the_record():
         measure.window_mean(time, time, 0.5e-6, 2e-6)
 
 
-def output_record(vload, iddo, run_at=2e-6, stop=33e-6):
-    time = np.linspace(0, stop, 3301)
+def output_record(vload, iddo, run_at=2e-6, stop=33e-6, pattern=(0, 1, 1, 1)):
+    """A repeating bitstream on Q from each rising clock edge, +0.5 FS."""
+    time = np.linspace(0, stop, 33001)
+    clock = np.floor((time - measure.CLOCK_EDGE_S - 1e-9) / measure.PERIOD_S).astype(int)
+    q = np.where(clock >= 0, np.asarray(pattern)[np.clip(clock, 0, None) % len(pattern)], 0) * VDD
     return {
         "time": time,
         "v(outp)": np.full_like(time, vload),
@@ -137,6 +140,8 @@ def output_record(vload, iddo, run_at=2e-6, stop=33e-6):
         "i(vddo)": np.full_like(time, -iddo),
         "v(xdut.run)": np.where(time > run_at, VDD, 0.0),
         "v(vdd)": np.full_like(time, VDD),
+        "v(bs)": q,
+        "v(xfsn)": np.full_like(time, 0.5),
     }
 
 
@@ -161,6 +166,28 @@ def test_efficiency_counts_from_run_not_from_en():
     table["v(en)"] = np.where(table["time"] > 2e-6, VDD, 0.0)
     table["i(vddo)"] = np.where(table["time"] < 12.9e-6, -2e-3, -731e-6)
     assert measure.efficiency(table)["iddo_ua"] == pytest.approx(731, rel=1e-6)
+
+
+def test_efficiency_window_density_of_the_loop_pattern():
+    figures = measure.efficiency(output_record(0.55, 731e-6))
+    assert figures["ones"] == 150
+    assert figures["density_error"] == pytest.approx(0.0)
+
+
+def test_efficiency_window_density_error_keeps_its_sign():
+    # 0111 0111 ... with one pattern in eight made 1111 reads 1/32 high
+    pattern = (0, 1, 1, 1) * 7 + (1, 1, 1, 1)
+    figures = measure.efficiency(output_record(0.55, 731e-6, pattern=pattern))
+    assert figures["density_error"] > 0.02
+    low = measure.efficiency(output_record(0.55, 731e-6, pattern=(0, 0, 1, 1)))
+    assert low["density_error"] == pytest.approx(-0.25)
+
+
+def test_efficiency_refuses_a_record_without_bitstream():
+    table = output_record(0.55, 731e-6)
+    del table["v(bs)"]
+    with pytest.raises(measure.MeasureError, match="v\\(bs\\)"):
+        measure.efficiency(table)
 
 
 def test_efficiency_refuses_a_record_without_run():
