@@ -279,3 +279,105 @@ Q stayed high, which read 215 to 220 ones in 256 clocks at +0.5 FS against 192.
 The trapezoidal method at reltol 1e-4 kept every bit and moved INT by under
 0.1 mV, but saved only 11 %. The options of the sign-off configuration stay
 at gear, reltol 1e-4 and trtol 1.
+
+5. Sequencer
+============
+
+5.1 Whole circuit
+-----------------
+
+5.1.1 RUN never rose in the whole-circuit benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first reset run with the sequencer in d_cosim printed "This VVP
+simulation has already run and can not be reused" three times, and then
+"mismatched XSPICE/co-simulator input counts: 5/0". The benches set the input
+level with three ``op`` analyses ahead of the transient, and every analysis
+starts the co-simulation again. Icarus' libvvp stays loaded in the ngspice
+process after its first run and refuses a second, so the transient ran with
+the sequencer cut off and RUN undriven.
+
+Fix: the operating points are taken with ``tf`` analyses, which solve the
+same point without starting the co-simulation, and a probe in the bench
+(a B source of v(vmid) times a 0 V source) returns v(vmid) as the transfer
+function. The transient is then the first analysis that starts Icarus. The
+printed input level at +0.5 FS (0.50000026 FS) equals the one of the ``op``
+version.
+
+5.1.2 The tf analyses saved nothing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the bench's ``save`` list in force, ``tf`` stopped with "no data saved
+for transfer function analysis". A save list names node vectors only and
+drops the tf results.
+
+Fix: the input level is set ahead of the bench's ``save`` line.
+
+5.1.3 Efficiency moved by two points with the sequencer in
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the sequencer, efficiency at tt read 95.53 % against 93.66 % in the last
+run with the AND gate. The window held 150 ones in 200 clocks against 149
+before, and the load current rose by 3 % and the VDDO current by 3.9 %. The
+window now starts 34 clocks later in the loop's run, so it meets another
+phase of the bitstream. One count more or fewer in the window moves the
+figure by about two points, so no design change follows.
+
+5.2 Flow
+--------
+
+5.2.1 Power rings did not fit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With a core margin of 4 um the platform's grid stopped with PDN-0351, rings
+12.2 um too wide in x. The platform's rings need its default margin of
+17.5 um, which the configuration now keeps.
+
+5.3 Benches
+-----------
+
+5.3.1 Reference count missed a clear between two edges
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench's reference counted clocks from the last edge at which EN and
+RESET_B were both high, so an EN pulse low for 10 ns between two edges left
+the count running while the sequencer restarted, and the bench reported RUN
+late. The reference now restarts on every falling edge of EN or RESET_B, as
+the sequencer does.
+
+5.3.2 Reset test sampled on an input edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The reset test sampled RUN on a 5 ns grid that met the whole-ns instants at
+which the inputs change, and read RUN before the clear had acted, 9 false
+failures in 216099 checks. The grid is now offset by 0.5 ns.
+
+5.3.3 Power-up data refused
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The power-up run wrote its time column with 9 digits, and 76 of its 1987261
+points repeated the time before them, which the reader refuses. The deck now
+writes 12 digits.
+
+6. Trim
+=======
+
+6.1 Trim search
+---------------
+
+6.1.1 Search too slow at the header's settings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first deck ran the output stage for 251 clocks at each code with the
+trapezoidal method at reltol 5e-4, as the output_stage bench does, and with the
+header's trtol of 1. One code took 54 s at tt, so the 16 codes would have taken
+14 minutes on one core against the 8 minutes aimed at. A tstep of 50 ns in
+place of 10 ns saved nothing, because the clock and bridge edges set the step.
+A reltol of 1e-3 or 2e-3 gave 40 s and 30 s but moved the mean VDDO current by
+0.03 and 0.06 uA at code 15, a third of the 0.18 uA step between codes.
+
+Fix: the deck sets trtol back to the default of 7 at reltol 5e-4. One code
+takes 28 to 31 s and the readings at codes 0 and 15 moved by 0.03 and 0.02 uA.
+Gear with a loose trtol lost bits at slow in the output-stage work, so the
+search refuses any window that does not hold the 30 ones of the 0111 pattern,
+and the procedure refuses differing signatures.
