@@ -19,7 +19,10 @@ and the audio band is 10 kHz.
 
 The modulator core (replica, integrator, comparator with its flip-flop, DAC) is
 drawn as one cell, lulvox_core, and signed off on its extracted netlist. The
-non-overlap generator, the bridge and the run gate stay schematic.
+non-overlap generator and the bridge stay schematic. A synthesised sequencer,
+lulvox_seq, releases the bridge once the input network has settled. A
+real-number model of the loop, characterised from the extracted core at each
+corner, gives the SNDR, and a production trim procedure sets the dead time.
 
 2. Pins
 =======
@@ -33,14 +36,15 @@ Pin        Direction  Function
 IN         input      Audio input after the external coupling capacitor
 VMID       output     Input bias from the replica, the DAC's balance point
 CLK        input      10 MHz clock
-RESET_B    input      Flip-flop reset, active low, also turns the bridge off
-EN         input      Enable of the output stage, qualified by RESET_B
+RESET_B    input      Flip-flop reset and sequencer clear, active low
+EN         input      Enable of the output stage, synchronised by the sequencer
+HOLD1..0   input      Sequencer hold length, static straps (section 3.3)
 TRIM3..0   input      Dead-time code, 0 is the shortest
 BS         output     PDM bitstream (flip-flop Q)
 OUTP/OUTN  output     H-bridge outputs to the receiver
 VDD        supply     Modulator core (replica, integrator, comparator, DAC)
 VDDO       supply     Non-overlap generator, gate drivers and bridge
-VDDD       supply     Run gate, and later the sequencer
+VDDD       supply     Sequencer and its RUN buffer
 VSS        ground     Common ground
 =========  =========  ========================================================
 
@@ -105,23 +109,79 @@ hard-switched and a longer dead time lowers the VDDO current. The
 minimum-current trim therefore picks the top code, which is the committed
 code 15.
 
-3.3 Reset, power-up and trim rules
-----------------------------------
+3.3 Sequencer
+-------------
 
-RUN is EN AND RESET_B, from a kit AND gate on VDDD. RESET_B low holds Q low,
-and without the gate one bridge diagonal would stay on for as long as reset is
-held. With the gate, every switch is off within 2.3 ns of RESET_B falling at
-every corner (section 6.4).
+lulvox_seq releases the H-bridge once the input network has settled. It is
+synthesisable SystemVerilog (``rtl/lulvox_seq.sv``) on VDDD, built from the
+kit's standard cells by the stock OpenROAD flow. EN passes through a two-stage
+synchroniser clocked by CLK, a 16-bit counter then counts the hold, and RUN is
+set on the clock that ends it. RUN stays high until EN or RESET_B falls.
 
-The sequencer is not built yet. Two rules bind the parts still to be built.
-First, RUN must stay low for at least five time constants of the input
-coupling capacitor with Rb (1 Mohm) parallel to Rin, or IN must be precharged
-to VMID during the hold. A 100 Hz input corner gives a time constant of
-1.6 ms, far above the planned 128-clock hold, and a bridge started with IN far
-below VMID drives the receiver with full DC. Second, the trim procedure must
-run every code from the same reset with the same bitstream and read the VDDO
-current no earlier than 200 clocks after RUN, because the coil's time constant
-is 21 clocks. On the tester each code is averaged over at least 10 ms.
+EN low or RESET_B low clears the synchroniser, the counter and the RUN
+register asynchronously, so RUN falls at once and every new rise of EN starts
+a full hold, however short the pulse on EN was. The synchroniser alone
+releases on CLK. The counter and RUN hold their cleared state until its second
+stage rises, so the release of the clear is never a timed capture.
+
+In the macro RUN drives the non-overlap latch through an sg13g2_buf_1 on VDDD.
+The whole-circuit benches run the RTL itself in Icarus through ngspice's
+d_cosim, with that buffer at transistor level.
+
+The hold is set on HOLD1 and HOLD0 as in the next table, because the
+coupling capacitor is the system's choice. At power-up and after every
+reset the capacitor charges through Rb (1 Mohm) and Rin (182 kohm) in
+parallel, 153.8 kohm, and RUN must wait five of those time constants.
+
+======  ============  =========  =====================================================
+HOLD    Clocks        Time       Use
+======  ============  =========  =====================================================
+00      32            3.2 us     DC-coupled or precharged input, the loop settles from reset
+01      8192          819 us     Five time constants of 160 us (Cc 1.04 nF)
+10      32768         3.28 ms    Five time constants of 655 us (Cc 4.2 nF)
+11      65536         6.55 ms    Five time constants of 1.31 ms (Cc 8.5 nF)
+======  ============  =========  =====================================================
+
+The whole-circuit benches strap HOLD to 00.
+
+RUN rises on the (N + 2)th rising edge of CLK after EN and RESET_B are both
+high, where N is the hold of section 3. Two of those edges belong to the
+synchroniser. An EN that rises within a few hundred picoseconds of an edge
+can take one edge more. RUN falls when EN or RESET_B falls, with no clock.
+The delays in the next table come from ``scripts/flow.sh`` (flow/report.tcl
+on the routed and extracted block, 5 % derate, sg13g2_buf_1 driving each
+input).
+
+===========================================  ========  ========
+Delay                                        slow      fast
+===========================================  ========  ========
+EN falling to RUN falling                    1.30 ns   0.52 ns
+RESET_B falling to RUN falling               1.29 ns   0.52 ns
+===========================================  ========  ========
+
+In the whole circuit at tt the last bridge switch is off 3.1 ns after RESET_B
+falls mid-run (reset bench, ``signoff sim signoff/lulvox.toml reset --corner
+tt``, off_clocks = 0.0313), against the specification's 2 clocks, and the
+receiver current over the last 1 us of the reset is 0.0056 uA.
+
+3.4 Application rules
+---------------------
+
+The rules below bind the system around the macro.
+
+* EN or RESET_B must stay low until VDDD is valid and CLK runs, because
+  nothing else clears the sequencer's registers at power-up.
+* HOLD 00 suits a DC-coupled input only. Under reset the loop's flip-flop
+  holds Q low and the integrator rails, so IN drifts from VMID behind a
+  coupling capacitor, and every release of EN or RESET_B needs the hold of
+  that capacitor.
+* The HOLD straps are static. A change while the hold counts ends it once
+  the new length has passed, and never lowers RUN.
+* EN must fall before CLK stops. With the clock stopped Q holds its level,
+  so one bridge diagonal stays on, while RUN falls without a clock.
+* The trim procedure of section 7 runs every code from the same reset, with
+  reset held long enough for the integrator to rail, so that the die
+  repeats its bitstream from code to code.
 
 4. Block design
 ===============
@@ -147,8 +207,9 @@ lulvox_nog          NAND of Q and RUN, 3-input NOR with 7 um PMOS stack, banks
                     of 1 to 8 units of 6.6 fF, drivers tapered by about 4
 lulvox_bridge       P switches 288/0.13 um (48 fingers), N switches 88/0.13 um
                     (22 fingers), 0.4 pF wire estimate per output
-lulvox (top)        lulvox_core, sg13g2_and2_1 run gate, lulvox_nog,
-                    lulvox_bridge
+lulvox_seq          Synthesised RTL, 72 kit cells with 19 flip-flops, 1528
+                    um2, RUN through an sg13g2_buf_1
+lulvox (top)        lulvox_core, lulvox_seq, lulvox_nog, lulvox_bridge
 ==================  ==========================================================
 
 5. Layout
@@ -200,10 +261,211 @@ capacitance of the loop nodes (X 69 fF, OUT 74 fF, GATE 65 fF, VMID 62 fF).
 Its rows therefore come from the schematic. Every other row that involves the core simulates the extracted
 netlist.
 
-6. Characteristics
+6. Loop model
+=============
+
+``model/lulvox_loop.sv`` is a real-number SystemVerilog model of the modulator
+loop that runs in Icarus (``iverilog -g2012``). Between DAC edges the core is a
+linear network, which the model solves exactly over each interval by the
+matrix exponential of the network augmented with its inputs. The DAC edges
+fall at their measured delays inside the period, so 131072 clocks take about
+27 s. ``model/lulvox_loop_tb.sv`` drives it with the benches' clock (first
+rising edge at 50 ns, reset released at 30 ns) and records Q and OUT at every
+edge.
+
+The module has the ports below. Icarus 13 carries the real ports as declared.
+
+=========  =========  ========================================================
+Port       Direction  Function
+=========  =========  ========================================================
+clk        input      10 MHz sampling clock
+reset_b    input      Flip-flop reset, active low
+vin        input      Source voltage (V) ahead of Rs and the coupling capacitor
+bs         output     Bitstream, flip-flop Q
+out_v      output     Integrator output (V), updated at each rising edge
+=========  =========  ========================================================
+
+The parameters are read at time 0 from the file named by ``+params=FILE``,
+one "name value" line each in SI units. A missing, repeated, unknown or
+unreadable entry stops the run.
+
+6.1 Network
+-----------
+
+The states are the coupling capacitor voltage, X, the voltage across C (ZERO
+less OUT), OUT and the two terms of the DAC's high-side shortfall. IN has no
+capacitance of its own and is solved from its three branches. With the DAC at
+level V_d through R_d the equations are
+
+.. code-block:: text
+
+    i_s           = (vin - v_cc - v_in) / Rs          Cc  dv_cc/dt = i_s
+    i_s           = (v_in - VMID) / (Rb + R_vmid) + (v_in - X) / Rin
+    i_z           = (X - v_c - OUT) / Rz              C   dv_c/dt  = i_z
+    Cx  dX/dt     = (v_in - X) / Rin + (V_d - tail - X) / R_d - i_z
+    Cout dOUT/dt  = i_z - gm (X - Vt) - (gm / A) (OUT - Vt)
+    dtail/dt      = -tail_slow / tau_tail - tail_fast / tau_sag
+
+The inverter is linearised at its trip point Vt, where OUT equals X, with its
+transconductance gm and DC gain A, so the finite-gain leak and the X movement
+of I/gm at each DAC edge are both in the equations. Rz carries the feedthrough
+to OUT that the zero-nulling resistor leaves. With Q high the DAC is 0 V
+through R_low. With Q low it is V_high through R_high, less a shortfall that
+starts at each rise as tail_slow = -tail_fast = dac_tail_v and decays with the
+two time constants. OUT stays at a rail while the inverter and C push it
+further out, which is how the loop leaves the reset point.
+
+6.2 Comparator and flip-flop
+----------------------------
+
+The comparator's first stage S1 follows cmp_trip - cmp_gain (OUT - vth)
+through one pole, cmp_tau_s, and stays between its rails cmp_low and cmp_high.
+The flip-flop takes Q = 1 at a rising edge when S1 was above cmp_trip
+cmp_delay_s before it, the delay of the two later stages less the clock pin's
+own. The DAC follows Q after dac_fall_s or dac_rise_s. The period is solved at
+its first edge, and the source is held over it at the value that the
+testbench sets half a period ahead.
+
+6.3 Parameters
+--------------
+
+The model bench characterises the extracted lulvox_core at the corner that
+signoff gives it, with three ngspice decks that include the corner's header
+and the extracted netlist (``benches/model_dc.sp``, ``model_ac.sp``,
+``model_tran.sp``): four DC sweeps, one AC run at 1, 3 and 5 MHz with a .noise
+run, and one transient of 500 ns. The table below gives each parameter, where
+it comes from, and its value at tt from ``signoff sim signoff/lulvox.toml model
+--corner tt``.
+
+=============  ==================================================  ============
+Parameter      Source                                              tt
+=============  ==================================================  ============
+vt, gain       DC sweep of IN, OUT free: OUT equals X, slope       446.4 mV, 75.9
+gm             DC sweep of IN, OUT held at vt through 1 kohm       107.4 uS
+rin, rb        Source current against IN-X and IN-VMID             181.8 k, 1.005 M
+dac_high_v/r   X against the DAC current, Q held low               1.099 V, 236.6 k
+vmid, r_vmid   VMID against the current in Rb                      443.8 mV, 32.5 k
+vth            DC sweep of OUT: D crosses half the supply          446.1 mV
+cmp_trip/gain  S1 at vth, slope of S1 against OUT                  469.3 mV, 77.8
+cmp_low/high   S1 range over the sweep                             51, 1038 mV
+c_x, rz, c_int Node currents at X and ZERO in the AC run           1.56 pF, 18.7 k, 4.86 pF
+c_out          OUT node in the AC run, gm from DC                  0.71 pF
+cmp_tau_s      S1 against OUT at 1 MHz                             86.6 ns
+dac_low_r      X and the DAC node with Q high, transient           164.0 k
+dac_fall_s     Charge-equivalent step of the falling edge          0.92 ns
+dac_rise_s     50% point of the rising edge                        0.76 ns
+dac_tail_v/s   Exponential fit to the high side's shortfall        114 mV, 24.2 ns
+dac_sag_s      Build-up, from the shortfall's charge               4.1 ns
+cmp_delay_s    S1 crossing cmp_trip to D crossing, less CLK pin    2.59 ns
+noise_v        .noise, see section 6                               259 uV
+=============  ==================================================  ============
+
+The source resistance (1 kohm, as in the density bench) and the coupling
+capacitor (10 nF, a 100 Hz corner with Rb parallel to Rin) are application
+values. The bench takes about 48 s on one core at tt: 17 s of ngspice and 27 s
+of model.
+
+7. Trim procedure
+=================
+
+The dead time of the bridge is set by the 4-bit binary cap_cmim bank of
+lulvox_nog, coded on TRIM3..TRIM0. Code 0 is the shortest dead time. Each die
+is trimmed once on the tester at 1.1 V with a DC input of +0.5 FS, and the
+picked code is then held on the TRIM pins.
+
+For every code from 0 to 15 the tester asserts RESET_B, sets the code, releases
+reset, raises EN and waits at least 200 clocks, because the receiver's time
+constant is 21 clocks. It then reads the mean VDDO current over a window of a
+whole number of clocks, which is the same for every code, and captures BS over
+the same window. Every code starts from the same reset with the same input, so
+the bitstream must be identical at every code. The tester writes one line per
+code into the log described in section 7.1, and the procedure is run on it:
+
+    python3 -m lulvox.trim LOG
+
+It prints ``pick = N`` and exits with status 0, or prints one line that starts
+with ``error:`` and exits with status 1. The pick is the code of least mean
+VDDO current. Each reading is first rounded to whole steps of the resolution
+stated in the log, and codes whose readings fall in the same step are equal,
+so the lower code wins (the shorter dead time).
+
+At +0.5 FS the coil current never reverses, so every rising edge of an output
+is hard-switched, and the bridge is outside the loop. Each added ns of dead
+time delays the hard-switched edge, lowers the mean load voltage and with it
+the mean VDDO current, so the current falls as the code rises. The
+minimum-current rule therefore picks the top code, code 15, at every corner
+(section 8.5). The efficiency falls with the code too, because the extra dead
+time is spent in diode conduction, so code 15 is the code of least efficiency
+at +0.5 FS. The cost is 0.14 points at tt (section 8.5), and the efficiency
+rows are met at code 15.
+
+7.1 Tester's log
+----------------
+
+The log is plain text. Blank lines and lines that start with ``#`` are
+skipped. The first other line is the header, and every line after it holds the
+reading of one code. Each line is a list of ``name=value`` words separated by
+spaces, in any order, and every name must be present exactly once. The header
+line starts with the word ``lulvox-trim`` and holds the fields below.
+
+=============  ============  ======================================  ============
+Field          Type          Meaning                                 Required
+=============  ============  ======================================  ============
+vdd_v          number        Supply of VDD, VDDO and VDDD (V)        1.1 +- 0.01
+input_fs       number        DC input above VMID, in full scale      0.5 +- 0.005
+resolution_ua  number        Step of the current readings (uA)       above 0
+=============  ============  ======================================  ============
+
+Each code line holds the fields below.
+
+=========  ============  ===========================================  ============
+Field      Type          Meaning                                      Required
+=========  ============  ===========================================  ============
+code       whole number  TRIM code                                    0 to 15, once
+start      whole number  Clocks from RUN to the window's start        200 or more
+clocks     whole number  Window length in clocks                      equal at
+                                                                      every code
+ones       whole number  Count of ones of BS in the window            equal at
+                                                                      every code
+signature  8 hex digits  Lower-case CRC-32 of the window's bits,      equal at
+                         first bit first, each bit as the character   every code
+                         0 or 1
+iddo_ua    number        Mean VDDO current over the window (uA)       above 0
+=========  ============  ===========================================  ============
+
+The log that the trim search bench wrote at tt begins as follows.
+
+::
+
+    lulvox-trim vdd_v=1.100 input_fs=0.500 resolution_ua=0.01
+    code=0 start=200 clocks=40 ones=30 signature=3b02e0b2 iddo_ua=573.95
+    code=1 start=200 clocks=40 ones=30 signature=3b02e0b2 iddo_ua=573.74
+
+The procedure refuses a log in each of the cases below and gives no pick.
+
+=========================================  ====================================
+Case                                       Reason
+=========================================  ====================================
+No file, no header, header not first       the conditions are unknown
+A line that does not parse                 the log is garbled
+A missing or repeated field, or an         the log is garbled
+unknown one
+A value that is not a number, or a code,   the log is garbled
+start, clocks or ones that is not whole
+A code missing, repeated or outside        the sweep is incomplete
+0 to 15
+Supply or input off the trim conditions    the currents belong to another point
+A window starting before clock 200         the receiver has not settled
+Windows of different lengths               the readings are not comparable
+Count of ones or signature differing       the bitstreams differ, so the
+from code 0's                              readings are not comparable
+A current of zero or below                 the reading is not a supply current
+=========================================  ====================================
+
+8. Characteristics
 ==================
 
-6.1 Sign-off rows
+8.1 Sign-off rows
 -----------------
 
 The table below gives the worst value of each row at each corner, from
@@ -226,7 +488,7 @@ limit at both inputs, and the density_typical row caught it.
 
 .. image:: plots/integrator_transfer.png
 
-6.2 Density budget
+8.2 Density budget
 ------------------
 
 The density budget shares the 0.02 limit between the sources below. A bound
@@ -256,7 +518,152 @@ balance-point error is smallest, and the leak bound takes INT at the end of
 its swing, where it spends little time. The density rows at every corner are
 the measure of the sum.
 
-6.3 Output stage and trim
+8.3 SNDR and agreement
+----------------------
+
+The SNDR is measured on the bitstream of a 991.8 Hz sine at -6 dBFS, with full
+scale 0.455 VDD peak after the coupling network as in the density bench. The
+source amplitude is raised by the coupling network's loss at the tone. The
+record is 131072 clocks from reset, with the tone on bin 13, a prime count of
+cycles. The bitstream is taken as +-1, windowed by a Hann window of the record's
+length and transformed. The signal is bins 12 to 14, and the noise and
+distortion are bins 2 to 131 (153 Hz to 9.99 kHz) less the signal. Bins 0 and 1
+hold the window's DC lobe. The figures are from the model with parameters
+extracted at each corner.
+
+======  =========  ==============================================================
+Corner  SNDR (dB)  Run
+======  =========  ==============================================================
+tt      50.2       ``signoff sim signoff/lulvox.toml model --corner tt``
+slow    55.5       ``signoff sim signoff/lulvox.toml model --corner slow``
+fast    45.4       ``signoff sim signoff/lulvox.toml model --corner fast``
+sf      48.5       ``signoff sim signoff/lulvox.toml model --corner sf``
+fs      53.6       ``signoff sim signoff/lulvox.toml model --corner fs``
+======  =========  ==============================================================
+
+The limit is 50 dB at every corner and the stretch 60 dB, so the row is missed
+at fast and sf and the stretch everywhere. The second harmonic sets the figure. The
+charge error of each DAC edge, from the X movement and the high side's
+shortfall, depends on the count of edges, which is an even function of the
+input, and it is largest where Rz is far above 1/gm (2.0/gm at tt, 2.4/gm at
+fast). Model runs gave 58.1 dB at tt with Rz at 0.4 of its value, 53.8 dB with
+half, and 51.5 dB at fast with half, but also 56.7 dB at tt with no Rz and 58.1
+dB with gm halved, so the SNDR does not fall steadily with Rz or gm. The
+circuit was not changed here.
+
+The agreement bench characterises the core as the model bench does, runs the
+extracted core with the density bench's input network and its real next stage
+(lulvox_nog loading BS and QB, RUN low, TRIM at 0) for 289 clocks, and runs the
+model from the same reset at the same source level. Both densities are taken
+over clocks 32 to 287 as
+
+    d = (ones - (OUT(288) - OUT(32)) / step) / 256
+
+where OUT is read at the rising edges and step = (I_high + I_low) T / C is the
+OUT change between a clock of Q = 0 and one of Q = 1 (114 mV at tt). A one pulls
+the DAC's low current out of X and raises OUT, so a rise of OUT over the window
+stands for ones that the input did not call for. A transistor run takes about
+3.5 minutes on one core. If it stops with "timestep too small", the bench runs
+it once more with a largest step of 0.5 ns in place of 1 ns, which the fs
+corner at 0 FS needed (4.8 minutes).
+
+The table below gives the density difference (model less transistors) and the
+rising edges of both in the window, from ``signoff sim signoff/lulvox.toml
+agreement --corner CORNER --at xfs=X`` of each case with the model of this
+datasheet. The limit of model_agreement is 0.01 and that of the project row
+model_edges 10 %.
+
+======  ======  ============  ===========  =================  ==========
+Corner  xfs     density_diff  Edges model  Edges transistors  Difference
+======  ======  ============  ===========  =================  ==========
+tt      -0.5    +0.0003       64           64                 +0.0 %
+tt      +0.0    -0.0003       86           75                 +14.7 %
+tt      +0.5    +0.0001       65           64                 +1.6 %
+slow    -0.5    -0.0041       43           33                 +30.3 %
+slow    +0.0    -0.0017       58           56                 +3.6 %
+slow    +0.5    +0.0001       45           60                 -25.0 %
+fast    -0.5    +0.0005       64           64                 +0.0 %
+fast    +0.0    +0.0041       93           125                -25.6 %
+fast    +0.5    -0.0004       65           65                 +0.0 %
+sf      -0.5    +0.0012       63           64                 -1.6 %
+sf      +0.0    +0.0016       91           101                -9.9 %
+sf      +0.5    +0.0017       66           66                 +0.0 %
+fs      -0.5    +0.0012       65           65                 +0.0 %
+fs      +0.0    +0.0027       117          128                -8.6 %
+fs      +0.5    -0.0002       63           62                 +1.6 %
+======  ======  ============  ===========  =================  ==========
+
+The density agrees within 0.005 in every case. The edges agree within 2 % at
++-0.5 FS at tt, fast, sf and fs. At 0 FS the loop sits between two limit
+cycles (1010 and 1100), and which one it keeps depends on a few mV of OUT at
+the comparator, so the model is 15 % high at tt and 26 % low at fast, and
+within 10 % at slow, sf and fs. At slow the transistors run in pairs at +-0.5
+FS (0011000000), while the model switches between pairs and single ones, 30 %
+high at -0.5 FS and 25 % low at +0.5 FS. The model_edges row is missed in
+these four cases.
+
+ngspice has no periodic noise analysis, so the noise of the clocked loop is an
+estimate. The model bench runs .noise on the extracted core with OUT held at
+its trip point by a bench-only 1 GH inductor, which is open in the band, and
+integrates the input-referred noise from 100 Hz to 10 kHz. It gave 11.5 uV rms
+at tt, 10.5 uV at slow and 13.3 uV at fast, mostly flicker noise of the
+inverter below 1 kHz. A lone rppd unit in the same deck must show 0.9 to 1.3
+times its thermal noise, or the bench fails. The estimate enters the model as
+one seeded Gaussian sample a clock, held for the clock, with the variance that
+gives the same power in the band (259 uV rms at tt). It lies some 84 dB below
+the -6 dBFS tone. The tt run without it gave 50.5 dB against 50.2 dB.
+
+The planted fault ``tests/faults/rz_two_units.patch`` draws and netlists Rz
+with two units. It was chosen from model sweeps on the tt parameters. The SNDR
+held 50.2 dB down to an integrator gain of 20 and fell only to 45.9 dB at a
+gain of 5, while the shortest channel that the kit allows still gave a gain of
+17 (integrator_gain bench at tt on a patched copy). Against gm the SNDR did not
+fall steadily (58.1 dB at half gm, 50.7 dB at a third). Two units of Rz gave
+43.9 dB at tt and 46.3 dB at slow (``signoff sim signoff/lulvox.toml model
+--corner tt`` and ``--corner slow`` on a patched copy after ``make layout``,
+LVS matched), against 50.2 and 55.5 dB unpatched. The row is also missed
+unpatched at fast and sf, so only the tt, slow and fs corners can show the
+fault alone, and fs was not run patched.
+
+8.4 Output spectrum and SNDR against level
+------------------------------------------
+
+``make spectrum`` runs the model for 2^20 clocks at the tt parameters of the
+model bench, with a 991.8 Hz sine at -6 dBFS on bin 104 and the Hann window,
+and gave an SNDR of 50.5 dB. The plot shows the second harmonic at about -51
+dBc and the first-order shaping of the quantization noise above the band.
+
+.. image:: plots/output_spectrum.png
+
+``make sndr-sweep`` runs the model at the tt parameters of the model bench for
+131072 clocks at each level, with the measurement of section 2, and writes
+``doc/sndr_sweep.csv`` and the plot below. The SNDR in the band is given in
+the next table.
+
+==============  =========
+Level (dBFS)    SNDR (dB)
+==============  =========
+-60             13.9
+-50             7.9
+-40             10.4
+-30             24.7
+-20             39.9
+-12             50.8
+-6              50.2
+-3              50.0
+-1              50.9
+0               51.5
+==============  =========
+
+From -12 dBFS up the SNDR stays near 50 dB, set by the second harmonic. Below
+-20 dBFS the noise and distortion no longer fall with the level. At -40 dBFS
+the third harmonic is 14 dB and the second 23 dB below the tone, because the
+loop locks into its limit cycles near mid-scale (the dead zone of a leaky
+first-order loop), so small inputs are reproduced with large distortion.
+
+.. image:: plots/sndr_level.png
+
+8.5 Output stage and trim
 -------------------------
 
 The on-resistance of each bridge switch with its gate at the rail and 1.2 mA
@@ -274,15 +681,112 @@ sf      7.0        8.5        96.8
 fs      8.6        8.1        96.6
 ======  =========  =========  =========
 
-The block-level bench output_stage drives the latch and bridge from the kit
-flip-flop with a fixed 0111 bitstream, every code from the same reset, and
-reads 200 clocks after 200. ``make trim-sweep`` of 2026-12-22 gave the curve
-below at tt. The VDDO current falls by about 0.18 uA a code from 574.0 uA at
-code 0 to 571.2 uA at code 15, so code 15 is committed. The same bench gave
-94.6 % at tt, 92.4 % at slow and 95.1 % at fast at code 15. The output stage
-has not changed since that sweep.
+The command bench trim_search (``python3 -m lulvox.trim_search``) plays the
+tester on the schematic of lulvox_nog, lulvox_bridge and the kit flip-flop
+sg13g2_dfrbp_1, through the corner header and cells that signoff gives it.
+For every code it writes a copy of ``benches/trim_search.sp`` into a folder
+of its own and runs ngspice on it. The deck drives the latch and bridge from
+the flip-flop with the first-order loop's +0.5 FS pattern (0111) into the
+470 ohm and 1 mH receiver, releases reset at 0.15 us, raises RUN at 1.05 us
+and stops at 25.1 us. The window is clocks 200 to 239 after RUN, ten whole
+patterns. The bench fails when ngspice fails at any code, or when a window
+does not hold 30 ones.
+
+The bench writes ``trim.log`` and ``trim.csv`` into its run folder, runs the
+procedure on the log, and prints ``pick`` and ``pick_offset``, the pick less
+the code committed in ``benches/lulvox_bench.inc``. The project row trim_code
+holds pick_offset at exactly 0 at tt. The current and efficiency at each code
+are printed as ``iddo_ua_code_N`` and ``eff_pct_code_N``, which no row judges.
+
+``signoff sim signoff/lulvox.toml trim_search --corner tt`` picked code 15,
+the committed code, so pick_offset is 0 and the trim_code row is met. The 16
+runs took 482 s of ngspice CPU time on one core (28 to 31 s a code), and the
+whole command 8 minutes. The readings at tt are those of the tt column in
+the table below, to the last digit. The current falls by 0.15 to 0.21 uA at every
+step, 2.71 uA from code 0 to code 15, which is far above the 0.01 uA
+resolution of the log and the 0.03 uA by which the solver settings of section
+4.1 moved a reading.
+
+The trim search deck uses trapezoidal integration at reltol 5e-4 like the output_stage
+bench, and sets trtol back to the default of 7 from the header's 1. That
+halves the run time. The settings tried at code 15 are given below, from
+single ngspice runs of the deck at tt.
+
+=====================================  ==========  ==============
+Options                                CPU (s)     VDDO (uA)
+=====================================  ==========  ==============
+trap, reltol 5e-4, trtol 1             54          571.217
+trap, reltol 5e-4, trtol 1, tstep 50n  54          571.204
+trap, reltol 1e-3, trtol 1             40          571.248
+trap, reltol 2e-3, trtol 1             30          571.278
+trap, reltol 5e-4, trtol 3             39          571.246
+trap, reltol 5e-4, trtol 7 (used)      30          571.240
+=====================================  ==========  ==============
+
+``make trim-sweep`` (``scripts/trim_sweep.py``) ran the trim search once at
+each corner with ``signoff sim signoff/lulvox.toml trim_search --corner X``,
+two corners at a time, from 06:22 to 06:48 UTC on 2026-12-23. It wrote
+``doc/trim_sweep.csv``, which names the run folder and start time of each
+corner, and the plot below. The corners are tt (1.1 V, 27 C), slow (ss,
+0.95 V, -20 C, wcs passives), fast (ff, 1.3 V, 85 C, bcs passives), and sf
+and fs (1.1 V, 27 C). Each corner took 489 to 562 s of ngspice CPU time,
+the slow corner the longest. The mean VDDO current (uA) and the efficiency
+(%) at each code are given in the next table.
+
+=====  =======  =====  =======  =====  =======  =====  =======  =====  =======  =====
+Code   tt uA    %      slow uA  %      fast uA  %      sf uA    %      fs uA    %
+=====  =======  =====  =======  =====  =======  =====  =======  =====  =======  =====
+0      573.95   94.77  482.08   93.03  686.75   95.16  574.73   94.88  573.33   94.66
+1      573.74   94.77  481.45   92.99  686.85   95.16  574.57   94.87  573.12   94.66
+2      573.57   94.76  481.03   92.95  686.65   95.16  574.41   94.86  572.93   94.65
+3      573.38   94.75  480.51   92.91  686.60   95.16  574.24   94.86  572.72   94.64
+4      573.20   94.75  480.01   92.87  686.59   95.16  574.08   94.85  572.52   94.64
+5      573.02   94.73  479.45   92.82  686.50   95.15  573.97   94.84  572.32   94.63
+6      572.84   94.73  478.89   92.77  686.44   95.15  573.76   94.83  572.12   94.62
+7      572.66   94.72  478.40   92.73  686.39   95.14  573.60   94.82  571.91   94.61
+8      572.48   94.71  478.02   92.69  686.34   95.14  573.44   94.81  571.71   94.60
+9      572.30   94.70  477.51   92.65  686.30   95.13  573.28   94.81  571.51   94.59
+10     572.12   94.69  476.97   92.60  686.25   95.13  573.10   94.80  571.32   94.58
+11     571.94   94.68  476.47   92.55  686.21   95.12  572.95   94.78  571.11   94.56
+12     571.77   94.67  475.97   92.51  686.15   95.12  572.79   94.77  570.92   94.55
+13     571.57   94.66  475.42   92.47  686.11   95.12  572.65   94.77  570.70   94.54
+14     571.39   94.65  475.00   92.43  686.08   95.11  572.49   94.76  570.51   94.53
+15     571.24   94.63  474.43   92.38  686.01   95.11  572.33   94.74  570.30   94.52
+=====  =======  =====  =======  =====  =======  =====  =======  =====  =======  =====
 
 .. image:: plots/trim_sweep.png
+
+The outcome at each corner is summarised in the next table. The lowest code
+is the procedure's rule applied to the log of that corner. At slow and fast
+the procedure refused the log, as it must, because the supply was not 1.1 V.
+The dead time at codes 0 and 15 is that of the nog_gap bench in the
+datasheet's section on the output stage (runs of 2026-12-22), which was not
+run at sf and fs.
+
+======  ======  ==============  ============  ===========  ==================
+Corner  Supply  Dead time (ns)  Fall, code    Lowest code  Procedure
+        (V)     code 0 to 15    0 to 15 (uA)
+======  ======  ==============  ============  ===========  ==================
+tt      1.1     0.36 to 0.60    2.71          15           pick = 15
+slow    0.95    0.79 to 1.36    7.66          15           refused, 0.95 V
+fast    1.3     0.20 to 0.31    0.74          15           refused, 1.3 V
+sf      1.1                     2.39          15           pick = 15
+fs      1.1                     3.03          15           pick = 15
+======  ======  ==============  ============  ===========  ==================
+
+The minimum lies on code 15 at every corner, for the reason given in
+section 7. The current falls by 11 uA per ns of added dead time at tt, 13 uA at slow
+and 7 uA at fast, and the mean load current falls with it (1.1283 to 1.1248
+mA at tt), because the hard-switched rising edge starts later and the output
+rests on the body diode meanwhile. The efficiency is highest at code 0 at every
+corner, and code 15 costs 0.14 points at tt, 0.66 at slow and 0.06 at fast.
+At fast the bank adds only 0.11 ns, so the current falls by 0.05 uA a code,
+and the reading at code 1 is 0.10 uA above that at code 0. The cause of that
+step was not looked into. It does not move the minimum, which is 0.74 uA
+below code 0.
+
+Closing the loop around the bridge, so that the minimum of the supply current
+becomes the optimum of efficiency, is later work.
 
 The dead time and the smallest gap of a leg, from the nog_gap bench with a
 01010011 pattern (runs of 2026-12-22), are given in the next table.
@@ -301,17 +805,134 @@ fast    15     0.31            296
 A switch counts as on once its gate is 0.3 V past its off rail, which is below
 the switch threshold at every corner, so any conduction shows as overlap.
 
-6.4 Reset
+8.6 Reset
 ---------
 
 The reset bench runs the whole circuit at +0.5 FS, asserts RESET_B after 80
 clocks of running loop and holds it for 40 clocks. The figures are the time
 until the last of the four switches is off, in clocks, and the mean receiver
 current over the last 1 us. The rows reset_off_clocks (at most 2 clocks) and
-reset_load_ua (at most 10 uA) hold them at every corner (section 6.1). The
+reset_load_ua (at most 10 uA) hold them at every corner (section 8.1). The
 coil current empties through the switches' body diodes in about 0.5 us.
 
-6.5 Crossings
+8.7 Sequencer logic and flow
+----------------------------
+
+The logic bench (``python3 -m lulvox.logic``, the command bench logic) runs
+three Icarus simulations and prints the sum of their failures. Each check is
+listed below.
+
+=================  ================================================================
+Run                Checks
+=================  ================================================================
+bench_rtl          RTL with the loop model. At every clock edge RUN is low while EN or
+                   RESET_B is low and high from exactly N + 2 edges after release.
+                   1 ns after EN or RESET_B falls RUN is low. With RUN high the
+                   bitstream never holds one bridge diagonal for 16 clocks.
+                   Sequences cover every order of EN and RESET_B, EN dropped
+                   mid-run, pulses on EN shorter than the synchroniser latency,
+                   a glitch at every clock of the hold, and every HOLD setting
+reset_rtl          RTL. Inputs start unknown, RESET_B is asserted at 230 ns, then
+                   3000 clocks of seeded random changes. RUN is never x or z,
+                   is low while EN or RESET_B is low, and rises at least once
+reset_netlist      The same on the stock flow's synthesised netlist with the kit's
+                   cell models
+=================  ================================================================
+
+Under signoff the loop model takes its parameters from the drawn core,
+characterised in the run's netlist at tt, with a DC-coupled input at
++0.5 FS. ``signoff sim signoff/lulvox.toml logic --corner tt`` printed
+failures = 0 (433080, 216099 and 216099 checks). The planted fault
+tests/faults/hold_count_short.patch ends the hold one clock early, and the
+same bench then printed failures = 57, all of them RUN early.
+
+``scripts/flow.sh`` runs the kit's stock ORFS flow on ihp-sg13g2 under
+build/flow with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, a
+5 % derate and a 100 ns clock. EN, RESET_B and HOLD are false paths, for the
+reasons of section 1. The next table gives the worst slack of
+``python3 -m lulvox.flow``.
+
+==============================  ==========  ==========
+Figure                          slow        fast
+==============================  ==========  ==========
+Worst setup slack               73.75 ns    74.19 ns
+Worst hold slack                1.065 ns    0.157 ns
+==============================  ==========  ==========
+
+The block holds 72 cells (19 flip-flops) in 1528 um2 before placement. The
+detailed router left 0 violations and the antenna check found 0. The flow took
+59 s on this machine. The worst setup path is RUN to its output, which is
+given a quarter of the period.
+
+The whole-circuit benches run the sequencer's RTL in Icarus through d_cosim
+(``make seq-vvp`` builds build/seq/lulvox_seq.vvp, which .ci/run calls ahead
+of sign-off). Each input bridge is loaded by the routed block's pin
+capacitance (2.3 fF, 2.6 fF on CLK), and RUN reaches the latch through an
+sg13g2_buf_1 at transistor level. libvvp runs once in an ngspice process,
+so the benches take their operating points with tf analyses and the
+transient is their first analysis to start the RTL. With HOLD at 00 RUN rises
+34 clocks after EN. The efficiency window (clocks 100 to 299) is counted from
+RUN, and the reset bench asserts RESET_B 80 clocks after RUN.
+
+The next table gives the figures at tt with the sequencer in the circuit,
+from ``signoff sim signoff/lulvox.toml BENCH --corner tt``, against those of
+the kit AND gate that RUN came from before.
+
+=================  ==============  ==============  ==============================
+Row                Sequencer       AND gate        Limit
+=================  ==============  ==============  ==============================
+efficiency         95.53 %         93.66 %         at least 80 %
+reset_off_clocks   0.0313 clocks   0.0120 clocks   at most 2 clocks
+reset_load_ua      0.0056 uA       0.0085 uA       at most 10 uA
+core_current       17.51 uA        17.51 uA        at most 30 uA
+=================  ==============  ==============  ==============================
+
+The density bench at +0.5 FS printed an error of 0 (192 ones in 256
+clocks) with the sequencer in the circuit. The efficiency window held 150
+ones against 149 with the AND gate, because
+it now starts 34 clocks later in the loop's run, and one count moves the
+figure by about two points. The reset figure is 3.1 ns, of which 2 ns are the
+input bridge and d_cosim delays that stand for the block's 1.3 ns. The
+co-simulation costs no measurable time per simulated microsecond. The reset
+bench took 162 s for 17.4 us against 130 s for 14 us with the AND gate, both
+at tt on one core, so the added time is that of the 34 clocks of hold and
+synchroniser.
+
+8.8 Power-up
+------------
+
+``make powerup`` runs benches/powerup.sp at tt on one core with the coupling
+capacitor fitted. The source sits at 0 V ahead of Rs (1 kohm) and Cc
+(1.04 nF, 160 us with Rb parallel to Rin). All three supplies ramp from 0
+over 10 us, the clock starts after the ramp, RESET_B and EN rise together at
+12 us, and HOLD is strapped to 01 (8192 clocks), so RUN rises at about
+831.4 us. The run ends 50 clocks later. Its post step prints RUN's time, the
+peak and mean receiver current over the first 20 clocks after RUN, and IN
+less VMID at RUN, and the make target writes doc/plots/powerup.png.
+
+The run took 118 minutes on one core (``signoff sim signoff/lulvox.toml
+powerup --corner tt --out build/powerup``). Its data held 76 repeated time
+points, which the post step refused, so the figures below and the plot were
+computed from the same data with the repeats dropped (benches/powerup.sp now
+writes 12 digits). The next table gives the result.
+
+=================================================  ==========
+Figure                                             tt
+=================================================  ==========
+RUN rises at                                       831.35 us
+Peak receiver current, first 20 clocks after RUN   209 uA
+Mean receiver current, first 20 clocks after RUN   69.8 uA
+IN less VMID at RUN                                +11.7 mV
+=================================================  ==========
+
+IN carries about 15 mV of clock ripple from the running loop, which sets the
+offset at RUN. The receiver current is the ripple of a bitstream near 0 FS
+and decays from the first clock, against about 2.3 mA of DC that a bridge
+started with IN at 0 V would drive.
+
+.. image:: plots/powerup.png
+
+8.9 Crossings
 -------------
 
 Each block's shortest bench was run once at the crossings of the
@@ -375,7 +996,7 @@ which gave +0.0078 (86 edges) and +0.0117 (62 edges). At low supply and high
 temperature the loop runs in pairs at 0 FS, as at the slow corner, and the
 X movement of the density budget is largest there.
 
-7. Verification status
+9. Verification status
 ======================
 
 The following was run for this datasheet:

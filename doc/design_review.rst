@@ -33,14 +33,16 @@ not built yet.
      - Banks sized so that code 15 stays under 1.2 ns (tt) and 1.5 ns (slow).
        The efficiency budget carries diode conduction at code 15.
      - Efficiency row at every corner with the committed code. The trim
-       procedure and its tests are not built yet (pending).
+       search picked code 15 at tt (trim_code row), and the sweep at every
+       corner put the minimum on code 15 (datasheet section 8.5).
    * - 2
      - One more or one fewer 1 in a 40-clock window moves the VDDO current by
        58 uA, against 2 to 4 uA a code, so the count decides the trim.
      - Medium
-     - Windows corrected to a common count, logs with counts more than one
-       apart refused.
-     - Not built yet (trim procedure, pending).
+     - Every code runs from the same reset with the same bitstream, and the
+       procedure refuses a log whose counts of ones or bit signatures
+       differ, in place of a correction to a common count (row 19).
+     - tests/test_trim.py (trim_ones and trim_bitstream cases refused).
    * - 3
      - The finite-gain leak at +-0.5 FS was missing from the density budget.
      - High
@@ -87,13 +89,15 @@ not built yet.
      - Medium
      - Both densities counted as ones plus the integrator state change in
        DAC steps.
-     - Not built yet (agreement bench, pending).
+     - model_agreement row at every corner and input.
    * - 9
      - The model keeps 50 dB SNDR down to about 13 dB of gain, so a shortened
        channel fault would pass.
      - Medium
-     - Integrator fault chosen by a model sweep of SNDR against gain.
-     - Not built yet (model and fault, pending).
+     - Integrator fault chosen by a model sweep of SNDR against gain and gm.
+       Neither gave a plausible slip, so the fault is one unit of Rz where
+       the design has four.
+     - The fault entry, caught by the sndr row.
    * - 10
      - The CI budget left out the longest run and counted no runs.
      - Medium
@@ -108,15 +112,17 @@ not built yet.
      - RUN held low for at least five time constants of Cc with Rb parallel
        to Rin, or IN precharged during the hold. A power-up run with Cc
        fitted.
-     - Not built yet (sequencer, pending).
+     - lulvox_seq with HOLD straps of 32 to 65536 clocks, the logic bench,
+       and the power-up run with Cc fitted (datasheet section 8.8).
    * - 12
      - The coil time constant is 21 clocks, so a 60-clock settling and
        40-clock window let settling and the bit pattern decide the trim.
      - Medium
      - Every code from the same reset with identical bitstreams, read at
        least 200 clocks after RUN. On the tester, 10 ms a code.
-     - Not built yet (trim procedure, pending). The block-level code sweep
-       in output_stage follows the rule.
+     - trim_search bench (window of clocks 200 to 239 after RUN, every code
+       from the same reset) and the procedure's refusal of an early window
+       (tests/test_trim.py).
    * - 13
      - The density is one half at 0 FS only at a trip ratio of 9/22, and the
        trip ratio is 0.428 at sf and 0.385 at fs, worth -0.019 and +0.025.
@@ -169,3 +175,202 @@ not built yet.
        capacitance.
      - bridge_ron bench at every corner; integrator_gain, stability and
        startup rows.
+
+2. Review of the model, sequencer and trim
+==========================================
+
+The plan of the loop model, the sequencer, the trim procedure and the changes
+to verification was reviewed once more, by a reviewer who had only the
+specification and the plan and ran no simulation. The rows below give its
+findings, worked by hand from the plan's figures, with the fix made or the
+reason for none. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - The counted runs come to about 230 CPU minutes, which fills 8 cores
+       for 29 minutes only with perfect packing, and the core must be
+       extracted before most benches start.
+     - High
+     - The density bench holds the output stage idle, the two sign-off
+       configurations and the tests run side by side, and the trim search
+       runs each code in 30 s. The density and agreement runs cannot be
+       merged, because the specification's rows name two benches and
+       benches share no results.
+     - CI wall time of the final run (ci_time in signoff/pending while it is
+       over 30 minutes).
+   * - 19
+     - On a tester the integrator is not reset and the offsets are
+       untrimmed, so the bitstreams of the 16 codes can differ and the
+       procedure would refuse the log.
+     - High
+     - None in the procedure, which the specification asks to refuse
+       differing bitstreams. The tester holds reset until the integrator
+       rails, so a die repeats its bitstream from the same reset, and a
+       refused log sends the die back to the tester (datasheet section 3.4).
+     - tests/test_trim.py refuses differing counts and signatures. Not run on
+       a die.
+   * - 20
+     - The SNDR row judges the bitstream, so it cannot see the distortion
+       that the dead time adds at the receiver, which grows with the top
+       code that the trim picks.
+     - Medium
+     - None. The specification sets the row on the loop model, and no model
+       of the output stage is built. The datasheet says which figure refers
+       to the bitstream.
+     - Not covered.
+   * - 21
+     - A coupling capacitor that starts discharged leaves a decaying term in
+       the SNDR record worth 22 to 28 dB.
+     - Medium
+     - The model starts Cc at the voltage that the running loop holds across
+       it, with the sine at the phase at which its AC part starts on its
+       steady state.
+     - A DC-coupled model run at tt against the coupled one (datasheet
+       section 8.3).
+   * - 22
+     - A .noise run at the plain operating point finds the integrator
+       railed, and the scaling of the injected noise is undefined.
+     - Medium
+     - .noise with OUT held at the trip point by a bench-only 1 GH inductor,
+       and one held Gaussian sample a clock with the variance that gives the
+       same power in the band. A lone rppd unit must show its thermal noise.
+     - model bench at every corner, tests/test_model.py (held-sample
+       deviation with a known answer).
+   * - 23
+     - A linear gm cannot reproduce the edge count where the inverter swings
+       far at each DAC edge, and Rin, Rb, C and Rz were missing from the
+       parameters.
+     - Medium
+     - Rin, Rb, Rz, C and the node capacitances are taken from the extracted
+       core at each corner. A table model of the inverter was not built.
+     - model_edges row at every corner and input, with its misses listed in
+       signoff/pending.
+   * - 24
+     - A circuit fault patched in the schematic alone never reaches rows
+       that simulate the extracted core.
+     - Medium
+     - Both circuit faults patch the layout script and the schematic alike,
+       and rebuild the layout.
+     - The Rin and Rz fault entries, LVS matched on each patched copy.
+   * - 25
+     - With ideal separate supplies the density runs with the bridge idle and
+       switching agree by construction, so the idle bench hides nothing and
+       shows nothing about coupling.
+     - Medium
+     - The efficiency bench counts the bitstream over its window with the
+       bridge switching, held to the density limit at every corner. No
+       supply or ground impedance is modelled in the benches.
+     - density_running row. Shared supply and ground impedance not covered.
+   * - 26
+     - Under reset the integrator rails and IN drifts from VMID behind a
+       coupling capacitor, so HOLD 00 after a long reset starts the bridge
+       with a DC offset.
+     - Medium
+     - HOLD 00 is for DC-coupled inputs only, and every release of EN or
+       RESET_B starts the full hold (datasheet section 3.4).
+     - logic bench (a full hold after every release). No bench with Cc and a
+       long reset was run.
+   * - 27
+     - If EN and RESET_B rise with the supply, nothing clears the
+       sequencer's registers and RUN can start high.
+     - Medium
+     - Application rule: EN or RESET_B low until VDDD is valid and CLK runs.
+     - Reset test on the RTL and the synthesised netlist, which starts from
+       unknown registers and inputs.
+   * - 28
+     - Straps changed while counting could miss an equality compare and wait
+       for the counter to wrap, and the exact count was not defined.
+     - Low
+     - The hold ends at or past its length, RUN stays high until a clear,
+       and RUN rises on the (N + 2)th edge after release.
+     - logic bench, with straps moved while counting and after RUN.
+   * - 29
+     - A stopped clock with EN high leaves one bridge diagonal on.
+     - Low
+     - Application rule: EN falls before CLK stops.
+     - Not covered by a bench.
+   * - 30
+     - One derate command with both -early and -late is refused, and the
+       kit's slow Liberty is at 1.08 V and 125 C, not at 0.95 V.
+     - Low
+     - Two derate commands. The slack is given at the kit's Liberty corners,
+       with 74 ns of setup slack in a 100 ns period. The netlist was not
+       simulated at 0.95 V.
+     - flow rows, datasheet section 8.7.
+   * - 31
+     - A log can hold nan, and ties at the log's resolution are ambiguous.
+     - Low
+     - Non-finite readings are refused, and readings are rounded to whole
+       steps of the resolution before the pick.
+     - tests/test_trim.py, with equal and unequal minima in both orders.
+   * - 32
+     - The agreement's state and step were not defined, and a wrong step
+       brings back the window quantization.
+     - Low
+     - OUT at the rising edges, with the step measured on the transistor
+       record.
+     - tests/test_model.py, model_agreement row.
+
+3. Cases of the model, sequencer and trim
+=========================================
+
+Each part built for the loop model, the sequencer and the trim is covered by
+the run or test in the next table. CI runs every one that names a row, a
+fault or ``make test``. The others are make targets whose results the
+datasheet records.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Case
+     - Run or test
+     - Result
+   * - Loop model with the extracted core's parameters
+     - model bench at tt, slow, fast, sf and fs
+     - sndr row, datasheet section 8.3
+   * - Model against transistors, density and rising edges
+     - agreement bench at every corner and at -0.5, 0 and +0.5 FS
+     - model_agreement and model_edges rows
+   * - Integrator fault, Rz of one unit where the design has four
+     - [[fault]] tests/faults/rz_one_unit.patch
+     - caught by the sndr row
+   * - Long record and SNDR against level
+     - make spectrum, make sndr-sweep at tt
+     - datasheet section 8.4
+   * - Sequencer sequences, hold lengths and strap changes
+     - logic bench, tb/lulvox_seq_tb.sv around the loop model
+     - logic_bench row
+   * - Reset test, any unknown output fails
+     - logic bench, tb/lulvox_seq_reset_tb.sv on the RTL and the synthesised
+       netlist
+     - logic_bench row
+   * - Stock flow at slow and fast with a 5 % derate
+     - flow bench, scripts/flow.sh
+     - logic_setup_slack, logic_hold_slack, logic_violations rows
+   * - Hold counter ending one clock early
+     - [[fault]] tests/faults/hold_count_short.patch
+     - caught by the logic_bench row
+   * - Sequencer in the whole circuit
+     - efficiency, reset and core_current benches through d_cosim
+     - efficiency, density_running, reset_off_clocks, reset_load_ua rows
+   * - Power-up with the coupling capacitor fitted
+     - make powerup at tt
+     - datasheet section 8.8
+   * - Trim procedure against known curves, ties, refusals
+     - tests/test_trim.py
+     - make test
+   * - Trim search at tt, pick against the committed code
+     - trim_search bench
+     - trim_code row
+   * - Trim at every corner
+     - make trim-sweep
+     - datasheet section 8.5

@@ -57,9 +57,18 @@ def netlists(cells):
     return ", ".join(parts) or "schematic"
 
 
+# Benches whose figure is not a transistor simulation of the cells they list
+FIXED = {"logic": "RTL and synthesised netlist, Icarus", "flow": "routed block, OpenROAD"}
+MODEL = {"model": "model, parameters from {}", "agreement": "model against {}"}
+
+
 def provenance(spec, bench):
     """Every netlist kind that the runs of one bench used."""
+    if bench in FIXED:
+        return FIXED[bench]
     kinds = {netlists(cells) for cells in (spec / bench).glob("*/cells.spice")}
+    if bench in MODEL:
+        kinds = {MODEL[bench].format(kind) for kind in kinds}
     return "; ".join(sorted(kinds))
 
 
