@@ -25,12 +25,17 @@ point, so the input rests where the density is one half at any trip point.
                               +---Rdac---Rp/[DAC inv]<---------------------+
                                                                           |
  TRIM[3:0] --> [NOR latch + cap banks + drivers] ==GPA GNA GPB GNB==> H-bridge --> OUTP, OUTN
- EN, RESET_B --[AND]--RUN--> ^                   <== four gates sensed back     (470 ohm + 1 mH)
+ EN, RESET_B, HOLD --[lulvox_seq]--RUN--> ^      <== four gates sensed back     (470 ohm + 1 mH)
 ```
 
 The modulator core (replica, integrator, comparator with its flip-flop, DAC)
 is drawn as the cell lulvox_core by a klayout.db script, and its extracted
-netlist is what the benches simulate. The design, its sizes and the reasons
+netlist is what the benches simulate. A synthesised sequencer, lulvox_seq,
+holds the bridge off until the input's coupling capacitor has settled, for a
+length set on two straps. A real-number SystemVerilog model of the loop takes
+its parameters from the extracted core at each corner and gives the SNDR, and
+a production trim procedure in Python picks the dead-time code from a
+tester's log. The design, its sizes and the reasons
 for them are in [doc/datasheet.rst](doc/datasheet.rst). The plan review and
 the design failures met so far are in
 [doc/design_review.rst](doc/design_review.rst) and
@@ -98,19 +103,24 @@ table, the third runs the project's tests.
 corner, as CI does. `make crossings` runs the block benches at the crossings
 of the supply, temperature and process ranges (about an hour), and writes
 doc/crossings.csv.
-`make trim-sweep` runs the block-level dead-time sweep at typical, and
-`make plots` writes the datasheet plots in doc/plots from the last sign-off
-run and the sweep (it needs matplotlib). The density and integrator plots were
-written this way from the CI run of 2026-12-23, the trim sweep from the sweep
-of 2026-12-22 (the output stage has not changed since), and the layout picture
-by `make layout-plot`.
+The longer runs are make targets whose results the datasheet records:
+`make trim-sweep` (the trim search at every corner, about 25 minutes),
+`make spectrum` and `make sndr-sweep` (the loop model over a long record and
+against input level), `make powerup` (the whole circuit from power-up with
+the coupling capacitor fitted, about two hours) and `make flow` (the
+sequencer's stock OpenROAD flow). `make plots` writes the density and
+integrator plots in doc/plots from the last sign-off run, and `make
+layout-plot` the layout picture. The plots need matplotlib, which CI does not
+install.
 
 ## Tools
 
 The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make,
 Python 3 with NumPy and pytest (`python3 -m pip install numpy pytest`), a
 Python with the klayout module named by `$PYTHON_EXE` for the layout, Magic
-and Netgen for the layout checks, and the sign-off command `signoff`. `signoff` is a
+and Netgen for the layout checks, Icarus Verilog for the model and the
+sequencer, Yosys and OpenROAD with the OpenROAD flow scripts under
+`$FLOW_HOME` for the sequencer's flow, and the sign-off command `signoff`. `signoff` is a
 tool of the machine, not of this project: it simulates the benches at the
 corners, holds each figure to the locked limits and prints a verdict on its
 last line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means
