@@ -20,12 +20,13 @@ VRST  rsts  0  pwl(0 0 30n 0 31n {vdd})
 RRST  rsts  rstb  1k
 
 * ---------------------------------------------------------------- OUT ramps across the threshold
-* Below the threshold up to 120 ns, so Q rises at the 50 ns edge. Then
+* Below the threshold up to 90 ns, so Q rises at the 50 ns edge. Then
 * 0.55 mV/ns, the slope of one DAC step a clock, up across the threshold
-* near 193 ns and down across it near 393 ns, so Q falls at 250 ns and
-* rises again at 450 ns.
-VOUT  outs  0  pwl(0 {vth_point-0.1} 100n {vth_point-0.1} 120n {vth_point-0.04}
-+                  265n {vth_point+0.04} 320n {vth_point+0.04} 465n {vth_point-0.04})
+* near 163 ns and down across it near 353 ns. The slow comparator of the
+* slow corner needs some 60 ns from the crossing, so Q falls at 250 ns and
+* rises at 450 ns, and the bench takes the edges where Q changed.
+VOUT  outs  0  pwl(0 {vth_point-0.1} 70n {vth_point-0.1} 90n {vth_point-0.04}
++                  235n {vth_point+0.04} 280n {vth_point+0.04} 425n {vth_point-0.04})
 ROUT  outs  int   1k
 
 XDUT  in vmid clk rstb bs qb int vdd 0  lulvox_core
@@ -38,7 +39,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save v(clk) v(int) v(bs) v(in) v($node_x) v($node_dac) v($node_d) v($node_s1)
-tran 0.05n 500n 0 0.05n
+tran 0.05n 600n 0 0.05n
 wrdata model_tran.data v(clk) v(int) v(bs) v(in) v($node_x) v($node_dac) v($node_d) v($node_s1)
 .endc
 .end

@@ -367,6 +367,40 @@ def read_table_any(path):
 
 
 # ---------------------------------------------------------------- timing
+# Ramps of OUT in model_tran.sp: up from this instant, across the threshold
+# near 163 ns, and down from the next, across it near 353 ns
+RAMP_UP_S   = 90e-9
+RAMP_DOWN_S = 280e-9
+DAC_SPAN_S  = 100e-9         # the rising DAC edge's fit needs Q low this long
+
+
+def clock_edge_of(instant):
+    """Last rising clock edge at or before instant."""
+    return CLOCK_EDGE_S + PERIOD_S * math.floor((instant - CLOCK_EDGE_S) / PERIOD_S + 1e-6)
+
+
+def q_edges(time, q, vdd):
+    """Clock edges at which the DAC rose (Q fell) and fell again (Q rose) in
+    the timing run. Q must rise at the first edge, fall once between the
+    ramps and rise once after the down ramp, so a comparator that did not
+    follow its ramp fails the run."""
+    if len(time) < 2 or time[-1] < CLOCK_EDGE_S + 2 * PERIOD_S:
+        raise ModelError("the timing run is too short")
+    found, direction = crossings(time, q, vdd / 2)
+    found, direction = found[found > CLOCK_EDGE_S - 1e-9], direction[found > CLOCK_EDGE_S - 1e-9]
+    if len(found) != 3 or list(direction) != [1, -1, 1]:
+        raise ModelError(f"Q crossed half the supply {len(found)} times in the timing run, "
+                         "expected up at the first edge, then down and up once each")
+    first, q_fall, q_rise = (clock_edge_of(instant) for instant in found)
+    if abs(first - CLOCK_EDGE_S) > 1e-12:
+        raise ModelError(f"Q did not rise at the first clock edge but at {first * 1e9:.0f} ns")
+    if not RAMP_UP_S < q_fall < RAMP_DOWN_S:
+        raise ModelError(f"Q fell at {q_fall * 1e9:.0f} ns, not between the two ramps")
+    if not q_rise - q_fall >= DAC_SPAN_S - 1e-12 or q_rise + 50e-9 > time[-1]:
+        raise ModelError(f"Q rose at {q_rise * 1e9:.0f} ns, too soon after its fall or too late in the run")
+    return q_fall, q_rise
+
+
 def timing(folder, nodes, points, vdd):
     table = read_table(Path(folder) / "model_tran.data")
     time = table["time"]
@@ -377,11 +411,6 @@ def timing(folder, nodes, points, vdd):
     def at(instant, values):
         return float(np.interp(instant, time, values))
 
-    expected = {100e-9: 1, 240e-9: 1, 300e-9: 0, 440e-9: 0, 490e-9: 1}
-    for instant, level in expected.items():
-        if (at(instant, q) > vdd / 2) != bool(level):
-            raise ModelError(f"Q is not {level} at {instant * 1e9:.0f} ns in the timing run")
-
     def first(values, level, after, sign):
         found, direction = crossings(time, values, level)
         found = found[(direction == sign) & (found > after)]
@@ -389,8 +418,11 @@ def timing(folder, nodes, points, vdd):
             raise ModelError(f"no crossing of {level:.3g} V after {after * 1e9:.0f} ns")
         return float(found[0])
 
+    # DAC edges at the clock edges where Q actually changed
+    rise_edge, fall_edge = q_edges(time, q, vdd)
+
     # DAC low side: X drives the DAC node through Rdac into the NMOS
-    x_low, dac_low = at(240e-9, v_x), at(240e-9, v_dac)
+    x_low, dac_low = at(rise_edge - 10e-9, v_x), at(rise_edge - 10e-9, v_dac)
     dac_low_r = points["rdac"] * x_low / (x_low - dac_low)
 
     # DAC edges. The low side is a step that carries the same charge into X
@@ -400,11 +432,12 @@ def timing(folder, nodes, points, vdd):
     through_rdac = (v_dac - v_x) / points["rdac"]
     high = (points["dac_high_v"] - v_x) / points["dac_high_r"]
     low = -v_x / dac_low_r
-    fall = step_time(time, through_rdac, high, low, 450e-9, 45e-9)
-    rise = first((through_rdac - low) / (high - low), 0.5, 250e-9, 1) - 250e-9
-    shortfall_charge = (step_time(time, through_rdac, low, high, 250e-9, 100e-9) - rise) * float(
-        np.mean((high - low)[(time > 250e-9) & (time < 350e-9)]))
-    tail_i, tail_s = shortfall(time, high - through_rdac, 250e-9 + rise)
+    fall = step_time(time, through_rdac, high, low, fall_edge, 45e-9)
+    rise = first((through_rdac - low) / (high - low), 0.5, rise_edge, 1) - rise_edge
+    settled = (time > rise_edge) & (time < rise_edge + DAC_SPAN_S)
+    shortfall_charge = (step_time(time, through_rdac, low, high, rise_edge, DAC_SPAN_S) - rise) * float(
+        np.mean((high - low)[settled]))
+    tail_i, tail_s = shortfall(time, high - through_rdac, rise_edge + rise)
     sag_s = tail_s - shortfall_charge / tail_i
     if not 0 < sag_s < tail_s:
         raise ModelError(f"the DAC high side's shortfall does not fit two exponentials ({sag_s:.3g} s)")
@@ -413,11 +446,11 @@ def timing(folder, nodes, points, vdd):
     # the supply, less the clock pin's own delay, since the flip-flop samples
     # D there
     s1 = column_of(table, nodes["node_s1"])
-    up_s1 = first(s1, points["cmp_trip"], 120e-9, -1)
-    down_s1 = first(s1, points["cmp_trip"], 320e-9, 1)
+    up_s1 = first(s1, points["cmp_trip"], RAMP_UP_S, -1)
+    down_s1 = first(s1, points["cmp_trip"], RAMP_DOWN_S, 1)
     up = first(d, vdd / 2, up_s1, -1) - up_s1
     down = first(d, vdd / 2, down_s1, 1) - down_s1
-    clock_pin = first(clock, vdd / 2, 440e-9, 1) - 450e-9
+    clock_pin = first(clock, vdd / 2, fall_edge - 10e-9, 1) - fall_edge
     delay = (up + down) / 2 - clock_pin
     if not (0 < fall < 20e-9 and 0 < rise < 20e-9 and 0 < delay < 30e-9 and dac_low_r > 0):
         raise ModelError(f"timing out of range: DAC {fall:.3g} and {rise:.3g} s, comparator {delay:.3g} s")

@@ -127,6 +127,38 @@ def test_shortfall_of_a_known_exponential():
     assert constant == pytest.approx(25e-9, rel=1e-3)
 
 
+def q_wave(edges_ns, stop_ns=600, vdd=1.2):
+    """Q toggling 2 ns after each listed clock edge, from low."""
+    time = np.linspace(0, stop_ns * 1e-9, 6001)
+    level = np.zeros_like(time)
+    for count, edge in enumerate(edges_ns):
+        level = np.where(time >= (edge + 2) * 1e-9, vdd * ((count + 1) % 2), level)
+    return time, level
+
+
+def test_q_edges_of_the_expected_run():
+    time, q = q_wave([50, 250, 450])
+    assert model.q_edges(time, q, 1.2) == pytest.approx((250e-9, 450e-9))
+
+
+def test_q_edges_follow_a_late_comparator():
+    time, q = q_wave([50, 150, 550], stop_ns=700)
+    assert model.q_edges(time, q, 1.2) == pytest.approx((150e-9, 550e-9))
+
+
+def test_q_edges_refuse_a_missed_ramp():
+    for edges in ([50, 250], [50, 350, 450], [50, 250, 300], [150, 250, 450], [50, 250, 450, 550]):
+        time, q = q_wave(edges)
+        with pytest.raises(model.ModelError):
+            model.q_edges(time, q, 1.2)
+
+
+def test_q_edges_refuse_a_short_run():
+    time, q = q_wave([50, 250, 450], stop_ns=480)
+    with pytest.raises(model.ModelError):
+        model.q_edges(time, q, 1.2)
+
+
 def test_sine_drive_without_and_with_the_coupling_capacitor():
     parameters = model.read_parameters(CASES / "model_tt.params")
     level = 10 ** (-6 / 20) * FULL_SCALE * parameters["vdd"]
