@@ -58,8 +58,13 @@ XRDAC9   RDAC8  X      VSS  rppd  w=1u  l=70.5u
 
 * ---------------------------------------------------------------- zero-nulling resistor
 * Without it the feedforward through C moves OUT the wrong way by I/gm at
-* every DAC edge, as much as one integration step.
-XRZ1   X      ZERO   VSS  rppd  w=1u  l=70.5u  $ 18.18 kohm, 1/gm at slow
+* every DAC edge, as much as one integration step. Four units in parallel
+* gave the highest worst-case SNDR of one to four units on the loop model
+* (45.5, 51.2, 54.2 and 55.3 dB, every corner).
+XRZ1   X      ZERO   VSS  rppd  w=1u  l=70.5u  $ 4.55 kohm, 0.5/gm at tt, 0.3/gm at slow
+XRZ2   X      ZERO   VSS  rppd  w=1u  l=70.5u
+XRZ3   X      ZERO   VSS  rppd  w=1u  l=70.5u
+XRZ4   X      ZERO   VSS  rppd  w=1u  l=70.5u
 
 * ---------------------------------------------------------------- integrating capacitor
 * Bottom plate (MINUS) on OUT, the driven node, to keep its parasitic off X
