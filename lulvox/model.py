@@ -148,6 +148,22 @@ def dac_step(parameters):
     return step
 
 
+def measured_step(bits, out):
+    """OUT change per count of a window: the mean change of OUT over the
+    clocks with Q = 1 less that over the clocks with Q = 0. bits[k] is Q
+    after rising edge k and out[k] OUT at edge k, one more than the bits."""
+    bits, out = np.asarray(bits), np.asarray(out, dtype=float)
+    if len(out) != len(bits) + 1 or not np.all(np.isfinite(out)):
+        raise ModelError("a window needs OUT at every edge and one more")
+    change = np.diff(out)
+    if bits.min() == bits.max():
+        raise ModelError("a window of one level gives no step")
+    step = float(change[bits == 1].mean() - change[bits == 0].mean())
+    if not step > 0:
+        raise ModelError(f"OUT does not rise with a one ({step * 1e3:.3g} mV a count)")
+    return step
+
+
 def density_with_state(ones, count, out_start, out_stop, step):
     """Density of a window whose integrator state moved from out_start to
     out_stop. A rise of OUT stands for ones that the input did not call for,
@@ -602,19 +618,18 @@ def bench():
     }
 
 
-def transistor_window(folder, step):
+def transistor_window(folder):
     table = read_table(Path(folder) / "agreement.data")
     time, vdd = table["time"], float(np.median(column_of(table, "v(vdd)")))
     bits = sample_bits(time, column_of(table, "v(bs)"), vdd, WINDOW_FIRST, WINDOW_COUNT)
-    start = CLOCK_EDGE_S + PERIOD_S * WINDOW_FIRST
-    stop = start + PERIOD_S * WINDOW_COUNT
-    out = column_of(table, "v(int)")
-    if stop > time[-1]:
+    edges = CLOCK_EDGE_S + PERIOD_S * np.arange(WINDOW_FIRST, WINDOW_FIRST + WINDOW_COUNT + 1)
+    if edges[-1] > time[-1]:
         raise ModelError("the transistor record ends before the window")
-    ones = int(bits.sum())
+    out = np.interp(edges, time, column_of(table, "v(int)"))
     return {
-        "density": density_with_state(ones, WINDOW_COUNT, np.interp(start, time, out), np.interp(stop, time, out), step),
-        "ones": ones,
+        "bits": bits,
+        "out": out,
+        "step": measured_step(bits, out),
         "edges": rising_bits(bits),
         "vin": float(np.median(column_of(table, "v(inp)"))),
     }
@@ -628,7 +643,6 @@ def agreement():
     parameters, _ = characterise(folder)
     parameters.update({"cc": 0.0, "noise_v": 0.0})
     write_parameters(folder / "agreement.params", parameters)
-    step = dac_step(parameters)
 
     # Transistors: the core with its next stage, at the density bench's input.
     # A run that stops with "timestep too small" is run once more with half
@@ -643,27 +657,32 @@ def agreement():
         except ModelError:
             if max_step != "1n" or "timestep too small" not in (folder / "agreement.log").read_text().lower():
                 raise
-    transistors = transistor_window(folder, step)
+    transistors = transistor_window(folder)
 
     # Model: the same source level from the same reset
     clocks = WINDOW_FIRST + WINDOW_COUNT + 1
     bits, out = run_model(folder, parameters, clocks, transistors["vin"], name="agreement")
-    window = bits[WINDOW_FIRST:WINDOW_FIRST + WINDOW_COUNT]
-    model_density = density_with_state(int(window.sum()), WINDOW_COUNT, out[WINDOW_FIRST],
-                                       out[WINDOW_FIRST + WINDOW_COUNT], step)
-    model_edges = rising_bits(window)
+    window, window_out = bits[WINDOW_FIRST:WINDOW_FIRST + WINDOW_COUNT], out[WINDOW_FIRST:]
     if transistors["edges"] == 0:
         raise ModelError("the transistor window has no rising edge to compare with")
+
+    # Both densities with the transistors' measured step, so that they
+    # differ only by their ones and their OUT
+    step = transistors["step"]
+    densities = [density_with_state(int(record_bits.sum()), WINDOW_COUNT, record_out[0], record_out[-1], step)
+                 for record_bits, record_out in ((window, window_out), (transistors["bits"], transistors["out"]))]
+    model_edges = rising_bits(window)
     return {
-        "density_diff": model_density - transistors["density"],
-        "density_model": model_density,
-        "density_transistors": transistors["density"],
+        "density_diff": densities[0] - densities[1],
+        "density_model": densities[0],
+        "density_transistors": densities[1],
         "ones_model": int(window.sum()),
-        "ones_transistors": transistors["ones"],
+        "ones_transistors": int(transistors["bits"].sum()),
         "edges_model": model_edges,
         "edges_transistors": transistors["edges"],
         "edges_diff_pct": 100.0 * (model_edges - transistors["edges"]) / transistors["edges"],
         "step_mv": step * 1e3,
+        "step_model_mv": measured_step(window, window_out) * 1e3,
     }
 
 

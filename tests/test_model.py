@@ -106,6 +106,39 @@ def test_density_adds_a_fall_of_out_to_the_ones():
     assert model.density_with_state(130, 256, 0.51, 0.40, 0.11) == pytest.approx(131 / 256)
 
 
+def stepped_record(step, leak=-0.05, count=256, seed=3):
+    bits = np.random.default_rng(seed).integers(0, 2, count)
+    return bits, 0.4 + np.concatenate([[0.0], np.cumsum(leak + step * bits)])
+
+
+def test_measured_step_of_a_known_record():
+    bits, out = stepped_record(0.11)
+    assert model.measured_step(bits, out) == pytest.approx(0.11, rel=1e-9)
+    bits, out = stepped_record(0.22)
+    assert model.measured_step(bits, out) == pytest.approx(0.22, rel=1e-9)
+
+
+def test_measured_step_refuses_a_flipped_sign():
+    bits, out = stepped_record(-0.11)
+    with pytest.raises(model.ModelError, match="does not rise"):
+        model.measured_step(bits, out)
+
+
+def test_measured_step_refuses_one_level_and_a_short_out():
+    bits, out = stepped_record(0.11)
+    with pytest.raises(model.ModelError):
+        model.measured_step(np.ones(256, dtype=int), out)
+    with pytest.raises(model.ModelError):
+        model.measured_step(bits, out[:-1])
+
+
+def test_density_of_a_known_record_with_its_measured_step():
+    # Density is the leak over the step: 0.05 / 0.125 = 0.4
+    bits, out = stepped_record(0.125)
+    density = model.density_with_state(int(bits.sum()), 256, out[0], out[-1], model.measured_step(bits, out))
+    assert density == pytest.approx(0.4, rel=1e-9)
+
+
 def test_density_refuses_a_step_that_is_not_positive():
     with pytest.raises(model.ModelError):
         model.density_with_state(130, 256, 0.4, 0.5, 0.0)
@@ -172,11 +205,11 @@ def test_sine_drive_without_and_with_the_coupling_capacitor():
 # ---------------------------------------------------------------- Icarus runs of the model
 def test_model_density_at_half_scale(tmp_path):
     parameters = dict(model.read_parameters(CASES / "model_tt.params"), cc=0.0, noise_v=0.0)
-    step = model.dac_step(parameters)
     for xfs in (-0.5, 0.5):
         level = parameters["vmid"] + xfs * FULL_SCALE * parameters["vdd"]
         bits, out = model.run_model(tmp_path, parameters, 289, level)
-        density = model.density_with_state(int(bits[32:288].sum()), 256, out[32], out[288], step)
+        measured = model.measured_step(bits[32:288], out[32:289])
+        density = model.density_with_state(int(bits[32:288].sum()), 256, out[32], out[288], measured)
         assert density == pytest.approx(0.5 + 0.5 * xfs, abs=0.01)
 
 
