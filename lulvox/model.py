@@ -149,19 +149,24 @@ def dac_step(parameters):
 
 
 def measured_step(bits, out):
-    """OUT change per count of a window: the mean change of OUT over the
-    clocks with Q = 1 less that over the clocks with Q = 0. bits[k] is Q
-    after rising edge k and out[k] OUT at edge k, one more than the bits."""
+    """OUT change per count of a window. bits[k] is Q after rising edge k
+    and out[k] OUT at edge k, one more than the bits. OUT at an edge also
+    holds a feedthrough of the DAC level of the clock before it, so the
+    change over clock k is fitted as b + step Q[k] + f (Q[k] - Q[k-1]) by
+    least squares, and step is returned. Strictly alternating bits cannot
+    tell step from f and fail."""
     bits, out = np.asarray(bits), np.asarray(out, dtype=float)
-    if len(out) != len(bits) + 1 or not np.all(np.isfinite(out)):
+    if len(out) != len(bits) + 1 or len(bits) < 8 or not np.all(np.isfinite(out)):
         raise ModelError("a window needs OUT at every edge and one more")
-    change = np.diff(out)
-    if bits.min() == bits.max():
-        raise ModelError("a window of one level gives no step")
-    step = float(change[bits == 1].mean() - change[bits == 0].mean())
+    change = np.diff(out)[1:]
+    level = bits[1:].astype(float)
+    design = np.column_stack([np.ones_like(level), level, level - bits[:-1]])
+    if np.linalg.matrix_rank(design) < 3:
+        raise ModelError("the window's bits cannot tell the step from the feedthrough")
+    (_, step, _), *_ = np.linalg.lstsq(design, change, rcond=None)
     if not step > 0:
         raise ModelError(f"OUT does not rise with a one ({step * 1e3:.3g} mV a count)")
-    return step
+    return float(step)
 
 
 def density_with_state(ones, count, out_start, out_stop, step):

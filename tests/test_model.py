@@ -106,9 +106,13 @@ def test_density_adds_a_fall_of_out_to_the_ones():
     assert model.density_with_state(130, 256, 0.51, 0.40, 0.11) == pytest.approx(131 / 256)
 
 
-def stepped_record(step, leak=-0.05, count=256, seed=3):
+def stepped_record(step, leak=-0.05, feedthrough=-0.03, count=256, seed=3):
+    """OUT at each edge of a linear integrator whose OUT also holds a
+    feedthrough of the DAC level of the clock before the edge."""
     bits = np.random.default_rng(seed).integers(0, 2, count)
-    return bits, 0.4 + np.concatenate([[0.0], np.cumsum(leak + step * bits)])
+    state = np.concatenate([[0.0], np.cumsum(leak + step * bits)])
+    before = np.concatenate([[0], bits])
+    return bits, 0.4 + state + feedthrough * before
 
 
 def test_measured_step_of_a_known_record():
@@ -118,16 +122,29 @@ def test_measured_step_of_a_known_record():
     assert model.measured_step(bits, out) == pytest.approx(0.22, rel=1e-9)
 
 
+def test_measured_step_is_free_of_the_feedthrough():
+    for feedthrough in (0.0, 0.05):
+        bits, out = stepped_record(0.11, feedthrough=feedthrough)
+        assert model.measured_step(bits, out) == pytest.approx(0.11, rel=1e-9)
+
+
+def test_measured_step_of_pairs_and_single_ones():
+    bits = np.resize([0, 0, 1, 1, 0, 0, 0, 1], 256)
+    state = np.concatenate([[0.0], np.cumsum(-0.055 + 0.11 * bits)])
+    out = 0.4 + state - 0.03 * np.concatenate([[0], bits])
+    assert model.measured_step(bits, out) == pytest.approx(0.11, rel=1e-9)
+
+
 def test_measured_step_refuses_a_flipped_sign():
     bits, out = stepped_record(-0.11)
     with pytest.raises(model.ModelError, match="does not rise"):
         model.measured_step(bits, out)
 
 
-def test_measured_step_refuses_one_level_and_a_short_out():
+def test_measured_step_refuses_alternating_bits_and_a_short_out():
     bits, out = stepped_record(0.11)
-    with pytest.raises(model.ModelError):
-        model.measured_step(np.ones(256, dtype=int), out)
+    with pytest.raises(model.ModelError, match="cannot tell"):
+        model.measured_step(np.arange(256) % 2, out)
     with pytest.raises(model.ModelError):
         model.measured_step(bits, out[:-1])
 
