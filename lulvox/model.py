@@ -506,6 +506,13 @@ def shortfall(time, deficit, edge, start=10e-9, stop=60e-9):
 
 
 # ---------------------------------------------------------------- characterisation
+def held_noise_v(band_rms, period=PERIOD_S, low=NOISE_LOW_HZ, high=BAND_HZ):
+    """Deviation of one Gaussian sample a clock, held for the clock, whose
+    power from low to high equals band_rms squared. The held samples have a
+    one-sided density of 2 v^2 T sinc^2(f T), flat to 3 ppm at 10 kHz."""
+    return band_rms / math.sqrt(2 * period * (high - low))
+
+
 def characterise(folder):
     """Model parameters of the core at the corner of the environment."""
     folder = Path(folder)
@@ -522,9 +529,7 @@ def characterise(folder):
     spice(folder, "model_tran.sp")
     points.update(timing(folder, nodes, points, vdd))
 
-    # One noise sample a clock, held for the clock, has the band's noise power
-    # when its variance is v^2 / (2 T B)
-    noise_v = points["noise_rms"] / math.sqrt(2 * PERIOD_S * (BAND_HZ - NOISE_LOW_HZ))
+    noise_v = held_noise_v(points["noise_rms"])
     parameters = {name: points[name] for name in NAMES if name in points}
     parameters.update({"vdd": vdd, "period": PERIOD_S, "rs": SOURCE_OHM, "cc": COUPLING_F,
                        "noise_v": noise_v, "seed": int(os.environ.get("SIGNOFF_SEED", "1") or 1)})

@@ -209,6 +209,17 @@ def test_q_edges_refuse_a_short_run():
         model.q_edges(time, q, 1.2)
 
 
+def test_held_noise_of_a_known_band_power():
+    deviation = model.held_noise_v(11.5e-6)
+    assert deviation == pytest.approx(11.5e-6 / math.sqrt(2 * 100e-9 * 9900))
+    count = 2 ** 20
+    samples = np.random.default_rng(5).normal(0, deviation, count)
+    power = 2 * np.abs(np.fft.rfft(samples)) ** 2 / count ** 2
+    frequency = np.arange(len(power)) / (count * 100e-9)
+    band = (frequency >= 100) & (frequency <= 10e3)
+    assert math.sqrt(power[band].sum()) == pytest.approx(11.5e-6, rel=0.05)
+
+
 def test_sine_drive_without_and_with_the_coupling_capacitor():
     parameters = model.read_parameters(CASES / "model_tt.params")
     level = 10 ** (-6 / 20) * FULL_SCALE * parameters["vdd"]
