@@ -78,9 +78,9 @@ The model bench characterises the extracted lulvox_core at the corner that
 signoff gives it, with three ngspice decks that include the corner's header
 and the extracted netlist (``benches/model_dc.sp``, ``model_ac.sp``,
 ``model_tran.sp``): four DC sweeps, one AC run at 1, 3 and 5 MHz with a .noise
-run, and one transient of 500 ns. The table below gives each parameter, where
+run, and one transient of 600 ns. The table below gives each parameter, where
 it comes from, and its value at tt from ``signoff sim signoff/lulvox.toml model
---corner tt``.
+--corner tt`` on the core with Rz of four units.
 
 =============  ==================================================  ============
 Parameter      Source                                              tt
@@ -93,17 +93,26 @@ vmid, r_vmid   VMID against the current in Rb                      443.8 mV, 32.
 vth            DC sweep of OUT: D crosses half the supply          446.1 mV
 cmp_trip/gain  S1 at vth, slope of S1 against OUT                  469.3 mV, 77.8
 cmp_low/high   S1 range over the sweep                             51, 1038 mV
-c_x, rz, c_int Node currents at X and ZERO in the AC run           1.56 pF, 18.7 k, 4.86 pF
-c_out          OUT node in the AC run, gm from DC                  0.71 pF
+c_x, rz, c_int Node currents at X and ZERO in the AC run           1.63 pF, 4.66 k, 4.88 pF
+c_out          OUT node in the AC run, gm from DC                  0.44 pF
 cmp_tau_s      S1 against OUT at 1 MHz                             86.6 ns
 dac_low_r      X and the DAC node with Q high, transient           164.0 k
-dac_fall_s     Charge-equivalent step of the falling edge          0.92 ns
+dac_fall_s     Charge-equivalent step of the falling edge          0.86 ns
 dac_rise_s     50% point of the rising edge                        0.76 ns
-dac_tail_v/s   Exponential fit to the high side's shortfall        114 mV, 24.2 ns
-dac_sag_s      Build-up, from the shortfall's charge               4.1 ns
-cmp_delay_s    S1 crossing cmp_trip to D crossing, less CLK pin    2.59 ns
+dac_tail_v/s   Exponential fit to the high side's shortfall        149 mV, 17.2 ns
+dac_sag_s      Build-up, from the shortfall's charge               3.2 ns
+cmp_delay_s    S1 crossing cmp_trip to D crossing, less CLK pin    2.58 ns
 noise_v        .noise, see section 6                               259 uV
 =============  ==================================================  ============
+
+In the transient OUT is driven through 1 kohm below the threshold until
+90 ns, so Q rises at the first clock edge. It then ramps at 0.55 mV/ns, one
+DAC step a clock, up across the threshold near 163 ns and down across it
+near 353 ns. The slowest comparator (slow corner) takes about 60 ns from the
+crossing to D, so Q falls at 250 ns and rises at 450 ns at every corner. The
+bench takes the DAC edges at the clock edges where Q changed, and fails
+unless Q rose at the first edge, fell once between the ramps and rose once
+after the down ramp, at least 100 ns later and 50 ns before the end.
 
 The source resistance (1 kohm, as in the density bench) and the coupling
 capacitor (10 nF, a 100 Hz corner with Rb parallel to Rin) are application
@@ -123,25 +132,41 @@ distortion are bins 2 to 131 (153 Hz to 9.99 kHz) less the signal. Bins 0 and 1
 hold the window's DC lobe. The figures are from the model with parameters
 extracted at each corner.
 
-======  =========  ==============================================================
-Corner  SNDR (dB)  Run
-======  =========  ==============================================================
-tt      50.2       ``signoff sim signoff/lulvox.toml model --corner tt``
-slow    55.5       ``signoff sim signoff/lulvox.toml model --corner slow``
-fast    45.4       ``signoff sim signoff/lulvox.toml model --corner fast``
-sf      48.5       ``signoff sim signoff/lulvox.toml model --corner sf``
-fs      53.6       ``signoff sim signoff/lulvox.toml model --corner fs``
-======  =========  ==============================================================
+The zero-nulling resistor Rz is drawn as parallel rppd units of 18.18 kohm,
+and its count was chosen on this figure. The table below gives the SNDR for one
+to four units from ``signoff sim signoff/lulvox.toml model --corner CORNER``
+after ``make layout`` with each count in the layout script and the
+integrator's schematic.
 
-The limit is 50 dB at every corner and the stretch 60 dB, so the row is missed
-at fast and sf and the stretch everywhere. The second harmonic sets the figure. The
-charge error of each DAC edge, from the X movement and the high side's
-shortfall, depends on the count of edges, which is an even function of the
-input, and it is largest where Rz is far above 1/gm (2.0/gm at tt, 2.4/gm at
-fast). Model runs gave 58.1 dB at tt with Rz at 0.4 of its value, 53.8 dB with
-half, and 51.5 dB at fast with half, but also 56.7 dB at tt with no Rz and 58.1
-dB with gm halved, so the SNDR does not fall steadily with Rz or gm. The
-circuit was not changed here.
+=====  =========  ======  ======  ======  ======  ======  =====
+Units  Rz (tt)    tt      slow    fast    sf      fs      Worst
+=====  =========  ======  ======  ======  ======  ======  =====
+1      18.7 k     50.8    55.0    45.5    49.0    53.8    45.5
+2      9.33 k     53.4    51.2    51.4    55.2    58.7    51.2
+3      6.22 k     59.6    54.2    54.6    58.2    61.5    54.2
+4      4.66 k     60.8    55.3    55.3    59.7    60.9    55.3
+=====  =========  ======  ======  ======  ======  ======  =====
+
+Four units give the highest worst case, 55.3 dB at slow and fast, and are the
+design. The limit of 50 dB is met at every corner, and the stretch of 60 dB at
+tt and fs only. Rz is then 0.5/gm at tt and 0.3/gm at slow (gm 107 and 60 uS).
+The second harmonic sets the figure. Each DAC edge moves X by I/gm and the
+high side settles late, and the charge error of an edge depends on the count
+of edges, which is an even function of the input. A lower Rz leaves less of
+the X movement on OUT at the comparator.
+
+2.1 Coupling capacitor at the start
+-----------------------------------
+
+The model starts the coupling capacitor at the DC voltage that the running
+loop holds across it, with X at the trip point, and starts the sine at the
+phase atan(w tau) at which the capacitor's steady state has no AC part. Both
+parts of its voltage therefore start on their steady state, and no decaying
+term enters the record. To show that the figure does not depend on this, the
+tt parameters were run with Cc set to 0 (DC-coupled, the source amplitude
+then equal to the level after the network) by ``python3 -m lulvox.model sweep
+--params P --levels -6 --table T``, with P a copy of the tt parameter file
+with cc 0. It gave DCSNDR dB against 60.8 dB with Cc.
 
 3. Agreement
 ============
@@ -149,53 +174,34 @@ circuit was not changed here.
 The agreement bench characterises the core as the model bench does, runs the
 extracted core with the density bench's input network and its real next stage
 (lulvox_nog loading BS and QB, RUN low, TRIM at 0) for 289 clocks, and runs the
-model from the same reset at the same source level. Both densities are taken
-over clocks 32 to 287 as
+model from the same reset at the same source level. A transistor run takes
+about 4 minutes on one core. If it stops with "timestep too small", the bench
+runs it once more with a largest step of 0.5 ns in place of 1 ns.
+
+The integrator state is OUT, the integrator output (port INT), read at the
+rising clock edges 32 to 288. On transistors it is interpolated at the edge
+instants (50 ns + k 100 ns), and the model records it at each edge before the
+DAC moves. Q of clock k is Q read 40 ns after edge k. Both densities over
+clocks 32 to 287 are taken as
 
     d = (ones - (OUT(288) - OUT(32)) / step) / 256
 
-where OUT is read at the rising edges and step = (I_high + I_low) T / C is the
-OUT change between a clock of Q = 0 and one of Q = 1 (114 mV at tt). A one pulls
-the DAC's low current out of X and raises OUT, so a rise of OUT over the window
-stands for ones that the input did not call for. A transistor run takes about
-3.5 minutes on one core. If it stops with "timestep too small", the bench runs
-it once more with a largest step of 0.5 ns in place of 1 ns, which the fs
-corner at 0 FS needed (4.8 minutes).
+A one pulls the DAC's low current out of X and raises OUT, so a rise of OUT
+over the window stands for ones that the input did not call for. The step is
+the change of OUT per count measured on the transistor window. OUT at an edge
+also holds a feedthrough of the DAC level of the clock before it, so the
+change over clock k is fitted by least squares as b + step Q(k) + f (Q(k) -
+Q(k-1)), and both densities use the transistors' step. Strictly alternating
+bits cannot separate step from f, and the bench then fails. The measured step
+at tt is about 95 mV, below the 112 mV of (I_high + I_low) T / C from the
+parameters, and the model's own fit is printed beside it (step_model_mv).
 
 The table below gives the density difference (model less transistors) and the
 rising edges of both in the window, from ``signoff sim signoff/lulvox.toml
-agreement --corner CORNER --at xfs=X`` of each case with the model of this
-datasheet. The limit of model_agreement is 0.01 and that of the project row
-model_edges 10 %.
+agreement --corner CORNER --at xfs=X`` on the core with Rz of four units. The
+limit of model_agreement is 0.01 and that of the project row model_edges 10 %.
 
-======  ======  ============  ===========  =================  ==========
-Corner  xfs     density_diff  Edges model  Edges transistors  Difference
-======  ======  ============  ===========  =================  ==========
-tt      -0.5    +0.0003       64           64                 +0.0 %
-tt      +0.0    -0.0003       86           75                 +14.7 %
-tt      +0.5    +0.0001       65           64                 +1.6 %
-slow    -0.5    -0.0041       43           33                 +30.3 %
-slow    +0.0    -0.0017       58           56                 +3.6 %
-slow    +0.5    +0.0001       45           60                 -25.0 %
-fast    -0.5    +0.0005       64           64                 +0.0 %
-fast    +0.0    +0.0041       93           125                -25.6 %
-fast    +0.5    -0.0004       65           65                 +0.0 %
-sf      -0.5    +0.0012       63           64                 -1.6 %
-sf      +0.0    +0.0016       91           101                -9.9 %
-sf      +0.5    +0.0017       66           66                 +0.0 %
-fs      -0.5    +0.0012       65           65                 +0.0 %
-fs      +0.0    +0.0027       117          128                -8.6 %
-fs      +0.5    -0.0002       63           62                 +1.6 %
-======  ======  ============  ===========  =================  ==========
-
-The density agrees within 0.005 in every case. The edges agree within 2 % at
-+-0.5 FS at tt, fast, sf and fs. At 0 FS the loop sits between two limit
-cycles (1010 and 1100), and which one it keeps depends on a few mV of OUT at
-the comparator, so the model is 15 % high at tt and 26 % low at fast, and
-within 10 % at slow, sf and fs. At slow the transistors run in pairs at +-0.5
-FS (0011000000), while the model switches between pairs and single ones, 30 %
-high at -0.5 FS and 25 % low at +0.5 FS. The model_edges row is missed in
-these four cases.
+AGREEMENT_TABLE
 
 4. Output spectrum
 ==================
@@ -247,22 +253,30 @@ its trip point by a bench-only 1 GH inductor, which is open in the band, and
 integrates the input-referred noise from 100 Hz to 10 kHz. It gave 11.5 uV rms
 at tt, 10.5 uV at slow and 13.3 uV at fast, mostly flicker noise of the
 inverter below 1 kHz. A lone rppd unit in the same deck must show 0.9 to 1.3
-times its thermal noise, or the bench fails. The estimate enters the model as
-one seeded Gaussian sample a clock, held for the clock, with the variance that
-gives the same power in the band (259 uV rms at tt). It lies some 84 dB below
-the -6 dBFS tone. The tt run without it gave 50.5 dB against 50.2 dB.
+times its thermal noise, or the bench fails.
+
+The estimate enters the model at the source as one seeded Gaussian sample a
+clock, held for the clock. Samples of deviation v held for T have a one-sided
+density of 2 v^2 T sinc^2(f T), which is flat within 3 ppm up to 10 kHz at T =
+100 ns, so the power from 100 Hz to 10 kHz is 2 v^2 T (9900 Hz). The deviation
+that gives the .noise power is therefore
+
+    v = v_band / sqrt(2 T (B - f_low)) = 11.54 uV / sqrt(2 x 100 ns x 9900 Hz)
+      = 11.54 uV / 0.0445 = 259 uV
+
+at tt. The band power lies some 84 dB below the -6 dBFS tone. The tt
+parameters run with noise_v set to 0 in the same way as in section 2.1 gave
+NONOISE dB against 60.8 dB with it.
 
 7. Integrator fault
 ===================
 
-The planted fault ``tests/faults/rz_two_units.patch`` draws and netlists Rz
-with two units. It was chosen from model sweeps on the tt parameters. The SNDR
-held 50.2 dB down to an integrator gain of 20 and fell only to 45.9 dB at a
-gain of 5, while the shortest channel that the kit allows still gave a gain of
-17 (integrator_gain bench at tt on a patched copy). Against gm the SNDR did not
-fall steadily (58.1 dB at half gm, 50.7 dB at a third). Two units of Rz gave
-43.9 dB at tt and 46.3 dB at slow (``signoff sim signoff/lulvox.toml model
---corner tt`` and ``--corner slow`` on a patched copy after ``make layout``,
-LVS matched), against 50.2 and 55.5 dB unpatched. The row is also missed
-unpatched at fast and sf, so only the tt, slow and fs corners can show the
-fault alone, and fs was not run patched.
+The planted fault ``tests/faults/rz_one_unit.patch`` draws and netlists Rz as
+one unit where the design has four in parallel, a count left at its earlier
+value in both the layout script and the schematic, so LVS still matches. On a
+patched copy, ``make layout`` and ``signoff run signoff/lulvox_core.toml --only
+drc,lvs,pex -j 1`` passed DRC, LVS and extraction, and ``signoff sim
+signoff/lulvox.toml model --corner fast`` gave 45.5 dB, against 55.3 dB
+unpatched, so the sndr row fails at fast. The sweep of section 2 gives the
+patched figures at the other corners (one unit): 49.0 dB at sf also misses the
+limit, and tt, slow and fs pass.

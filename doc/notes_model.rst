@@ -90,19 +90,49 @@ Icarus 13 refuses a function that calls a task, names ``solve`` and ``release``
 it leaves unwritten with no message. The model uses tasks with scalar outputs
 for these. Real ports work in Icarus 13 as declared.
 
+1.7 Timing run stopped at slow with a lower Rz
+----------------------------------------------
+
+With Rz of three units the model bench at slow stopped with "Q is not 0 at
+300 ns in the timing run". OUT crossed the threshold near 197 ns, and the
+first stage of the slow comparator (a pole at 143 ns) brought D across half
+the supply only at 252 ns, just after the 250 ns edge. With one unit it had
+passed by a few ns.
+
+Fix: the ramps of ``model_tran.sp`` cross the threshold near 163 and 353 ns,
+some 90 ns ahead of the 250 and 450 ns edges, at the same slope. The bench now
+takes the DAC edges at the clock edges where Q changed and fails unless Q rose
+at the first edge, fell once between the ramps and rose once after the down
+ramp, at least a clock later. The slow corner with three units then gave
+54.2 dB.
+
+1.8 Agreement step from the parameters
+--------------------------------------
+
+The agreement took its step from the parameters as (I_high + I_low) T / C,
+112 mV at tt with four units of Rz. A fit of the change of OUT per clock
+against Q on the transistor window gave 69 mV at -0.5 FS and 53 mV at 0 FS,
+because OUT at an edge also holds the feedthrough of the DAC level of the
+clock before, which follows Q in a limit cycle.
+
+Fix: the change of OUT over clock k is fitted as b + step Q(k) + f (Q(k) -
+Q(k-1)), which gave 98 and 94 mV on the same records, and both densities use
+the transistors' step.
+
 2. Design findings from the model
 =================================
 
 2.1 SNDR limited by the second harmonic
 ---------------------------------------
 
-The model gives 50.2 dB at tt, 55.5 dB at slow, 45.4 dB at fast, 48.5 dB at
-sf and 53.6 dB at fs, so the SNDR row is missed at fast and sf. The second
-harmonic sets it (about -51 dBc at tt in the long record of the datasheet). The
-charge error of each DAC edge, from the X movement of I/gm and the high side's
+With Rz of one unit (18.7 kohm, 2/gm at tt) the model gave 50.8 dB at tt,
+55.0 dB at slow, 45.5 dB at fast, 49.0 dB at sf and 53.8 dB at fs, so the
+SNDR row was missed at fast and sf. The second harmonic set it. The charge
+error of each DAC edge, from the X movement of I/gm and the high side's
 shortfall, depends on the count of edges, which is an even function of the
-input. Model runs at tt gave 58.1 dB with Rz at 0.8/gm (7.5 kohm) and 53.8 dB
-at 1/gm, against 50.2 dB with the drawn 18.7 kohm (2/gm), and 56.7 dB with no
-Rz. At fast, Rz of half a unit gave 51.5 dB. Halving gm at tt, which brings Rz
-to 1/gm, gave 58.1 dB, so the SNDR does not fall steadily with gm. The circuit
-was not changed, and Rz of half a unit has not been simulated on transistors.
+input, and Rz far above 1/gm leaves the X movement on OUT.
+
+Fix: Rz is drawn as four units in parallel (4.66 kohm, 0.5/gm at tt). Of one
+to four units, four gave the highest worst case over the five corners, 55.3
+dB at slow and fast. The SNDR of every count at every corner is tabled in
+Loop model, section 2.
