@@ -116,7 +116,7 @@ after the down ramp, at least 100 ns later and 50 ns before the end.
 
 The source resistance (1 kohm, as in the density bench) and the coupling
 capacitor (10 nF, a 100 Hz corner with Rb parallel to Rin) are application
-values. The bench takes about 48 s on one core at tt: 17 s of ngspice and 27 s
+values. The bench takes about 50 s on one core at tt: 24 s of ngspice and 25 s
 of model.
 
 2. SNDR
@@ -166,7 +166,7 @@ term enters the record. To show that the figure does not depend on this, the
 tt parameters were run with Cc set to 0 (DC-coupled, the source amplitude
 then equal to the level after the network) by ``python3 -m lulvox.model sweep
 --params P --levels -6 --table T``, with P a copy of the tt parameter file
-with cc 0. It gave DCSNDR dB against 60.8 dB with Cc.
+with cc 0. It gave 60.6 dB against 60.8 dB with Cc.
 
 3. Agreement
 ============
@@ -193,15 +193,37 @@ also holds a feedthrough of the DAC level of the clock before it, so the
 change over clock k is fitted by least squares as b + step Q(k) + f (Q(k) -
 Q(k-1)), and both densities use the transistors' step. Strictly alternating
 bits cannot separate step from f, and the bench then fails. The measured step
-at tt is about 95 mV, below the 112 mV of (I_high + I_low) T / C from the
-parameters, and the model's own fit is printed beside it (step_model_mv).
+at tt is about 95 mV (65 mV at slow), below the 112 mV of (I_high + I_low) T /
+C from the tt parameters, and the model's own fit is printed beside it
+(step_model_mv).
 
 The table below gives the density difference (model less transistors) and the
 rising edges of both in the window, from ``signoff sim signoff/lulvox.toml
 agreement --corner CORNER --at xfs=X`` on the core with Rz of four units. The
 limit of model_agreement is 0.01 and that of the project row model_edges 10 %.
 
-AGREEMENT_TABLE
+======  ======  ============  ===========  =================  ==========  =========
+Corner  xfs     density_diff  Edges model  Edges transistors  Difference  Step (mV)
+======  ======  ============  ===========  =================  ==========  =========
+tt      -0.5    -0.0001       32           32                 +0.0 %      97.6
+tt      +0.0    +0.0013       55           63                 -12.7 %     94.4
+tt      +0.5    +0.0004       32           32                 +0.0 %      95.8
+slow    -0.5    +0.0016       23           21                 +9.5 %      65.1
+slow    +0.0    +0.0011       32           30                 +6.7 %      64.9
+slow    +0.5    -0.0014       24           22                 +9.1 %      65.6
+======  ======  ============  ===========  =================  ==========  =========
+
+The density agrees within 0.002 in every case. The edges agree exactly at
++-0.5 FS at tt and within 10 % at every input at slow. At tt, 0 FS, the loop
+sits between two limit cycles (1010 and 1100), and which one it keeps depends
+on a few mV of OUT at the comparator, so the model is 12.7 % low and the
+model_edges row is missed there. The fast, sf and fs corners were not run on
+this design.
+
+The density bench at fast, 0 FS (``signoff sim signoff/lulvox.toml density
+--corner fast --at xfs=0.0``), gave an error of 0 with 128 ones and 58 rising
+edges, and from -0.0039 to +0.0039 over its 8 mismatch samples, against the
+limit of 0.02.
 
 4. Output spectrum
 ==================
@@ -266,7 +288,7 @@ that gives the .noise power is therefore
 
 at tt. The band power lies some 84 dB below the -6 dBFS tone. The tt
 parameters run with noise_v set to 0 in the same way as in section 2.1 gave
-NONOISE dB against 60.8 dB with it.
+61.3 dB against 60.8 dB with it.
 
 7. Integrator fault
 ===================
