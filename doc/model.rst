@@ -155,6 +155,10 @@ high side settles late, and the charge error of an edge depends on the count
 of edges, which is an even function of the input. A lower Rz leaves less of
 the X movement on OUT at the comparator.
 
+With four units the integrator's phase margin from ``signoff sim
+signoff/lulvox.toml stability`` was 84.8 deg at fast and 93.6 deg at slow,
+against the limit of 45 deg.
+
 2.1 Coupling capacitor at the start
 -----------------------------------
 
@@ -228,41 +232,43 @@ limit of 0.02.
 4. Output spectrum
 ==================
 
-``make spectrum`` runs the model for 2^20 clocks at the tt parameters of the
-model bench, with a 991.8 Hz sine at -6 dBFS on bin 104 and the Hann window,
-and gave an SNDR of 50.5 dB. The plot shows the second harmonic at about -51
-dBc and the first-order shaping of the quantization noise above the band.
+``make spectrum`` runs the model for 2^20 clocks with a 991.8 Hz sine at -6
+dBFS on bin 104 and the Hann window. With the parameters of ``signoff sim
+signoff/lulvox.toml model --corner tt`` on the core with Rz of four units
+(``make spectrum MODEL_PARAMS=FILE``, FILE its model.params) it gave an SNDR
+of 61.0 dB. The plot shows the third harmonic at about -65 dBc, the fourth at
+-71 dBc and the second at -79 dBc, and the first-order shaping of the
+quantization noise above the band.
 
 .. image:: plots/output_spectrum.png
 
 5. SNDR against level
 =====================
 
-``make sndr-sweep`` runs the model at the tt parameters of the model bench for
-131072 clocks at each level, with the measurement of section 2, and writes
-``doc/sndr_sweep.csv`` and the plot below. The SNDR in the band is given in
-the next table.
+``make sndr-sweep`` runs the model for 131072 clocks at each level, with the
+measurement of section 2, and writes ``doc/sndr_sweep.csv`` and the plot
+below. It was run with the tt parameters of section 4 (``make sndr-sweep
+MODEL_PARAMS=FILE``). The SNDR in the band is given in the next table.
 
 ==============  =========
 Level (dBFS)    SNDR (dB)
 ==============  =========
--60             13.9
--50             7.9
--40             10.4
--30             24.7
--20             39.9
--12             50.8
--6              50.2
--3              50.0
--1              50.9
-0               51.5
+-60             25.9
+-50             33.8
+-40             18.1
+-30             40.2
+-20             51.3
+-12             51.7
+-6              60.8
+-3              61.9
+-1              54.1
+0               55.2
 ==============  =========
 
-From -12 dBFS up the SNDR stays near 50 dB, set by the second harmonic. Below
--20 dBFS the noise and distortion no longer fall with the level. At -40 dBFS
-the third harmonic is 14 dB and the second 23 dB below the tone, because the
-loop locks into its limit cycles near mid-scale (the dead zone of a leaky
-first-order loop), so small inputs are reproduced with large distortion.
+The SNDR peaks at 61.9 dB at -3 dBFS. It is 54 to 55 dB at -1 and 0 dBFS and
+51 to 52 dB at -20 and -12 dBFS. Below -30 dBFS it no longer follows the level
+(18.1 dB at -40 dBFS), which fits the limit cycles of a leaky first-order loop
+near mid-scale. The spectra at these levels were not examined on this design.
 
 .. image:: plots/sndr_level.png
 
