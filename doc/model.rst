@@ -150,14 +150,15 @@ Units  Rz (tt)    tt      slow    fast    sf      fs      Worst
 Four units give the highest worst case, 55.3 dB at slow and fast, and are the
 design. The limit of 50 dB is met at every corner, and the stretch of 60 dB at
 tt and fs only. Rz is then 0.5/gm at tt and 0.3/gm at slow (gm 107 and 60 uS).
-The second harmonic sets the figure. Each DAC edge moves X by I/gm and the
-high side settles late, and the charge error of an edge depends on the count
-of edges, which is an even function of the input. A lower Rz leaves less of
-the X movement on OUT at the comparator.
+With one unit the second harmonic set the figure. Each DAC edge moves X by
+I/gm and the high side settles late, and the charge error of an edge depends on
+the count of edges, which is an even function of the input. A lower Rz leaves
+less of the X movement on OUT at the comparator. With four units the third
+harmonic is the largest in the band (section 4).
 
-With four units the integrator's phase margin from ``signoff sim
-signoff/lulvox.toml stability`` was 84.8 deg at fast and 93.6 deg at slow,
-against the limit of 45 deg.
+With four units the integrator's phase margin was 84.8 deg at fast and 93.6
+deg at slow (``signoff sim signoff/lulvox.toml stability --corner fast`` and
+``--corner slow``), against the limit of 45 deg.
 
 2.1 Coupling capacitor at the start
 -----------------------------------
