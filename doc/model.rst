@@ -216,14 +216,16 @@ tt      +0.5    +0.0004       32           32                 +0.0 %      95.8
 slow    -0.5    +0.0016       23           21                 +9.5 %      65.1
 slow    +0.0    +0.0011       32           30                 +6.7 %      64.9
 slow    +0.5    -0.0014       24           22                 +9.1 %      65.6
+fast    +0.0    -0.0004       57           58                 -1.7 %      141.5
+sf      +0.0    +0.0020       48           49                 -2.0 %      97.1
 ======  ======  ============  ===========  =================  ==========  =========
 
 The density agrees within 0.002 in every case. The edges agree exactly at
-+-0.5 FS at tt and within 10 % at every input at slow. At tt, 0 FS, the loop
-sits between two limit cycles (1010 and 1100), and which one it keeps depends
-on a few mV of OUT at the comparator, so the model is 12.7 % low and the
-model_edges row is missed there. The fast, sf and fs corners were not run on
-this design.
++-0.5 FS at tt, within 10 % at every input at slow and within 2.1 % at 0 FS at
+fast and sf. At tt, 0 FS, the loop sits between two limit cycles (1010 and
+1100), and which one it keeps depends on a few mV of OUT at the comparator, so
+the model is 12.7 % low and the model_edges row is missed there. The fast and
+sf corners at +-0.5 FS and the fs corner were not run on this design.
 
 The density bench at fast, 0 FS (``signoff sim signoff/lulvox.toml density
 --corner fast --at xfs=0.0``), gave an error of 0 with 128 ones and 58 rising
