@@ -148,6 +148,27 @@ def dac_step(parameters):
     return step
 
 
+def measured_step(bits, out):
+    """OUT change per count of a window. bits[k] is Q after rising edge k
+    and out[k] OUT at edge k, one more than the bits. OUT at an edge also
+    holds a feedthrough of the DAC level of the clock before it, so the
+    change over clock k is fitted as b + step Q[k] + f (Q[k] - Q[k-1]) by
+    least squares, and step is returned. Strictly alternating bits cannot
+    tell step from f and fail."""
+    bits, out = np.asarray(bits), np.asarray(out, dtype=float)
+    if len(out) != len(bits) + 1 or len(bits) < 8 or not np.all(np.isfinite(out)):
+        raise ModelError("a window needs OUT at every edge and one more")
+    change = np.diff(out)[1:]
+    level = bits[1:].astype(float)
+    design = np.column_stack([np.ones_like(level), level, level - bits[:-1]])
+    if np.linalg.matrix_rank(design) < 3:
+        raise ModelError("the window's bits cannot tell the step from the feedthrough")
+    (_, step, _), *_ = np.linalg.lstsq(design, change, rcond=None)
+    if not step > 0:
+        raise ModelError(f"OUT does not rise with a one ({step * 1e3:.3g} mV a count)")
+    return float(step)
+
+
 def density_with_state(ones, count, out_start, out_stop, step):
     """Density of a window whose integrator state moved from out_start to
     out_stop. A rise of OUT stands for ones that the input did not call for,
@@ -367,6 +388,40 @@ def read_table_any(path):
 
 
 # ---------------------------------------------------------------- timing
+# Ramps of OUT in model_tran.sp: up from this instant, across the threshold
+# near 163 ns, and down from the next, across it near 353 ns
+RAMP_UP_S   = 90e-9
+RAMP_DOWN_S = 280e-9
+DAC_SPAN_S  = 100e-9         # the rising DAC edge's fit needs Q low this long
+
+
+def clock_edge_of(instant):
+    """Last rising clock edge at or before instant."""
+    return CLOCK_EDGE_S + PERIOD_S * math.floor((instant - CLOCK_EDGE_S) / PERIOD_S + 1e-6)
+
+
+def q_edges(time, q, vdd):
+    """Clock edges at which the DAC rose (Q fell) and fell again (Q rose) in
+    the timing run. Q must rise at the first edge, fall once between the
+    ramps and rise once after the down ramp, so a comparator that did not
+    follow its ramp fails the run."""
+    if len(time) < 2 or time[-1] < CLOCK_EDGE_S + 2 * PERIOD_S:
+        raise ModelError("the timing run is too short")
+    found, direction = crossings(time, q, vdd / 2)
+    found, direction = found[found > CLOCK_EDGE_S - 1e-9], direction[found > CLOCK_EDGE_S - 1e-9]
+    if len(found) != 3 or list(direction) != [1, -1, 1]:
+        raise ModelError(f"Q crossed half the supply {len(found)} times in the timing run, "
+                         "expected up at the first edge, then down and up once each")
+    first, q_fall, q_rise = (clock_edge_of(instant) for instant in found)
+    if abs(first - CLOCK_EDGE_S) > 1e-12:
+        raise ModelError(f"Q did not rise at the first clock edge but at {first * 1e9:.0f} ns")
+    if not RAMP_UP_S < q_fall < RAMP_DOWN_S:
+        raise ModelError(f"Q fell at {q_fall * 1e9:.0f} ns, not between the two ramps")
+    if not q_rise - q_fall >= DAC_SPAN_S - 1e-12 or q_rise + 50e-9 > time[-1]:
+        raise ModelError(f"Q rose at {q_rise * 1e9:.0f} ns, too soon after its fall or too late in the run")
+    return q_fall, q_rise
+
+
 def timing(folder, nodes, points, vdd):
     table = read_table(Path(folder) / "model_tran.data")
     time = table["time"]
@@ -377,11 +432,6 @@ def timing(folder, nodes, points, vdd):
     def at(instant, values):
         return float(np.interp(instant, time, values))
 
-    expected = {100e-9: 1, 240e-9: 1, 300e-9: 0, 440e-9: 0, 490e-9: 1}
-    for instant, level in expected.items():
-        if (at(instant, q) > vdd / 2) != bool(level):
-            raise ModelError(f"Q is not {level} at {instant * 1e9:.0f} ns in the timing run")
-
     def first(values, level, after, sign):
         found, direction = crossings(time, values, level)
         found = found[(direction == sign) & (found > after)]
@@ -389,8 +439,11 @@ def timing(folder, nodes, points, vdd):
             raise ModelError(f"no crossing of {level:.3g} V after {after * 1e9:.0f} ns")
         return float(found[0])
 
+    # DAC edges at the clock edges where Q actually changed
+    rise_edge, fall_edge = q_edges(time, q, vdd)
+
     # DAC low side: X drives the DAC node through Rdac into the NMOS
-    x_low, dac_low = at(240e-9, v_x), at(240e-9, v_dac)
+    x_low, dac_low = at(rise_edge - 10e-9, v_x), at(rise_edge - 10e-9, v_dac)
     dac_low_r = points["rdac"] * x_low / (x_low - dac_low)
 
     # DAC edges. The low side is a step that carries the same charge into X
@@ -400,11 +453,12 @@ def timing(folder, nodes, points, vdd):
     through_rdac = (v_dac - v_x) / points["rdac"]
     high = (points["dac_high_v"] - v_x) / points["dac_high_r"]
     low = -v_x / dac_low_r
-    fall = step_time(time, through_rdac, high, low, 450e-9, 45e-9)
-    rise = first((through_rdac - low) / (high - low), 0.5, 250e-9, 1) - 250e-9
-    shortfall_charge = (step_time(time, through_rdac, low, high, 250e-9, 100e-9) - rise) * float(
-        np.mean((high - low)[(time > 250e-9) & (time < 350e-9)]))
-    tail_i, tail_s = shortfall(time, high - through_rdac, 250e-9 + rise)
+    fall = step_time(time, through_rdac, high, low, fall_edge, 45e-9)
+    rise = first((through_rdac - low) / (high - low), 0.5, rise_edge, 1) - rise_edge
+    settled = (time > rise_edge) & (time < rise_edge + DAC_SPAN_S)
+    shortfall_charge = (step_time(time, through_rdac, low, high, rise_edge, DAC_SPAN_S) - rise) * float(
+        np.mean((high - low)[settled]))
+    tail_i, tail_s = shortfall(time, high - through_rdac, rise_edge + rise)
     sag_s = tail_s - shortfall_charge / tail_i
     if not 0 < sag_s < tail_s:
         raise ModelError(f"the DAC high side's shortfall does not fit two exponentials ({sag_s:.3g} s)")
@@ -413,11 +467,11 @@ def timing(folder, nodes, points, vdd):
     # the supply, less the clock pin's own delay, since the flip-flop samples
     # D there
     s1 = column_of(table, nodes["node_s1"])
-    up_s1 = first(s1, points["cmp_trip"], 120e-9, -1)
-    down_s1 = first(s1, points["cmp_trip"], 320e-9, 1)
+    up_s1 = first(s1, points["cmp_trip"], RAMP_UP_S, -1)
+    down_s1 = first(s1, points["cmp_trip"], RAMP_DOWN_S, 1)
     up = first(d, vdd / 2, up_s1, -1) - up_s1
     down = first(d, vdd / 2, down_s1, 1) - down_s1
-    clock_pin = first(clock, vdd / 2, 440e-9, 1) - 450e-9
+    clock_pin = first(clock, vdd / 2, fall_edge - 10e-9, 1) - fall_edge
     delay = (up + down) / 2 - clock_pin
     if not (0 < fall < 20e-9 and 0 < rise < 20e-9 and 0 < delay < 30e-9 and dac_low_r > 0):
         raise ModelError(f"timing out of range: DAC {fall:.3g} and {rise:.3g} s, comparator {delay:.3g} s")
@@ -452,6 +506,13 @@ def shortfall(time, deficit, edge, start=10e-9, stop=60e-9):
 
 
 # ---------------------------------------------------------------- characterisation
+def held_noise_v(band_rms, period=PERIOD_S, low=NOISE_LOW_HZ, high=BAND_HZ):
+    """Deviation of one Gaussian sample a clock, held for the clock, whose
+    power from low to high equals band_rms squared. The held samples have a
+    one-sided density of 2 v^2 T sinc^2(f T), flat to 3 ppm at 10 kHz."""
+    return band_rms / math.sqrt(2 * period * (high - low))
+
+
 def characterise(folder):
     """Model parameters of the core at the corner of the environment."""
     folder = Path(folder)
@@ -468,9 +529,7 @@ def characterise(folder):
     spice(folder, "model_tran.sp")
     points.update(timing(folder, nodes, points, vdd))
 
-    # One noise sample a clock, held for the clock, has the band's noise power
-    # when its variance is v^2 / (2 T B)
-    noise_v = points["noise_rms"] / math.sqrt(2 * PERIOD_S * (BAND_HZ - NOISE_LOW_HZ))
+    noise_v = held_noise_v(points["noise_rms"])
     parameters = {name: points[name] for name in NAMES if name in points}
     parameters.update({"vdd": vdd, "period": PERIOD_S, "rs": SOURCE_OHM, "cc": COUPLING_F,
                        "noise_v": noise_v, "seed": int(os.environ.get("SIGNOFF_SEED", "1") or 1)})
@@ -569,19 +628,18 @@ def bench():
     }
 
 
-def transistor_window(folder, step):
+def transistor_window(folder):
     table = read_table(Path(folder) / "agreement.data")
     time, vdd = table["time"], float(np.median(column_of(table, "v(vdd)")))
     bits = sample_bits(time, column_of(table, "v(bs)"), vdd, WINDOW_FIRST, WINDOW_COUNT)
-    start = CLOCK_EDGE_S + PERIOD_S * WINDOW_FIRST
-    stop = start + PERIOD_S * WINDOW_COUNT
-    out = column_of(table, "v(int)")
-    if stop > time[-1]:
+    edges = CLOCK_EDGE_S + PERIOD_S * np.arange(WINDOW_FIRST, WINDOW_FIRST + WINDOW_COUNT + 1)
+    if edges[-1] > time[-1]:
         raise ModelError("the transistor record ends before the window")
-    ones = int(bits.sum())
+    out = np.interp(edges, time, column_of(table, "v(int)"))
     return {
-        "density": density_with_state(ones, WINDOW_COUNT, np.interp(start, time, out), np.interp(stop, time, out), step),
-        "ones": ones,
+        "bits": bits,
+        "out": out,
+        "step": measured_step(bits, out),
         "edges": rising_bits(bits),
         "vin": float(np.median(column_of(table, "v(inp)"))),
     }
@@ -595,7 +653,6 @@ def agreement():
     parameters, _ = characterise(folder)
     parameters.update({"cc": 0.0, "noise_v": 0.0})
     write_parameters(folder / "agreement.params", parameters)
-    step = dac_step(parameters)
 
     # Transistors: the core with its next stage, at the density bench's input.
     # A run that stops with "timestep too small" is run once more with half
@@ -610,27 +667,32 @@ def agreement():
         except ModelError:
             if max_step != "1n" or "timestep too small" not in (folder / "agreement.log").read_text().lower():
                 raise
-    transistors = transistor_window(folder, step)
+    transistors = transistor_window(folder)
 
     # Model: the same source level from the same reset
     clocks = WINDOW_FIRST + WINDOW_COUNT + 1
     bits, out = run_model(folder, parameters, clocks, transistors["vin"], name="agreement")
-    window = bits[WINDOW_FIRST:WINDOW_FIRST + WINDOW_COUNT]
-    model_density = density_with_state(int(window.sum()), WINDOW_COUNT, out[WINDOW_FIRST],
-                                       out[WINDOW_FIRST + WINDOW_COUNT], step)
-    model_edges = rising_bits(window)
+    window, window_out = bits[WINDOW_FIRST:WINDOW_FIRST + WINDOW_COUNT], out[WINDOW_FIRST:]
     if transistors["edges"] == 0:
         raise ModelError("the transistor window has no rising edge to compare with")
+
+    # Both densities with the transistors' measured step, so that they
+    # differ only by their ones and their OUT
+    step = transistors["step"]
+    densities = [density_with_state(int(record_bits.sum()), WINDOW_COUNT, record_out[0], record_out[-1], step)
+                 for record_bits, record_out in ((window, window_out), (transistors["bits"], transistors["out"]))]
+    model_edges = rising_bits(window)
     return {
-        "density_diff": model_density - transistors["density"],
-        "density_model": model_density,
-        "density_transistors": transistors["density"],
+        "density_diff": densities[0] - densities[1],
+        "density_model": densities[0],
+        "density_transistors": densities[1],
         "ones_model": int(window.sum()),
-        "ones_transistors": transistors["ones"],
+        "ones_transistors": int(transistors["bits"].sum()),
         "edges_model": model_edges,
         "edges_transistors": transistors["edges"],
         "edges_diff_pct": 100.0 * (model_edges - transistors["edges"]) / transistors["edges"],
         "step_mv": step * 1e3,
+        "step_model_mv": measured_step(window, window_out) * 1e3,
     }
 
 

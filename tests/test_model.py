@@ -106,6 +106,56 @@ def test_density_adds_a_fall_of_out_to_the_ones():
     assert model.density_with_state(130, 256, 0.51, 0.40, 0.11) == pytest.approx(131 / 256)
 
 
+def stepped_record(step, leak=-0.05, feedthrough=-0.03, count=256, seed=3):
+    """OUT at each edge of a linear integrator whose OUT also holds a
+    feedthrough of the DAC level of the clock before the edge."""
+    bits = np.random.default_rng(seed).integers(0, 2, count)
+    state = np.concatenate([[0.0], np.cumsum(leak + step * bits)])
+    before = np.concatenate([[0], bits])
+    return bits, 0.4 + state + feedthrough * before
+
+
+def test_measured_step_of_a_known_record():
+    bits, out = stepped_record(0.11)
+    assert model.measured_step(bits, out) == pytest.approx(0.11, rel=1e-9)
+    bits, out = stepped_record(0.22)
+    assert model.measured_step(bits, out) == pytest.approx(0.22, rel=1e-9)
+
+
+def test_measured_step_is_free_of_the_feedthrough():
+    for feedthrough in (0.0, 0.05):
+        bits, out = stepped_record(0.11, feedthrough=feedthrough)
+        assert model.measured_step(bits, out) == pytest.approx(0.11, rel=1e-9)
+
+
+def test_measured_step_of_pairs_and_single_ones():
+    bits = np.resize([0, 0, 1, 1, 0, 0, 0, 1], 256)
+    state = np.concatenate([[0.0], np.cumsum(-0.055 + 0.11 * bits)])
+    out = 0.4 + state - 0.03 * np.concatenate([[0], bits])
+    assert model.measured_step(bits, out) == pytest.approx(0.11, rel=1e-9)
+
+
+def test_measured_step_refuses_a_flipped_sign():
+    bits, out = stepped_record(-0.11)
+    with pytest.raises(model.ModelError, match="does not rise"):
+        model.measured_step(bits, out)
+
+
+def test_measured_step_refuses_alternating_bits_and_a_short_out():
+    bits, out = stepped_record(0.11)
+    with pytest.raises(model.ModelError, match="cannot tell"):
+        model.measured_step(np.arange(256) % 2, out)
+    with pytest.raises(model.ModelError):
+        model.measured_step(bits, out[:-1])
+
+
+def test_density_of_a_known_record_with_its_measured_step():
+    # Density is the leak over the step: 0.05 / 0.125 = 0.4
+    bits, out = stepped_record(0.125)
+    density = model.density_with_state(int(bits.sum()), 256, out[0], out[-1], model.measured_step(bits, out))
+    assert density == pytest.approx(0.4, rel=1e-9)
+
+
 def test_density_refuses_a_step_that_is_not_positive():
     with pytest.raises(model.ModelError):
         model.density_with_state(130, 256, 0.4, 0.5, 0.0)
@@ -127,6 +177,49 @@ def test_shortfall_of_a_known_exponential():
     assert constant == pytest.approx(25e-9, rel=1e-3)
 
 
+def q_wave(edges_ns, stop_ns=600, vdd=1.2):
+    """Q toggling 2 ns after each listed clock edge, from low."""
+    time = np.linspace(0, stop_ns * 1e-9, 6001)
+    level = np.zeros_like(time)
+    for count, edge in enumerate(edges_ns):
+        level = np.where(time >= (edge + 2) * 1e-9, vdd * ((count + 1) % 2), level)
+    return time, level
+
+
+def test_q_edges_of_the_expected_run():
+    time, q = q_wave([50, 250, 450])
+    assert model.q_edges(time, q, 1.2) == pytest.approx((250e-9, 450e-9))
+
+
+def test_q_edges_follow_a_late_comparator():
+    time, q = q_wave([50, 150, 550], stop_ns=700)
+    assert model.q_edges(time, q, 1.2) == pytest.approx((150e-9, 550e-9))
+
+
+def test_q_edges_refuse_a_missed_ramp():
+    for edges in ([50, 250], [50, 350, 450], [50, 250, 300], [150, 250, 450], [50, 250, 450, 550]):
+        time, q = q_wave(edges)
+        with pytest.raises(model.ModelError):
+            model.q_edges(time, q, 1.2)
+
+
+def test_q_edges_refuse_a_short_run():
+    time, q = q_wave([50, 250, 450], stop_ns=480)
+    with pytest.raises(model.ModelError):
+        model.q_edges(time, q, 1.2)
+
+
+def test_held_noise_of_a_known_band_power():
+    deviation = model.held_noise_v(11.5e-6)
+    assert deviation == pytest.approx(11.5e-6 / math.sqrt(2 * 100e-9 * 9900))
+    count = 2 ** 20
+    samples = np.random.default_rng(5).normal(0, deviation, count)
+    power = 2 * np.abs(np.fft.rfft(samples)) ** 2 / count ** 2
+    frequency = np.arange(len(power)) / (count * 100e-9)
+    band = (frequency >= 100) & (frequency <= 10e3)
+    assert math.sqrt(power[band].sum()) == pytest.approx(11.5e-6, rel=0.05)
+
+
 def test_sine_drive_without_and_with_the_coupling_capacitor():
     parameters = model.read_parameters(CASES / "model_tt.params")
     level = 10 ** (-6 / 20) * FULL_SCALE * parameters["vdd"]
@@ -140,11 +233,11 @@ def test_sine_drive_without_and_with_the_coupling_capacitor():
 # ---------------------------------------------------------------- Icarus runs of the model
 def test_model_density_at_half_scale(tmp_path):
     parameters = dict(model.read_parameters(CASES / "model_tt.params"), cc=0.0, noise_v=0.0)
-    step = model.dac_step(parameters)
     for xfs in (-0.5, 0.5):
         level = parameters["vmid"] + xfs * FULL_SCALE * parameters["vdd"]
         bits, out = model.run_model(tmp_path, parameters, 289, level)
-        density = model.density_with_state(int(bits[32:288].sum()), 256, out[32], out[288], step)
+        measured = model.measured_step(bits[32:288], out[32:289])
+        density = model.density_with_state(int(bits[32:288].sum()), 256, out[32], out[288], measured)
         assert density == pytest.approx(0.5 + 0.5 * xfs, abs=0.01)
 
 
