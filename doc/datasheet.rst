@@ -57,7 +57,8 @@ VSS        ground     Common ground
 The integrator inverter's input X is the virtual ground. The input current
 flows through Rin (10 rppd units of 18.18 kohm) from IN, and the DAC current
 through its own resistors from the DAC inverter, which inverts Q. A 5 pF
-cap_cmim in series with one rppd unit (Rz) runs from X to the output and
+cap_cmim in series with Rz (four rppd units in parallel) runs from X to the
+output and
 integrates the sum. Three inverters slice the integrator output, and the kit
 flip-flop sg13g2_dfrbp_1 samples it on the rising clock edge.
 
@@ -83,13 +84,17 @@ any trip point. At tt VMID lies within 3 mV of Vt. At sf and fs, where N and P
 move apart, VMID moves 17 to 23 mV away from Vt and the density stays centred.
 The network draws 1.4 uA.
 
-Rz cancels the zero that the feedforward through C would put at gm / (2 pi C),
-below the clock, so OUT no longer jumps the wrong way at a DAC edge. At
-+-0.5 FS the loop then gives the 0111 and 1000 patterns of a first-order loop
-at every corner but slow, and at 0 FS 75 to 128 rising edges in 256 clocks at tt, sf,
-fs and fast, against 128 for 1010. The slow corner still runs in pairs.
-Rz is 18.2 kohm, near 1/gm at slow and above it at tt and fast, where the
-small residual step goes the right way.
+Rz sets the zero that the feedforward through C would put at gm / (2 pi C),
+below the clock, and with it how much of the X movement at each DAC edge
+reaches OUT and the comparator. One unit (18.2 kohm, near 1/gm at slow) made
+OUT step the right way and gave the 0111 and 1000 patterns of a first-order
+loop at +-0.5 FS, but the charge error of each DAC edge then depended on the
+count of edges, an even function of the input, and the loop model's SNDR fell
+to 45.5 dB at fast by its second harmonic. Rz is four units in parallel (4.55
+kohm, 0.5/gm at tt and 0.3/gm at slow), the count of one to four with the
+highest worst-case SNDR (section 8.3). The loop then runs in pairs at
++-0.5 FS (32 rising edges in 256 clocks at tt) and between the 1010 and 1100
+patterns at 0 FS.
 
 3.2 Output stage
 ----------------
@@ -145,7 +150,7 @@ HOLD    Clocks        Time       Use
 The whole-circuit benches strap HOLD to 00.
 
 RUN rises on the (N + 2)th rising edge of CLK after EN and RESET_B are both
-high, where N is the hold of section 3. Two of those edges belong to the
+high, where N is the hold in the table above. Two of those edges belong to the
 synchroniser. An EN that rises within a few hundred picoseconds of an edge
 can take one edge more. RUN falls when EN or RESET_B falls, with no clock.
 The delays in the next table come from ``scripts/flow.sh`` (flow/report.tcl
@@ -194,7 +199,8 @@ unit.
 Block               Devices
 ==================  ==========================================================
 lulvox_integrator   Inverter of 6 NMOS 0.8/6 um and 6 PMOS 2.1/7 um, 7.6 uA
-                    at tt. Rin 10 units, Rdac 9 units, Rz 1 unit, C 5 pF.
+                    at tt. Rin 10 units, Rdac 9 units, Rz 4 units in
+                    parallel, C 5 pF.
                     Rb 1 Mohm to VMID, five rhigh units of 0.5/62 um
 lulvox_replica      3 + 3 of the integrator's unit devices, balance network
                     of 10, 26 and 18 units, 2 pF decoupling
@@ -224,9 +230,10 @@ the picture below. The cell is 130.3 um by 172.3 um
   units form one common-centroid row of each device type, in the order
   I R I C I R I C I R I, with a dummy at each end whose gate is tied to its
   source rail.
-* The 78 rppd units of Rin, Rdac, Rz, Rp and the replica network stand in one
+* The 81 rppd units of Rin, Rdac, Rz, Rp and the replica network stand in one
   row at a 1.36 um pitch, interleaved so that the centroid of every chain lies
-  on the centre of the row (Rdac within 0.06 of a column), with two dummy units
+  on the centre of the row (Rdac within 0.22 of a column, the four Rz units
+  within 0.5), with two dummy units
   at each end tied to VSS. The five rhigh units of Rb stand beside the row.
 * The three cap_cmim (VMID decoupling, integrating C, DAC speed-up) sit above
   the devices, each top plate reached by a TopMetal1 tab and a Metal5
@@ -333,9 +340,9 @@ The model bench characterises the extracted lulvox_core at the corner that
 signoff gives it, with three ngspice decks that include the corner's header
 and the extracted netlist (``benches/model_dc.sp``, ``model_ac.sp``,
 ``model_tran.sp``): four DC sweeps, one AC run at 1, 3 and 5 MHz with a .noise
-run, and one transient of 500 ns. The table below gives each parameter, where
+run, and one transient of 600 ns. The table below gives each parameter, where
 it comes from, and its value at tt from ``signoff sim signoff/lulvox.toml model
---corner tt``.
+--corner tt`` on the core with Rz of four units.
 
 =============  ==================================================  ============
 Parameter      Source                                              tt
@@ -348,21 +355,30 @@ vmid, r_vmid   VMID against the current in Rb                      443.8 mV, 32.
 vth            DC sweep of OUT: D crosses half the supply          446.1 mV
 cmp_trip/gain  S1 at vth, slope of S1 against OUT                  469.3 mV, 77.8
 cmp_low/high   S1 range over the sweep                             51, 1038 mV
-c_x, rz, c_int Node currents at X and ZERO in the AC run           1.56 pF, 18.7 k, 4.86 pF
-c_out          OUT node in the AC run, gm from DC                  0.71 pF
+c_x, rz, c_int Node currents at X and ZERO in the AC run           1.63 pF, 4.66 k, 4.88 pF
+c_out          OUT node in the AC run, gm from DC                  0.44 pF
 cmp_tau_s      S1 against OUT at 1 MHz                             86.6 ns
 dac_low_r      X and the DAC node with Q high, transient           164.0 k
-dac_fall_s     Charge-equivalent step of the falling edge          0.92 ns
+dac_fall_s     Charge-equivalent step of the falling edge          0.86 ns
 dac_rise_s     50% point of the rising edge                        0.76 ns
-dac_tail_v/s   Exponential fit to the high side's shortfall        114 mV, 24.2 ns
-dac_sag_s      Build-up, from the shortfall's charge               4.1 ns
-cmp_delay_s    S1 crossing cmp_trip to D crossing, less CLK pin    2.59 ns
-noise_v        .noise, see section 6                               259 uV
+dac_tail_v/s   Exponential fit to the high side's shortfall        149 mV, 17.2 ns
+dac_sag_s      Build-up, from the shortfall's charge               3.2 ns
+cmp_delay_s    S1 crossing cmp_trip to D crossing, less CLK pin    2.58 ns
+noise_v        .noise, see section 8.3                             259 uV
 =============  ==================================================  ============
+
+In the transient OUT is driven through 1 kohm below the threshold until
+90 ns, so Q rises at the first clock edge. It then ramps at 0.55 mV/ns, one
+DAC step a clock, up across the threshold near 163 ns and down across it
+near 353 ns. The slowest comparator (slow corner) takes about 60 ns from the
+crossing to D, so Q falls at 250 ns and rises at 450 ns at every corner. The
+bench takes the DAC edges at the clock edges where Q changed, and fails
+unless Q rose at the first edge, fell once between the ramps and rose once
+after the down ramp, at least 100 ns later and 50 ns before the end.
 
 The source resistance (1 kohm, as in the density bench) and the coupling
 capacitor (10 nF, a 100 Hz corner with Rb parallel to Rin) are application
-values. The bench takes about 48 s on one core at tt: 17 s of ngspice and 27 s
+values. The bench takes about 50 s on one core at tt: 24 s of ngspice and 25 s
 of model.
 
 7. Trim procedure
@@ -462,6 +478,45 @@ from code 0's                              readings are not comparable
 A current of zero or below                 the reading is not a supply current
 =========================================  ====================================
 
+7.2 Tests
+---------
+
+``tests/test_trim.py`` runs the procedure on the logs in ``tests/cases``
+(``trim_*.log``) and checks the pick or the refusal. ``make test`` runs them
+with the project's other tests. The cases are given in the next table.
+
+===================================  =============================  =============
+Case                                 Curve                          Expected
+===================================  =============================  =============
+trim_inner                           minimum at code 6              6
+trim_falling                         falling 0.18 uA a code         15
+trim_rising                          rising 0.18 uA a code          0
+trim_equal_ascending                 equal minima at 4 and 11       4
+trim_equal_descending                same, lines from 15 down to 0  4
+trim_equal_step_upper_lower          4 and 11 in one step, 11 less  4
+trim_equal_step_lower_lower          4 and 11 in one step, 4 less   4
+trim_unequal_lower_first             4 one step below 11            4
+trim_unequal_upper_first             11 one step below 4            11
+trim_garbled                         a letter in a current          refused
+trim_unparsed                        a line that is no record       refused
+trim_missing_field                   no signature at code 5         refused
+trim_short                           no code 9                      refused
+trim_twice                           code 9 twice                   refused
+trim_early                           code 3 read from clock 150     refused
+trim_lengths                         code 12 read over 36 clocks    refused
+trim_bitstream                       code 8 with another signature  refused
+trim_ones                            code 13 with one more 1        refused
+trim_supply                          logged at 1.0 V                refused
+trim_input                           logged at 0.25 FS              refused
+trim_no_header                       no header line                 refused
+===================================  =============================  =============
+
+The same file tests the search bench's own figures on a synthetic record
+with a known VDDO current, load current and bitstream (an inverted Q must
+read 10 ones in place of 30), the log that it writes, and the reading of the
+committed code. All 42 tests passed (``python3 -m pytest -q
+tests/test_trim.py``).
+
 8. Characteristics
 ==================
 
@@ -531,76 +586,99 @@ distortion are bins 2 to 131 (153 Hz to 9.99 kHz) less the signal. Bins 0 and 1
 hold the window's DC lobe. The figures are from the model with parameters
 extracted at each corner.
 
-======  =========  ==============================================================
-Corner  SNDR (dB)  Run
-======  =========  ==============================================================
-tt      50.2       ``signoff sim signoff/lulvox.toml model --corner tt``
-slow    55.5       ``signoff sim signoff/lulvox.toml model --corner slow``
-fast    45.4       ``signoff sim signoff/lulvox.toml model --corner fast``
-sf      48.5       ``signoff sim signoff/lulvox.toml model --corner sf``
-fs      53.6       ``signoff sim signoff/lulvox.toml model --corner fs``
-======  =========  ==============================================================
+The zero-nulling resistor Rz is drawn as parallel rppd units of 18.18 kohm,
+and its count was chosen on this figure. The table below gives the SNDR for one
+to four units from ``signoff sim signoff/lulvox.toml model --corner CORNER``
+after ``make layout`` with each count in the layout script and the
+integrator's schematic.
 
-The limit is 50 dB at every corner and the stretch 60 dB, so the row is missed
-at fast and sf and the stretch everywhere. The second harmonic sets the figure. The
-charge error of each DAC edge, from the X movement and the high side's
-shortfall, depends on the count of edges, which is an even function of the
-input, and it is largest where Rz is far above 1/gm (2.0/gm at tt, 2.4/gm at
-fast). Model runs gave 58.1 dB at tt with Rz at 0.4 of its value, 53.8 dB with
-half, and 51.5 dB at fast with half, but also 56.7 dB at tt with no Rz and 58.1
-dB with gm halved, so the SNDR does not fall steadily with Rz or gm. The
-circuit was not changed here.
+=====  =========  ======  ======  ======  ======  ======  =====
+Units  Rz (tt)    tt      slow    fast    sf      fs      Worst
+=====  =========  ======  ======  ======  ======  ======  =====
+1      18.7 k     50.8    55.0    45.5    49.0    53.8    45.5
+2      9.33 k     53.4    51.2    51.4    55.2    58.7    51.2
+3      6.22 k     59.6    54.2    54.6    58.2    61.5    54.2
+4      4.66 k     60.8    55.3    55.3    59.7    60.9    55.3
+=====  =========  ======  ======  ======  ======  ======  =====
+
+Four units give the highest worst case, 55.3 dB at slow and fast, and are the
+design. The limit of 50 dB is met at every corner, and the stretch of 60 dB at
+tt and fs only. Rz is then 0.5/gm at tt and 0.3/gm at slow (gm 107 and 60 uS).
+With one unit the second harmonic set the figure. Each DAC edge moves X by
+I/gm and the high side settles late, and the charge error of an edge depends on
+the count of edges, which is an even function of the input. A lower Rz leaves
+less of the X movement on OUT at the comparator. With four units the third
+harmonic is the largest in the band (section 8.4).
+
+With four units the integrator's phase margin was 84.8 deg at fast and 93.6
+deg at slow (``signoff sim signoff/lulvox.toml stability --corner fast`` and
+``--corner slow``), against the limit of 45 deg.
+
+The model starts the coupling capacitor at the DC voltage that the running
+loop holds across it, with X at the trip point, and starts the sine at the
+phase atan(w tau) at which the capacitor's steady state has no AC part. Both
+parts of its voltage therefore start on their steady state, and no decaying
+term enters the record. To show that the figure does not depend on this, the
+tt parameters were run with Cc set to 0 (DC-coupled, the source amplitude
+then equal to the level after the network) by ``python3 -m lulvox.model sweep
+--params P --levels -6 --table T``, with P a copy of the tt parameter file
+with cc 0. It gave 60.6 dB against 60.8 dB with Cc.
 
 The agreement bench characterises the core as the model bench does, runs the
 extracted core with the density bench's input network and its real next stage
 (lulvox_nog loading BS and QB, RUN low, TRIM at 0) for 289 clocks, and runs the
-model from the same reset at the same source level. Both densities are taken
-over clocks 32 to 287 as
+model from the same reset at the same source level. A transistor run takes
+about 4 minutes on one core. If it stops with "timestep too small", the bench
+runs it once more with a largest step of 0.5 ns in place of 1 ns.
+
+The integrator state is OUT, the integrator output (port INT), read at the
+rising clock edges 32 to 288. On transistors it is interpolated at the edge
+instants (50 ns + k 100 ns), and the model records it at each edge before the
+DAC moves. Q of clock k is Q read 40 ns after edge k. Both densities over
+clocks 32 to 287 are taken as
 
     d = (ones - (OUT(288) - OUT(32)) / step) / 256
 
-where OUT is read at the rising edges and step = (I_high + I_low) T / C is the
-OUT change between a clock of Q = 0 and one of Q = 1 (114 mV at tt). A one pulls
-the DAC's low current out of X and raises OUT, so a rise of OUT over the window
-stands for ones that the input did not call for. A transistor run takes about
-3.5 minutes on one core. If it stops with "timestep too small", the bench runs
-it once more with a largest step of 0.5 ns in place of 1 ns, which the fs
-corner at 0 FS needed (4.8 minutes).
+A one pulls the DAC's low current out of X and raises OUT, so a rise of OUT
+over the window stands for ones that the input did not call for. The step is
+the change of OUT per count measured on the transistor window. OUT at an edge
+also holds a feedthrough of the DAC level of the clock before it, so the
+change over clock k is fitted by least squares as b + step Q(k) + f (Q(k) -
+Q(k-1)), and both densities use the transistors' step. Strictly alternating
+bits cannot separate step from f, and the bench then fails. The measured step
+at tt is about 95 mV (65 mV at slow), below the 112 mV of (I_high + I_low) T /
+C from the tt parameters, and the model's own fit is printed beside it
+(step_model_mv).
 
 The table below gives the density difference (model less transistors) and the
 rising edges of both in the window, from ``signoff sim signoff/lulvox.toml
-agreement --corner CORNER --at xfs=X`` of each case with the model of this
-datasheet. The limit of model_agreement is 0.01 and that of the project row
-model_edges 10 %.
+agreement --corner CORNER --at xfs=X`` on the core with Rz of four units. The
+limit of model_agreement is 0.01 and that of the project row model_edges 10 %.
 
-======  ======  ============  ===========  =================  ==========
-Corner  xfs     density_diff  Edges model  Edges transistors  Difference
-======  ======  ============  ===========  =================  ==========
-tt      -0.5    +0.0003       64           64                 +0.0 %
-tt      +0.0    -0.0003       86           75                 +14.7 %
-tt      +0.5    +0.0001       65           64                 +1.6 %
-slow    -0.5    -0.0041       43           33                 +30.3 %
-slow    +0.0    -0.0017       58           56                 +3.6 %
-slow    +0.5    +0.0001       45           60                 -25.0 %
-fast    -0.5    +0.0005       64           64                 +0.0 %
-fast    +0.0    +0.0041       93           125                -25.6 %
-fast    +0.5    -0.0004       65           65                 +0.0 %
-sf      -0.5    +0.0012       63           64                 -1.6 %
-sf      +0.0    +0.0016       91           101                -9.9 %
-sf      +0.5    +0.0017       66           66                 +0.0 %
-fs      -0.5    +0.0012       65           65                 +0.0 %
-fs      +0.0    +0.0027       117          128                -8.6 %
-fs      +0.5    -0.0002       63           62                 +1.6 %
-======  ======  ============  ===========  =================  ==========
+======  ======  ============  ===========  =================  ==========  =========
+Corner  xfs     density_diff  Edges model  Edges transistors  Difference  Step (mV)
+======  ======  ============  ===========  =================  ==========  =========
+tt      -0.5    -0.0001       32           32                 +0.0 %      97.6
+tt      +0.0    +0.0013       55           63                 -12.7 %     94.4
+tt      +0.5    +0.0004       32           32                 +0.0 %      95.8
+slow    -0.5    +0.0016       23           21                 +9.5 %      65.1
+slow    +0.0    +0.0011       32           30                 +6.7 %      64.9
+slow    +0.5    -0.0014       24           22                 +9.1 %      65.6
+fast    +0.0    -0.0004       57           58                 -1.7 %      141.5
+sf      +0.0    +0.0020       48           49                 -2.0 %      97.1
+======  ======  ============  ===========  =================  ==========  =========
 
-The density agrees within 0.005 in every case. The edges agree within 2 % at
-+-0.5 FS at tt, fast, sf and fs. At 0 FS the loop sits between two limit
-cycles (1010 and 1100), and which one it keeps depends on a few mV of OUT at
-the comparator, so the model is 15 % high at tt and 26 % low at fast, and
-within 10 % at slow, sf and fs. At slow the transistors run in pairs at +-0.5
-FS (0011000000), while the model switches between pairs and single ones, 30 %
-high at -0.5 FS and 25 % low at +0.5 FS. The model_edges row is missed in
-these four cases.
+The density agrees within 0.002 in every case. The edges agree exactly at
++-0.5 FS at tt, within 10 % at every input at slow and within 2.1 % at 0 FS at
+fast and sf. At tt, 0 FS, the loop sits between two limit cycles (1010 and
+1100), and which one it keeps depends on a few mV of OUT at the comparator, so
+the model is 12.7 % low and the model_edges row is missed there. The fast and
+sf corners at +-0.5 FS and the fs corner were not run on this design.
+
+The density bench at fast, 0 FS (``signoff sim signoff/lulvox.toml density
+--corner fast --at xfs=0.0``), gave an error of 0 with 128 ones and 58 rising
+edges, and from -0.0039 to +0.0039 over its 8 mismatch samples, against the
+limit of 0.02.
 
 ngspice has no periodic noise analysis, so the noise of the clocked loop is an
 estimate. The model bench runs .noise on the extracted core with OUT held at
@@ -608,58 +686,68 @@ its trip point by a bench-only 1 GH inductor, which is open in the band, and
 integrates the input-referred noise from 100 Hz to 10 kHz. It gave 11.5 uV rms
 at tt, 10.5 uV at slow and 13.3 uV at fast, mostly flicker noise of the
 inverter below 1 kHz. A lone rppd unit in the same deck must show 0.9 to 1.3
-times its thermal noise, or the bench fails. The estimate enters the model as
-one seeded Gaussian sample a clock, held for the clock, with the variance that
-gives the same power in the band (259 uV rms at tt). It lies some 84 dB below
-the -6 dBFS tone. The tt run without it gave 50.5 dB against 50.2 dB.
+times its thermal noise, or the bench fails.
 
-The planted fault ``tests/faults/rz_two_units.patch`` draws and netlists Rz
-with two units. It was chosen from model sweeps on the tt parameters. The SNDR
-held 50.2 dB down to an integrator gain of 20 and fell only to 45.9 dB at a
-gain of 5, while the shortest channel that the kit allows still gave a gain of
-17 (integrator_gain bench at tt on a patched copy). Against gm the SNDR did not
-fall steadily (58.1 dB at half gm, 50.7 dB at a third). Two units of Rz gave
-43.9 dB at tt and 46.3 dB at slow (``signoff sim signoff/lulvox.toml model
---corner tt`` and ``--corner slow`` on a patched copy after ``make layout``,
-LVS matched), against 50.2 and 55.5 dB unpatched. The row is also missed
-unpatched at fast and sf, so only the tt, slow and fs corners can show the
-fault alone, and fs was not run patched.
+The estimate enters the model at the source as one seeded Gaussian sample a
+clock, held for the clock. Samples of deviation v held for T have a one-sided
+density of 2 v^2 T sinc^2(f T), which is flat within 3 ppm up to 10 kHz at T =
+100 ns, so the power from 100 Hz to 10 kHz is 2 v^2 T (9900 Hz). The deviation
+that gives the .noise power is therefore
+
+    v = v_band / sqrt(2 T (B - f_low)) = 11.54 uV / sqrt(2 x 100 ns x 9900 Hz)
+      = 11.54 uV / 0.0445 = 259 uV
+
+at tt. The band power lies some 84 dB below the -6 dBFS tone. The tt
+parameters run with noise_v set to 0 in the same way as for the coupling capacitor above gave
+61.3 dB against 60.8 dB with it.
+
+The planted fault ``tests/faults/rz_one_unit.patch`` draws and netlists Rz as
+one unit where the design has four in parallel, a count left at its earlier
+value in both the layout script and the schematic, so LVS still matches. On a
+patched copy, ``make layout`` and ``signoff run signoff/lulvox_core.toml --only
+drc,lvs,pex -j 1`` passed DRC, LVS and extraction, and ``signoff sim
+signoff/lulvox.toml model --corner fast`` gave 45.5 dB, against 55.3 dB
+unpatched, so the sndr row fails at fast. The sweep above gives the
+patched figures at the other corners (one unit): 49.0 dB at sf also misses the
+limit, and tt, slow and fs pass.
 
 8.4 Output spectrum and SNDR against level
 ------------------------------------------
 
-``make spectrum`` runs the model for 2^20 clocks at the tt parameters of the
-model bench, with a 991.8 Hz sine at -6 dBFS on bin 104 and the Hann window,
-and gave an SNDR of 50.5 dB. The plot shows the second harmonic at about -51
-dBc and the first-order shaping of the quantization noise above the band.
+``make spectrum`` runs the model for 2^20 clocks with a 991.8 Hz sine at -6
+dBFS on bin 104 and the Hann window. With the parameters of ``signoff sim
+signoff/lulvox.toml model --corner tt`` on the core with Rz of four units
+(``make spectrum MODEL_PARAMS=FILE``, FILE its model.params) it gave an SNDR
+of 61.0 dB. The plot shows the third harmonic at about -65 dBc, the fourth at
+-71 dBc and the second at -79 dBc, and the first-order shaping of the
+quantization noise above the band.
 
 .. image:: plots/output_spectrum.png
 
-``make sndr-sweep`` runs the model at the tt parameters of the model bench for
-131072 clocks at each level, with the measurement of section 2, and writes
-``doc/sndr_sweep.csv`` and the plot below. The SNDR in the band is given in
-the next table.
+``make sndr-sweep`` runs the model for 131072 clocks at each level, with the
+measurement of section 8.3, and writes ``doc/sndr_sweep.csv`` and the plot
+below. It was run with the tt parameters of the spectrum above (``make sndr-sweep
+MODEL_PARAMS=FILE``). The SNDR in the band is given in the next table.
 
 ==============  =========
 Level (dBFS)    SNDR (dB)
 ==============  =========
--60             13.9
--50             7.9
--40             10.4
--30             24.7
--20             39.9
--12             50.8
--6              50.2
--3              50.0
--1              50.9
-0               51.5
+-60             25.9
+-50             33.8
+-40             18.1
+-30             40.2
+-20             51.3
+-12             51.7
+-6              60.8
+-3              61.9
+-1              54.1
+0               55.2
 ==============  =========
 
-From -12 dBFS up the SNDR stays near 50 dB, set by the second harmonic. Below
--20 dBFS the noise and distortion no longer fall with the level. At -40 dBFS
-the third harmonic is 14 dB and the second 23 dB below the tone, because the
-loop locks into its limit cycles near mid-scale (the dead zone of a leaky
-first-order loop), so small inputs are reproduced with large distortion.
+The SNDR peaks at 61.9 dB at -3 dBFS. It is 54 to 55 dB at -1 and 0 dBFS and
+51 to 52 dB at -20 and -12 dBFS. Below -30 dBFS it no longer follows the level
+(18.1 dB at -40 dBFS), which fits the limit cycles of a leaky first-order loop
+near mid-scale. The spectra at these levels were not examined on this design.
 
 .. image:: plots/sndr_level.png
 
@@ -704,8 +792,8 @@ runs took 482 s of ngspice CPU time on one core (28 to 31 s a code), and the
 whole command 8 minutes. The readings at tt are those of the tt column in
 the table below, to the last digit. The current falls by 0.15 to 0.21 uA at every
 step, 2.71 uA from code 0 to code 15, which is far above the 0.01 uA
-resolution of the log and the 0.03 uA by which the solver settings of section
-4.1 moved a reading.
+resolution of the log and the 0.03 uA by which the solver settings below
+moved a reading.
 
 The trim search deck uses trapezoidal integration at reltol 5e-4 like the output_stage
 bench, and sets trtol back to the default of 7 from the header's 1. That
@@ -849,7 +937,7 @@ same bench then printed failures = 57, all of them RUN early.
 ``scripts/flow.sh`` runs the kit's stock ORFS flow on ihp-sg13g2 under
 build/flow with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, a
 5 % derate and a 100 ns clock. EN, RESET_B and HOLD are false paths, for the
-reasons of section 1. The next table gives the worst slack of
+reasons of section 3.3. The next table gives the worst slack of
 ``python3 -m lulvox.flow``.
 
 ==============================  ==========  ==========
@@ -1002,21 +1090,35 @@ X movement of the density budget is largest there.
 The following was run for this datasheet:
 
 * ``signoff run`` on signoff/lulvox.toml (tt, slow, fast, sf and fs, 8
-  mismatch samples of the density at tt, and the planted Rin fault) and on
-  signoff/lulvox_core.toml (drc, lvs, pex, the quiescent row and the planted
-  layout slip), in the run named in section 6.1;
-* ``make test``, the known-answer tests of the bench measurements in
-  ``lulvox/measure.py``, ``lulvox/blocks.py`` and ``lulvox/output_stage.py``;
-* the crossings of section 6.5, and the bridge_ron bench at every corner.
+  mismatch samples of the density at tt, and the planted Rin, Rz and
+  hold-counter faults) and on signoff/lulvox_core.toml (drc, lvs, pex, the
+  quiescent row and the planted layout slip), in the run named in section 8.1;
+* ``make test``, the known-answer tests of the bench measurements, of the
+  model's SNDR measurement, noise scaling, agreement state and parameter
+  reader, of the logic and flow readers, and of the trim procedure with the
+  cases of section 7.2;
+* ``make trim-sweep``, ``make spectrum``, ``make sndr-sweep`` and ``make
+  powerup``, the crossings of section 8.9 and the bridge_ron bench at every
+  corner, each with the run named where its figures are given.
 
-The following was not run or not built. Each item stands in
-``signoff/pending``:
+The crossings and the power-up run were made on the core with Rz of one unit,
+before Rz became four units in parallel, and were not repeated. Rz moves the
+loop's edge pattern and the integrator's phase margin but none of the block
+figures of the replica, the comparator or the output stage.
 
-* the real-number loop model, its SNDR rows and the agreement bench;
-* the sequencer, its bench, its flow and the power-up run with the coupling
-  capacitor fitted;
-* the production trim procedure and its code row;
-* the integrator fault, which needs the model, and the sequencer fault.
+The cases below are not covered by any run:
 
-The final CI run of 2026-12-23 took 35 minutes on 8 cores, over the 30 minutes
-aimed at. The whole-circuit transients on the extracted core take most of it.
+* the distortion that the bridge's dead time adds at the receiver, since the
+  SNDR row judges the bitstream (design review row 20);
+* supply and ground impedance shared by the core and the bridge, since the
+  benches feed each supply from its own source (row 25);
+* a coupling capacitor with a long reset, and a clock stopped with EN high
+  (rows 26 and 29), which the application rules of section 3.4 cover;
+* the sequencer's netlist at 0.95 V, below the kit's slow Liberty corner
+  (row 30).
+
+Two items stand in ``signoff/pending``. The model_edges row is missed at tt
+and 0 FS, where the model gives 12.7 % fewer rising edges than the
+transistors (55 against 63), because the loop sits between its 1010 and 1100
+limit cycles. CI took CI_MINUTES minutes on 8 cores, over the 30 minutes aimed
+at (ci_time).
