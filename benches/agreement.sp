@@ -39,14 +39,17 @@ CWBS  bs    0 6f
 CWQB  qb    0 6f
 CBS   bs    0 20f
 
-.control
-set num_threads=1
-save v(bs) v(int) v(vmid) v(vdd) v(xfsn) v(inp)
-.endc
+* ---------------------------------------------------------------- VMID probe of input_level.inc
+* A tf analysis of vmid_probe against VPROBE returns v(vmid) at the operating
+* point. The probe senses VMID and loads nothing.
+VPROBE probe_gain 0 0
+BPROBE vmid_probe 0 v = v(vmid) * v(probe_gain)
 
 .include input_level.inc
 
 .control
+set num_threads=1
+save v(bs) v(int) v(vmid) v(vdd) v(xfsn) v(inp)
 
 * ---------------------------------------------------------------- transient
 * 289 clocks: the window is clocks 32 to 287, and OUT is read at the edges

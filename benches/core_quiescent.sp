@@ -18,6 +18,12 @@ XDUT  in vmid clk rstb bs qb int vdd 0  lulvox_core
 CBS   bs    0     20f
 CQB   qb    0     20f
 
+* ---------------------------------------------------------------- VMID probe of input_level.inc
+* A tf analysis of vmid_probe against VPROBE returns v(vmid) at the operating
+* point. The probe senses VMID and loads nothing.
+VPROBE probe_gain 0 0
+BPROBE vmid_probe 0 v = v(vmid) * v(probe_gain)
+
 .control
 set num_threads=1
 .endc
