@@ -14,8 +14,7 @@ specification and the plan, and a second set of cases was read from the plan
 later. Rows 1 to 12 held for the plan. Rows 13 to 17 were worked by hand from
 the first circuit's netlists, benches and documents, and each was then shown
 by the shortest simulation named in its row before it was repaired. The last
-column names the run or test that covers each row, or says that the part is
-not built yet.
+column names the run or test that covers each row.
 
 .. list-table::
    :header-rows: 1
@@ -137,12 +136,14 @@ not built yet.
        I/gm at each DAC edge and the loop runs in pairs (1100 at 0 FS, 32
        rising edges in 256 clocks at +0.5 FS at tt).
      - High
-     - One rppd unit in series with C nulls the Miller zero. The X movement
+     - One rppd unit in series with C nulled the Miller zero. The X movement
        and the DAC's slow high side have their own lines in the density
-       budget (datasheet section 6.2, design notes 1.10, 1.11).
+       budget (datasheet section 8.2, design notes 1.10, 1.11). The loop
+       model later showed that one unit costs SNDR at fast and sf, and Rz
+       became four units in parallel (design notes 4.2.1), with which the
+       loop runs in pairs at +-0.5 FS again.
      - The density bench prints the rising edges of its window at every
-       corner. On the extracted core at sf and fs (signoff sim of
-       2026-12-23) it gave 62 to 66 at +-0.5 FS and 100 to 128 at 0 FS.
+       corner, and the sndr and model_edges rows judge the loop's dynamics.
    * - 15
      - The benches took VMID from an operating point with VIN at 0.5 V,
        whose current through Rb pulled VMID by 3.7 mV at slow.
@@ -156,11 +157,10 @@ not built yet.
      - RESET_B low forces Q low while RUN = EN stays high, so one bridge
        diagonal stays on and 2.3 to 2.7 mA of DC flows in the receiver.
      - Medium
-     - RUN is EN AND RESET_B, a kit AND gate on VDDD at the top level, until
-       the sequencer takes its place.
+     - RUN low whenever RESET_B is low. A kit AND gate did it first, and the
+       sequencer now clears RUN asynchronously on RESET_B or EN low.
      - reset bench and the rows reset_off_clocks (at most 2 clocks) and
-       reset_load_ua (at most 10 uA) at every corner. At tt the last switch
-       is off 1.2 ns after RESET_B falls.
+       reset_load_ua (at most 10 uA) at every corner, and the logic bench.
    * - 17
      - The bridge's Ron comments bound the slow efficiency at 95.5 %, below
        the reported 95.85 %. The leak line assumed INT a quarter step off
