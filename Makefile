@@ -52,8 +52,9 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # ---------------------------------------------------------------- datasheet plots
-# Trim search at tt, slow, fast, sf and fs, two corners at once (about 25
-# minutes). Writes doc/trim_sweep.csv and, with matplotlib, its plot.
+# Trim search at tt, slow, fast, sf and fs, two corners at once and four
+# codes of each at once. Writes doc/trim_sweep.csv and, with matplotlib, its
+# plot.
 trim-sweep:
 	$(PYTHON) scripts/trim_sweep.py
 
@@ -81,9 +82,13 @@ sndr-sweep: $(MODEL_PARAMS)
 
 # ---------------------------------------------------------------- core layout
 # PYTHON_EXE names a Python with the klayout module and the kit's PCells
+# The kit's PCell library writes fixed file names into the temporary folder,
+# so each drawing gets a folder of its own and builds may run side by side.
 layout:
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set"; exit 1; }
-	$(PYTHON_EXE) scripts/draw_core.py
+	@mkdir -p build/tmp
+	tmp=$$(mktemp -d -p build/tmp) && TMPDIR=$$PWD/$$tmp $(PYTHON_EXE) scripts/draw_core.py; \
+	  status=$$?; rm -rf $$tmp; exit $$status
 
 layout-plot: layout
 	$(PYTHON_EXE) scripts/plot_core.py

@@ -283,6 +283,25 @@ The trapezoidal method at reltol 1e-4 kept every bit and moved INT by under
 0.1 mV, but saved only 11 %. The options of the sign-off configuration stay
 at gear, reltol 1e-4 and trtol 1.
 
+3.3 Fault builds collide in the kit's PCell library
+---------------------------------------------------
+
+In the first CI run with three faults, the Rz fault's ``make layout`` stopped
+with "No such file or directory: '/tmp/via_stack_code_pre.py'", so signoff
+counted no catch. The kit's PCell library writes each preprocessed module to
+a fixed name in the temporary folder and removes it after loading, and the Rin
+fault's build, in another copy of the project, removed it first.
+
+Fix: ``make layout`` gives each drawing a temporary folder of its own under
+build/tmp. Three builds started together then all finished.
+
+3.4 The trim search is the last bench to start
+----------------------------------------------
+
+In the same run the trim search started after every other bench and ran its
+16 codes one after another for 8 minutes while most cores stood idle. Its
+codes now run four at a time, one ngspice thread each.
+
 4. Loop model
 =============
 

@@ -12,6 +12,7 @@ import re
 import resource
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 import sys
 import zlib
 from pathlib import Path
@@ -34,6 +35,7 @@ INPUT_FS        = 0.5
 RESOLUTION_UA   = 0.01
 SAMPLE_S        = 50e-9   # Q is read half a period after each rising clock edge
 MIN_SUPPLY_V    = 0.5
+WORKERS         = 4       # ngspice runs at once
 SPICE_FAILURES  = ("timestep too small", "simulation(s) aborted", "error:", "singular matrix")
 
 
@@ -151,23 +153,30 @@ def simulate(folder, spiceinit):
     return read_table(folder / "trim.data")
 
 
+def one_code(code, run_folder, spiceinit, header, netlist):
+    folder = run_folder / f"code_{code:02d}"
+    folder.mkdir(exist_ok=True)
+    write_deck(folder, code, header, netlist)
+    try:
+        reading = code_reading(simulate(folder, spiceinit))
+    except MeasureError as error:
+        raise SearchError(f"code {code}: {error}") from None
+    if reading["ones"] != round(DENSITY * WINDOW_CLOCKS):
+        raise SearchError(f"code {code}: {reading['ones']} ones in {WINDOW_CLOCKS} clocks, "
+                          f"the 0111 pattern gives {round(DENSITY * WINDOW_CLOCKS)}")
+    return reading
+
+
 def search():
     committed = committed_code()
     run_folder, spiceinit = environment()
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
-    readings = {}
-    for code in trim.CODES:
-        folder = run_folder / f"code_{code:02d}"
-        folder.mkdir(exist_ok=True)
-        write_deck(folder, code, header, netlist)
-        try:
-            readings[code] = code_reading(simulate(folder, spiceinit))
-        except MeasureError as error:
-            raise SearchError(f"code {code}: {error}") from None
-        if readings[code]["ones"] != round(DENSITY * WINDOW_CLOCKS):
-            raise SearchError(f"code {code}: {readings[code]['ones']} ones in {WINDOW_CLOCKS} clocks, "
-                              f"the 0111 pattern gives {round(DENSITY * WINDOW_CLOCKS)}")
+    # Codes run side by side, one ngspice thread each, and the first failure
+    # in code order is the one reported.
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        runs = {code: pool.submit(one_code, code, run_folder, spiceinit, header, netlist) for code in trim.CODES}
+    readings = {code: run.result() for code, run in runs.items()}
     return committed, run_folder, readings
 
 
