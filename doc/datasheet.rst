@@ -176,10 +176,10 @@ The rules below bind the system around the macro.
 
 * EN or RESET_B must stay low until VDDD is valid and CLK runs, because
   nothing else clears the sequencer's registers at power-up.
-* HOLD 00 suits a DC-coupled input only. Under reset the loop's flip-flop
-  holds Q low and the integrator rails, so IN drifts from VMID behind a
-  coupling capacitor, and every release of EN or RESET_B needs the hold of
-  that capacitor.
+* HOLD 00 suits a DC-coupled input, or one that the system brings back to
+  VMID before EN rises. Under reset the loop's flip-flop holds Q low and
+  the integrator rails, so IN drifts from VMID behind a coupling capacitor,
+  and every release of EN or RESET_B needs the hold of that capacitor.
 * The HOLD straps are static. A change while the hold counts ends it once
   the new length has passed, and never lowers RUN.
 * EN must fall before CLK stops. With the clock stopped Q holds its level,
@@ -602,7 +602,9 @@ Units  Rz (tt)    tt      slow    fast    sf      fs      Worst
 =====  =========  ======  ======  ======  ======  ======  =====
 
 Four units give the highest worst case, 55.3 dB at slow and fast, and are the
-design. The limit of 50 dB is met at every corner, and the stretch of 60 dB at
+design. The final CI run of 2026-12-23 gave the same figures on the
+four-unit design (60.8, 55.3, 55.3, 59.7 and 60.9 dB at tt, slow, fast, sf
+and fs). The limit of 50 dB is met at every corner, and the stretch of 60 dB at
 tt and fs only. Rz is then 0.5/gm at tt and 0.3/gm at slow (gm 107 and 60 uS).
 With one unit the second harmonic set the figure. Each DAC edge moves X by
 I/gm and the high side settles late, and the charge error of an edge depends on
@@ -651,9 +653,10 @@ C from the tt parameters, and the model's own fit is printed beside it
 (step_model_mv).
 
 The table below gives the density difference (model less transistors) and the
-rising edges of both in the window, from ``signoff sim signoff/lulvox.toml
-agreement --corner CORNER --at xfs=X`` on the core with Rz of four units. The
-limit of model_agreement is 0.01 and that of the project row model_edges 10 %.
+rising edges of both in the window, from the agreement bench in the final CI
+run of 2026-12-23 (``signoff run signoff/lulvox.toml``) on the core with Rz of
+four units. The limit of model_agreement is 0.01 and that of the project row
+model_edges 10 %.
 
 ======  ======  ============  ===========  =================  ==========  =========
 Corner  xfs     density_diff  Edges model  Edges transistors  Difference  Step (mV)
@@ -664,21 +667,24 @@ tt      +0.5    +0.0004       32           32                 +0.0 %      95.8
 slow    -0.5    +0.0016       23           21                 +9.5 %      65.1
 slow    +0.0    +0.0011       32           30                 +6.7 %      64.9
 slow    +0.5    -0.0014       24           22                 +9.1 %      65.6
+fast    -0.5    +0.0001       62           55                 +12.7 %     143.6
 fast    +0.0    -0.0004       57           58                 -1.7 %      141.5
+fast    +0.5    +0.0024       47           56                 -16.1 %     140.0
+sf      -0.5    +0.0015       32           32                 +0.0 %      98.5
 sf      +0.0    +0.0020       48           49                 -2.0 %      97.1
+sf      +0.5    +0.0001       33           33                 +0.0 %      96.8
+fs      -0.5    +0.0000       32           32                 +0.0 %      96.7
+fs      +0.0    +0.0005       48           52                 -7.7 %      95.3
+fs      +0.5    +0.0001       31           31                 +0.0 %      95.2
 ======  ======  ============  ===========  =================  ==========  =========
 
-The density agrees within 0.002 in every case. The edges agree exactly at
-+-0.5 FS at tt, within 10 % at every input at slow and within 2.1 % at 0 FS at
-fast and sf. At tt, 0 FS, the loop sits between two limit cycles (1010 and
-1100), and which one it keeps depends on a few mV of OUT at the comparator, so
-the model is 12.7 % low and the model_edges row is missed there. The fast and
-sf corners at +-0.5 FS and the fs corner were not run on this design.
-
-The density bench at fast, 0 FS (``signoff sim signoff/lulvox.toml density
---corner fast --at xfs=0.0``), gave an error of 0 with 128 ones and 58 rising
-edges, and from -0.0039 to +0.0039 over its 8 mismatch samples, against the
-limit of 0.02.
+The density agrees within 0.0025 in every case, so model_agreement is met at
+every corner and input. The edges agree within 10 % in 12 of the 15 cases and
+exactly in 8. The model_edges row is missed at tt, 0 FS (12.7 % low), where
+the loop sits between its 1010 and 1100 limit cycles and a few mV of OUT at
+the comparator decide which one it keeps, and at fast, +-0.5 FS (12.7 % high
+and 16.1 % low), where the transistors mix runs of one and two edges a pair.
+The row stands in signoff/pending with these figures.
 
 ngspice has no periodic noise analysis, so the noise of the clocked loop is an
 estimate. The model bench runs .noise on the extracted core with OUT held at
@@ -1117,8 +1123,6 @@ The cases below are not covered by any run:
 * the sequencer's netlist at 0.95 V, below the kit's slow Liberty corner
   (row 30).
 
-Two items stand in ``signoff/pending``. The model_edges row is missed at tt
-and 0 FS, where the model gives 12.7 % fewer rising edges than the
-transistors (55 against 63), because the loop sits between its 1010 and 1100
-limit cycles. CI took CI_MINUTES minutes on 8 cores, over the 30 minutes aimed
+Two items stand in ``signoff/pending``. The model_edges row is missed in 3
+of its 15 cases, at tt and 0 FS and at fast and +-0.5 FS (section 8.3). CI took CI_MINUTES minutes on 8 cores, over the 30 minutes aimed
 at (ci_time).

@@ -274,8 +274,9 @@ reason for none. No limit was eased.
        coupling capacitor, so HOLD 00 after a long reset starts the bridge
        with a DC offset.
      - Medium
-     - HOLD 00 is for DC-coupled inputs only, and every release of EN or
-       RESET_B starts the full hold (datasheet section 3.4).
+     - HOLD 00 is for a DC-coupled input or one that the system brings back
+       to VMID, and every release of EN or RESET_B starts the full hold
+       (datasheet section 3.4).
      - logic bench (a full hold after every release). No bench with Cc and a
        long reset was run.
    * - 27
