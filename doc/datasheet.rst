@@ -533,11 +533,13 @@ of 1/256. Rows with no value stand in ``signoff/pending``.
 
 .. include:: results.rst
 
-The density runs printed 33 to 128 rising edges in the window (64 at -0.5 FS
-and 75 at 0 FS at tt), and the 8 mismatch samples at 0 FS read -0.0039 to 0.
+The density runs printed 21 to 63 rising edges in the window (32 at +-0.5 FS
+and 63 at 0 FS at tt), and the 8 mismatch samples at 0 FS read 0 to +0.0039.
 The planted Rin fault (11 units, drawn and netlisted alike) moved the density
-error at tt to +0.0234 at -0.5 FS and -0.0234 at +0.5 FS, one count past the
-limit at both inputs, and the density_typical row caught it.
+error at tt by one count past the limit, and the density_typical row caught it.
+The density_running row counts the bitstream over the efficiency window with
+the bridge switching (200 clocks, steps of 0.005). The table and plots come
+from the CI run of 2026-12-23 on commit 9c57ebb.
 
 .. image:: plots/density_error.png
 
@@ -1123,6 +1125,6 @@ The cases below are not covered by any run:
 * the sequencer's netlist at 0.95 V, below the kit's slow Liberty corner
   (row 30).
 
-Two items stand in ``signoff/pending``. The model_edges row is missed in 3
-of its 15 cases, at tt and 0 FS and at fast and +-0.5 FS (section 8.3). CI took CI_MINUTES minutes on 8 cores, over the 30 minutes aimed
-at (ci_time).
+One item stands in ``signoff/pending``. The model_edges row is missed in 3
+of its 15 cases, at tt and 0 FS and at fast and +-0.5 FS (section 8.3). The
+final CI run took 28 minutes on 8 cores, within the 30 minutes aimed at.

@@ -271,7 +271,10 @@ feeds nothing back into the loop.
 
 Fix: the density bench holds EN low. The efficiency, reset and core current
 benches still run the bridge, and the efficiency and reset rows cover the
-whole circuit at every corner.
+whole circuit at every corner.With this, the configurations and tests side by
+side (.ci/run) and the trim search's codes four at a time (note 3.4), the final
+CI run of 2026-12-23 took 28 minutes on 8 cores with the model, agreement,
+sequencer and trim benches added.
 
 3.2 Looser tolerances stop the flip-flop
 ----------------------------------------

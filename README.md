@@ -44,49 +44,48 @@ the design failures met so far are in
 ## Results
 
 The table below gives the worst value of each locked and project row at each corner, as made by
-the final `bash .ci/run` in a fresh clone on 2026-12-23 (`signoff run` of both configurations) and written
-out by `scripts/results_table.py`. The last column says which netlists the row's runs simulated.
-The modulator core is its extracted layout (capacitance only) wherever a bench instantiates it.
-The output stage and run gate stay schematic, and the stability rows come from the schematic,
-because that bench must open loops that close inside the drawn cell. No figure comes from the
-model, which is not built yet. Rows marked not measured stand in `signoff/pending`, so the
-sign-off of signoff/lulvox.toml ends in SIGNOFF OPEN. The drawn core's own configuration,
-signoff/lulvox_core.toml, ends in SIGNOFF PASS with zero DRC errors, an LVS match and its
-extracted netlist.
+the final `bash .ci/run` in a fresh clone on 2026-12-23 (commit 9c57ebb, `signoff run` of both
+configurations) and written out by `scripts/results_table.py`. The last column says what each row's
+runs simulated. The modulator core is its extracted layout (capacitance only) wherever a bench
+instantiates it, the output stage stays schematic, and the stability rows come from the schematic,
+because that bench must open loops that close inside the drawn cell. The sndr rows come from the
+loop model with parameters taken from the extracted core at each corner, the agreement rows compare
+the model with the extracted core, and the logic rows come from Icarus and the OpenROAD flow.
 
 | Row | Limit | Unit | tt | slow | fast | sf | fs | From |
 |---|---|---|---|---|---|---|---|---|
-| density_typical | >= -0.02 and <= 0.02 |  | -0.003906 |  |  |  |  | lulvox_core extracted, output stage schematic |
-| density | >= -0.02 and <= 0.02 |  | -0.003906 | 0.007812 | -0.007812 | -0.007812 | 0.003906 | lulvox_core extracted, output stage schematic |
-| density_mismatch | >= -0.02 and <= 0.02 |  | -0.003906 |  |  |  |  | lulvox_core extracted, output stage schematic |
-| efficiency | >= 80 | % | 93.64 | 92.42 | 95.51 | 93.86 | 94.46 | lulvox_core extracted, output stage schematic |
-| efficiency_typical (stretch) | >= 90 | % | 93.64 |  |  |  |  | lulvox_core extracted, output stage schematic |
-| integrator_gain | >= 30 | dB | 37.61 | 38.29 | 36.64 | 37.79 | 37.42 | lulvox_core extracted |
-| core_current | <= 30 | uA | 17.51 |  |  |  |  | lulvox_core extracted, output stage schematic |
-| integrator_phase_margin | >= 45 | deg | 76.87 | 87.45 | 74.76 | 77.16 | 76.43 | schematic |
+| density_typical | >= -0.02 and <= 0.02 |  | 0 |  |  |  |  | lulvox_core extracted, output stage schematic |
+| density | >= -0.02 and <= 0.02 |  | 0 | 0.003906 | -0.003906 | -0.007812 | 0.007812 | lulvox_core extracted, output stage schematic |
+| density_mismatch | >= -0.02 and <= 0.02 |  | 0.003906 |  |  |  |  | lulvox_core extracted, output stage schematic |
+| efficiency | >= 80 | % | 94.96 | 94.38 | 94.99 | 92.53 | 93.67 | lulvox_core extracted, output stage schematic |
+| efficiency_typical (stretch) | >= 90 | % | 94.96 |  |  |  |  | lulvox_core extracted, output stage schematic |
+| integrator_gain | >= 30 | dB | 37.61 | 38.29 | 36.64 | 37.78 | 37.42 | lulvox_core extracted |
+| core_current | <= 30 | uA | 17.42 |  |  |  |  | lulvox_core extracted, output stage schematic |
+| integrator_phase_margin | >= 45 | deg | 86.09 | 93.56 | 84.82 | 86.3 | 85.74 | schematic |
 | replica_phase_margin | >= 45 | deg | 66.39 | 81.7 | 60.91 | 66.12 | 66.6 | schematic |
-| replica_startup | <= 10 | us | 0 | 0.2969 | 0 | 0 | 0 | lulvox_core extracted |
-| sndr | >= 50 | dB |  |  |  |  |  | not measured |
-| sndr_stretch (stretch) | >= 60 | dB |  |  |  |  |  | not measured |
-| model_agreement | >= -0.01 and <= 0.01 |  |  |  |  |  |  | not measured |
-| logic_bench | <= 0 |  |  |  |  |  |  | not measured |
-| logic_setup_slack | >= 0 | ns |  |  |  |  |  | not measured |
-| logic_hold_slack | >= 0 | ns |  |  |  |  |  | not measured |
-| logic_violations | <= 0 |  |  |  |  |  |  | not measured |
+| replica_startup | <= 10 | us | 0 | 0.2781 | 0 | 0 | 0 | lulvox_core extracted |
+| sndr | >= 50 | dB | 60.77 | 55.33 | 55.28 | 59.72 | 60.88 | model, parameters from lulvox_core extracted |
+| sndr_stretch (stretch) | >= 60 | dB | 60.77 | 55.33 | 55.28 | 59.72 | 60.88 | model, parameters from lulvox_core extracted |
+| model_agreement | >= -0.01 and <= 0.01 |  | 0.001271 | 0.001602 | 0.002409 | 0.002013 | 0.0004662 | model against lulvox_core extracted, output stage schematic |
+| logic_bench | <= 0 |  | 0 |  |  |  |  | RTL and synthesised netlist, Icarus |
+| logic_setup_slack | >= 0 | ns | 73.76 |  |  |  |  | routed block, OpenROAD |
+| logic_hold_slack | >= 0 | ns | 0.159 |  |  |  |  | routed block, OpenROAD |
+| logic_violations | <= 0 |  | 0 |  |  |  |  | routed block, OpenROAD |
 | leg_gap_a | >= 0 | ps |  |  | 193.2 |  |  | schematic |
 | leg_gap_b | >= 0 | ps |  |  | 192.8 |  |  | schematic |
-| reset_off_clocks | <= 2 | clocks | 0.01198 | 0.02301 | 0.007292 | 0.01199 | 0.01204 | lulvox_core extracted, output stage schematic |
-| reset_load_ua | <= 10 | uA | 0.00845 | 0.005458 | 0.0005177 | 0.000967 | 0.009558 | lulvox_core extracted, output stage schematic |
-| core_quiescent | <= 30 | uA | 17.49 |  |  |  |  | lulvox_core extracted |
+| reset_off_clocks | <= 2 | clocks | 0.03128 | 0.04125 | 0.02758 | 0.03156 | 0.03123 | lulvox_core extracted, output stage schematic |
+| reset_load_ua | <= 10 | uA | 0.006219 | 0.007767 | 6.429e-05 | 0.0003397 | 0.009064 | lulvox_core extracted, output stage schematic |
+| density_running | >= -0.02 and <= 0.02 |  | 0 | -0.005 | -0.005 | 0 | 0.01 | lulvox_core extracted, output stage schematic |
+| trim_code | >= 0 and <= 0 |  | 0 |  |  |  |  | schematic |
+| model_edges | >= -10 and <= 10 | % | -12.7 | 9.524 | -16.07 | -2.041 | -7.692 | model against lulvox_core extracted, output stage schematic |
 
-The core_quiescent figure is from `signoff sim signoff/lulvox_core.toml core_quiescent` after
-that run, once its bench took the input level from benches/input_level.inc like the others (17.88 uA
-in the CI run, with VMID read while VIN sat at 0.5 V).
-
-The Rin fault (11 units, drawn and netlisted alike) was caught by the density_typical row
-(+0.0234 and -0.0234 at -0.5 and +0.5 FS, tt), and the layout slip by LVS. That CI run took
-35 minutes on 8 cores, over the 30 minutes aimed at. Each whole-circuit transient on the
-extracted core takes 4 to 8 minutes under full load, and there are about 40 of them.
+Every row of the specification is met at every corner. The project row model_edges is missed in 3
+of its 15 cases (tt at 0 FS, fast at -0.5 and +0.5 FS) and stands in `signoff/pending`, so the
+sign-off of signoff/lulvox.toml ends in SIGNOFF OPEN. The drawn core's own configuration,
+signoff/lulvox_core.toml, ends in SIGNOFF PASS with zero DRC errors, an LVS match and its extracted
+netlist. All four planted faults were caught: Rin of 11 units by density_typical, Rz of one unit by
+sndr, the hold counter ending one clock early by logic_bench, and the layout slip by LVS. The run
+took 28 minutes (1666 s) on 8 cores, and `make test` passed 221 tests.
 
 ## Use
 
