@@ -42,7 +42,7 @@ $(SEQ_VVP): rtl/lulvox_seq.sv
 flow:
 	scripts/flow.sh
 
-# Power-up run with the coupling capacitor fitted, about 90 minutes on one core
+# Power-up run with the coupling capacitor fitted, about two hours on one core
 powerup: seq-vvp layout
 	$(SIM) powerup --corner tt --out build/powerup
 	$(PYTHON) -m lulvox.measure powerup --data build/powerup/spec/powerup/tt/powerup.data --plot doc/plots/powerup.png

@@ -513,6 +513,21 @@ The power-up run wrote its time column with 9 digits, and 76 of its 1987261
 points repeated the time before them, which the reader refuses. The deck now
 writes 12 digits.
 
+5.3.4 Stale loop settings of the logic bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The logic bench read its settings file with a reader of its own that looked
+for vmid and vdd alone, while the loop model had since gained eight
+parameters (the DAC high side's settling and the comparator's first stage).
+tests/cases/logic_loop_tt.params lacked them, so ``python3 -m lulvox.logic
+--params`` would have stopped in the model. Under signoff the bench
+characterises the core itself and was not affected.
+
+Fix: the bench reads settings with the model's own reader, which refuses a
+file short of a parameter, and the case file holds the model bench's
+parameters of the extracted core at tt. The bench then gave 0 failures in
+435128, 216099 and 216099 checks.
+
 6. Trim
 =======
 

@@ -17,6 +17,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from lulvox import model
+
 # ---------------------------------------------------------------- sources
 ROOT       = Path(__file__).resolve().parent.parent
 RTL        = ROOT / "rtl/lulvox_seq.sv"
@@ -102,7 +104,6 @@ def loop_parameters(work, given):
         return Path(given).resolve()
     if not os.environ.get("SIGNOFF_NETLIST"):
         raise LogicError("no $SIGNOFF_NETLIST to characterise the core from, and no --params")
-    from lulvox import model
     try:
         parameters, _ = model.characterise(work)
     except (model.ModelError, KeyError, ValueError) as error:
@@ -130,15 +131,11 @@ def benches(work, params):
 
 def input_level(params):
     """Source level of +0.5 FS above the settings' VMID, DC-coupled."""
-    values = {}
-    for line in Path(params).read_text().splitlines():
-        words = line.split()
-        if len(words) == 2 and not words[0].startswith("#"):
-            values[words[0]] = words[1]
     try:
-        return float(values["vmid"]) + 0.5 * FULL_SCALE * float(values["vdd"])
-    except (KeyError, ValueError):
-        raise LogicError(f"{params}: no readable vmid and vdd") from None
+        values = model.read_parameters(params)
+    except model.ModelError as error:
+        raise LogicError(f"loop settings: {error}") from None
+    return values["vmid"] + 0.5 * FULL_SCALE * values["vdd"]
 
 
 # ---------------------------------------------------------------- command line

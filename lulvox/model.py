@@ -137,17 +137,6 @@ def bits_to_levels(bits):
 
 
 # ---------------------------------------------------------------- density with the integrator state
-def dac_step(parameters):
-    """OUT change between a clock of Q = 0 and a clock of Q = 1, in V. A one
-    pulls the DAC's low current out of X and raises OUT."""
-    high = (parameters["dac_high_v"] - parameters["vt"]) / parameters["dac_high_r"]
-    low = (parameters["vt"] - parameters["dac_low_v"]) / parameters["dac_low_r"]
-    step = (high + low) * parameters["period"] / parameters["c_int"]
-    if not step > 0:
-        raise ModelError("the DAC step is not positive")
-    return step
-
-
 def measured_step(bits, out):
     """OUT change per count of a window. bits[k] is Q after rising edge k
     and out[k] OUT at edge k, one more than the bits. OUT at an edge also

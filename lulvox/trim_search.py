@@ -20,7 +20,7 @@ from pathlib import Path
 import numpy as np
 
 from lulvox import trim
-from lulvox.measure import PERIOD_S, MeasureError, column, read_table, stage_figures, window_mean
+from lulvox.measure import PERIOD_S, MeasureError, column, read_table, rising_edge, stage_figures, window_mean
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -58,14 +58,6 @@ def committed_code(path=COMMITTED):
 
 
 # ---------------------------------------------------------------- one code's record
-def rising_edge(time, values, level):
-    above = np.nonzero(values > level)[0]
-    if len(above) == 0 or above[0] == 0:
-        raise MeasureError(f"RUN never rises through {level:g} V")
-    i = above[0]
-    return float(time[i - 1] + (level - values[i - 1]) * (time[i] - time[i - 1]) / (values[i] - values[i - 1]))
-
-
 def window_bits(time, q, high, start, count):
     """Q half a period after each rising clock edge inside the window. The
     deck's clock rises at whole periods from time 0."""

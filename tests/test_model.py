@@ -92,12 +92,6 @@ def test_missing_parameter_file_fails(tmp_path):
 
 
 # ---------------------------------------------------------------- density with the integrator state
-def test_dac_step_of_equal_sides():
-    parameters = {"dac_high_v": 1.1, "dac_low_v": 0.0, "vt": 0.55, "dac_high_r": 200e3,
-                  "dac_low_r": 200e3, "period": 100e-9, "c_int": 5e-12}
-    assert model.dac_step(parameters) == pytest.approx(0.110)
-
-
 def test_density_takes_a_rise_of_out_off_the_ones():
     assert model.density_with_state(130, 256, 0.40, 0.51, 0.11) == pytest.approx(129 / 256)
 
