@@ -11,9 +11,18 @@ Lulvox bitstream density at a DC input
 
 .include benches/input_level.inc
 
+* ---------------------------------------------------------------- sheet resistance probes
+* One rppd and one rhigh unit with 1 uA each give Rin and Rb at the corner,
+* which turn the source's mean current into the density that a coupled
+* input settles to.
+ICHKP  0  rchk_ppd   dc 1u
+XCHKP  rchk_ppd   0  0  rppd   w=1u    l=70.5u
+ICHKH  0  rchk_high  dc 1u
+XCHKH  rchk_high  0  0  rhigh  w=0.5u  l=62u
+
 .control
 set num_threads=1
-save v(bs) v(xdut.int) v(vmid) v(vdd) v(xfsn)
+save v(bs) v(xdut.int) v(vmid) v(vdd) v(xfsn) v(inp) v(in) v(rchk_ppd) v(rchk_high)
 
 * ---------------------------------------------------------------- transient
 * Clocks 32 to 287 are counted by the post script
@@ -21,6 +30,7 @@ tran 1n 28.9u 0 1n
 set wr_singlescale
 set wr_vecnames
 option numdgt=15
-wrdata density.data v(bs) v(xdut.int) v(vmid) v(vdd) v(xfsn)
+wrdata density.data v(bs) v(xdut.int) v(vmid) v(vdd) v(xfsn) v(inp) v(in)
++ v(rchk_ppd) v(rchk_high)
 .endc
 .end

@@ -7,9 +7,9 @@ Lulvox integrator DC gain at its trip point
 VDD   vdd   0  {vdd}
 
 * ---------------------------------------------------------------- input, clock and reset
-* Reset holds Q low, so the DAC drives X from VDD through 13 units. X then
-* stays above 0.43 VDD, over the trip point, unless IN goes below ground,
-* so the sweep starts at -0.5 V.
+* Reset holds Q low, so the DAC drives X from VDD through 11 units. X then
+* stays over the trip point unless IN goes below ground, so the sweep starts
+* at -0.5 V.
 VIN   inp   0  0
 RS    inp   in    1k
 VCLK  clks  0  0

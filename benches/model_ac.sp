@@ -50,7 +50,7 @@ wrdata model_op.data v(int) v($node_x) v(rchk) v(vmid)
 
 * ---------------------------------------------------------------- node voltages at 1, 3 and 5 MHz
 ac lin 3 1meg 5meg
-wrdata model_ac.data v(in) v($node_x) v($node_zero) v(int) v($node_dac) v($node_s1)
+wrdata model_ac.data v(in) v($node_x) v($node_zero) v(int) v($node_dac) v($node_s1) v($node_bal)
 
 * ---------------------------------------------------------------- noise
 noise v(int) VIN dec 10 100 10k

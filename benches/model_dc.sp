@@ -25,6 +25,12 @@ RRST  rsts  rstb  1k
 VOUT  outs  0  0
 ROUT  outs  int   1e12
 
+* ---------------------------------------------------------------- DAC override
+* RBSF starts open. At 10 ohm it overrides the flip-flop's Q, so the DAC
+* holds X low for the second network sweep.
+VBSF  bsf   0  {vdd}
+RBSF  bsf   bs    1e12
+
 * ---------------------------------------------------------------- core and its load
 XDUT  in vmid clk rstb bs qb int vdd 0  lulvox_core
 CBS   bs    0  20f
@@ -39,7 +45,7 @@ option numdgt=15
 * ---------------------------------------------------------------- OUT free
 * X crosses the trip point with IN near ground at every corner
 dc VIN -0.4 0.3 0.5m
-wrdata model_free.data v(in) v(inp) v(int) v($node_x) v($node_dac) v(vmid)
+wrdata model_free.data v(in) v(inp) v(int) v($node_x) v($node_dac) v(vmid) v($node_bal)
 let above = v(int) - v($node_x)
 meas dc vin_trip when above=0
 if vin_trip < -0.4
@@ -67,5 +73,11 @@ let low = $vt_point - 0.08
 let high = $vt_point + 0.08
 dc VOUT $&low $&high 0.2m
 wrdata model_threshold.data v(int) v($node_x) v($node_d) v($node_s1) v(vdd)
+
+* ---------------------------------------------------------------- DAC held low, OUT free
+alter ROUT = 1e12
+alter RBSF = 10
+dc VIN -0.4 0.3 0.5m
+wrdata model_low.data v(in) v(inp) v(int) v($node_x) v($node_dac) v(vmid) v($node_bal)
 .endc
 .end

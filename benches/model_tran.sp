@@ -1,6 +1,6 @@
 Lulvox loop model characterisation, comparator and DAC timing of the core
 * ----------------------------------------------------------------------------
-* model_tran.sp    Comparator delay, clock-to-DAC delays and the DAC low side
+* model_tran.sp    Comparator delay and clock-to-DAC delays
 * ----------------------------------------------------------------------------
 
 .include header.spice

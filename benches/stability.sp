@@ -14,15 +14,15 @@ Lulvox integrator and replica loop phase margins
 * control block compares every copy with its original and stops when they
 * differ, which catches a part left out of the copy.
 
-.subckt replica_copy GATE NET VMID VDD VSS
-XAMP  GATE VMID VDD VSS  lulvox_replica_amp
-XNET  VMID NET VDD VSS   lulvox_replica_net
-XCD   VMID VSS  cap_cmim  w=36.5u  l=36.5u
+.subckt replica_copy GATE NET BAL VDD VSS
+XAMP  GATE BAL VDD VSS   lulvox_replica_amp
+XNET  BAL NET VDD VSS    lulvox_replica_net
+XCD   BAL VSS  cap_cmim  w=36.5u  l=36.5u
 .ends replica_copy
 
-.subckt integrator_copy IN DAC VMID GATE X OUT VDD VSS
-XAMP  GATE OUT VDD VSS         lulvox_integrator_amp
-XNET  IN DAC VMID X OUT VSS    lulvox_integrator_net
+.subckt integrator_copy IN DAC VMID BAL GATE X OUT VDD VSS
+XAMP  GATE OUT VDD VSS             lulvox_integrator_amp
+XNET  IN DAC VMID BAL X OUT VSS    lulvox_integrator_net
 .ends integrator_copy
 
 * ---------------------------------------------------------------- supplies
@@ -30,10 +30,10 @@ VDDR  vdd_real  0  {vdd}
 VDDC  vdd_copy  0  {vdd}
 
 * ---------------------------------------------------------------- input and DAC levels
-* Q is held high, so the DAC sinks Vtrip / 9 units from X. IN is set from the
-* control block to 19/9 of the replica's gate, which rests at the trip
-* point, so the current through Rin cancels the DAC's and the inverter rests
-* at its trip point with no output current, as in the running loop.
+* Q is held high, so the DAC sinks Vtrip / 11 units from X. Against the
+* replica's balance current that is an input of full scale, so IN is set
+* from the control block to VMID + 10/22 VDD, and the inverter rests at its
+* trip point with no output current, as in the running loop.
 VIN   in_source  0  dc 0 ac 0
 RS    in_source  in       1k
 RSC   in_source  in_copy  1k
@@ -49,19 +49,19 @@ RCLK  clk_source  clk  200
 VRST  rst_source  0  0
 RRST  rst_source  rstb  1k
 
-XREP   vmid vdd_real 0                       lulvox_replica
-XINT   in dac vmid out vdd_real 0            lulvox_integrator
+XREP   vmid bal vdd_real 0                   lulvox_replica
+XINT   in dac vmid bal out vdd_real 0        lulvox_integrator
 XDAC   q dac vdd_real 0                      lulvox_dac
 XCMP   out clk rstb bs qb vdd_real 0         lulvox_comparator
 
 * ---------------------------------------------------------------- copies with probes
-XREPC   gate_rep net_rep vmid_copy vdd_copy 0                          replica_copy
-XINTC   in_copy dac_copy vmid_copy gate_int x_copy out_copy vdd_copy 0  integrator_copy
+XREPC   gate_rep net_rep bal_copy vdd_copy 0                                  replica_copy
+XINTC   in_copy dac_copy net_rep bal_copy gate_int x_copy out_copy vdd_copy 0  integrator_copy
 XDACC   q_copy dac_copy vdd_copy 0                                     lulvox_dac
 XCMPC   out_copy clk rstb bs_copy qb_copy vdd_copy 0                   lulvox_comparator
 
 * Middlebrook double injection: series voltage and shunt current at each gate
-VZREP  gate_rep  net_rep    dc 0 ac 0
+VZREP  gate_rep  net_rep  dc 0 ac 0
 IZREP  0         gate_rep   dc 0 ac 0
 VZINT  gate_int  x_copy     dc 0 ac 0
 IZINT  0         gate_int   dc 0 ac 0
@@ -74,10 +74,10 @@ CWX     xint.x     0  69f
 CWXC    x_copy     0  69f
 CWOUT   out        0  74f
 CWOUTC  out_copy   0  74f
-CWGATE  xrep.gate  0  65f
-CWGATEC net_rep    0  65f
-CWVMID  vmid       0  62f
-CWVMIDC vmid_copy  0  62f
+CWVMID  vmid       0  65f
+CWVMIDC net_rep  0  65f
+CWBAL   bal        0  62f
+CWBALC  bal_copy   0  62f
 
 * ---------------------------------------------------------------- DC hold
 * Open above a few Hz, so the integrator loop is the inverter and C alone
@@ -86,18 +86,18 @@ LHOLDC  out_copy  x_copy  1G
 
 * ---------------------------------------------------------------- equivalence stimulus
 IVMID   0  vmid       dc 0 ac 0
-IVMIDC  0  vmid_copy  dc 0 ac 0
+IVMIDC  0  net_rep  dc 0 ac 0
 
 .control
 set num_threads=1
 
 * ---------------------------------------------------------------- operating point
 op
-let vin_level = v(xrep.gate) * 19 / 9
+let vin_level = v(vmid) + v(vdd_real) * 10 / 22
 alter vin dc = vin_level
 op
 let trip_diff   = abs(v(out) - v(out_copy))
-let vmid_diff   = abs(v(vmid) - v(vmid_copy))
+let vmid_diff   = abs(v(bal) - v(bal_copy))
 let supply_diff = abs(i(vddc) / i(vddr) - 1)
 print trip_diff vmid_diff supply_diff
 if trip_diff > 3m
@@ -119,7 +119,7 @@ alter @ivmid[acmag] = 10u
 alter @ivmidc[acmag] = 10u
 ac dec 40 10 10G
 let out_error  = vecmax(abs(v(out_copy) - v(out))) / vecmax(abs(v(out)))
-let vmid_error = vecmax(abs(v(vmid_copy) - v(vmid))) / vecmax(abs(v(vmid)))
+let vmid_error = vecmax(abs(v(bal_copy) - v(bal))) / vecmax(abs(v(bal)))
 print out_error vmid_error
 if out_error > 0.03
   echo "error: integrator copy responds differently from lulvox_integrator"

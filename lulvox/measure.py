@@ -17,8 +17,12 @@ import numpy as np
 CLOCK_EDGE_S = 50e-9    # first rising clock edge in lulvox_bench.inc
 PERIOD_S     = 100e-9   # 10 MHz
 SAMPLE_S     = 40e-9    # Q is read this long after each rising edge
-FULL_SCALE   = 10 / 22  # of VDD: Rin over twice the effective Rdac
+FULL_SCALE   = 10 / 22  # of VDD: Rin over twice Rdac
 LOAD_OHM     = 470.0
+SOURCE_OHM   = 1e3      # the benches' source resistance
+PROBE_AMPS   = 1e-6     # current through each lone resistor unit of the density bench
+RIN_UNITS    = 10       # rppd units of Rin
+RB_UNITS     = 5        # rhigh units of Rb
 
 
 class MeasureError(Exception):
@@ -98,14 +102,29 @@ def density(table, first=32, count=256):
     start = CLOCK_EDGE_S + PERIOD_S * first
     stop = start + PERIOD_S * count
     ones = int(bits.sum())
+    error = ones / count - (0.5 + 0.5 * xfs)
+    source = window_mean(time, column(table, "v(inp)") - column(table, "v(in)"), start, stop) / SOURCE_OHM
     return {
         "density": ones / count,
-        "error": ones / count - (0.5 + 0.5 * xfs),
+        "error": error,
         "ones": ones,
         "edges": rising_bits(bits),
         "vmid": window_mean(time, column(table, "v(vmid)"), start, stop),
         "int_mean": window_mean(time, column(table, "v(xdut.int)"), start, stop),
+        "source_na": source * 1e9,
+        "coupled_error": error + coupled_shift(table, source, float(np.median(vdd))),
     }
+
+
+def coupled_shift(table, source, vdd):
+    """Density change when a coupling capacitor stops the source's mean
+    current. IN then moves by the current times Rb parallel to Rin, and the
+    current in Rin by that over Rin."""
+    rin = RIN_UNITS * float(np.median(column(table, "v(rchk_ppd)"))) / PROBE_AMPS
+    rb = RB_UNITS * float(np.median(column(table, "v(rchk_high)"))) / PROBE_AMPS
+    if not rin > 0 or not rb > 0:
+        raise MeasureError("the resistor probes give no positive Rin and Rb")
+    return -source * (rin * rb / (rin + rb)) / (2 * FULL_SCALE * vdd)
 
 
 # ---------------------------------------------------------------- supplies and load

@@ -49,7 +49,7 @@ WINDOW_COUNT = 256
 
 NAMES = ("vdd", "vmid", "r_vmid", "period", "rs", "cc", "rb", "rin", "vt", "gm", "gain", "rz",
          "c_int", "c_x", "c_out", "dac_high_v", "dac_high_r", "dac_low_v", "dac_low_r",
-         "dac_rise_s", "dac_fall_s", "dac_tail_v", "dac_tail_s", "dac_sag_s", "vth", "cmp_trip", "cmp_gain", "cmp_low", "cmp_high",
+         "dac_rise_s", "dac_fall_s", "bias_v", "bias_r", "vth", "cmp_trip", "cmp_gain", "cmp_low", "cmp_high",
          "cmp_tau_s", "cmp_delay_s", "noise_v", "seed")
 
 # Inner nets of the core as the extracted netlist names them, and as the schematic does
@@ -57,7 +57,7 @@ NODES = {
     "node_x":    ("xint_x", "xint.x"),
     "node_zero": ("xint_xnet_zero", "xint.xnet.zero"),
     "node_dac":  ("dac", "dac"),
-    "node_high": ("xdac_high", "xdac.high"),
+    "node_bal":  ("bal", "bal"),
     "node_d":    ("xcmp_d", "xcmp.d"),
     "node_s1":   ("xcmp_s1", "xcmp.s1"),
 }
@@ -251,17 +251,41 @@ def dc_points(folder, nodes, vdd):
         raise ModelError("the input network gives no positive Rin and Rb")
     rin, rb = 1 / g_in, 1 / g_bias
 
-    # DAC high side: the current into X from the DAC is the current out through Rin
-    dac_current = -(v_in - v_x) / rin
-    if not np.all(dac_current > 0):
-        raise ModelError("the DAC high side does not drive current into X")
-    rdac = float(np.median((v_dac - v_x) / dac_current))
-    slope, intercept = fit_line(dac_current, v_x)
-    dac_high_r, dac_high_v = -slope, intercept
+    # X: the DAC, the balance resistor from BAL and Rx to VSS take what Rin
+    # brings. With the DAC held high and then low, a joint fit separates
+    # their conductances.
+    low = read_sweep(folder / "model_low.data", "v-sweep")
+    l_in, l_x = column_of(low, "v(in)"), column_of(low, nodes["node_x"])
+    l_dac, l_bal = column_of(low, nodes["node_dac"]), column_of(low, nodes["node_bal"])
+    v_bal = column_of(free, nodes["node_bal"])
+    into_x = -np.concatenate([(v_in - v_x), (l_in - l_x)]) / rin
+    both_x, both_dac, both_bal = np.concatenate([v_x, l_x]), np.concatenate([v_dac, l_dac]), np.concatenate([v_bal, l_bal])
+    design = np.column_stack([both_dac - both_x, both_bal - both_x, -both_x])
+    (g_dac, g_bal, g_x), *_ = np.linalg.lstsq(design, into_x, rcond=None)
+    if not (g_dac > 0 and g_bal > 0 and g_x > 0):
+        raise ModelError("the network at X gives no positive Rdac, balance resistor and Rx")
+    rdac = 1 / g_dac
+
+    # DAC levels: X against the DAC current, Thevenin of each side
+    high_current = g_dac * (v_dac - v_x)
+    low_current = g_dac * (l_dac - l_x)
+    if not (np.all(high_current > 0) and np.all(low_current < 0)):
+        raise ModelError("the DAC does not drive X up when high and down when low")
+    slope, dac_high_v = fit_line(high_current, v_x)
+    dac_high_r = -slope
+    slope, dac_low_v = fit_line(low_current, l_x)
+    dac_low_r = -slope
+
+    # Balance branch: BAL through its resistor and Rx, as one Thevenin source
+    bias_current = np.concatenate([g_bal * (v_bal - v_x) - g_x * v_x, g_bal * (l_bal - l_x) - g_x * l_x])
+    slope, intercept = fit_line(both_x, bias_current)
+    if not slope < 0:
+        raise ModelError("the balance branch shows no positive resistance")
+    bias_r, bias_v = -1 / slope, -intercept / slope
 
     # VMID moves with the current that Rb takes from it
-    bias_current = (v_in - v_vmid) / rb
-    r_vmid, vmid = fit_line(bias_current, v_vmid)
+    rb_current = (v_in - v_vmid) / rb
+    r_vmid, vmid = fit_line(rb_current, v_vmid)
 
     # gm with OUT held at the trip point through the forcing resistor
     forced = read_sweep(folder / "model_forced.data", "v-sweep")
@@ -290,7 +314,9 @@ def dc_points(folder, nodes, vdd):
 
     return {
         "vin_trip": float(trips[0]), "vt": vt, "gain": gain, "gm": gm, "rin": rin, "rb": rb,
-        "rdac": rdac, "dac_high_v": dac_high_v, "dac_high_r": dac_high_r, "vmid": vmid,
+        "rdac": rdac, "dac_high_v": dac_high_v, "dac_high_r": dac_high_r, "dac_low_v": dac_low_v,
+        "dac_low_r": dac_low_r, "g_bal": float(g_bal), "g_x": float(g_x), "bias_v": bias_v, "bias_r": bias_r,
+        "v_bal": float(np.median(v_bal)), "vmid": vmid,
         "r_vmid": max(r_vmid, 0.0), "vth": float(falls[0]),
         "cmp_trip": float(np.interp(falls[0], t_out, t_s1)),
         "cmp_gain": float(np.interp(falls[0], t_out, stage_slope)),
@@ -310,11 +336,13 @@ def ac_points(folder, nodes, points, temperature):
     v_in, v_x = column_of(ac, "v(in)"), column_of(ac, nodes["node_x"])
     v_zero, v_out = column_of(ac, nodes["node_zero"]), column_of(ac, "v(int)")
     v_dac, v_s1 = column_of(ac, nodes["node_dac"]), column_of(ac, nodes["node_s1"])
-    if not all(np.iscomplexobj(value) for value in (v_in, v_x, v_zero, v_out, v_dac, v_s1)):
+    v_bal = column_of(ac, nodes["node_bal"])
+    if not all(np.iscomplexobj(value) for value in (v_in, v_x, v_zero, v_out, v_dac, v_s1, v_bal)):
         raise ModelError("the AC data holds no complex node voltages")
 
-    # X: Rin and Rdac bring current, Cx and Rz take it
-    into_x = (v_in - v_x) / points["rin"] + (v_dac - v_x) / points["rdac"]
+    # X: Rin, Rdac and the balance branch bring current, Cx and Rz take it
+    into_x = ((v_in - v_x) / points["rin"] + (v_dac - v_x) / points["rdac"]
+              + points["g_bal"] * (v_bal - v_x) - points["g_x"] * v_x)
     across = v_x - v_zero
     matrix = np.concatenate([np.column_stack([omega * v_x.imag, -across.real]),
                              np.column_stack([-omega * v_x.real, -across.imag])])
@@ -381,7 +409,7 @@ def read_table_any(path):
 # near 163 ns, and down from the next, across it near 353 ns
 RAMP_UP_S   = 90e-9
 RAMP_DOWN_S = 280e-9
-DAC_SPAN_S  = 100e-9         # the rising DAC edge's fit needs Q low this long
+DAC_SPAN_S  = 100e-9         # Q stays low this long, so the rising DAC edge settles
 
 
 def clock_edge_of(instant):
@@ -431,26 +459,14 @@ def timing(folder, nodes, points, vdd):
     # DAC edges at the clock edges where Q actually changed
     rise_edge, fall_edge = q_edges(time, q, vdd)
 
-    # DAC low side: X drives the DAC node through Rdac into the NMOS
-    x_low, dac_low = at(rise_edge - 10e-9, v_x), at(rise_edge - 10e-9, v_dac)
-    dac_low_r = points["rdac"] * x_low / (x_low - dac_low)
-
-    # DAC edges. The low side is a step that carries the same charge into X
-    # as the real edge. The high side is a step at its 50% point less a
-    # shortfall that builds up as the speed-up capacitor shares its charge and
-    # decays through Rp, fitted as the difference of two exponentials.
+    # DAC edges, each a step that carries the same charge into X as the real
+    # edge. Both levels drive the same node into Rdac, so the two steps differ
+    # only by the inverter's two halves.
     through_rdac = (v_dac - v_x) / points["rdac"]
     high = (points["dac_high_v"] - v_x) / points["dac_high_r"]
-    low = -v_x / dac_low_r
+    low = (points["dac_low_v"] - v_x) / points["dac_low_r"]
     fall = step_time(time, through_rdac, high, low, fall_edge, 45e-9)
-    rise = first((through_rdac - low) / (high - low), 0.5, rise_edge, 1) - rise_edge
-    settled = (time > rise_edge) & (time < rise_edge + DAC_SPAN_S)
-    shortfall_charge = (step_time(time, through_rdac, low, high, rise_edge, DAC_SPAN_S) - rise) * float(
-        np.mean((high - low)[settled]))
-    tail_i, tail_s = shortfall(time, high - through_rdac, rise_edge + rise)
-    sag_s = tail_s - shortfall_charge / tail_i
-    if not 0 < sag_s < tail_s:
-        raise ModelError(f"the DAC high side's shortfall does not fit two exponentials ({sag_s:.3g} s)")
+    rise = step_time(time, through_rdac, low, high, rise_edge, 45e-9)
 
     # Second and third stages: S1 crossing its trip level to D crossing half
     # the supply, less the clock pin's own delay, since the flip-flop samples
@@ -462,11 +478,9 @@ def timing(folder, nodes, points, vdd):
     down = first(d, vdd / 2, down_s1, 1) - down_s1
     clock_pin = first(clock, vdd / 2, fall_edge - 10e-9, 1) - fall_edge
     delay = (up + down) / 2 - clock_pin
-    if not (0 < fall < 20e-9 and 0 < rise < 20e-9 and 0 < delay < 30e-9 and dac_low_r > 0):
+    if not (0 < fall < 20e-9 and 0 < rise < 20e-9 and 0 < delay < 30e-9):
         raise ModelError(f"timing out of range: DAC {fall:.3g} and {rise:.3g} s, comparator {delay:.3g} s")
-    return {"dac_fall_s": fall, "dac_rise_s": rise, "cmp_delay_s": delay,
-            "dac_low_r": dac_low_r, "dac_low_v": 0.0, "dac_tail_v": tail_i * points["dac_high_r"],
-            "dac_tail_s": tail_s, "dac_sag_s": sag_s}
+    return {"dac_fall_s": fall, "dac_rise_s": rise, "cmp_delay_s": delay}
 
 
 def step_time(time, current, before, after, edge, span, lead=5e-9):
@@ -480,18 +494,6 @@ def step_time(time, current, before, after, edge, span, lead=5e-9):
     if abs(step) < 1e-9:
         raise ModelError(f"no DAC step at {edge * 1e9:.0f} ns")
     return float(np.trapezoid(after[inside] - i, t)) / step - lead
-
-
-def shortfall(time, deficit, edge, start=10e-9, stop=60e-9):
-    """Amplitude at the edge and time constant of an exponential fitted to
-    the high side's current shortfall from start to stop after the edge."""
-    inside = (time >= edge + start) & (time <= edge + stop)
-    if inside.sum() < 20 or np.any(deficit[inside] <= 0):
-        raise ModelError("the DAC high side shows no settling shortfall to fit")
-    slope, intercept = fit_line(time[inside] - edge, np.log(deficit[inside]))
-    if not slope < 0:
-        raise ModelError("the DAC high side's shortfall does not decay")
-    return math.exp(intercept), -1 / slope
 
 
 # ---------------------------------------------------------------- characterisation

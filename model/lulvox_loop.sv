@@ -20,8 +20,8 @@ module lulvox_loop (
     // ------------------------------------------------------------ parameters
     // Read at time 0 from +params=FILE, one "name value" line each, SI units
     real vdd;            // core supply
-    real vmid;           // replica output at rest
-    real r_vmid;         // replica output resistance
+    real vmid;           // replica input at rest, the bias point of IN
+    real r_vmid;         // its resistance
     real period;         // clock period
     real rs;             // source resistance
     real cc;             // coupling capacitor, 0 for a DC-coupled input
@@ -39,10 +39,9 @@ module lulvox_loop (
     real dac_low_v;      // DAC Thevenin level with Q high
     real dac_low_r;      // DAC Thevenin resistance with Q high, Rdac included
     real dac_rise_s;     // clock edge to the DAC rising (Q falling)
-    real dac_tail_v;     // high-side shortfall after a rise, settling through Rp
-    real dac_tail_s;     // time constant of that shortfall
-    real dac_sag_s;      // time constant of its build-up, as the speed-up capacitor shares charge
     real dac_fall_s;     // clock edge to the DAC falling (Q rising)
+    real bias_v;         // balance branch at X, BAL through its resistor and Rx, Thevenin level
+    real bias_r;         // and its resistance
     real vth;            // comparator threshold on OUT
     real cmp_trip;       // first-stage output S1 where D flips
     real cmp_gain;       // first-stage gain, S1 against OUT
@@ -53,7 +52,7 @@ module lulvox_loop (
     real noise_v;        // input-referred noise, rms of one sample a clock
     integer seed;        // noise sequence seed
 
-    localparam integer NAMES = 33;
+    localparam integer NAMES = 32;
     integer found [0:NAMES-1];
     real    given [0:NAMES-1];
 
@@ -67,9 +66,9 @@ module lulvox_loop (
             15: name_of = "dac_high_v";  16: name_of = "dac_high_r";  17: name_of = "dac_low_v";
             18: name_of = "dac_low_r";   19: name_of = "dac_rise_s";  20: name_of = "dac_fall_s";
             21: name_of = "vth";         22: name_of = "cmp_trip";    23: name_of = "cmp_gain";
-            24: name_of = "noise_v";     25: name_of = "seed";        26: name_of = "dac_tail_v";
-            27: name_of = "dac_tail_s";  28: name_of = "dac_sag_s";   29: name_of = "cmp_low";
-            30: name_of = "cmp_high";    31: name_of = "cmp_tau_s";   32: name_of = "cmp_delay_s";
+            24: name_of = "noise_v";     25: name_of = "seed";        26: name_of = "bias_v";
+            27: name_of = "bias_r";      28: name_of = "cmp_low";     29: name_of = "cmp_high";
+            30: name_of = "cmp_tau_s";   31: name_of = "cmp_delay_s";
             default: name_of = "";
         endcase
     endfunction
@@ -140,16 +139,15 @@ module lulvox_loop (
             cmp_gain    = given[23];
             noise_v     = given[24];
             seed        = $rtoi(given[25]);
-            dac_tail_v  = given[26];
-            dac_tail_s  = given[27];
-            dac_sag_s   = given[28];
-            cmp_low     = given[29];
-            cmp_high    = given[30];
-            cmp_tau_s   = given[31];
-            cmp_delay_s = given[32];
+            bias_v      = given[26];
+            bias_r      = given[27];
+            cmp_low     = given[28];
+            cmp_high    = given[29];
+            cmp_tau_s   = given[30];
+            cmp_delay_s = given[31];
             if (rs <= 0 || rb <= 0 || rin <= 0 || rz <= 0 || gm <= 0 || gain <= 0 || c_int <= 0
                 || c_x <= 0 || c_out <= 0 || dac_high_r <= 0 || dac_low_r <= 0 || cc < 0 || r_vmid < 0
-                || noise_v < 0 || dac_tail_s <= 0 || dac_sag_s <= 0 || dac_sag_s >= dac_tail_s)
+                || noise_v < 0 || bias_r <= 0)
                 $fatal(1, "lulvox_loop: %s: a resistance, capacitance, gm or gain is not positive", file);
             if (cmp_gain <= 0 || cmp_tau_s <= 0 || cmp_high <= cmp_low || cmp_trip <= cmp_low || cmp_trip >= cmp_high)
                 $fatal(1, "lulvox_loop: %s: the comparator's first stage is not an inverting stage between its rails", file);
@@ -161,12 +159,11 @@ module lulvox_loop (
     endtask
 
     // ------------------------------------------------------------ network equations
-    // State: coupling capacitor, X, integrating capacitor (ZERO less OUT), OUT
-    // and the two terms of the DAC's high-side shortfall. Inputs: the source
-    // voltage and a constant one.
-    localparam integer STATES = 6;
-    localparam integer SIZE   = 8;
-    localparam integer CC = 0, X = 1, CI = 2, OUT = 3, TAIL = 4, SAG = 5, VIN = 6, ONE = 7;
+    // State: coupling capacitor, X, integrating capacitor (ZERO less OUT) and
+    // OUT. Inputs: the source voltage and a constant one.
+    localparam integer STATES = 4;
+    localparam integer SIZE   = 6;
+    localparam integer CC = 0, X = 1, CI = 2, OUT = 3, VIN = 4, ONE = 5;
 
     real node  [0:SIZE-1];
     real probe [0:SIZE-1];
@@ -175,7 +172,7 @@ module lulvox_loop (
     // Derivatives of the state in probe[] with the DAC at level dac and OUT
     // held at its rail when clamped
     task automatic equations(input integer dac, input integer clamped);
-        real g_source, g_bias, g_in, v_in, i_source, i_zero, dac_v, dac_r, i_dac, i_amp;
+        real g_source, g_bias, g_in, v_in, i_source, i_zero, dac_v, dac_r, i_dac, i_balance, i_amp;
         begin
             g_source = 1.0 / rs;
             g_bias   = 1.0 / (rb + r_vmid);
@@ -187,15 +184,14 @@ module lulvox_loop (
                        / (g_source + g_bias + g_in);
             i_source = g_source * (probe[VIN] - probe[CC] - v_in);
             i_zero   = (probe[X] - probe[CI] - probe[OUT]) / rz;
-            i_dac    = (dac_v * probe[ONE] - (dac ? 0.0 : probe[TAIL] + probe[SAG]) - probe[X]) / dac_r;
+            i_dac    = (dac_v * probe[ONE] - probe[X]) / dac_r;
+            i_balance = (bias_v * probe[ONE] - probe[X]) / bias_r;
             i_amp    = -gm * (probe[X] - vt * probe[ONE]) - gm / gain * (probe[OUT] - vt * probe[ONE]);
 
             slope[CC]  = cc > 0 ? i_source / cc : 0.0;
-            slope[X]   = (g_in * (v_in - probe[X]) + i_dac - i_zero) / c_x;
+            slope[X]   = (g_in * (v_in - probe[X]) + i_dac + i_balance - i_zero) / c_x;
             slope[CI]  = i_zero / c_int;
             slope[OUT] = clamped ? 0.0 : (i_zero + i_amp) / c_out;
-            slope[TAIL] = -probe[TAIL] / dac_tail_s;
-            slope[SAG]  = -probe[SAG] / dac_sag_s;
             slope[VIN] = 0.0;
             slope[ONE] = 0.0;
         end
@@ -329,28 +325,18 @@ module lulvox_loop (
     // State after one interval of entry, with the source at u
     task automatic apply(input integer entry, input real u);
         integer base;
-        real s0, s1, s2, s3, s4, s5;
+        real s0, s1, s2, s3;
         begin
             base = entry * BLOCK;
-            s0 = node[0]; s1 = node[1]; s2 = node[2]; s3 = node[3]; s4 = node[4]; s5 = node[5];
-            node[0] = cache_matrix[base]      * s0 + cache_matrix[base + 1]  * s1 + cache_matrix[base + 2]  * s2
-                    + cache_matrix[base + 3]  * s3 + cache_matrix[base + 4]  * s4 + cache_matrix[base + 5]  * s5
-                    + cache_matrix[base + 6]  * u  + cache_matrix[base + 7];
-            node[1] = cache_matrix[base + 8]  * s0 + cache_matrix[base + 9]  * s1 + cache_matrix[base + 10] * s2
-                    + cache_matrix[base + 11] * s3 + cache_matrix[base + 12] * s4 + cache_matrix[base + 13] * s5
-                    + cache_matrix[base + 14] * u  + cache_matrix[base + 15];
-            node[2] = cache_matrix[base + 16] * s0 + cache_matrix[base + 17] * s1 + cache_matrix[base + 18] * s2
-                    + cache_matrix[base + 19] * s3 + cache_matrix[base + 20] * s4 + cache_matrix[base + 21] * s5
-                    + cache_matrix[base + 22] * u  + cache_matrix[base + 23];
-            node[3] = cache_matrix[base + 24] * s0 + cache_matrix[base + 25] * s1 + cache_matrix[base + 26] * s2
-                    + cache_matrix[base + 27] * s3 + cache_matrix[base + 28] * s4 + cache_matrix[base + 29] * s5
-                    + cache_matrix[base + 30] * u  + cache_matrix[base + 31];
-            node[4] = cache_matrix[base + 32] * s0 + cache_matrix[base + 33] * s1 + cache_matrix[base + 34] * s2
-                    + cache_matrix[base + 35] * s3 + cache_matrix[base + 36] * s4 + cache_matrix[base + 37] * s5
-                    + cache_matrix[base + 38] * u  + cache_matrix[base + 39];
-            node[5] = cache_matrix[base + 40] * s0 + cache_matrix[base + 41] * s1 + cache_matrix[base + 42] * s2
-                    + cache_matrix[base + 43] * s3 + cache_matrix[base + 44] * s4 + cache_matrix[base + 45] * s5
-                    + cache_matrix[base + 46] * u  + cache_matrix[base + 47];
+            s0 = node[0]; s1 = node[1]; s2 = node[2]; s3 = node[3];
+            node[0] = cache_matrix[base + 0]  * s0 + cache_matrix[base + 1]  * s1 + cache_matrix[base + 2]  * s2
+                    + cache_matrix[base + 3]  * s3 + cache_matrix[base + 4]  * u  + cache_matrix[base + 5];
+            node[1] = cache_matrix[base + 6]  * s0 + cache_matrix[base + 7]  * s1 + cache_matrix[base + 8]  * s2
+                    + cache_matrix[base + 9]  * s3 + cache_matrix[base + 10] * u  + cache_matrix[base + 11];
+            node[2] = cache_matrix[base + 12] * s0 + cache_matrix[base + 13] * s1 + cache_matrix[base + 14] * s2
+                    + cache_matrix[base + 15] * s3 + cache_matrix[base + 16] * u  + cache_matrix[base + 17];
+            node[3] = cache_matrix[base + 18] * s0 + cache_matrix[base + 19] * s1 + cache_matrix[base + 20] * s2
+                    + cache_matrix[base + 21] * s3 + cache_matrix[base + 22] * u  + cache_matrix[base + 23];
             update_clamp();
         end
     endtask
@@ -503,10 +489,6 @@ module lulvox_loop (
         if (bit_now != dac_level) begin
             change = bit_now ? dac_fall_s : dac_rise_s;
             interval(SLOT_PRE, dac_level, change, u);
-            if (!bit_now) begin
-                node[TAIL] = dac_tail_v;
-                node[SAG]  = -dac_tail_v;
-            end
             dac_level = bit_now;
             for (piece = 0; piece < SHORT; piece = piece + 1)
                 interval(SLOT_SHORT, dac_level, SHORT_S, u);

@@ -16,20 +16,22 @@ OUTPUT = Path(__file__).resolve().parent.parent / "build/gds/lulvox_core.gds"
 
 # ---------------------------------------------------------------- device counts and sizes
 RIN_UNITS        = 10
-RDAC_UNITS       = 9
+RDAC_UNITS       = 11
+RBAL_UNITS       = 10
+RX_UNITS         = 24
 RZ_UNITS         = 1
 RZ_PARALLEL      = 4
-RP_UNITS         = 4
 RF_UNITS         = 10
-RU_UNITS         = 26
-RL_UNITS         = 18
+RU_UNITS         = 22
+RL_UNITS         = 22
 RB_UNITS         = 5
 RPPD_UNIT        = {"w": "1u", "l": "70.5u"}
+RPPD_NARROW      = {"w": "0.5u", "l": "70.5u"}
 RHIGH_UNIT       = {"w": "0.5u", "l": "62u"}
 RPPD_DUMMIES     = 2
 
 INTEGRATOR_UNITS = 6
-REPLICA_UNITS    = 3
+REPLICA_UNITS    = 6
 FIRST_STAGE      = 2
 MOS_DUMMIES      = 1
 NMOS_UNIT        = {"w": "0.8u", "l": "6u", "ng": 1}
@@ -39,11 +41,10 @@ SMALL_NMOS       = [({"w": "0.3u", "l": "1u", "ng": 1}, "S1", "S2"),
                     ({"w": "2u", "l": "0.13u", "ng": 1}, "BS", "DAC")]
 SMALL_PMOS       = [({"w": "0.6u", "l": "1u", "ng": 1}, "S1", "S2"),
                     ({"w": "0.6u", "l": "0.13u", "ng": 1}, "S2", "D"),
-                    ({"w": "4u", "l": "0.13u", "ng": 1}, "BS", "HIGH")]
+                    ({"w": "4u", "l": "0.13u", "ng": 1}, "BS", "DAC")]
 
 CI_SIDE          = 57.7
 CD_SIDE          = 36.5
-CS_SIDE          = 13.5
 
 # ---------------------------------------------------------------- pitches and widths, um
 RPPD_PITCH       = 1.36
@@ -64,7 +65,7 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "pSD": (14, 0), "SalBlock": (28, 0), "EXTBlock": (111, 0),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 CUTS   = ["Via1", "Via2", "Via3", "Via4"]
@@ -180,18 +181,28 @@ def riser(net, x, fixed=False):
 CHAINS = [
     ("rin",  RIN_UNITS,  "IN",   "X",    "top"),
     ("rdac", RDAC_UNITS, "DAC",  "X",    "bottom"),
-    ("rp",   RP_UNITS,   "HIGH", "DAC",  "top"),
-    ("rf",   RF_UNITS,   "VMID", "GATE", "top"),
-    ("ru",   RU_UNITS,   "GATE", "VDD",  "top"),
-    ("rl",   RL_UNITS,   "GATE", "VSS",  "top"),
+    ("rbal", RBAL_UNITS, "BAL",  "X",    "top"),
+    ("rx",   RX_UNITS,   "X",    "VSS",  "top"),
+    ("rf",   RF_UNITS,   "BAL",  "VMID", "top"),
+    ("ru",   RU_UNITS,   "VMID", "VDD",  "top"),
+    ("rl",   RL_UNITS,   "VMID", "VSS",  "top"),
+    ("rxr",  RX_UNITS,   "VMID", "VSS",  "top"),
 ]
 # Rz is RZ_PARALLEL single units side by side, each a chain of its own
 CHAINS[2:2] = [(f"rz{index}", RZ_UNITS, "X", "ZERO", "top") for index in range(RZ_PARALLEL)]
 chains = {name: (count, first, last, side) for name, count, first, last, side in CHAINS}
 columns = [("dummy", 0)] * RPPD_DUMMIES + spread([(name, count) for name, count, *_ in CHAINS]) + [("dummy", 0)] * RPPD_DUMMIES
 rppd = device("rppd", RPPD_UNIT)
+rppd_narrow = device("rppd", RPPD_NARROW)
 head_bottom, head_top = sorted(boxes(rppd, "Metal1"), key=lambda box: box.bottom)
 array_right = len(columns) * RPPD_PITCH
+
+# Rx's narrow units sit centred in their columns, so every head lies on the same pitch.
+narrow_shift = head_top.center().x - sorted(boxes(rppd_narrow, "Metal1"), key=lambda box: box.bottom)[1].center().x
+
+
+def unit_cell(name):
+    return (rppd_narrow, narrow_shift) if name in ("rx", "rxr") else (rppd, 0.0)
 
 
 def heads(name, unit):
@@ -231,12 +242,13 @@ else:
     channels["array_top"].pin("VMID", rb_jog, ("array", rhigh_lift + rhigh_bottom.top))
 
 # ---------------------------------------------------------------- transistor rows
-GROUPS = [("integrator", INTEGRATOR_UNITS, "X", "INT"), ("replica", REPLICA_UNITS, "GATE", "VMID"),
+GROUPS = [("integrator", INTEGRATOR_UNITS, "X", "INT"), ("replica", REPLICA_UNITS, "VMID", "BAL"),
           ("first", FIRST_STAGE, "INT", "S1")]
 group_nets = {name: (gate, drain) for name, _, gate, drain in GROUPS}
 order = ["dummy"] * MOS_DUMMIES + [name for name, _ in spread([(name, count) for name, count, *_ in GROUPS])] + ["dummy"] * MOS_DUMMIES
 small_left = len(order) * MOS_PITCH + 1.0
-block_right = small_left + len(SMALL_NMOS) * SMALL_PITCH + 1.0
+# The resistor array runs wider than the transistor rows, so the rails span both.
+block_right = max(small_left + len(SMALL_NMOS) * SMALL_PITCH + 1.0, rb_jog + 2.0)
 
 
 def row(kind, unit, small, shift):
@@ -245,8 +257,7 @@ def row(kind, unit, small, shift):
     return found + [(device(kind, params), small_left + shift + k * SMALL_PITCH, gate, drain) for k, (params, gate, drain) in enumerate(small)]
 
 
-# The small P devices sit 1 um right of the N ones, so that the DAC's two drain stubs, on different nets, never meet.
-rows = {"nmos": row("nmos", NMOS_UNIT, SMALL_NMOS, 0.0), "pmos": row("pmos", PMOS_UNIT, SMALL_PMOS, 1.0)}
+rows = {"nmos": row("nmos", NMOS_UNIT, SMALL_NMOS, 0.0), "pmos": row("pmos", PMOS_UNIT, SMALL_PMOS, 0.0)}
 row_rail = {"nmos": "mos_vss", "pmos": "mos_vdd"}
 row_gates = {"nmos": "nmos_gates", "pmos": "pmos_gates"}
 
@@ -282,15 +293,11 @@ for net, (x, _) in FLOP_PINS.items():
 
 cd = device("cmim", {"w": f"{CD_SIDE}u", "l": f"{CD_SIDE}u"})
 ci = device("cmim", {"w": f"{CI_SIDE}u", "l": f"{CI_SIDE}u"})
-cs = device("cmim", {"w": f"{CS_SIDE}u", "l": f"{CS_SIDE}u"})
 cd_left = 1.0
 ci_left = cd_left + CD_SIDE + 4.0
-cs_left = ci_left + CI_SIDE + 4.0
-riser("VMID", cd_left + CD_SIDE / 2)
+riser("BAL", cd_left + CD_SIDE / 2)
 riser("ZERO", ci_left + 6.0)
 riser("INT", ci_left + CI_SIDE / 2)
-riser("DAC", cs_left + 2.0)
-riser("HIGH", cs_left + CS_SIDE - 3.0)
 
 # ---------------------------------------------------------------- riser columns
 vss_left, vss_right = -2.5, block_right + 0.5
@@ -336,8 +343,18 @@ y["caps"]         = y["flop"] + 4.72
 left_edge, right_edge = -4.0, block_right + 3.5
 
 # ---------------------------------------------------------------- devices
-for column in range(len(columns)):
-    place(rppd, column * RPPD_PITCH, y["array"])
+for column, (name, _) in enumerate(columns):
+    cell, shift = unit_cell(name)
+    place(cell, column * RPPD_PITCH + shift, y["array"])
+
+# A narrow unit's implant and blocking layers are filled out to the wide unit's, which
+# merge with the neighbours' and leave no gap under the minimum space.
+wide_layers = {layer: boxes(rppd, layer)[0] for layer in ("pSD", "SalBlock", "EXTBlock")}
+for column, (name, _) in enumerate(columns):
+    if unit_cell(name)[0] is rppd_narrow:
+        for layer, box in wide_layers.items():
+            rect(layer, column * RPPD_PITCH + box.left, y["array"] + box.bottom,
+                 column * RPPD_PITCH + box.right, y["array"] + box.top)
 for unit in range(RB_UNITS):
     place(rhigh, rhigh_left + unit * RHIGH_PITCH, y["array"] + rhigh_lift)
 for kind, devices in rows.items():
@@ -347,7 +364,6 @@ for kind, devices in rows.items():
 place(flop, flop_left, y["flop"], mirror=True)
 place(cd, cd_left, y["caps"])
 place(ci, ci_left, y["caps"])
-place(cs, cs_left, y["caps"])
 
 # ---------------------------------------------------------------- gate contacts and source jogs
 for kind, devices in rows.items():
@@ -399,11 +415,9 @@ for net, (x, pin_y) in FLOP_PINS.items():
 for net, spec in risers.items():
     spec["ends"] += [(channel.y[net], "track") for channel in channels.values() if net in channel.reach]
 tab_y = y["caps"] - 3.3
-risers["VMID"]["ends"].append((tab_y, "plate"))
+risers["BAL"]["ends"].append((tab_y, "plate"))
 risers["ZERO"]["ends"].append((tab_y, "plate"))
 risers["INT"]["ends"].append((y["caps"] + 4.0, "plate"))
-risers["DAC"]["ends"].append((tab_y, "plate"))
-risers["HIGH"]["ends"].append((y["caps"] + 4.0, "plate"))
 risers["VDD"]["ends"].append((y["mos_vdd"] + RAIL_HEIGHT / 2, "rail"))
 
 for net, spec in risers.items():
@@ -432,7 +446,7 @@ stack(vss_right, y["flop"], 1, 3)
 
 # ---------------------------------------------------------------- top plates
 # Each top plate reaches its riser through a TopMetal1 tab and a Metal5 island below the bottom plate.
-for net in ("VMID", "ZERO", "DAC"):
+for net in ("BAL", "ZERO"):
     x = risers[net]["x"]
     rect("Metal5", x - 0.6, tab_y - 0.5, x + 0.6, y["caps"] - 1.6)
     square("TopVia1", x, y["caps"] - 2.2, 0.42)
@@ -445,7 +459,8 @@ for net in ("CLK", "RESET_B", "QB"):
     label("Metal3", risers[net]["x"], y["flop"] + 2.0, net)
 label("Metal3", risers["BS"]["x"], y["flop"] - FLOP_PINS["BS"][1], "BS")
 label("Metal3", risers["INT"]["x"], channels["drains"].y["INT"], "INT")
-label("Metal3", risers["VMID"]["x"], channels["drains"].y["VMID"], "VMID")
+label("Metal3", risers["VMID"]["x"], channels["nmos_gates"].y["VMID"], "VMID")
+label("Metal3", risers["BAL"]["x"], channels["drains"].y["BAL"], "BAL")
 label("Metal2", channels["array_top"].spans["IN"][0], channels["array_top"].y["IN"], "IN")
 label("Metal3", risers["X"]["x"], channels["nmos_gates"].y["X"], "xint/x")
 

@@ -4,8 +4,8 @@
 
 .subckt lulvox_core IN VMID CLK RESET_B BS QB INT VDD VSS
 
-XREP  VMID VDD VSS                      lulvox_replica
-XINT  IN DAC VMID INT VDD VSS           lulvox_integrator
+XREP  VMID BAL VDD VSS                  lulvox_replica
+XINT  IN DAC VMID BAL INT VDD VSS       lulvox_integrator
 XCMP  INT CLK RESET_B BS QB VDD VSS     lulvox_comparator
 XDAC  BS DAC VDD VSS                    lulvox_dac
 

@@ -2,9 +2,9 @@
 * lulvox_integrator.sp    Inverter Miller integrator and input network
 * ----------------------------------------------------------------------------
 
-.subckt lulvox_integrator IN DAC VMID OUT VDD VSS
+.subckt lulvox_integrator IN DAC VMID BAL OUT VDD VSS
 XAMP  X OUT VDD VSS              lulvox_integrator_amp
-XNET  IN DAC VMID X OUT VSS      lulvox_integrator_net
+XNET  IN DAC VMID BAL X OUT VSS  lulvox_integrator_net
 .ends lulvox_integrator
 
 * ---------------------------------------------------------------- inverter
@@ -27,34 +27,80 @@ XMP6  OUT X VDD VDD  sg13_lv_pmos  w=2.1u  l=7u  ng=1  ad=0.714p  as=0.714p  pd=
 .ends lulvox_integrator_amp
 
 * ---------------------------------------------------------------- resistors and capacitor
-.subckt lulvox_integrator_net IN DAC VMID X OUT VSS
+.subckt lulvox_integrator_net IN DAC VMID BAL X OUT VSS
 
 * ---------------------------------------------------------------- input resistor, 10 units
 * Every rppd unit is 1u wide rather than the 0.5u minimum, which halves the
 * width share of its mismatch, because the unit ratios set the density.
-XRIN1   IN     RIN1   VSS  rppd  w=1u  l=70.5u  $ 18.18 kohm unit
-XRIN2   RIN1   RIN2   VSS  rppd  w=1u  l=70.5u
-XRIN3   RIN2   RIN3   VSS  rppd  w=1u  l=70.5u
-XRIN4   RIN3   RIN4   VSS  rppd  w=1u  l=70.5u
-XRIN5   RIN4   RIN5   VSS  rppd  w=1u  l=70.5u
-XRIN6   RIN5   RIN6   VSS  rppd  w=1u  l=70.5u
-XRIN7   RIN6   RIN7   VSS  rppd  w=1u  l=70.5u
-XRIN8   RIN7   RIN8   VSS  rppd  w=1u  l=70.5u
-XRIN9   RIN8   RIN9   VSS  rppd  w=1u  l=70.5u
-XRIN10  RIN9   X      VSS  rppd  w=1u  l=70.5u
+XRIN1    IN      RIN1    VSS  rppd  w=1u  l=70.5u  $ 18.18 kohm unit
+XRIN2    RIN1    RIN2    VSS  rppd  w=1u  l=70.5u
+XRIN3    RIN2    RIN3    VSS  rppd  w=1u  l=70.5u
+XRIN4    RIN3    RIN4    VSS  rppd  w=1u  l=70.5u
+XRIN5    RIN4    RIN5    VSS  rppd  w=1u  l=70.5u
+XRIN6    RIN5    RIN6    VSS  rppd  w=1u  l=70.5u
+XRIN7    RIN6    RIN7    VSS  rppd  w=1u  l=70.5u
+XRIN8    RIN7    RIN8    VSS  rppd  w=1u  l=70.5u
+XRIN9    RIN8    RIN9    VSS  rppd  w=1u  l=70.5u
+XRIN10   RIN9    X       VSS  rppd  w=1u  l=70.5u
 
-* ---------------------------------------------------------------- DAC resistor, 9 units
-* With the 4 units of Rp in the DAC's high side, the low side is 9 units and
-* the high side 13.
-XRDAC1   DAC    RDAC1  VSS  rppd  w=1u  l=70.5u  $ 18.18 kohm unit
-XRDAC2   RDAC1  RDAC2  VSS  rppd  w=1u  l=70.5u
-XRDAC3   RDAC2  RDAC3  VSS  rppd  w=1u  l=70.5u
-XRDAC4   RDAC3  RDAC4  VSS  rppd  w=1u  l=70.5u
-XRDAC5   RDAC4  RDAC5  VSS  rppd  w=1u  l=70.5u
-XRDAC6   RDAC5  RDAC6  VSS  rppd  w=1u  l=70.5u
-XRDAC7   RDAC6  RDAC7  VSS  rppd  w=1u  l=70.5u
-XRDAC8   RDAC7  RDAC8  VSS  rppd  w=1u  l=70.5u
-XRDAC9   RDAC8  X      VSS  rppd  w=1u  l=70.5u
+* ---------------------------------------------------------------- DAC resistor, 11 units
+* Both DAC levels drive X through the same 11 units, so every edge sees the
+* same network and the charge of a clock does not depend on the bits
+* before it. Rin/Rdac = 10/11 puts full scale at 0.4545 VDD.
+XRDAC1   DAC     RDAC1   VSS  rppd  w=1u  l=70.5u  $ 18.18 kohm unit
+XRDAC2   RDAC1   RDAC2   VSS  rppd  w=1u  l=70.5u
+XRDAC3   RDAC2   RDAC3   VSS  rppd  w=1u  l=70.5u
+XRDAC4   RDAC3   RDAC4   VSS  rppd  w=1u  l=70.5u
+XRDAC5   RDAC4   RDAC5   VSS  rppd  w=1u  l=70.5u
+XRDAC6   RDAC5   RDAC6   VSS  rppd  w=1u  l=70.5u
+XRDAC7   RDAC6   RDAC7   VSS  rppd  w=1u  l=70.5u
+XRDAC8   RDAC7   RDAC8   VSS  rppd  w=1u  l=70.5u
+XRDAC9   RDAC8   RDAC9   VSS  rppd  w=1u  l=70.5u
+XRDAC10  RDAC9   RDAC10  VSS  rppd  w=1u  l=70.5u
+XRDAC11  RDAC10  X       VSS  rppd  w=1u  l=70.5u
+
+* ---------------------------------------------------------------- balance resistor, 10 units
+* Brings the replica's balance current to X directly, so no DC flows in Rin
+* and a coupling capacitor at IN leaves the density where it is.
+XRBAL1   BAL     RBAL1   VSS  rppd  w=1u  l=70.5u  $ 18.18 kohm unit
+XRBAL2   RBAL1   RBAL2   VSS  rppd  w=1u  l=70.5u
+XRBAL3   RBAL2   RBAL3   VSS  rppd  w=1u  l=70.5u
+XRBAL4   RBAL3   RBAL4   VSS  rppd  w=1u  l=70.5u
+XRBAL5   RBAL4   RBAL5   VSS  rppd  w=1u  l=70.5u
+XRBAL6   RBAL5   RBAL6   VSS  rppd  w=1u  l=70.5u
+XRBAL7   RBAL6   RBAL7   VSS  rppd  w=1u  l=70.5u
+XRBAL8   RBAL7   RBAL8   VSS  rppd  w=1u  l=70.5u
+XRBAL9   RBAL8   RBAL9   VSS  rppd  w=1u  l=70.5u
+XRBAL10  RBAL9   X       VSS  rppd  w=1u  l=70.5u
+
+* ---------------------------------------------------------------- imbalance resistor Rx
+* At the trip ratio of 0.406 the DAC alone would push (VDD - 2 Vt)/2 Rdac
+* into X at a density of one half. Rx takes most of it, so the replica
+* supplies only what the trip point's spread leaves.
+XRX1     X       RX1     VSS  rppd  w=0.5u  l=70.5u  $ 36.4 kohm narrow unit, 874 kohm in all
+XRX2     RX1     RX2     VSS  rppd  w=0.5u  l=70.5u
+XRX3     RX2     RX3     VSS  rppd  w=0.5u  l=70.5u
+XRX4     RX3     RX4     VSS  rppd  w=0.5u  l=70.5u
+XRX5     RX4     RX5     VSS  rppd  w=0.5u  l=70.5u
+XRX6     RX5     RX6     VSS  rppd  w=0.5u  l=70.5u
+XRX7     RX6     RX7     VSS  rppd  w=0.5u  l=70.5u
+XRX8     RX7     RX8     VSS  rppd  w=0.5u  l=70.5u
+XRX9     RX8     RX9     VSS  rppd  w=0.5u  l=70.5u
+XRX10    RX9     RX10    VSS  rppd  w=0.5u  l=70.5u
+XRX11    RX10    RX11    VSS  rppd  w=0.5u  l=70.5u
+XRX12    RX11    RX12    VSS  rppd  w=0.5u  l=70.5u
+XRX13    RX12    RX13    VSS  rppd  w=0.5u  l=70.5u
+XRX14    RX13    RX14    VSS  rppd  w=0.5u  l=70.5u
+XRX15    RX14    RX15    VSS  rppd  w=0.5u  l=70.5u
+XRX16    RX15    RX16    VSS  rppd  w=0.5u  l=70.5u
+XRX17    RX16    RX17    VSS  rppd  w=0.5u  l=70.5u
+XRX18    RX17    RX18    VSS  rppd  w=0.5u  l=70.5u
+XRX19    RX18    RX19    VSS  rppd  w=0.5u  l=70.5u
+XRX20    RX19    RX20    VSS  rppd  w=0.5u  l=70.5u
+XRX21    RX20    RX21    VSS  rppd  w=0.5u  l=70.5u
+XRX22    RX21    RX22    VSS  rppd  w=0.5u  l=70.5u
+XRX23    RX22    RX23    VSS  rppd  w=0.5u  l=70.5u
+XRX24    RX23    VSS     VSS  rppd  w=0.5u  l=70.5u
 
 * ---------------------------------------------------------------- zero-nulling resistor
 * Without it the feedforward through C moves OUT the wrong way by I/gm at
@@ -71,8 +117,9 @@ XRZ4   X      ZERO   VSS  rppd  w=1u  l=70.5u
 XCI   ZERO  OUT  cap_cmim  w=57.7u  l=57.7u  $ 5 pF: 55 mV a clock at 10 MHz
 
 * ---------------------------------------------------------------- input bias
-* Rb only sets the coupling corner with the input capacitor, so the
-* low-area rhigh serves despite its spread and temperature coefficient.
+* Rb holds IN at the replica's trip point VMID, where X rests, so no DC
+* flows in Rin. It only sets the coupling corner with the input capacitor,
+* so the low-area rhigh serves despite its spread and temperature coefficient.
 * Five straight units rather than one 310 um strip, to fit the array height.
 XRB1  IN   RB1   VSS  rhigh  w=0.5u  l=62u  $ 1 Mohm in all, 5.5 times Rin
 XRB2  RB1  RB2   VSS  rhigh  w=0.5u  l=62u

@@ -1,84 +1,116 @@
 * ----------------------------------------------------------------------------
-* lulvox_replica.sp    Self-biased mid-rail replica of the integrator inverter
+* lulvox_replica.sp    Self-biased replica of the integrator and its network
 * ----------------------------------------------------------------------------
 
-.subckt lulvox_replica VMID VDD VSS
-XAMP  GATE VMID VDD VSS          lulvox_replica_amp
-XNET  VMID GATE VDD VSS          lulvox_replica_net
-XCD   VMID VSS  cap_cmim  w=36.5u  l=36.5u  $ 2 pF, dominant pole of the loop
+.subckt lulvox_replica VMID BAL VDD VSS
+XAMP  VMID BAL VDD VSS          lulvox_replica_amp
+XNET  BAL VMID VDD VSS          lulvox_replica_net
+XCD   BAL VSS  cap_cmim  w=36.5u  l=36.5u  $ 2 pF, dominant pole of the loop
 .ends lulvox_replica
 
 * ---------------------------------------------------------------- replica inverter
-* Three of the integrator's six unit devices of each type, so the trip ratio
-* is the integrator's at half the current.
-.subckt lulvox_replica_amp GATE VMID VDD VSS
-XMN1  VMID GATE VSS VSS  sg13_lv_nmos  w=0.8u  l=6u  ng=1  ad=0.272p  as=0.272p  pd=2.28u  ps=2.28u  $ integrator unit device
-XMN2  VMID GATE VSS VSS  sg13_lv_nmos  w=0.8u  l=6u  ng=1  ad=0.272p  as=0.272p  pd=2.28u  ps=2.28u
-XMN3  VMID GATE VSS VSS  sg13_lv_nmos  w=0.8u  l=6u  ng=1  ad=0.272p  as=0.272p  pd=2.28u  ps=2.28u
-XMP1  VMID GATE VDD VDD  sg13_lv_pmos  w=2.1u  l=7u  ng=1  ad=0.714p  as=0.714p  pd=4.88u  ps=4.88u  $ integrator unit device
-XMP2  VMID GATE VDD VDD  sg13_lv_pmos  w=2.1u  l=7u  ng=1  ad=0.714p  as=0.714p  pd=4.88u  ps=4.88u
-XMP3  VMID GATE VDD VDD  sg13_lv_pmos  w=2.1u  l=7u  ng=1  ad=0.714p  as=0.714p  pd=4.88u  ps=4.88u
+* The integrator's six unit devices of each type, so the trip point is the
+* integrator's. BAL carries twice the network's imbalance current, and the
+* full width halves the input offset I/gm that it costs.
+.subckt lulvox_replica_amp GATE BAL VDD VSS
+XMN1  BAL GATE VSS VSS  sg13_lv_nmos  w=0.8u  l=6u  ng=1  ad=0.272p  as=0.272p  pd=2.28u  ps=2.28u  $ integrator unit device
+XMN2  BAL GATE VSS VSS  sg13_lv_nmos  w=0.8u  l=6u  ng=1  ad=0.272p  as=0.272p  pd=2.28u  ps=2.28u
+XMN3  BAL GATE VSS VSS  sg13_lv_nmos  w=0.8u  l=6u  ng=1  ad=0.272p  as=0.272p  pd=2.28u  ps=2.28u
+XMN4  BAL GATE VSS VSS  sg13_lv_nmos  w=0.8u  l=6u  ng=1  ad=0.272p  as=0.272p  pd=2.28u  ps=2.28u
+XMN5  BAL GATE VSS VSS  sg13_lv_nmos  w=0.8u  l=6u  ng=1  ad=0.272p  as=0.272p  pd=2.28u  ps=2.28u
+XMN6  BAL GATE VSS VSS  sg13_lv_nmos  w=0.8u  l=6u  ng=1  ad=0.272p  as=0.272p  pd=2.28u  ps=2.28u
+XMP1  BAL GATE VDD VDD  sg13_lv_pmos  w=2.1u  l=7u  ng=1  ad=0.714p  as=0.714p  pd=4.88u  ps=4.88u  $ integrator unit device
+XMP2  BAL GATE VDD VDD  sg13_lv_pmos  w=2.1u  l=7u  ng=1  ad=0.714p  as=0.714p  pd=4.88u  ps=4.88u
+XMP3  BAL GATE VDD VDD  sg13_lv_pmos  w=2.1u  l=7u  ng=1  ad=0.714p  as=0.714p  pd=4.88u  ps=4.88u
+XMP4  BAL GATE VDD VDD  sg13_lv_pmos  w=2.1u  l=7u  ng=1  ad=0.714p  as=0.714p  pd=4.88u  ps=4.88u
+XMP5  BAL GATE VDD VDD  sg13_lv_pmos  w=2.1u  l=7u  ng=1  ad=0.714p  as=0.714p  pd=4.88u  ps=4.88u
+XMP6  BAL GATE VDD VDD  sg13_lv_pmos  w=2.1u  l=7u  ng=1  ad=0.714p  as=0.714p  pd=4.88u  ps=4.88u
 .ends lulvox_replica_amp
 
-* ---------------------------------------------------------------- balance network
-* GATE rests at the trip point Vt, so the network sets
-* (VMID - Vt)/10 = Vt/18 - (VDD - Vt)/26. Through Rin (10 units) that cancels
-* the mean current of the DAC (9 units low, 13 high) at a density of one half,
-* so 0 FS is the DAC's balance point at any trip point and not only at
-* Vt = 9/22 VDD. Same unit as Rin and Rdac.
-.subckt lulvox_replica_net VMID GATE VDD VSS
-XRF1   VMID   RF1    VSS  rppd  w=1u  l=70.5u  $ 18.18 kohm unit
-XRF2   RF1    RF2    VSS  rppd  w=1u  l=70.5u
-XRF3   RF2    RF3    VSS  rppd  w=1u  l=70.5u
-XRF4   RF3    RF4    VSS  rppd  w=1u  l=70.5u
-XRF5   RF4    RF5    VSS  rppd  w=1u  l=70.5u
-XRF6   RF5    RF6    VSS  rppd  w=1u  l=70.5u
-XRF7   RF6    RF7    VSS  rppd  w=1u  l=70.5u
-XRF8   RF7    RF8    VSS  rppd  w=1u  l=70.5u
-XRF9   RF8    RF9    VSS  rppd  w=1u  l=70.5u
-XRF10  RF9    GATE   VSS  rppd  w=1u  l=70.5u
-XRU1   GATE   RU1    VSS  rppd  w=1u  l=70.5u  $ 18.18 kohm unit
-XRU2   RU1    RU2    VSS  rppd  w=1u  l=70.5u
-XRU3   RU2    RU3    VSS  rppd  w=1u  l=70.5u
-XRU4   RU3    RU4    VSS  rppd  w=1u  l=70.5u
-XRU5   RU4    RU5    VSS  rppd  w=1u  l=70.5u
-XRU6   RU5    RU6    VSS  rppd  w=1u  l=70.5u
-XRU7   RU6    RU7    VSS  rppd  w=1u  l=70.5u
-XRU8   RU7    RU8    VSS  rppd  w=1u  l=70.5u
-XRU9   RU8    RU9    VSS  rppd  w=1u  l=70.5u
-XRU10  RU9    RU10   VSS  rppd  w=1u  l=70.5u
-XRU11  RU10   RU11   VSS  rppd  w=1u  l=70.5u
-XRU12  RU11   RU12   VSS  rppd  w=1u  l=70.5u
-XRU13  RU12   RU13   VSS  rppd  w=1u  l=70.5u
-XRU14  RU13   RU14   VSS  rppd  w=1u  l=70.5u
-XRU15  RU14   RU15   VSS  rppd  w=1u  l=70.5u
-XRU16  RU15   RU16   VSS  rppd  w=1u  l=70.5u
-XRU17  RU16   RU17   VSS  rppd  w=1u  l=70.5u
-XRU18  RU17   RU18   VSS  rppd  w=1u  l=70.5u
-XRU19  RU18   RU19   VSS  rppd  w=1u  l=70.5u
-XRU20  RU19   RU20   VSS  rppd  w=1u  l=70.5u
-XRU21  RU20   RU21   VSS  rppd  w=1u  l=70.5u
-XRU22  RU21   RU22   VSS  rppd  w=1u  l=70.5u
-XRU23  RU22   RU23   VSS  rppd  w=1u  l=70.5u
-XRU24  RU23   RU24   VSS  rppd  w=1u  l=70.5u
-XRU25  RU24   RU25   VSS  rppd  w=1u  l=70.5u
-XRU26  RU25   VDD    VSS  rppd  w=1u  l=70.5u
-XRL1   GATE   RL1    VSS  rppd  w=1u  l=70.5u  $ 18.18 kohm unit
-XRL2   RL1    RL2    VSS  rppd  w=1u  l=70.5u
-XRL3   RL2    RL3    VSS  rppd  w=1u  l=70.5u
-XRL4   RL3    RL4    VSS  rppd  w=1u  l=70.5u
-XRL5   RL4    RL5    VSS  rppd  w=1u  l=70.5u
-XRL6   RL5    RL6    VSS  rppd  w=1u  l=70.5u
-XRL7   RL6    RL7    VSS  rppd  w=1u  l=70.5u
-XRL8   RL7    RL8    VSS  rppd  w=1u  l=70.5u
-XRL9   RL8    RL9    VSS  rppd  w=1u  l=70.5u
-XRL10  RL9    RL10   VSS  rppd  w=1u  l=70.5u
-XRL11  RL10   RL11   VSS  rppd  w=1u  l=70.5u
-XRL12  RL11   RL12   VSS  rppd  w=1u  l=70.5u
-XRL13  RL12   RL13   VSS  rppd  w=1u  l=70.5u
-XRL14  RL13   RL14   VSS  rppd  w=1u  l=70.5u
-XRL15  RL14   RL15   VSS  rppd  w=1u  l=70.5u
-XRL16  RL15   RL16   VSS  rppd  w=1u  l=70.5u
-XRL17  RL16   RL17   VSS  rppd  w=1u  l=70.5u
-XRL18  RL17   VSS    VSS  rppd  w=1u  l=70.5u
+* ---------------------------------------------------------------- copy of the integrator's DC network
+* VMID, the inverter's input, rests at the trip point Vt and sees the DC
+* network of X: the balance resistor from BAL, the DAC at a density of one
+* half (22 units to each rail, as 11 units switched between them) and Rx to
+* VSS. BAL therefore settles where the same network at X draws no current,
+* so 0 FS is the DAC's balance point at any trip point and any sheet
+* resistance. Same unit as Rin and Rdac.
+.subckt lulvox_replica_net BAL VMID VDD VSS
+XRF1     BAL     RF1     VSS  rppd  w=1u  l=70.5u  $ 18.18 kohm unit, as Rbal
+XRF2     RF1     RF2     VSS  rppd  w=1u  l=70.5u
+XRF3     RF2     RF3     VSS  rppd  w=1u  l=70.5u
+XRF4     RF3     RF4     VSS  rppd  w=1u  l=70.5u
+XRF5     RF4     RF5     VSS  rppd  w=1u  l=70.5u
+XRF6     RF5     RF6     VSS  rppd  w=1u  l=70.5u
+XRF7     RF6     RF7     VSS  rppd  w=1u  l=70.5u
+XRF8     RF7     RF8     VSS  rppd  w=1u  l=70.5u
+XRF9     RF8     RF9     VSS  rppd  w=1u  l=70.5u
+XRF10    RF9     VMID    VSS  rppd  w=1u  l=70.5u
+XRU1     VMID    RU1     VSS  rppd  w=1u  l=70.5u  $ 18.18 kohm unit, twice Rdac
+XRU2     RU1     RU2     VSS  rppd  w=1u  l=70.5u
+XRU3     RU2     RU3     VSS  rppd  w=1u  l=70.5u
+XRU4     RU3     RU4     VSS  rppd  w=1u  l=70.5u
+XRU5     RU4     RU5     VSS  rppd  w=1u  l=70.5u
+XRU6     RU5     RU6     VSS  rppd  w=1u  l=70.5u
+XRU7     RU6     RU7     VSS  rppd  w=1u  l=70.5u
+XRU8     RU7     RU8     VSS  rppd  w=1u  l=70.5u
+XRU9     RU8     RU9     VSS  rppd  w=1u  l=70.5u
+XRU10    RU9     RU10    VSS  rppd  w=1u  l=70.5u
+XRU11    RU10    RU11    VSS  rppd  w=1u  l=70.5u
+XRU12    RU11    RU12    VSS  rppd  w=1u  l=70.5u
+XRU13    RU12    RU13    VSS  rppd  w=1u  l=70.5u
+XRU14    RU13    RU14    VSS  rppd  w=1u  l=70.5u
+XRU15    RU14    RU15    VSS  rppd  w=1u  l=70.5u
+XRU16    RU15    RU16    VSS  rppd  w=1u  l=70.5u
+XRU17    RU16    RU17    VSS  rppd  w=1u  l=70.5u
+XRU18    RU17    RU18    VSS  rppd  w=1u  l=70.5u
+XRU19    RU18    RU19    VSS  rppd  w=1u  l=70.5u
+XRU20    RU19    RU20    VSS  rppd  w=1u  l=70.5u
+XRU21    RU20    RU21    VSS  rppd  w=1u  l=70.5u
+XRU22    RU21    VDD     VSS  rppd  w=1u  l=70.5u
+XRL1     VMID    RL1     VSS  rppd  w=1u  l=70.5u  $ 18.18 kohm unit, twice Rdac
+XRL2     RL1     RL2     VSS  rppd  w=1u  l=70.5u
+XRL3     RL2     RL3     VSS  rppd  w=1u  l=70.5u
+XRL4     RL3     RL4     VSS  rppd  w=1u  l=70.5u
+XRL5     RL4     RL5     VSS  rppd  w=1u  l=70.5u
+XRL6     RL5     RL6     VSS  rppd  w=1u  l=70.5u
+XRL7     RL6     RL7     VSS  rppd  w=1u  l=70.5u
+XRL8     RL7     RL8     VSS  rppd  w=1u  l=70.5u
+XRL9     RL8     RL9     VSS  rppd  w=1u  l=70.5u
+XRL10    RL9     RL10    VSS  rppd  w=1u  l=70.5u
+XRL11    RL10    RL11    VSS  rppd  w=1u  l=70.5u
+XRL12    RL11    RL12    VSS  rppd  w=1u  l=70.5u
+XRL13    RL12    RL13    VSS  rppd  w=1u  l=70.5u
+XRL14    RL13    RL14    VSS  rppd  w=1u  l=70.5u
+XRL15    RL14    RL15    VSS  rppd  w=1u  l=70.5u
+XRL16    RL15    RL16    VSS  rppd  w=1u  l=70.5u
+XRL17    RL16    RL17    VSS  rppd  w=1u  l=70.5u
+XRL18    RL17    RL18    VSS  rppd  w=1u  l=70.5u
+XRL19    RL18    RL19    VSS  rppd  w=1u  l=70.5u
+XRL20    RL19    RL20    VSS  rppd  w=1u  l=70.5u
+XRL21    RL20    RL21    VSS  rppd  w=1u  l=70.5u
+XRL22    RL21    VSS     VSS  rppd  w=1u  l=70.5u
+XRX1     VMID    RX1     VSS  rppd  w=0.5u  l=70.5u  $ 36.4 kohm narrow unit, as Rx
+XRX2     RX1     RX2     VSS  rppd  w=0.5u  l=70.5u
+XRX3     RX2     RX3     VSS  rppd  w=0.5u  l=70.5u
+XRX4     RX3     RX4     VSS  rppd  w=0.5u  l=70.5u
+XRX5     RX4     RX5     VSS  rppd  w=0.5u  l=70.5u
+XRX6     RX5     RX6     VSS  rppd  w=0.5u  l=70.5u
+XRX7     RX6     RX7     VSS  rppd  w=0.5u  l=70.5u
+XRX8     RX7     RX8     VSS  rppd  w=0.5u  l=70.5u
+XRX9     RX8     RX9     VSS  rppd  w=0.5u  l=70.5u
+XRX10    RX9     RX10    VSS  rppd  w=0.5u  l=70.5u
+XRX11    RX10    RX11    VSS  rppd  w=0.5u  l=70.5u
+XRX12    RX11    RX12    VSS  rppd  w=0.5u  l=70.5u
+XRX13    RX12    RX13    VSS  rppd  w=0.5u  l=70.5u
+XRX14    RX13    RX14    VSS  rppd  w=0.5u  l=70.5u
+XRX15    RX14    RX15    VSS  rppd  w=0.5u  l=70.5u
+XRX16    RX15    RX16    VSS  rppd  w=0.5u  l=70.5u
+XRX17    RX16    RX17    VSS  rppd  w=0.5u  l=70.5u
+XRX18    RX17    RX18    VSS  rppd  w=0.5u  l=70.5u
+XRX19    RX18    RX19    VSS  rppd  w=0.5u  l=70.5u
+XRX20    RX19    RX20    VSS  rppd  w=0.5u  l=70.5u
+XRX21    RX20    RX21    VSS  rppd  w=0.5u  l=70.5u
+XRX22    RX21    RX22    VSS  rppd  w=0.5u  l=70.5u
+XRX23    RX22    RX23    VSS  rppd  w=0.5u  l=70.5u
+XRX24    RX23    VSS     VSS  rppd  w=0.5u  l=70.5u
 .ends lulvox_replica_net

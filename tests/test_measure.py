@@ -11,6 +11,8 @@ from lulvox import measure
 
 CASES = Path(__file__).parent / "cases"
 VDD = 1.1
+RPPD_UNIT_OHM = 18.18e3
+RHIGH_UNIT_OHM = 201e3
 
 
 # ---------------------------------------------------------------- signal makers
@@ -27,6 +29,10 @@ def bitstream_record(bits, xfs, step=1e-9, edge_delay=1e-9):
         "v(vmid)": np.full_like(time, 0.44),
         "v(vdd)": np.full_like(time, VDD),
         "v(xfsn)": np.full_like(time, xfs),
+        "v(inp)": np.full_like(time, 0.44),
+        "v(in)": np.full_like(time, 0.44),
+        "v(rchk_ppd)": np.full_like(time, RPPD_UNIT_OHM * measure.PROBE_AMPS),
+        "v(rchk_high)": np.full_like(time, RHIGH_UNIT_OHM * measure.PROBE_AMPS),
     }
 
 
@@ -75,6 +81,34 @@ def test_density_reads_after_the_edge_not_before():
     assert measure.density(bitstream_record(bits, 0.0))["ones"] == 2
     late = bitstream_record(bits, 0.0, edge_delay=60e-9)
     assert measure.density(late)["ones"] == 1
+
+
+def test_coupled_error_is_the_error_when_no_source_current_flows():
+    bits = [0] * 32 + [0, 1] * 128
+    figures = measure.density(bitstream_record(bits, 0.0))
+    assert figures["source_na"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["coupled_error"] == pytest.approx(figures["error"])
+
+
+def test_coupled_error_takes_the_source_current_off_with_its_sign():
+    # 100 nA into IN through 1 kohm, Rin 181.8 k, Rb 1005 k: 154 k in parallel
+    bits = [0] * 32 + [0, 1] * 128
+    parallel = 1 / (1 / (10 * RPPD_UNIT_OHM) + 1 / (5 * RHIGH_UNIT_OHM))
+    shift = 100e-9 * parallel / (2 * measure.FULL_SCALE * VDD)
+    for sign in (1, -1):
+        table = bitstream_record(bits, 0.0)
+        table["v(inp)"] = table["v(in)"] + sign * 100e-9 * measure.SOURCE_OHM
+        figures = measure.density(table)
+        assert figures["source_na"] == pytest.approx(sign * 100, rel=1e-6)
+        assert figures["coupled_error"] == pytest.approx(figures["error"] - sign * shift, rel=1e-6)
+    assert shift == pytest.approx(0.0154, abs=2e-4)
+
+
+def test_coupled_error_refuses_a_missing_resistor_probe():
+    table = bitstream_record([0] * 32 + [0, 1] * 128, 0.0)
+    del table["v(rchk_high)"]
+    with pytest.raises(measure.MeasureError):
+        measure.density(table)
 
 
 def test_density_refuses_q_between_rails():

@@ -163,14 +163,6 @@ def test_step_time_of_a_delayed_step():
     assert model.step_time(time, current, before, after, 100e-9, 80e-9) == pytest.approx(3e-9, abs=0.1e-9)
 
 
-def test_shortfall_of_a_known_exponential():
-    time = np.linspace(0, 200e-9, 4001)
-    deficit = 400e-9 * np.exp(-(time - 50e-9) / 25e-9)
-    amplitude, constant = model.shortfall(time, deficit, 50e-9)
-    assert amplitude == pytest.approx(400e-9, rel=1e-3)
-    assert constant == pytest.approx(25e-9, rel=1e-3)
-
-
 def q_wave(edges_ns, stop_ns=600, vdd=1.2):
     """Q toggling 2 ns after each listed clock edge, from low."""
     time = np.linspace(0, stop_ns * 1e-9, 6001)
