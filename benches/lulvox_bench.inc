@@ -5,7 +5,9 @@
 .include spice/lulvox.sp
 
 * ---------------------------------------------------------------- supplies
-VDD   vdd   0 {vdd}
+* VDD steps by vdd_step at step_at, by default long after every run ends
+.param step_at = 1 vdd_step = 0
+VDD   vdd   0 dc {vdd} pwl(0 {vdd} {step_at} {vdd} {step_at+1u} {vdd+vdd_step})
 VDDO  vddo  0 {vdd}
 VDDD  vddd  0 {vdd}
 
@@ -20,6 +22,12 @@ VXFS  xfsn  0 {xfs}
 * point. The probe senses VMID and loads nothing.
 VPROBE probe_gain 0 0
 BPROBE vmid_probe 0 v = v(vmid) * v(probe_gain)
+
+* ---------------------------------------------------------------- DAC override of input_level.inc
+* Open in the transient. For the operating points it holds BS at each level
+* in turn through 10 ohm, over the flip-flop's output.
+VBSF  bsf   0 0
+RBSF  bsf   bs 1e12
 
 * ---------------------------------------------------------------- clock, reset and enable
 VCLK  clks  0 pulse(0 {vdd} 50n 0.5n 0.5n 49.5n 100n)

@@ -394,35 +394,51 @@ reset, raises EN and waits at least 200 clocks, because the receiver's time
 constant is 21 clocks. It then reads the mean VDDO current over a window of a
 whole number of clocks, which is the same for every code, and captures BS over
 the same window. Every code starts from the same reset with the same input, so
-the bitstream must be identical at every code. The tester writes one line per
-code into the log described in section 7.1, and the procedure is run on it:
+the bitstream normally repeats from code to code. On silicon, noise at the
+comparator makes a decision near its threshold random, so a good die can show
+one 1 more or less, or one pair of edges more or less, at some code. The tester
+then runs that code again, up to three attempts in all. It writes one line per
+attempt into the log described in section 7.1, and the procedure is run on it:
 
     python3 -m lulvox.trim LOG
 
 It prints ``pick = N`` and exits with status 0, or prints one line that starts
-with ``error:`` and exits with status 1. The pick is the code of least mean
-VDDO current. Each reading is first rounded to whole steps of the resolution
-stated in the log, and codes whose readings fall in the same step are equal,
-so the lower code wins (the shorter dead time).
+with ``error:`` and exits with status 1. For every code the procedure takes
+the first attempt whose count of ones and count of rising edges both equal
+those of code 0, and it refuses the die when a code has no such attempt.
+Readings with other counts cannot be compared. One more 1 in the 40-clock
+window raises the mean VDDO current by 75 to 110 uA, the more the earlier it
+falls (an estimate for an ideal bridge into the receiver). That is 30 to 40
+times the 2.71 uA that separates code 0 from code 15 at tt. One more pair of edges adds the charge of one more
+switching cycle, which is not small against the step between codes (section
+8.5). A window with the same counts in another order is taken.
+
+The pick is the code of least mean VDDO current among the attempts taken.
+Each reading is first rounded to whole steps of the resolution stated in the
+log, and codes whose readings fall in the same step are equal, so the lower
+code wins (the shorter dead time).
 
 At +0.5 FS the coil current never reverses, so every rising edge of an output
 is hard-switched, and the bridge is outside the loop. Each added ns of dead
-time delays the hard-switched edge, lowers the mean load voltage and with it
-the mean VDDO current, so the current falls as the code rises. The
-minimum-current rule therefore picks the top code, code 15, at every corner
-(section 8.5). The efficiency falls with the code too, because the extra dead
-time is spent in diode conduction, so code 15 is the code of least efficiency
-at +0.5 FS. The cost is 0.14 points at tt (section 8.5), and the efficiency
-rows are met at code 15.
+time delays the hard-switched edge and lowers the mean load voltage, and with
+it the load current and the mean VDDO current. The minimum VDDO current
+therefore lies on code 15 at every corner. Code 15 is also the least efficient
+code at every corner, because the added dead time is spent in diode conduction
+and the load power falls faster than the supply power. Its efficiency is 0.14
+points below that of code 0 at tt and 0.66 points below at slow, from the trim
+sweep of section 8.5 (``doc/trim_sweep.csv``). The procedure thus picks the
+code that moves the load voltage most, not the code of least loss. Code 15 is
+the committed code, and the efficiency rows are met with it.
 
 7.1 Tester's log
 ----------------
 
 The log is plain text. Blank lines and lines that start with ``#`` are
 skipped. The first other line is the header, and every line after it holds the
-reading of one code. Each line is a list of ``name=value`` words separated by
-spaces, in any order, and every name must be present exactly once. The header
-line starts with the word ``lulvox-trim`` and holds the fields below.
+reading of one attempt at one code. Each line is a list of ``name=value`` words
+separated by spaces, in any order, and every name must be present exactly
+once. The header line starts with the word ``lulvox-trim`` and holds the fields
+below.
 
 =============  ============  ======================================  ============
 Field          Type          Meaning                                 Required
@@ -434,28 +450,47 @@ resolution_ua  number        Step of the current readings (uA)       above 0
 
 Each code line holds the fields below.
 
-=========  ============  ===========================================  ============
+=========  ============  ===========================================  ==============
 Field      Type          Meaning                                      Required
-=========  ============  ===========================================  ============
-code       whole number  TRIM code                                    0 to 15, once
+=========  ============  ===========================================  ==============
+code       whole number  TRIM code                                    0 to 15
+attempt    whole number  Run of the code, counted from 1              1 at code 0,
+                                                                      1 to 3 at
+                                                                      the others
 start      whole number  Clocks from RUN to the window's start        200 or more
 clocks     whole number  Window length in clocks                      equal at
                                                                       every code
-ones       whole number  Count of ones of BS in the window            equal at
-                                                                      every code
-signature  8 hex digits  Lower-case CRC-32 of the window's bits,      equal at
-                         first bit first, each bit as the character   every code
+ones       whole number  Count of ones of BS in the window            code 0's on
+                                                                      the attempt
+                                                                      taken
+rises      whole number  Count of clocks of the window whose bit is   code 0's on
+                         1 after a 0, the clock before the window     the attempt
+                         included                                     taken
+signature  8 hex digits  Lower-case CRC-32 of the window's bits,      form only
+                         first bit first, each bit as the character
                          0 or 1
 iddo_ua    number        Mean VDDO current over the window (uA)       above 0
-=========  ============  ===========================================  ============
+=========  ============  ===========================================  ==============
 
-The log that the trim search bench wrote at tt begins as follows.
+The clock before the window counts for rises because the switching charge of
+an edge into the window falls inside it, so a window of n clocks with k ones
+holds at most the smaller of k and n - k + 1 rising edges. Code 0 is the
+reference and is logged once. The attempts of any other code are logged in
+turn, from 1, and may be placed anywhere after the header. No attempt may
+follow a matching one, because the tester repeats only a code that did not
+match. The signature is kept for failure analysis and is not compared.
+
+The trim search bench (section 8.5) writes a log of this form with one
+attempt a code, because a simulated code repeats its bits. Its log from
+``signoff sim signoff/lulvox.toml trim_search --corner tt`` of 2026-12-23 begins
+as follows. The procedure picked code 15 from it, and its readings equal those
+of section 8.5 to the last digit.
 
 ::
 
     lulvox-trim vdd_v=1.100 input_fs=0.500 resolution_ua=0.01
-    code=0 start=200 clocks=40 ones=30 signature=3b02e0b2 iddo_ua=573.95
-    code=1 start=200 clocks=40 ones=30 signature=3b02e0b2 iddo_ua=573.74
+    code=0 attempt=1 start=200 clocks=40 ones=30 rises=10 signature=3b02e0b2 iddo_ua=573.95
+    code=1 attempt=1 start=200 clocks=40 ones=30 rises=10 signature=3b02e0b2 iddo_ua=573.74
 
 The procedure refuses a log in each of the cases below and gives no pick.
 
@@ -467,54 +502,89 @@ A line that does not parse                 the log is garbled
 A missing or repeated field, or an         the log is garbled
 unknown one
 A value that is not a number, or a code,   the log is garbled
-start, clocks or ones that is not whole
-A code missing, repeated or outside        the sweep is incomplete
-0 to 15
+attempt, start, clocks, ones or rises
+that is not whole
+More rising edges than the window's ones   the log is garbled
+and clocks allow
+A code missing or outside 0 to 15          the sweep is incomplete
+Code 0 logged twice, or an attempt out     the retest did not follow the
+of turn, repeated, above 3 or after a      tester's rule
+matching one
 Supply or input off the trim conditions    the currents belong to another point
 A window starting before clock 200         the receiver has not settled
 Windows of different lengths               the readings are not comparable
-Count of ones or signature differing       the bitstreams differ, so the
-from code 0's                              readings are not comparable
+A code with no attempt whose ones and      the bitstreams differ, so the
+rises equal code 0's                       readings are not comparable
 A current of zero or below                 the reading is not a supply current
 =========================================  ====================================
+
+Every attempt must pass these checks, including the attempts that are not
+taken.
 
 7.2 Tests
 ---------
 
 ``tests/test_trim.py`` runs the procedure on the logs in ``tests/cases``
 (``trim_*.log``) and checks the pick or the refusal. ``make test`` runs them
-with the project's other tests. The cases are given in the next table.
+with the project's other tests. In these logs a window with one 1 more or
+less than code 0's reads about 110 uA more or less. The cases
+are given in the next table.
 
-===================================  =============================  =============
-Case                                 Curve                          Expected
-===================================  =============================  =============
-trim_inner                           minimum at code 6              6
-trim_falling                         falling 0.18 uA a code         15
-trim_rising                          rising 0.18 uA a code          0
-trim_equal_ascending                 equal minima at 4 and 11       4
-trim_equal_descending                same, lines from 15 down to 0  4
-trim_equal_step_upper_lower          4 and 11 in one step, 11 less  4
-trim_equal_step_lower_lower          4 and 11 in one step, 4 less   4
-trim_unequal_lower_first             4 one step below 11            4
-trim_unequal_upper_first             11 one step below 4            11
-trim_garbled                         a letter in a current          refused
-trim_unparsed                        a line that is no record       refused
-trim_missing_field                   no signature at code 5         refused
-trim_short                           no code 9                      refused
-trim_twice                           code 9 twice                   refused
-trim_early                           code 3 read from clock 150     refused
-trim_lengths                         code 12 read over 36 clocks    refused
-trim_bitstream                       code 8 with another signature  refused
-trim_ones                            code 13 with one more 1        refused
-trim_supply                          logged at 1.0 V                refused
-trim_input                           logged at 0.25 FS              refused
-trim_no_header                       no header line                 refused
-===================================  =============================  =============
+====================================  ===================================  ========
+Case                                  Curve                                Expected
+====================================  ===================================  ========
+trim_inner                            minimum at code 6                    6
+trim_falling                          falling 0.18 uA a code               15
+trim_rising                           rising 0.18 uA a code                0
+trim_equal_ascending                  equal minima at 4 and 11             4
+trim_equal_descending                 same, lines from 15 down to 0        4
+trim_equal_step_upper_lower           4 and 11 in one step, 11 less        4
+trim_equal_step_lower_lower           4 and 11 in one step, 4 less         4
+trim_equal_retest_descending          equal minima at 4 and 11, code 4     4
+                                      matching on its second attempt,
+                                      lines from 15 down to 0
+trim_unequal_lower_first              4 one step below 11                  4
+trim_unequal_upper_first              11 one step below 4                  11
+trim_second_attempt                   minimum at code 9, which matches     9
+                                      on its second attempt
+trim_second_attempt_low_miss          minimum at code 6, code 3 lowest     6
+                                      on a first attempt with one 1 less
+trim_third_attempt                    code 12 lowest on its third          12
+                                      attempt, after one with one 1 more
+                                      and one with one rising edge more
+trim_bitstream                        code 8 with other bits and the       15
+                                      same counts, falling curve
+trim_garbled                          a letter in a current                refused
+trim_unparsed                         a line that is no record             refused
+trim_missing_field                    no signature at code 5               refused
+trim_old_format                       no attempt and rises fields          refused
+trim_short                            no code 9                            refused
+trim_twice                            code 9 twice as attempt 1            refused
+trim_reference_twice                  code 0 logged again                  refused
+trim_order                            attempt 2 of code 4 logged before    refused
+                                      attempt 1
+trim_gap                              attempts 1 and 3 of code 4           refused
+trim_four_attempts                    code 7 logged four times             refused
+trim_after_match                      code 5 repeated after a match        refused
+trim_no_match                         code 7 matching in none of three     refused
+                                      attempts
+trim_ones                             code 13 with one more 1              refused
+trim_rises                            code 8 with one more rising edge     refused
+trim_impossible_rises                 12 rising edges with 30 ones in 40   refused
+trim_early                            code 3 read from clock 150           refused
+trim_lengths                          code 12 read over 36 clocks          refused
+trim_supply                           logged at 1.0 V                      refused
+trim_input                            logged at 0.25 FS                    refused
+trim_no_header                        no header line                       refused
+====================================  ===================================  ========
 
-The same file tests the search bench's own figures on a synthetic record
-with a known VDDO current, load current and bitstream (an inverted Q must
-read 10 ones in place of 30), the log that it writes, and the reading of the
-committed code. All 42 tests passed (``python3 -m pytest -q
+The same file checks the count of rising edges on known bit patterns and
+against every pattern of 8 clocks, and tests the search bench's own figures
+on a synthetic record with a known VDDO current, load current and bitstream
+(an inverted Q must read 10 ones in place of 30, and an added 1 must read 31
+ones and 9 rising edges). It also covers the log that the bench writes, its
+refusal of a code whose bits differ from code 0's, and the reading of the
+committed code. All 66 tests passed (``python3 -m pytest -q
 tests/test_trim.py``).
 
 8. Characteristics
@@ -785,8 +855,9 @@ of its own and runs ngspice on it. The deck drives the latch and bridge from
 the flip-flop with the first-order loop's +0.5 FS pattern (0111) into the
 470 ohm and 1 mH receiver, releases reset at 0.15 us, raises RUN at 1.05 us
 and stops at 25.1 us. The window is clocks 200 to 239 after RUN, ten whole
-patterns. The bench fails when ngspice fails at any code, or when a window
-does not hold 30 ones.
+patterns. The bench fails when ngspice fails at any code, when a window
+does not hold 30 ones, or when a window's bits differ from those of code 0,
+because the deck feeds every code the same bits.
 
 The bench writes ``trim.log`` and ``trim.csv`` into its run folder, runs the
 procedure on the log, and prints ``pick`` and ``pick_offset``, the pick less

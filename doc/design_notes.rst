@@ -549,4 +549,26 @@ Fix: the deck sets trtol back to the default of 7 at reltol 5e-4. One code
 takes 28 to 31 s and the readings at codes 0 and 15 moved by 0.03 and 0.02 uA.
 Gear with a loose trtol lost bits at slow in the output-stage work, so the
 search refuses any window that does not hold the 30 ones of the 0111 pattern,
-and the procedure refuses differing signatures.
+or whose bits differ from those of code 0 (note 6.2.1).
+
+6.2 Trim procedure
+------------------
+
+6.2.1 A good die that does not repeat its bitstream is refused
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first procedure refused a log unless all 16 windows had the count of ones
+and the signature of code 0. On silicon, noise at the comparator makes a
+decision near its threshold random, so a good die need not repeat its
+bitstream over 200 clocks at every code, and a retest would refuse it again.
+The readings of different bitstreams cannot be compared either. One more 1 in
+the 40-clock window raises the mean VDDO current by 75 to 110 uA in an
+ideal-bridge estimate of the receiver (the earlier in the window, the more),
+against 2.71 uA from code 0 to code 15 at tt.
+
+Fix: the tester logs up to three attempts of a code, with their attempt
+number and their count of rising edges. The procedure takes the first attempt
+whose counts of ones and of rising edges equal those of code 0, refuses the
+die when a code has none, and checks the signature for form only. The trim
+search deck feeds every code the same bits, so the search itself now refuses
+a simulated window whose bits differ from code 0's.

@@ -127,6 +127,40 @@ def coupled_shift(table, source, vdd):
     return -source * (rin * rb / (rin + rb)) / (2 * FULL_SCALE * vdd)
 
 
+# ---------------------------------------------------------------- supply rejection
+STEP_BEFORE = 32       # first clock of the window before the VDD step
+STEP_AFTER  = 624      # and after it, 64 clocks past the step
+STEP_COUNT  = 512
+
+
+def supply_step(table, before=STEP_BEFORE, after=STEP_AFTER, count=STEP_COUNT):
+    """Density change across the VDD step with the source held, as the
+    input change that would cause it and as a rejection in dB."""
+    time, vdd = column(table, "time"), column(table, "v(vdd)")
+    if before + count > after:
+        raise MeasureError("the two windows overlap")
+    start, stop = CLOCK_EDGE_S + PERIOD_S * before, CLOCK_EDGE_S + PERIOD_S * (after + count)
+    supply_before = window_mean(time, vdd, start, start + PERIOD_S * count)
+    supply_after = window_mean(time, vdd, stop - PERIOD_S * count, stop)
+    step = supply_after - supply_before
+    if abs(step) < 1e-3:
+        raise MeasureError(f"VDD steps by {step * 1e3:.3g} mV, no step to measure")
+    q = column(table, "v(bs)")
+    first = sample_bits(time, q, supply_before, before, count)
+    second = sample_bits(time, q, supply_after, after, count)
+    shift = (second.sum() - first.sum()) / count
+    if shift == 0:
+        raise MeasureError(f"the density does not move by one count of {count} across the step")
+    input_change = 2 * FULL_SCALE * supply_before * shift
+    return {
+        "step_mv": step * 1e3,
+        "density_before": first.sum() / count,
+        "density_after": second.sum() / count,
+        "input_per_supply": input_change / step,
+        "rejection_db": 20 * math.log10(abs(step) / abs(input_change)),
+    }
+
+
 # ---------------------------------------------------------------- supplies and load
 def core_current(table, first=50, count=100):
     time = column(table, "time")
@@ -261,7 +295,7 @@ def command_line(prog, figures, argv=None):
 
 def main(argv=None):
     figures = {"density": density, "core_current": core_current, "efficiency": efficiency,
-               "powerup": powerup}
+               "powerup": powerup, "supply_step": supply_step}
     return command_line("python3 -m lulvox.measure", figures, argv)
 
 

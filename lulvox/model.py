@@ -39,6 +39,13 @@ NOISE_LOW_HZ = 100.0        # lower end of the integrated noise
 # ---------------------------------------------------------------- application and bench values
 SOURCE_OHM   = 1e3          # the density bench's source resistance
 COUPLING_F   = 10e-9        # input corner of 100 Hz with Rb parallel to Rin
+
+# Speech levels of the noise floor, the supply cell and the silence run
+FLOOR_LEVELS = (-60.0, -50.0, -40.0, -30.0, -20.0)
+CELL_OHM     = 10.0         # one zinc-air cell feeding all three supplies
+SILENCE_TAUS = 5            # coupling time constants in the silence window
+SILENCE_SKIP = 4000         # clocks before the silence window
+FILTER_S     = 1e-3         # core supply filter of the application circuit, 47 ohm and 22 uF
 FORCE_OHM    = 1e3          # the characterisation decks' OUT forcing resistor
 CHECK_AMPS   = 1e-6         # current through the lone rppd unit of model_ac.sp
 BOLTZMANN    = 1.380649e-23
@@ -276,16 +283,28 @@ def dc_points(folder, nodes, vdd):
     slope, dac_low_v = fit_line(low_current, l_x)
     dac_low_r = -slope
 
-    # Balance branch: BAL through its resistor and Rx, as one Thevenin source
+    # Balance branch: BAL through its resistor and Rx, as one Thevenin source.
+    # The sweeps pull VMID through Rb, which the replica answers by moving
+    # BAL, so the fit takes the current of Rb apart. At rest Rb carries none.
+    v_vmid_low = column_of(low, "v(vmid)")
+    rb_current = np.concatenate([v_in - v_vmid, l_in - v_vmid_low]) / rb
     bias_current = np.concatenate([g_bal * (v_bal - v_x) - g_x * v_x, g_bal * (l_bal - l_x) - g_x * l_x])
-    slope, intercept = fit_line(both_x, bias_current)
+    design = np.column_stack([np.ones_like(both_x), both_x, rb_current])
+    (intercept, slope, _), *_ = np.linalg.lstsq(design, bias_current, rcond=None)
     if not slope < 0:
         raise ModelError("the balance branch shows no positive resistance")
-    bias_r, bias_v = -1 / slope, -intercept / slope
+    bias_r, bias_v = float(-1 / slope), float(-intercept / slope)
 
-    # VMID moves with the current that Rb takes from it
-    rb_current = (v_in - v_vmid) / rb
-    r_vmid, vmid = fit_line(rb_current, v_vmid)
+    # VMID moves with the current that Rb brings and with the current that
+    # BAL sends to X, which the DAC held at one level makes far larger than
+    # it is in the running loop. At rest X sits at the trip point, Rb carries
+    # nothing and BAL sends what the DAC at a density of one half and Rx leave.
+    l_vmid = v_vmid_low
+    bal_current = np.concatenate([g_bal * (v_bal - v_x), g_bal * (l_bal - l_x)])
+    design = np.column_stack([np.ones_like(rb_current), rb_current, bal_current])
+    (vmid_fit, r_vmid, r_cross), *_ = np.linalg.lstsq(design, np.concatenate([v_vmid, l_vmid]), rcond=None)
+    rest_dac = ((dac_high_v - vt) / dac_high_r + (dac_low_v - vt) / dac_low_r) / 2
+    vmid = float(vmid_fit + r_cross * (g_x * vt - rest_dac))
 
     # gm with OUT held at the trip point through the forcing resistor
     forced = read_sweep(folder / "model_forced.data", "v-sweep")
@@ -539,8 +558,11 @@ def compile_model(folder):
     return program
 
 
-def run_model(folder, parameters, clocks, level, amplitude=0.0, frequency=0.0, phase=0.0, name="loop"):
-    """Bits after each clock edge and OUT at each edge, clocks 0 to clocks-1."""
+def run_model(folder, parameters, clocks, level, amplitude=0.0, frequency=0.0, phase=0.0, name="loop",
+              cell_ohm=0.0, filter_s=0.0):
+    """Bits after each clock edge and OUT at each edge, clocks 0 to clocks-1.
+    A cell_ohm above zero supplies the macro from a cell of that resistance,
+    and a filter_s above zero filters the core's supply from it."""
     folder = Path(folder)
     program = compile_model(folder)
     parameter_file = folder / f"{name}.params"
@@ -550,7 +572,7 @@ def run_model(folder, parameters, clocks, level, amplitude=0.0, frequency=0.0, p
         record.unlink()
     done = subprocess.run(["vvp", "-n", str(program), f"+params={parameter_file}", f"+clocks={clocks}",
                            f"+record={record}", f"+level={level:.12g}", f"+amplitude={amplitude:.12g}",
-                           f"+frequency={frequency:.12g}", f"+phase={phase:.12g}"],
+                           f"+frequency={frequency:.12g}", f"+phase={phase:.12g}", f"+cell={cell_ohm:.12g}", f"+filter={filter_s:.12g}"],
                           capture_output=True, text=True)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "FATAL" in done.stdout + done.stderr or not record.is_file():
@@ -585,10 +607,11 @@ def sine_drive(parameters, level_dbfs, frequency):
     return amplitude, 0.0
 
 
-def model_sndr(folder, parameters, level_dbfs=LEVEL_DBFS, clocks=CLOCKS, tone_bin=TONE_BIN, name="loop"):
+def model_sndr(folder, parameters, level_dbfs=LEVEL_DBFS, clocks=CLOCKS, tone_bin=TONE_BIN, name="loop",
+               cell_ohm=0.0, filter_s=0.0):
     frequency = tone_bin / (clocks * parameters["period"])
     amplitude, phase = sine_drive(parameters, level_dbfs, frequency)
-    bits, _ = run_model(folder, parameters, clocks, parameters["vmid"], amplitude, frequency, phase, name)
+    bits, _ = run_model(folder, parameters, clocks, parameters["vmid"], amplitude, frequency, phase, name, cell_ohm, filter_s)
     return sndr_db(bits_to_levels(bits), tone_bin, BAND_HZ, parameters["period"]), bits
 
 
@@ -600,13 +623,48 @@ def run_folder():
     return Path(folder)
 
 
+def coupling_tau(parameters):
+    """Time constant of the coupling capacitor with the source, Rin to the
+    virtual ground and Rb to VMID."""
+    load = 1 / (1 / parameters["rin"] + 1 / (parameters["rb"] + parameters["r_vmid"]))
+    return parameters["cc"] * (parameters["rs"] + load)
+
+
+def silence_error(folder, parameters):
+    """Density error at silence behind the coupling capacitor, over
+    SILENCE_TAUS of its time constants after SILENCE_SKIP clocks."""
+    if not parameters["cc"] > 0:
+        raise ModelError("the silence run needs the coupling capacitor")
+    count = math.ceil(SILENCE_TAUS * coupling_tau(parameters) / parameters["period"])
+    bits, _ = run_model(folder, parameters, SILENCE_SKIP + count, parameters["vmid"], name="silence")
+    return float(np.mean(bits[SILENCE_SKIP:])) - 0.5, count
+
+
+def noise_floor(folder, parameters, levels=FLOOR_LEVELS):
+    """In-band noise and distortion in dBFS, the level less its SNDR, at
+    each level, and the worst of them with its level."""
+    floors = {level: level - model_sndr(folder, parameters, level, name="floor")[0] for level in levels}
+    worst = max(floors, key=floors.get)
+    return floors[worst], worst, floors
+
+
 def bench():
     folder = run_folder()
     parameters, points = characterise(folder)
     write_parameters(folder / "model.params", parameters)
     sndr, _ = model_sndr(folder, parameters)
+    floor, floor_level, _ = noise_floor(folder, parameters)
+    silence, silence_clocks = silence_error(folder, parameters)
+    cell, _ = model_sndr(folder, parameters, name="cell", cell_ohm=CELL_OHM)
+    filtered, _ = model_sndr(folder, parameters, name="filtered", cell_ohm=CELL_OHM, filter_s=FILTER_S)
     return {
         "sndr_db": sndr,
+        "floor_dbfs": floor,
+        "floor_level_dbfs": floor_level,
+        "silence_error": silence,
+        "silence_clocks": silence_clocks,
+        "sndr_cell_db": cell,
+        "sndr_filtered_db": filtered,
         "gain_db": 20 * math.log10(parameters["gain"]),
         "gm_us": parameters["gm"] * 1e6,
         "vt_mv": parameters["vt"] * 1e3,

@@ -3,7 +3,13 @@
 # ----------------------------------------------------------------------------
 """Reads the tester's log of one die and picks the TRIM code of least mean
 VDDO current. Run as ``python3 -m lulvox.trim LOG``. It prints
-``pick = N`` and exits 0, or prints one error line and exits 1."""
+``pick = N`` and exits 0, or prints one error line and exits 1.
+
+A decision near the comparator's threshold is random on silicon, so the
+tester may run a code up to three times. The first attempt whose counts of
+ones and of rising edges equal those of code 0 gives the code's current,
+and a code with no such attempt refuses the die. The CRC signature is kept
+for failure analysis and checked for form only."""
 
 import math
 import re
@@ -13,7 +19,8 @@ from pathlib import Path
 # ---------------------------------------------------------------- log format
 HEADER_WORD     = "lulvox-trim"
 HEADER_FIELDS   = ("vdd_v", "input_fs", "resolution_ua")
-CODE_FIELDS     = ("code", "start", "clocks", "ones", "signature", "iddo_ua")
+CODE_FIELDS     = ("code", "attempt", "start", "clocks", "ones", "rises", "signature", "iddo_ua")
+WHOLE_FIELDS    = ("code", "attempt", "start", "clocks", "ones", "rises")
 
 # ---------------------------------------------------------------- trim conditions
 VDD_V           = 1.1
@@ -21,6 +28,8 @@ VDD_TOLERANCE_V = 0.01
 INPUT_FS        = 0.5
 INPUT_TOLERANCE = 0.005
 CODES           = range(16)
+REFERENCE       = 0
+ATTEMPTS        = 3
 FIRST_CLOCK     = 200     # earliest window start, in clocks after RUN
 
 SIGNATURE       = re.compile(r"[0-9a-f]{8}")
@@ -29,6 +38,19 @@ FIELD           = re.compile(r"([a-z_]+)=(\S+)")
 
 class TrimError(Exception):
     """The log cannot give a trim code."""
+
+
+# ---------------------------------------------------------------- rising edges
+def rising_edges(bits, before):
+    """Rising edges of the window's bits. ``before`` is the bit of the clock
+    before the window, so an edge into the first clock counts, because its
+    switching charge falls inside the window."""
+    count, previous = 0, before
+    for bit in bits:
+        if bit and not previous:
+            count += 1
+        previous = bit
+    return count
 
 
 # ---------------------------------------------------------------- reading
@@ -70,8 +92,9 @@ def whole(text, name, where):
 
 
 def read_log(path):
-    """Conditions and one record per code. Blank lines and lines that start
-    with # are skipped, and every other line must parse."""
+    """Conditions and one record per code line, in the order of the log.
+    Blank lines and lines that start with # are skipped, and every other
+    line must parse."""
     path = Path(path)
     if not path.is_file():
         raise TrimError(f"{path}: no such log")
@@ -94,7 +117,7 @@ def read_log(path):
             conditions = {name: number(found[name], name, where) for name in HEADER_FIELDS}
             continue
         found = fields(text, CODE_FIELDS, where)
-        record = {name: whole(found[name], name, where) for name in ("code", "start", "clocks", "ones")}
+        record = {name: whole(found[name], name, where) for name in WHOLE_FIELDS}
         if not SIGNATURE.fullmatch(found["signature"]):
             raise TrimError(f"{where}: signature is not 8 hex digits: {found['signature']!r}")
         record["signature"] = found["signature"]
@@ -108,7 +131,7 @@ def read_log(path):
 
 
 # ---------------------------------------------------------------- checks
-def check(conditions, records):
+def check_conditions(conditions):
     if abs(conditions["vdd_v"] - VDD_V) > VDD_TOLERANCE_V:
         raise TrimError(f"supply {conditions['vdd_v']:g} V, the trim runs at {VDD_V:g} V")
     if abs(conditions["input_fs"] - INPUT_FS) > INPUT_TOLERANCE:
@@ -116,34 +139,80 @@ def check(conditions, records):
     if not conditions["resolution_ua"] > 0:
         raise TrimError("the resolution must be above zero")
 
-    seen = {}
+
+def attempts_by_code(records):
+    """Each code's attempts in the order of the log, checked for numbering."""
+    attempts = {}
     for record in records:
-        code = record["code"]
+        code, attempt, where = record["code"], record["attempt"], record["line"]
         if code not in CODES:
-            raise TrimError(f"{record['line']}: code {code} is outside 0 to {CODES[-1]}")
-        if code in seen:
-            raise TrimError(f"{record['line']}: code {code} logged twice")
-        seen[code] = record
-    missing = [str(code) for code in CODES if code not in seen]
+            raise TrimError(f"{where}: code {code} is outside 0 to {CODES[-1]}")
+        mine = attempts.setdefault(code, [])
+        if code == REFERENCE and mine:
+            raise TrimError(f"{where}: code {REFERENCE} logged twice, its run is the reference")
+        if len(mine) == ATTEMPTS:
+            raise TrimError(f"{where}: code {code} logged more than {ATTEMPTS} times")
+        if any(earlier["attempt"] == attempt for earlier in mine):
+            raise TrimError(f"{where}: code {code} logged twice as attempt {attempt}")
+        if attempt != len(mine) + 1:
+            raise TrimError(f"{where}: attempt {attempt} of code {code} out of order, "
+                            f"attempt {len(mine) + 1} expected")
+        mine.append(record)
+    missing = [str(code) for code in CODES if code not in attempts]
     if missing:
         raise TrimError(f"no reading at code {', '.join(missing)}")
+    return attempts
 
-    first = seen[CODES[0]]
+
+def check_reading(record, reference):
+    where = record["line"]
+    if record["start"] < FIRST_CLOCK:
+        raise TrimError(f"{where}: window starts {record['start']} clocks after RUN, fewer than {FIRST_CLOCK}")
+    if record["clocks"] < 1:
+        raise TrimError(f"{where}: empty window")
+    if record["clocks"] != reference["clocks"]:
+        raise TrimError(f"{where}: window of {record['clocks']} clocks, code {REFERENCE} has {reference['clocks']}")
+    if record["ones"] > record["clocks"]:
+        raise TrimError(f"{where}: {record['ones']} ones in {record['clocks']} clocks")
+    if record["rises"] > min(record["ones"], record["clocks"] - record["ones"] + 1):
+        raise TrimError(f"{where}: {record['rises']} rising edges cannot occur with "
+                        f"{record['ones']} ones in {record['clocks']} clocks")
+    if not record["iddo_ua"] > 0:
+        raise TrimError(f"{where}: VDDO current must be above zero")
+
+
+def matches(record, reference):
+    return record["ones"] == reference["ones"] and record["rises"] == reference["rises"]
+
+
+def readings(records):
+    """The first matching attempt of each code, in code order. Every attempt
+    must be a valid reading, and none may follow a matching one."""
+    attempts = attempts_by_code(records)
+    reference = attempts[REFERENCE][0]
     for record in records:
-        where = record["line"]
-        if record["start"] < FIRST_CLOCK:
-            raise TrimError(f"{where}: window starts {record['start']} clocks after RUN, fewer than {FIRST_CLOCK}")
-        if record["clocks"] < 1:
-            raise TrimError(f"{where}: empty window")
-        if record["clocks"] != first["clocks"]:
-            raise TrimError(f"{where}: window of {record['clocks']} clocks, code 0 has {first['clocks']}")
-        if record["ones"] > record["clocks"]:
-            raise TrimError(f"{where}: {record['ones']} ones in {record['clocks']} clocks")
-        if record["ones"] != first["ones"] or record["signature"] != first["signature"]:
-            raise TrimError(f"{where}: bitstream differs from code 0's, the readings are not comparable")
-        if not record["iddo_ua"] > 0:
-            raise TrimError(f"{where}: VDDO current must be above zero")
-    return [seen[code] for code in CODES]
+        check_reading(record, reference)
+
+    taken = []
+    for code in CODES:
+        match = None
+        for record in attempts[code]:
+            if match is not None:
+                raise TrimError(f"{record['line']}: attempt {record['attempt']} of code {code} "
+                                f"follows its matching attempt {match['attempt']}")
+            if matches(record, reference):
+                match = record
+        if match is None:
+            raise TrimError(f"code {code}: no attempt of {len(attempts[code])} has the {reference['ones']} ones "
+                            f"and {reference['rises']} rising edges of code {REFERENCE}, "
+                            f"so the readings are not comparable")
+        taken.append(match)
+    return taken
+
+
+def check(conditions, records):
+    check_conditions(conditions)
+    return readings(records)
 
 
 # ---------------------------------------------------------------- pick
@@ -156,8 +225,8 @@ def pick(currents, resolution):
 
 def trim(path):
     conditions, records = read_log(path)
-    ordered = check(conditions, records)
-    return pick([record["iddo_ua"] for record in ordered], conditions["resolution_ua"])
+    taken = check(conditions, records)
+    return pick([record["iddo_ua"] for record in taken], conditions["resolution_ua"])
 
 
 # ---------------------------------------------------------------- command line

@@ -59,10 +59,13 @@ def committed_code(path=COMMITTED):
 
 # ---------------------------------------------------------------- one code's record
 def window_bits(time, q, high, start, count):
-    """Q half a period after each rising clock edge inside the window. The
-    deck's clock rises at whole periods from time 0."""
+    """Q half a period after the last rising clock edge before the window and
+    after each edge inside it. The deck's clock rises at whole periods from
+    time 0."""
     first_edge = np.ceil(start / PERIOD_S - 1e-9) * PERIOD_S
-    instants = first_edge + PERIOD_S * np.arange(count) + SAMPLE_S
+    instants = first_edge + PERIOD_S * np.arange(-1, count) + SAMPLE_S
+    if instants[0] < time[0]:
+        raise MeasureError("the record starts after the clock before the window")
     if instants[-1] > time[-1]:
         raise MeasureError("the record ends before the last clock of the window")
     levels = np.interp(instants, time, q)
@@ -87,13 +90,14 @@ def code_reading(table, start_clock=WINDOW_START, count=WINDOW_CLOCKS):
     run_at = rising_edge(time, column(table, "v(run)"), supply / 2)
     start = run_at + PERIOD_S * start_clock
     stop = start + PERIOD_S * count
-    bits = window_bits(time, column(table, "v(q)"), supply, start, count)
+    before, *bits = window_bits(time, column(table, "v(q)"), supply, start, count)
     load = window_mean(time, column(table, "i(vsense)"), start, stop)
     figures = stage_figures(time, vddo, column(table, "i(vddo)"), load, start, stop)
     return {
         "start": start_clock,
         "clocks": count,
-        "ones": int(bits.sum()),
+        "ones": int(sum(bits)),
+        "rises": trim.rising_edges(bits, before),
         "signature": signature(bits),
         "vddo_v": window_mean(time, vddo, start, stop),
         **figures,
@@ -102,12 +106,14 @@ def code_reading(table, start_clock=WINDOW_START, count=WINDOW_CLOCKS):
 
 # ---------------------------------------------------------------- tester log
 def log_text(readings, vdd, input_fs=INPUT_FS, resolution=RESOLUTION_UA):
-    """The tester's log: the header, then one line a code at the resolution."""
+    """The tester's log: the header, then one line a code at the resolution.
+    A simulated code repeats its bitstream, so each code has one attempt."""
     digits = max(0, -int(np.floor(np.log10(resolution) + 1e-9)))
     lines = [f"{trim.HEADER_WORD} vdd_v={vdd:.3f} input_fs={input_fs:.3f} resolution_ua={resolution:g}"]
     for code, reading in sorted(readings.items()):
-        lines.append(f"code={code} start={reading['start']} clocks={reading['clocks']} ones={reading['ones']} "
-                     f"signature={reading['signature']} iddo_ua={reading['iddo_ua']:.{digits}f}")
+        lines.append(f"code={code} attempt=1 start={reading['start']} clocks={reading['clocks']} "
+                     f"ones={reading['ones']} rises={reading['rises']} signature={reading['signature']} "
+                     f"iddo_ua={reading['iddo_ua']:.{digits}f}")
     return "\n".join(lines) + "\n"
 
 
@@ -169,18 +175,30 @@ def search():
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         runs = {code: pool.submit(one_code, code, run_folder, spiceinit, header, netlist) for code in trim.CODES}
     readings = {code: run.result() for code, run in runs.items()}
+    check_repeats(readings)
     return committed, run_folder, readings
 
 
+def check_repeats(readings):
+    """The deck feeds every code the same bits, so a window that differs from
+    code 0's is a solver fault, which the procedure would let through when
+    its counts agree."""
+    reference = readings[trim.REFERENCE]
+    for code, reading in sorted(readings.items()):
+        if reading["signature"] != reference["signature"]:
+            raise SearchError(f"code {code}: bitstream {reading['signature']} differs from "
+                              f"{reference['signature']} of code {trim.REFERENCE}")
+
+
 def write_table(path, readings, pick):
-    names = ["code", "iddo_ua", "eff_pct", "iload_ma", "vddo_v", "ones", "signature", "picked"]
+    names = ["code", "iddo_ua", "eff_pct", "iload_ma", "vddo_v", "ones", "rises", "signature", "picked"]
     with open(path, "w", newline="") as file:
         writer = csv.writer(file)
         writer.writerow(names)
         for code, reading in sorted(readings.items()):
             writer.writerow([code, f"{reading['iddo_ua']:.4f}", f"{reading['eff_pct']:.4f}",
                              f"{reading['iload_ma']:.5f}", f"{reading['vddo_v']:.4f}", reading["ones"],
-                             reading["signature"], int(code == pick)])
+                             reading["rises"], reading["signature"], int(code == pick)])
 
 
 # ---------------------------------------------------------------- command line

@@ -8,6 +8,8 @@ module lulvox_loop (
     input  wire clk,       // 10 MHz sampling clock
     input  wire reset_b,   // flip-flop reset, active low
     input  real vin,       // source voltage, V, ahead of Rs and the coupling capacitor
+    input  real supply_high, // core supply over the coming period if Q goes high, V
+    input  real supply_low,  // and if Q goes low
     output logic bs,       // bitstream, flip-flop Q
     output real  out_v     // integrator output, V
 );
@@ -322,6 +324,10 @@ module lulvox_loop (
         end
     endtask
 
+    // Every level of the core follows its supply, so the constant input
+    // carries the supply of the period against the nominal one.
+    real ratio = 1.0;
+
     // State after one interval of entry, with the source at u
     task automatic apply(input integer entry, input real u);
         integer base;
@@ -330,13 +336,13 @@ module lulvox_loop (
             base = entry * BLOCK;
             s0 = node[0]; s1 = node[1]; s2 = node[2]; s3 = node[3];
             node[0] = cache_matrix[base + 0]  * s0 + cache_matrix[base + 1]  * s1 + cache_matrix[base + 2]  * s2
-                    + cache_matrix[base + 3]  * s3 + cache_matrix[base + 4]  * u  + cache_matrix[base + 5];
+                    + cache_matrix[base + 3]  * s3 + cache_matrix[base + 4]  * u  + cache_matrix[base + 5] * ratio;
             node[1] = cache_matrix[base + 6]  * s0 + cache_matrix[base + 7]  * s1 + cache_matrix[base + 8]  * s2
-                    + cache_matrix[base + 9]  * s3 + cache_matrix[base + 10] * u  + cache_matrix[base + 11];
+                    + cache_matrix[base + 9]  * s3 + cache_matrix[base + 10] * u  + cache_matrix[base + 11] * ratio;
             node[2] = cache_matrix[base + 12] * s0 + cache_matrix[base + 13] * s1 + cache_matrix[base + 14] * s2
-                    + cache_matrix[base + 15] * s3 + cache_matrix[base + 16] * u  + cache_matrix[base + 17];
+                    + cache_matrix[base + 15] * s3 + cache_matrix[base + 16] * u  + cache_matrix[base + 17] * ratio;
             node[3] = cache_matrix[base + 18] * s0 + cache_matrix[base + 19] * s1 + cache_matrix[base + 20] * s2
-                    + cache_matrix[base + 21] * s3 + cache_matrix[base + 22] * u  + cache_matrix[base + 23];
+                    + cache_matrix[base + 21] * s3 + cache_matrix[base + 22] * u  + cache_matrix[base + 23] * ratio;
             update_clamp();
         end
     endtask
@@ -384,7 +390,7 @@ module lulvox_loop (
     task automatic first_stage(input real duration, input real out_start, input real out_end);
         real drive, rate, decay, leave;
         begin
-            drive = cmp_trip - cmp_gain * (out_start - vth);
+            drive = cmp_trip - cmp_gain * (out_start - vth * ratio);
             rate = -cmp_gain * (out_end - out_start) / duration;
             leave = 0.0;
             if (s1 >= cmp_high && drive >= cmp_high)
@@ -407,11 +413,11 @@ module lulvox_loop (
         real push;
         begin
             if (node[OUT] < 0.0) node[OUT] = 0.0;
-            if (node[OUT] > vdd) node[OUT] = vdd;
-            push = (node[X] - node[CI] - node[OUT]) / rz - gm * (node[X] - vt) - gm / gain * (node[OUT] - vt);
+            if (node[OUT] > vdd * ratio) node[OUT] = vdd * ratio;
+            push = (node[X] - node[CI] - node[OUT]) / rz - gm * (node[X] - vt * ratio) - gm / gain * (node[OUT] - vt * ratio);
             if (node[OUT] <= 0.0 && push < 0)
                 clamp = -1;
-            else if (node[OUT] >= vdd && push > 0)
+            else if (node[OUT] >= vdd * ratio && push > 0)
                 clamp = 1;
             else
                 clamp = 0;
@@ -486,6 +492,7 @@ module lulvox_loop (
 
         bit_now = reset_b ? decision : 0;
         bs = bit_now;
+        ratio = (bit_now ? supply_high : supply_low) / vdd;
         if (bit_now != dac_level) begin
             change = bit_now ? dac_fall_s : dac_rise_s;
             interval(SLOT_PRE, dac_level, change, u);

@@ -17,16 +17,17 @@ OUTPUT = Path(__file__).resolve().parent.parent / "build/gds/lulvox_core.gds"
 # ---------------------------------------------------------------- device counts and sizes
 RIN_UNITS        = 10
 RDAC_UNITS       = 11
-RBAL_UNITS       = 10
+RBAL_UNITS       = 20
 RX_UNITS         = 24
 RZ_UNITS         = 1
 RZ_PARALLEL      = 4
-RF_UNITS         = 10
+RF_UNITS         = 20
 RU_UNITS         = 22
 RL_UNITS         = 22
 RB_UNITS         = 5
 RPPD_UNIT        = {"w": "1u", "l": "70.5u"}
 RPPD_NARROW      = {"w": "0.5u", "l": "70.5u"}
+NARROW_CHAINS    = ("rbal", "rx", "rf", "rxr")
 RHIGH_UNIT       = {"w": "0.5u", "l": "62u"}
 RPPD_DUMMIES     = 2
 
@@ -197,12 +198,12 @@ rppd_narrow = device("rppd", RPPD_NARROW)
 head_bottom, head_top = sorted(boxes(rppd, "Metal1"), key=lambda box: box.bottom)
 array_right = len(columns) * RPPD_PITCH
 
-# Rx's narrow units sit centred in their columns, so every head lies on the same pitch.
+# Narrow units sit centred in their columns, so every head lies on the same pitch.
 narrow_shift = head_top.center().x - sorted(boxes(rppd_narrow, "Metal1"), key=lambda box: box.bottom)[1].center().x
 
 
 def unit_cell(name):
-    return (rppd_narrow, narrow_shift) if name in ("rx", "rxr") else (rppd, 0.0)
+    return (rppd_narrow, narrow_shift) if name in NARROW_CHAINS else (rppd, 0.0)
 
 
 def heads(name, unit):

@@ -59,8 +59,8 @@ def read_corner(corner, folder, stamp):
     # Lowest current by the procedure's own rule, from the log, also where
     # the procedure refused the log for its supply
     conditions, records = trim.read_log(folder / "trim.log")
-    logged = {record["code"]: record["iddo_ua"] for record in records}
-    lowest = trim.pick([logged[code] for code in trim.CODES], conditions["resolution_ua"])
+    taken = trim.readings(records)
+    lowest = trim.pick([record["iddo_ua"] for record in taken], conditions["resolution_ua"])
     vdd = conditions["vdd_v"]
     return [{
         "corner": corner,

@@ -59,19 +59,32 @@ XRDAC9   RDAC8   RDAC9   VSS  rppd  w=1u  l=70.5u
 XRDAC10  RDAC9   RDAC10  VSS  rppd  w=1u  l=70.5u
 XRDAC11  RDAC10  X       VSS  rppd  w=1u  l=70.5u
 
-* ---------------------------------------------------------------- balance resistor, 10 units
+* ---------------------------------------------------------------- balance resistor, 20 narrow units
 * Brings the replica's balance current to X directly, so no DC flows in Rin
-* and a coupling capacitor at IN leaves the density where it is.
-XRBAL1   BAL     RBAL1   VSS  rppd  w=1u  l=70.5u  $ 18.18 kohm unit
-XRBAL2   RBAL1   RBAL2   VSS  rppd  w=1u  l=70.5u
-XRBAL3   RBAL2   RBAL3   VSS  rppd  w=1u  l=70.5u
-XRBAL4   RBAL3   RBAL4   VSS  rppd  w=1u  l=70.5u
-XRBAL5   RBAL4   RBAL5   VSS  rppd  w=1u  l=70.5u
-XRBAL6   RBAL5   RBAL6   VSS  rppd  w=1u  l=70.5u
-XRBAL7   RBAL6   RBAL7   VSS  rppd  w=1u  l=70.5u
-XRBAL8   RBAL7   RBAL8   VSS  rppd  w=1u  l=70.5u
-XRBAL9   RBAL8   RBAL9   VSS  rppd  w=1u  l=70.5u
-XRBAL10  RBAL9   X       VSS  rppd  w=1u  l=70.5u
+* and a coupling capacitor at IN leaves the density where it is. It carries
+* only what Rx leaves of the DAC's imbalance, so it is made four times Rin,
+* which keeps the leak of the finite gain and the dead band of the idle
+* pattern near their values without it.
+XRBAL1   BAL     RBAL1   VSS  rppd  w=0.5u  l=70.5u  $ 36.4 kohm narrow unit, 727 kohm in all
+XRBAL2   RBAL1   RBAL2   VSS  rppd  w=0.5u  l=70.5u
+XRBAL3   RBAL2   RBAL3   VSS  rppd  w=0.5u  l=70.5u
+XRBAL4   RBAL3   RBAL4   VSS  rppd  w=0.5u  l=70.5u
+XRBAL5   RBAL4   RBAL5   VSS  rppd  w=0.5u  l=70.5u
+XRBAL6   RBAL5   RBAL6   VSS  rppd  w=0.5u  l=70.5u
+XRBAL7   RBAL6   RBAL7   VSS  rppd  w=0.5u  l=70.5u
+XRBAL8   RBAL7   RBAL8   VSS  rppd  w=0.5u  l=70.5u
+XRBAL9   RBAL8   RBAL9   VSS  rppd  w=0.5u  l=70.5u
+XRBAL10  RBAL9   RBAL10  VSS  rppd  w=0.5u  l=70.5u
+XRBAL11  RBAL10  RBAL11  VSS  rppd  w=0.5u  l=70.5u
+XRBAL12  RBAL11  RBAL12  VSS  rppd  w=0.5u  l=70.5u
+XRBAL13  RBAL12  RBAL13  VSS  rppd  w=0.5u  l=70.5u
+XRBAL14  RBAL13  RBAL14  VSS  rppd  w=0.5u  l=70.5u
+XRBAL15  RBAL14  RBAL15  VSS  rppd  w=0.5u  l=70.5u
+XRBAL16  RBAL15  RBAL16  VSS  rppd  w=0.5u  l=70.5u
+XRBAL17  RBAL16  RBAL17  VSS  rppd  w=0.5u  l=70.5u
+XRBAL18  RBAL17  RBAL18  VSS  rppd  w=0.5u  l=70.5u
+XRBAL19  RBAL18  RBAL19  VSS  rppd  w=0.5u  l=70.5u
+XRBAL20  RBAL19  X       VSS  rppd  w=0.5u  l=70.5u
 
 * ---------------------------------------------------------------- imbalance resistor Rx
 * At the trip ratio of 0.406 the DAC alone would push (VDD - 2 Vt)/2 Rdac

@@ -35,16 +35,26 @@ XMP6  BAL GATE VDD VDD  sg13_lv_pmos  w=2.1u  l=7u  ng=1  ad=0.714p  as=0.714p  
 * so 0 FS is the DAC's balance point at any trip point and any sheet
 * resistance. Same unit as Rin and Rdac.
 .subckt lulvox_replica_net BAL VMID VDD VSS
-XRF1     BAL     RF1     VSS  rppd  w=1u  l=70.5u  $ 18.18 kohm unit, as Rbal
-XRF2     RF1     RF2     VSS  rppd  w=1u  l=70.5u
-XRF3     RF2     RF3     VSS  rppd  w=1u  l=70.5u
-XRF4     RF3     RF4     VSS  rppd  w=1u  l=70.5u
-XRF5     RF4     RF5     VSS  rppd  w=1u  l=70.5u
-XRF6     RF5     RF6     VSS  rppd  w=1u  l=70.5u
-XRF7     RF6     RF7     VSS  rppd  w=1u  l=70.5u
-XRF8     RF7     RF8     VSS  rppd  w=1u  l=70.5u
-XRF9     RF8     RF9     VSS  rppd  w=1u  l=70.5u
-XRF10    RF9     VMID    VSS  rppd  w=1u  l=70.5u
+XRF1     BAL     RF1     VSS  rppd  w=0.5u  l=70.5u  $ 36.4 kohm narrow unit, as Rbal
+XRF2     RF1     RF2     VSS  rppd  w=0.5u  l=70.5u
+XRF3     RF2     RF3     VSS  rppd  w=0.5u  l=70.5u
+XRF4     RF3     RF4     VSS  rppd  w=0.5u  l=70.5u
+XRF5     RF4     RF5     VSS  rppd  w=0.5u  l=70.5u
+XRF6     RF5     RF6     VSS  rppd  w=0.5u  l=70.5u
+XRF7     RF6     RF7     VSS  rppd  w=0.5u  l=70.5u
+XRF8     RF7     RF8     VSS  rppd  w=0.5u  l=70.5u
+XRF9     RF8     RF9     VSS  rppd  w=0.5u  l=70.5u
+XRF10    RF9     RF10    VSS  rppd  w=0.5u  l=70.5u
+XRF11    RF10    RF11    VSS  rppd  w=0.5u  l=70.5u
+XRF12    RF11    RF12    VSS  rppd  w=0.5u  l=70.5u
+XRF13    RF12    RF13    VSS  rppd  w=0.5u  l=70.5u
+XRF14    RF13    RF14    VSS  rppd  w=0.5u  l=70.5u
+XRF15    RF14    RF15    VSS  rppd  w=0.5u  l=70.5u
+XRF16    RF15    RF16    VSS  rppd  w=0.5u  l=70.5u
+XRF17    RF16    RF17    VSS  rppd  w=0.5u  l=70.5u
+XRF18    RF17    RF18    VSS  rppd  w=0.5u  l=70.5u
+XRF19    RF18    RF19    VSS  rppd  w=0.5u  l=70.5u
+XRF20    RF19    VMID    VSS  rppd  w=0.5u  l=70.5u
 XRU1     VMID    RU1     VSS  rppd  w=1u  l=70.5u  $ 18.18 kohm unit, twice Rdac
 XRU2     RU1     RU2     VSS  rppd  w=1u  l=70.5u
 XRU3     RU2     RU3     VSS  rppd  w=1u  l=70.5u
