@@ -5,9 +5,7 @@
 .include spice/lulvox.sp
 
 * ---------------------------------------------------------------- supplies
-* VDD steps by vdd_step at step_at, by default long after every run ends
-.param step_at = 1 vdd_step = 0
-VDD   vdd   0 dc {vdd} pwl(0 {vdd} {step_at} {vdd} {step_at+1u} {vdd+vdd_step})
+VDD   vdd   0 {vdd}
 VDDO  vddo  0 {vdd}
 VDDD  vddd  0 {vdd}
 

@@ -75,9 +75,10 @@ dc VOUT $&low $&high 0.2m
 wrdata model_threshold.data v(int) v($node_x) v($node_d) v($node_s1) v(vdd)
 
 * ---------------------------------------------------------------- DAC held low, OUT free
+* IN starts higher, so X stays above ground
 alter ROUT = 1e12
 alter RBSF = 10
-dc VIN -0.4 0.3 0.5m
+dc VIN 0.2 0.9 0.5m
 wrdata model_low.data v(in) v(inp) v(int) v($node_x) v($node_dac) v(vmid) v($node_bal)
 .endc
 .end

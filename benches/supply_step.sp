@@ -1,23 +1,45 @@
 Lulvox supply rejection, bitstream density across a VDD step
 * ----------------------------------------------------------------------------
-* supply_step.sp    Bitstream density before and after a VDD step
+* supply_step.sp    Bitstream density of the core before and after a VDD step
 * ----------------------------------------------------------------------------
 
 * The source stays where input_level.inc sets it at the nominal supply, as a
 * coupling capacitor holds it at audio frequencies, while VDD steps by 50 mV
-* toward 1.1 V at clock 560. EN stays low, as in the density bench.
-.param xfs=0 run_at=1
-.include benches/lulvox_bench.inc
-
-* ngspice keeps the last definition of a parameter, so the step is set after
-* the include that holds its default.
+* toward 1.1 V at clock 560. The output stage takes no part in the loop, so
+* the core runs alone with its pin loads.
 .param step_at={50n+560*100n} vdd_step={vdd < 1.1 ? 0.05 : -0.05}
+
+* ---------------------------------------------------------------- supply and stimulus
+VDD   vdd   0     dc {vdd} pwl(0 {vdd} {step_at} {vdd} {step_at+1u} {vdd+vdd_step})
+VIN   inp   0     dc 0.5
+RS    inp   in    1k
+VXFS  xfsn  0     0
+VCLK  clks  0     pulse(0 {vdd} 50n 0.5n 0.5n 49.5n 100n)
+RCLK  clks  clk   200
+VRST  rsts  0     pwl(0 0 30n 0 31n {vdd})
+RRST  rsts  rstb  1k
+
+* ---------------------------------------------------------------- core and loads
+* The latch's inputs and the top level's wires, as in the macro
+XDUT  in vmid clk rstb bs qb int vdd 0  lulvox_core
+CBS   bs    0     26f
+CQB   qb    0     26f
+
+* ---------------------------------------------------------------- DAC override of input_level.inc
+* Open in the transient. For the operating points it holds BS at each level
+* in turn through 10 ohm, over the flip-flop's output.
+VBSF  bsf   0 0
+RBSF  bsf   bs 1e12
+
+* ---------------------------------------------------------------- VMID probe of input_level.inc
+VPROBE probe_gain 0 0
+BPROBE vmid_probe 0 v = v(vmid) * v(probe_gain)
 
 .include benches/input_level.inc
 
 .control
 set num_threads=1
-save v(bs) v(xdut.int) v(vmid) v(vdd) v(xfsn) v(inp) v(in)
+save v(bs) v(int) v(vmid) v(vdd) v(xfsn) v(inp) v(in)
 
 * ---------------------------------------------------------------- transient
 * Clocks 32 to 543 and 624 to 1135 are counted by the post script
@@ -25,6 +47,6 @@ tran 1n 113.7u 0 1n
 set wr_singlescale
 set wr_vecnames
 option numdgt=15
-wrdata supply_step.data v(bs) v(xdut.int) v(vmid) v(vdd) v(xfsn) v(inp) v(in)
+wrdata supply_step.data v(bs) v(int) v(vmid) v(vdd) v(xfsn) v(inp) v(in)
 .endc
 .end

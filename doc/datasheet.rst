@@ -34,7 +34,7 @@ same voltage.
 Pin        Direction  Function
 =========  =========  ========================================================
 IN         input      Audio input after the external coupling capacitor
-VMID       output     Input bias from the replica, the DAC's balance point
+VMID       output     Input bias, the replica's input at the trip point
 CLK        input      10 MHz clock
 RESET_B    input      Flip-flop reset and sequencer clear, active low
 EN         input      Enable of the output stage, synchronised by the sequencer
@@ -64,25 +64,30 @@ flip-flop sg13g2_dfrbp_1 samples it on the rising clock edge.
 
 The inverter trips at r = 0.41 of the supply at tt, slow and fast rather than
 at one half, because only a trip ratio near 0.41 stays flat from the slow to
-the fast corner with channels long enough for the gain. The DAC's two sides
-are unequal to match. The low side is Rdac (9 units) and the high side adds Rp
-(4 units) in series with the DAC's PMOS, so both sides add to 22 units and the
-full scale is
+the fast corner with channels long enough for the gain. The DAC inverter
+drives X from both rails through Rdac (11 units), so the full scale is
 
-    FS = Rin VDD / (Rdac + Rdac + Rp) = 0.4545 VDD
+    FS = Rin VDD / (2 Rdac) = 0.4545 VDD
 
-The density of Q is D = 0.5 + x / (2 FS) for an input x above the rest level
-of IN. The rest level is VMID, which the replica sets at the DAC's balance
-point rather than at the trip point. The replica is a half-width copy of the
-integrator inverter. Its input GATE sits at the trip point Vt, with 10 units
-from VMID, 26 units to VDD and 18 units to VSS, so that
+Both DAC levels leave the same node through the same resistor, so a rising
+and a falling edge see one network, and the charge that the DAC delivers in a
+clock does not depend on the bits before it.
 
-    (VMID - Vt) / 10 = Vt / 18 - (VDD - Vt) / 26
-
-which is the current that cancels the DAC's mean at a density of one half for
-any trip point. At tt VMID lies within 3 mV of Vt. At sf and fs, where N and P
-move apart, VMID moves 17 to 23 mV away from Vt and the density stays centred.
-The network draws 1.4 uA.
+With X at the trip point Vt rather than at mid-rail, the DAC alone would push
+(VDD - 2 Vt) / (2 Rdac) into X at a density of one half, 0.52 uA at tt. Rx
+(24 narrow rppd units, 874 kohm) from X to VSS takes Vt / Rx, which cancels it
+at a trip ratio of 0.407. The rest, which follows the trip point's spread,
+comes from the replica's output BAL through the balance resistor Rbal (20
+narrow units, 727 kohm). The replica is a full-width copy of the integrator
+inverter. Its input VMID sees an exact copy of the DC network of X: RF from
+BAL equal to Rbal, the DAC at a density of one half as 22 units to each rail,
+and a copy of Rx. Its loop holds VMID at the trip point and sets BAL where
+that network draws no current, so X balances at a density of one half for any
+trip point and any sheet resistance. Rb (5 rhigh units, 1 Mohm) biases IN
+from VMID. Since VMID rests at the trip point, no DC flows in Rin at rest, and
+a coupling capacitor at IN leaves the density where a DC-coupled source at
+VMID puts it. The density of Q is D = 0.5 + x / (2 FS) for an input x above
+VMID.
 
 Rz sets the zero that the feedforward through C would put at gm / (2 pi C),
 below the clock, and with it how much of the X movement at each DAC edge
@@ -288,6 +293,8 @@ Port       Direction  Function
 clk        input      10 MHz sampling clock
 reset_b    input      Flip-flop reset, active low
 vin        input      Source voltage (V) ahead of Rs and the coupling capacitor
+supply_high input     Core supply (V) over the coming period if Q goes high
+supply_low input      Core supply (V) over the coming period if Q goes low
 bs         output     Bitstream, flip-flop Q
 out_v      output     Integrator output (V), updated at each rising edge
 =========  =========  ========================================================
@@ -300,27 +307,36 @@ unreadable entry stops the run.
 -----------
 
 The states are the coupling capacitor voltage, X, the voltage across C (ZERO
-less OUT), OUT and the two terms of the DAC's high-side shortfall. IN has no
-capacitance of its own and is solved from its three branches. With the DAC at
-level V_d through R_d the equations are
+less OUT) and OUT. IN has no capacitance of its own and is solved from its
+three branches. With the DAC at level V_d through R_d the equations are
 
 .. code-block:: text
 
     i_s           = (vin - v_cc - v_in) / Rs          Cc  dv_cc/dt = i_s
     i_s           = (v_in - VMID) / (Rb + R_vmid) + (v_in - X) / Rin
     i_z           = (X - v_c - OUT) / Rz              C   dv_c/dt  = i_z
-    Cx  dX/dt     = (v_in - X) / Rin + (V_d - tail - X) / R_d - i_z
+    Cx  dX/dt     = (v_in - X) / Rin + (V_d - X) / R_d + (V_bias - X) / R_bias - i_z
     Cout dOUT/dt  = i_z - gm (X - Vt) - (gm / A) (OUT - Vt)
-    dtail/dt      = -tail_slow / tau_tail - tail_fast / tau_sag
 
 The inverter is linearised at its trip point Vt, where OUT equals X, with its
 transconductance gm and DC gain A, so the finite-gain leak and the X movement
 of I/gm at each DAC edge are both in the equations. Rz carries the feedthrough
-to OUT that the zero-nulling resistor leaves. With Q high the DAC is 0 V
-through R_low. With Q low it is V_high through R_high, less a shortfall that
-starts at each rise as tail_slow = -tail_fast = dac_tail_v and decays with the
-two time constants. OUT stays at a rail while the inverter and C push it
-further out, which is how the loop leaves the reset point.
+to OUT that the zero-nulling resistor leaves. With Q high the DAC is V_low
+through R_low, and with Q low V_high through R_high. The balance branch (BAL
+through Rbal, and Rx) is one Thevenin source, V_bias through R_bias. OUT stays
+at a rail while the inverter and C push it further out, which is how the loop
+leaves the reset point.
+
+Every level of the core (VMID, Vt, the DAC levels, V_bias, the comparator
+threshold and the rails) is taken to follow the core supply in proportion, so
+the constant input of the network carries the period's supply over the
+nominal one. The testbench gives the supply for each period from
+``+cell=OHMS``: the bridge connects the receiver (470 ohm, 1 mH) across the
+cell with the polarity of Q, so the cell carries the receiver current,
+reversed while Q is low. With ``+filter=SECONDS`` the core takes the cell's
+voltage through a first-order RC filter of that time constant. The supply
+rejection that the proportional levels give is checked against the
+transistors in section 8.10.
 
 6.2 Comparator and flip-flop
 ----------------------------
@@ -342,7 +358,8 @@ and the extracted netlist (``benches/model_dc.sp``, ``model_ac.sp``,
 ``model_tran.sp``): four DC sweeps, one AC run at 1, 3 and 5 MHz with a .noise
 run, and one transient of 600 ns. The table below gives each parameter, where
 it comes from, and its value at tt from ``signoff sim signoff/lulvox.toml model
---corner tt`` on the core with Rz of four units.
+--corner tt`` on the extracted core, run while designing on the core as it
+is now drawn.
 
 =============  ==================================================  ============
 Parameter      Source                                              tt
@@ -350,22 +367,31 @@ Parameter      Source                                              tt
 vt, gain       DC sweep of IN, OUT free: OUT equals X, slope       446.4 mV, 75.9
 gm             DC sweep of IN, OUT held at vt through 1 kohm       107.4 uS
 rin, rb        Source current against IN-X and IN-VMID             181.8 k, 1.005 M
-dac_high_v/r   X against the DAC current, Q held low               1.099 V, 236.6 k
-vmid, r_vmid   VMID against the current in Rb                      443.8 mV, 32.5 k
+dac_high_v/r   X against the DAC current, Q held low               1.100 V, 200.7 k
+dac_low_v/r    X against the DAC current, Q held high              0.0 V, 200.5 k
+bias_v/r       Balance branch against X, both sweeps, Rb apart     236.8 mV, 408.0 k
+vmid, r_vmid   VMID against the currents of Rb and BAL, at rest    446.9 mV, 17.6 k
 vth            DC sweep of OUT: D crosses half the supply          446.1 mV
-cmp_trip/gain  S1 at vth, slope of S1 against OUT                  469.3 mV, 77.8
+cmp_trip/gain  S1 at vth, slope of S1 against OUT                  469.4 mV, 77.8
 cmp_low/high   S1 range over the sweep                             51, 1038 mV
-c_x, rz, c_int Node currents at X and ZERO in the AC run           1.63 pF, 4.66 k, 4.88 pF
-c_out          OUT node in the AC run, gm from DC                  0.44 pF
-cmp_tau_s      S1 against OUT at 1 MHz                             86.6 ns
-dac_low_r      X and the DAC node with Q high, transient           164.0 k
-dac_fall_s     Charge-equivalent step of the falling edge          0.86 ns
-dac_rise_s     50% point of the rising edge                        0.76 ns
-dac_tail_v/s   Exponential fit to the high side's shortfall        149 mV, 17.2 ns
-dac_sag_s      Build-up, from the shortfall's charge               3.2 ns
-cmp_delay_s    S1 crossing cmp_trip to D crossing, less CLK pin    2.58 ns
-noise_v        .noise, see section 8.3                             259 uV
+c_x, rz, c_int Node currents at X and ZERO in the AC run           1.67 pF, 4.70 k, 4.85 pF
+c_out          OUT node in the AC run, gm from DC                  0.43 pF
+cmp_tau_s      S1 against OUT at 1 MHz                             94.7 ns
+dac_fall_s     Charge-equivalent step of the falling edge          0.81 ns
+dac_rise_s     Charge-equivalent step of the rising edge           0.78 ns
+cmp_delay_s    S1 crossing cmp_trip to D crossing, less CLK pin    2.57 ns
+noise_v        .noise, see section 8.3                             435 uV
 =============  ==================================================  ============
+
+The network at X is read from two DC sweeps of IN with OUT free, one with Q
+held low by reset and one with Q held high by a 10 ohm override of the
+flip-flop's output. The current that Rin brings is fitted jointly over both
+against the DAC, BAL and ground terms, which gives Rdac, Rbal and Rx apart.
+The DAC held at one level sends far more current to BAL than the running
+loop, and the sweeps pull VMID through Rb, so VMID and the balance branch are
+fitted against those currents and taken at the rest point, with X at the trip
+point, no current in Rb, and BAL sending what the DAC at a density of one half
+and Rx leave.
 
 In the transient OUT is driven through 1 kohm below the threshold until
 90 ns, so Q rises at the first clock edge. It then ramps at 0.55 mV/ns, one
