@@ -20,7 +20,8 @@ and the audio band is 10 kHz.
 The modulator core (replica, integrator, comparator with its flip-flop, DAC) is
 drawn as one cell, lulvox_core, and signed off on its extracted netlist. The
 non-overlap generator and the bridge stay schematic. A synthesised sequencer,
-lulvox_seq, releases the bridge once the input network has settled. A
+lulvox_seq, releases the bridge once the input network has settled, and a
+clock-loss detector, lulvox_clkdet, turns the bridge off when the clock stops. A
 real-number model of the loop, characterised from the extracted core at each
 corner, gives the SNDR, and a production trim procedure sets the dead time.
 
@@ -35,7 +36,7 @@ Pin        Direction  Function
 =========  =========  ========================================================
 IN         input      Audio input after the external coupling capacitor
 VMID       output     Input bias, the replica's input at the trip point
-CLK        input      10 MHz clock
+CLK        input      10 MHz clock, watched by the clock-loss detector
 RESET_B    input      Flip-flop reset and sequencer clear, active low
 EN         input      Enable of the output stage, synchronised by the sequencer
 HOLD1..0   input      Sequencer hold length, static straps (section 3.3)
@@ -44,7 +45,7 @@ BS         output     PDM bitstream (flip-flop Q)
 OUTP/OUTN  output     H-bridge outputs to the receiver
 VDD        supply     Modulator core (replica, integrator, comparator, DAC)
 VDDO       supply     Non-overlap generator, gate drivers and bridge
-VDDD       supply     Sequencer and its RUN buffer
+VDDD       supply     Sequencer, its RUN buffer and the clock-loss detector
 VSS        ground     Common ground
 =========  =========  ========================================================
 
@@ -169,12 +170,71 @@ EN falling to RUN falling                    1.30 ns   0.52 ns
 RESET_B falling to RUN falling               1.29 ns   0.52 ns
 ===========================================  ========  ========
 
-In the whole circuit at tt the last bridge switch is off 3.1 ns after RESET_B
+In the whole circuit at tt the last bridge switch is off 3.4 ns after RESET_B
 falls mid-run (reset bench, ``signoff sim signoff/lulvox.toml reset --corner
-tt``, off_clocks = 0.0313), against the specification's 2 clocks, and the
-receiver current over the last 1 us of the reset is 0.0056 uA.
+tt``, off_clocks = 0.0338), against the specification's 2 clocks, and the
+receiver current over the last 1 us of the reset is 0.0062 uA. RESET_B
+reaches the sequencer through the AND gate of the clock-loss detector
+(section 3.4), which added 0.25 ns to the 3.1 ns of the run without it.
 
-3.4 Application rules
+3.4 Clock-loss detector
+-----------------------
+
+With EN high and the clock stopped, Q holds its level and one bridge diagonal
+stays on, so VDDO drives the receiver through 470 ohm (2.3 mA at 1.1 V,
+2.7 mA at 1.3 V) for as long as the clock stays stopped. An oscillator most
+likely stalls as the cell sags, when the system cannot be trusted to drop EN
+first. lulvox_clkdet therefore clears the sequencer when the clock stops, and
+RUN turns every switch off. It is a schematic block on VDDD and adds no pin.
+
+The detector holds two RC timers. The low-phase timer charges a 0.76 pF
+cap_cmim from VDDD through a PMOS switch and four rhigh units of 0.5/154 um
+(1.82 Mohm at tt) while CLK is low, and an NMOS empties it while CLK is high.
+The high-phase timer does the same on the inverted clock. At 10 MHz each
+timer charges for 50 ns and stays under 5 % of VDDD. When the clock stops at
+either level, one timer keeps charging and passes the threshold of an
+sg13g2_nor2_1 (0.46 to 0.54 of VDDD), whose output CLKGOOD then falls. An
+sg13g2_and2_1 on VDDD combines CLKGOOD with RESET_B into the sequencer's
+asynchronous clear, so RUN falls without a clock. The core's flip-flop keeps
+RESET_B alone.
+
+The trip time is RC ln(1 / (1 - threshold)), so it follows the rhigh sheet
+resistance (1360 ohm/sq typical, 1020 bcs, 1700 wcs, -2300 ppm/K) and the
+cap_cmim spread. It is shortest with fast transistors, bcs passives, 85 C and
+1.3 V (the fast corner), and longest with wcs passives at -20 C (the slow
+corner). The table below gives the range of each figure over the 14 process,
+passive, supply and temperature cases of the one-block sweep of section
+8.7, against the limits of the design.
+
+======================================  ================  =====================
+Figure                                  Range             Limit or budget
+======================================  ================  =====================
+CLKGOOD falling after the last edge     0.62 to 1.72 us   under 5 us
+Timer level at 10 MHz, of VDDD          1.6 to 4.3 %      the NOR's threshold,
+                                                          46 to 54 %
+Detector current on VDDD at 10 MHz      0.58 to 1.54 uA   1 uA at tt (0.88 uA)
+======================================  ================  =====================
+
+A clock that holds one level for less than 0.6 us therefore never trips the
+detector, which rides out a few missing clock pulses.
+
+The first edge of a restarted clock empties the charged timer within 20 ns at
+the slow corner, and CLKGOOD rises 3.7 ns after that edge at tt. The sequencer
+then runs a whole hold, as after a new EN, because the integrator railed and
+IN drifted behind the coupling capacitor while the clock was stopped. RUN
+rises on the (N + 2)th rising edge of CLK after the first edge of the
+restart, the same count as after EN, since the clear is released only after
+that first edge. A clock that restarts soon after the trip finds its timer
+only just past the threshold, so CLKGOOD can rise within a few hundred ps of
+the first edge, and the restart can then take one edge more, as an EN near
+an edge can. That case was not simulated.
+
+The detector also holds the sequencer cleared at power-up while CLK has not
+started, once a timer has charged (every whole-circuit bench starts with
+CLKGOOD low, from its operating point with CLK low). A clock that runs from power-up leaves it idle, so
+the power-up rule of section 3.5 stands.
+
+3.5 Application rules
 ---------------------
 
 The rules below bind the system around the macro.
@@ -187,8 +247,10 @@ The rules below bind the system around the macro.
   and every release of EN or RESET_B needs the hold of that capacitor.
 * The HOLD straps are static. A change while the hold counts ends it once
   the new length has passed, and never lowers RUN.
-* EN must fall before CLK stops. With the clock stopped Q holds its level,
-  so one bridge diagonal stays on, while RUN falls without a clock.
+* A clock that stops with EN high turns the bridge off within 2 us
+  (section 3.4), and a restarted clock waits out the whole hold again. A
+  system that stops the clock on purpose may still drop EN first, which
+  turns the bridge off at once.
 * The trim procedure of section 7 runs every code from the same reset, with
   reset held long enough for the integrator to rail, so that the die
   repeats its bitstream from code to code.
@@ -220,7 +282,11 @@ lulvox_bridge       P switches 288/0.13 um (48 fingers), N switches 88/0.13 um
                     (22 fingers), 0.4 pF wire estimate per output
 lulvox_seq          Synthesised RTL, 72 kit cells with 19 flip-flops, 1528
                     um2, RUN through an sg13g2_buf_1
-lulvox (top)        lulvox_core, lulvox_seq, lulvox_nog, lulvox_bridge
+lulvox_clkdet       Two timers of a 0.3/0.13 um PMOS switch, four rhigh
+                    units of 0.5/154 um, a 22.4 um square cap_cmim and a
+                    0.5/0.13 um NMOS reset, sg13g2_inv_1 and sg13g2_nor2_1
+lulvox (top)        lulvox_core, lulvox_seq, lulvox_clkdet, lulvox_nog,
+                    lulvox_bridge, sg13g2_and2_1 joining CLKGOOD and RESET_B
 ==================  ==========================================================
 
 5. Layout
@@ -1008,7 +1074,81 @@ current over the last 1 us. The rows reset_off_clocks (at most 2 clocks) and
 reset_load_ua (at most 10 uA) hold them at every corner (section 8.1). The
 coil current empties through the switches' body diodes in about 0.5 us.
 
-8.7 Sequencer logic and flow
+8.7 Clock loss
+--------------
+
+The clock_loss bench runs the whole circuit at +0.5 FS with HOLD 00 and
+trim code 15, and stops the clock four times with EN high: low with Q high,
+low with Q low, high with Q high and high with Q low. A gate of XSPICE
+digital primitives on the bench side arms each stop over a window and closes
+at the first clock edge with the wanted level of Q, so every case is reached
+at any corner. Each stop lasts about 11 us, and each restart runs until RUN
+has risen again. The post step (``python3 -m lulvox.clock_loss clock_loss``)
+takes every gap of more than 1 us between clock edges as a stop. For each
+stop it prints the time from the last edge until every switch is off, the
+mean receiver current over the 1 us that ends 10 us after the last edge, and
+the rising edges from the first edge of the restart until RUN rises, and the
+rows hold the worst stop. The run fails if CLKGOOD falls while the clock
+runs, if a case is missing, or if RUN is still high when the clock restarts.
+
+The next table gives the figures from ``signoff sim signoff/lulvox.toml
+clock_loss --corner CORNER`` at tt, slow and fast, run after the CI run of
+section 8.1, which therefore lists none of the three rows. The sf and fs
+corners were not run by hand. Each run took 4.6 to 4.9 minutes on one core.
+
+=====================================================  =========  =========  =========  ===========
+Figure                                                 tt         slow       fast       Limit
+=====================================================  =========  =========  =========  ===========
+Last edge to every switch off, worst stop              1.118 us   1.711 us   0.654 us   at most 5 us
+Last edge to CLKGOOD falling, worst stop               1.114 us   1.695 us   0.651 us
+Receiver current 10 us after the last edge, worst      2.4 pA     10.5 pA    6.3 pA     at most 10 uA
+Rising edges from the restart until RUN, every stop    34         34         34         exactly 34
+Rising edges from EN until RUN                         34         34         34
+Highest timer level while the clock runs, of VDDD      2.8 %      2.1 %      4.5 %
+=====================================================  =========  =========  =========  ===========
+
+A stop high trips up to 30 ns (fast) earlier than a stop low, because the
+NOR's two inputs have slightly different thresholds, and at slow the two
+agree within 2 ns. The switches are off about 4 ns after CLKGOOD falls at tt
+and fast, and 16 ns at slow. The coil current empties through the body
+diodes, as under reset, and 10 us after the last edge only some pA are left.
+
+The margins of section 3.4 come from a one-block sweep of lulvox_clkdet alone,
+run by hand with plain ngspice and the kit's corner libraries from a deck
+that is not kept in the project. The deck drives CLK at 10 MHz through
+200 ohm, stops it low for 8 us and high for 8 us, and loads CLKGOOD with
+5 fF. The trip is CLKGOOD
+passing half of VDDD after the last edge, the threshold is the timer level
+at that instant, the timer level is the highest over 2 us of running clock,
+and the current is the mean VDDD current over those 2 us. The cases are given
+in the next table.
+
+=======  ========  =====  ====  ==========  ==========  =========  =======  ======
+Process  Passives  VDDD   Temp  Trip, low   Trip, high  Threshold  Timer    VDDD
+                   (V)    (C)   (us)        (us)        low/high   10 MHz   (uA)
+=======  ========  =====  ====  ==========  ==========  =========  =======  ======
+tt       typ       1.1    27    1.11        1.10        0.50/0.50  2.5 %    0.88
+ss       wcs       0.95   -20   1.69        1.69        0.50/0.50  1.7 %    0.58
+ff       bcs       1.3    85    0.65        0.62        0.50/0.48  4.3 %    1.54
+ss       bcs       0.95   -20   0.85        0.85        0.51/0.51  3.3 %    0.87
+ff       bcs       0.95   85    0.68        0.66        0.51/0.50  4.3 %    1.08
+ss       wcs       0.95   85    1.33        1.33        0.51/0.50  2.1 %    0.71
+ss       wcs       1.3    -20   1.66        1.65        0.50/0.50  1.6 %    0.80
+ff       bcs       1.3    -20   0.83        0.81        0.50/0.49  3.3 %    1.25
+sf       typ       0.95   -20   1.37        1.37        0.54/0.54  2.3 %    0.70
+fs       typ       0.95   -20   1.12        1.13        0.47/0.47  2.2 %    0.70
+sf       typ       1.3    85    1.03        0.99        0.52/0.51  2.9 %    1.20
+fs       typ       1.3    85    0.88        0.85        0.47/0.46  2.9 %    1.20
+ss       wcs       1.3    85    1.30        1.27        0.50/0.49  2.1 %    0.98
+ff       wcs       0.95   -20   1.72        1.71        0.51/0.51  1.6 %    0.58
+=======  ========  =====  ====  ==========  ==========  =========  =======  ======
+
+The trip lies between 0.62 and 1.72 us in every case, 2.9 times inside the
+5 us limit and 12 times the 50 ns that a running clock holds one level. The
+threshold stays within 0.04 of half of VDDD, and N against P skew moves it
+most, so the spread of the trip comes from the RC.
+
+8.8 Sequencer logic and flow
 ----------------------------
 
 The logic bench (``python3 -m lulvox.logic``, the command bench logic) runs
@@ -1091,7 +1231,7 @@ bench took 162 s for 17.4 us against 130 s for 14 us with the AND gate, both
 at tt on one core, so the added time is that of the 34 clocks of hold and
 synchroniser.
 
-8.8 Power-up
+8.9 Power-up
 ------------
 
 ``make powerup`` runs benches/powerup.sp at tt on one core with the coupling
@@ -1125,8 +1265,8 @@ started with IN at 0 V would drive.
 
 .. image:: plots/powerup.png
 
-8.9 Crossings
--------------
+8.10 Crossings
+--------------
 
 Each block's shortest bench was run once at the crossings of the
 specification's ranges that the sign-off corners do not cover.
@@ -1202,8 +1342,11 @@ The following was run for this datasheet:
   model's SNDR measurement, noise scaling, agreement state and parameter
   reader, of the logic and flow readers, and of the trim procedure with the
   cases of section 7.2;
+* ``signoff sim signoff/lulvox.toml clock_loss`` at tt, slow and fast, the
+  reset bench at tt once the detector was in, and the one-block sweep of
+  lulvox_clkdet (section 8.7), none of them part of the CI run of section 8.1;
 * ``make trim-sweep``, ``make spectrum``, ``make sndr-sweep`` and ``make
-  powerup``, the crossings of section 8.9 and the bridge_ron bench at every
+  powerup``, the crossings of section 8.10 and the bridge_ron bench at every
   corner, each with the run named where its figures are given.
 
 The crossings and the power-up run were made on the core with Rz of one unit,
@@ -1217,11 +1360,15 @@ The cases below are not covered by any run:
   SNDR row judges the bitstream (design review row 20);
 * supply and ground impedance shared by the core and the bridge, since the
   benches feed each supply from its own source (row 25);
-* a coupling capacitor with a long reset, and a clock stopped with EN high
-  (rows 26 and 29), which the application rules of section 3.4 cover;
+* a coupling capacitor with a long reset (row 26), which the application
+  rules of section 3.5 cover;
 * the sequencer's netlist at 0.95 V, below the kit's slow Liberty corner
-  (row 30).
+  (row 30);
+* the clock-loss rows at sf and fs, and the density, efficiency, core
+  current and power-up benches with the clock-loss detector in the circuit.
 
 One item stands in ``signoff/pending``. The model_edges row is missed in 3
 of its 15 cases, at tt and 0 FS and at fast and +-0.5 FS (section 8.3). The
-final CI run took 28 minutes on 8 cores, within the 30 minutes aimed at.
+final CI run took 28 minutes on 8 cores, within the 30 minutes aimed at. The
+clock_loss bench, which that run did not hold, adds about 24 minutes of one
+core over the five corners.

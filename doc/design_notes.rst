@@ -572,3 +572,41 @@ whose counts of ones and of rising edges equal those of code 0, refuses the
 die when a code has none, and checks the signature for form only. The trim
 search deck feeds every code the same bits, so the search itself now refuses
 a simulated window whose bits differ from code 0's.
+
+7. Clock-loss detector
+======================
+
+7.1 Timer switch below the resistors
+------------------------------------
+
+The first netlist of lulvox_clkdet placed each timer's PMOS switch between the
+second and third of its four rhigh units, with its body at VDDD. Its source
+then sat one half of the chain below VDDD and followed the charging current,
+so the switch would have been barely on at 0.95 V and the trip time would
+have depended on the PMOS threshold as much as on the RC. The same netlist
+gave the timer capacitor as 1 pF, where the 22.4 um square cap_cmim is
+0.76 pF, and carried wire estimates on two nodes that nothing else used. It
+was corrected before its first simulation.
+
+Fix: the switch sits at VDDD with all four units below it, and its
+on-resistance is 7 kohm at tt and 10 kohm at slow against 1.82 Mohm. The trip
+then follows the RC, from 0.62 to 1.72 us over the one-block sweep
+(datasheet, section 8.7).
+
+7.2 Clock-loss bench too slow
+-----------------------------
+
+The first clock_loss deck derived its gated clock from two analog pulse
+sources, the free-running clock and a phase in the middle of each high half,
+with the header's largest step of 2 ns. It took 6.3 minutes at tt on one
+core. The solver placed about 930 points per us in the stops, where nothing
+of the circuit moves but the decaying ring of the receiver, because every
+corner of the two pulse sources is a breakpoint after which the step starts
+small again. A largest step of 10 ns gave 5.3 minutes and still 850 points
+per us.
+
+Fix: two XSPICE d_osc oscillators give the free-running clock and the phase,
+so the gate runs on digital events, which set no analog breakpoints. The
+stops then take about 500 points per us, set by the receiver's ring, and the
+run takes 4.6 minutes at tt with the same figures (1.1179 us against 1.1178
+us for the worst turn-off, 34 clocks at every restart).
