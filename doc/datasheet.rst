@@ -402,7 +402,7 @@ cell with the polarity of Q, so the cell carries the receiver current,
 reversed while Q is low. With ``+filter=SECONDS`` the core takes the cell's
 voltage through a first-order RC filter of that time constant. The supply
 rejection that the proportional levels give is checked against the
-transistors in section 8.10.
+transistors in section 8.11.
 
 6.2 Comparator and flip-flop
 ----------------------------

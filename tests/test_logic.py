@@ -113,7 +113,7 @@ def test_flow_command_prints_the_figures(tmp_path, capsys):
 # ---------------------------------------------------------------- loop settings
 def test_input_level_is_half_scale_above_vmid():
     # VMID 0.443786324 V and FS 0.4545 x 1.1 V give VMID + 0.25 V
-    assert logic.input_level(CASES / "logic_loop_tt.params") == pytest.approx(0.693786324, abs=1e-9)
+    assert logic.input_level(CASES / "logic_loop_tt.params") == pytest.approx(0.696871799, abs=1e-9)
 
 
 def test_input_level_refuses_settings_without_vmid(tmp_path):

@@ -301,3 +301,59 @@ def test_powerup_refuses_no_run():
 def test_powerup_fails_on_a_garbled_file(capsys):
     assert measure.main(["powerup", "--data", str(CASES / "garbled.data")]) == 1
     assert capsys.readouterr().out.startswith("error:")
+
+
+# ---------------------------------------------------------------- supply rejection
+def stepped_supply(missing_after, step_v=-0.05, clocks=1136):
+    """Alternating bits, with missing_after ones dropped from the window after
+    a VDD step of step_v at clock 560."""
+    bits = np.array([k % 2 for k in range(clocks)])
+    ones = [k for k in range(measure.STEP_AFTER, measure.STEP_AFTER + measure.STEP_COUNT) if bits[k]]
+    for k in ones[:abs(missing_after)]:
+        bits[k] = 0 if missing_after > 0 else bits[k]
+    if missing_after < 0:
+        zeros = [k for k in range(measure.STEP_AFTER, measure.STEP_AFTER + measure.STEP_COUNT) if not bits[k]]
+        bits[zeros[:-missing_after]] = 1
+    table = bitstream_record(bits, 0.0)
+    step_time = measure.CLOCK_EDGE_S + 560 * measure.PERIOD_S
+    table["v(vdd)"] = np.where(table["time"] < step_time, VDD, VDD + step_v)
+    return table
+
+
+def test_supply_step_known_answer():
+    figures = measure.supply_step(stepped_supply(10))
+    shift = -10 / measure.STEP_COUNT
+    assert figures["step_mv"] == pytest.approx(-50, abs=0.01)
+    assert figures["density_before"] == pytest.approx(0.5)
+    assert figures["density_after"] == pytest.approx(0.5 + shift)
+    change = 2 * measure.FULL_SCALE * VDD * shift
+    assert figures["input_per_supply"] == pytest.approx(change / -0.05, rel=1e-6)
+    assert figures["rejection_db"] == pytest.approx(20 * np.log10(0.05 / abs(change)), abs=1e-6)
+
+
+def test_supply_step_keeps_the_sign_of_the_shift():
+    assert measure.supply_step(stepped_supply(10))["input_per_supply"] > 0
+    assert measure.supply_step(stepped_supply(-10))["input_per_supply"] < 0
+    assert measure.supply_step(stepped_supply(10, step_v=0.05))["input_per_supply"] < 0
+
+
+def test_supply_step_doubles_with_twice_the_shift():
+    once = measure.supply_step(stepped_supply(10))["input_per_supply"]
+    assert measure.supply_step(stepped_supply(20))["input_per_supply"] == pytest.approx(2 * once)
+
+
+def test_supply_step_refuses_a_record_without_a_step():
+    with pytest.raises(measure.MeasureError, match="no step"):
+        measure.supply_step(stepped_supply(10, step_v=0.0))
+
+
+def test_supply_step_refuses_an_unmoved_density():
+    with pytest.raises(measure.MeasureError, match="does not move"):
+        measure.supply_step(stepped_supply(0))
+
+
+def test_supply_step_refuses_a_short_record():
+    table = stepped_supply(10)
+    short = table["time"] < measure.CLOCK_EDGE_S + 900 * measure.PERIOD_S
+    with pytest.raises(measure.MeasureError):
+        measure.supply_step({name: values[short] for name, values in table.items()})

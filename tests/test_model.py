@@ -254,3 +254,49 @@ def test_model_run_reports_a_garbled_parameter_file(tmp_path):
 
 def test_icarus_is_installed():
     assert shutil.which("iverilog") and shutil.which("vvp")
+
+
+# ---------------------------------------------------------------- speech levels, silence and the supply cell
+def test_noise_floor_takes_the_worst_level_in_both_orders(monkeypatch):
+    sndr = {-60.0: 2.0, -50.0: 5.0, -40.0: 25.0}
+    monkeypatch.setattr(model, "model_sndr", lambda folder, parameters, level, name: (sndr[level], None))
+    for levels in ((-60.0, -50.0, -40.0), (-40.0, -50.0, -60.0)):
+        worst, level, floors = model.noise_floor(None, {}, levels)
+        assert (worst, level) == (-55.0, -50.0)
+        assert floors[-60.0] == -62.0
+
+
+def test_coupling_tau_of_known_parts():
+    parameters = {"cc": 10e-9, "rs": 1e3, "rin": 180e3, "rb": 1e6, "r_vmid": 20e3}
+    load = 1 / (1 / 180e3 + 1 / 1.02e6)
+    assert model.coupling_tau(parameters) == pytest.approx(10e-9 * (1e3 + load))
+    assert model.coupling_tau(dict(parameters, cc=20e-9)) == pytest.approx(2 * model.coupling_tau(parameters))
+
+
+def test_silence_refuses_a_dc_coupled_input(tmp_path):
+    parameters = dict(model.read_parameters(CASES / "model_tt.params"), cc=0.0)
+    with pytest.raises(model.ModelError, match="coupling capacitor"):
+        model.silence_error(tmp_path, parameters)
+
+
+def held_density(folder, parameters, level, **supply):
+    bits, out = model.run_model(folder, parameters, 4129, level, **supply)
+    window = bits[32:4128]
+    step = model.measured_step(window, out[32:4129])
+    return model.density_with_state(int(window.sum()), len(window), out[32], out[4128], step)
+
+
+def test_filtered_cell_moves_the_density_as_its_mean_supply(tmp_path):
+    # At +0.5 FS the receiver takes about 1.16 mA, so a 10 ohm cell sits
+    # 5.8 mV low on average. Every core level follows the filtered supply
+    # while the source holds, which raises the density.
+    parameters = dict(model.read_parameters(CASES / "model_tt.params"), cc=0.0, noise_v=0.0)
+    vdd, full = parameters["vdd"], FULL_SCALE * parameters["vdd"]
+    level = parameters["vmid"] + 0.5 * full
+    ideal = held_density(tmp_path, parameters, level)
+    held = held_density(tmp_path, parameters, level, cell_ohm=10.0, filter_s=20e-6)
+    load = vdd * (2 * ideal - 1) / 470
+    ratio = 1 - 10.0 * load * (2 * ideal - 1) / vdd
+    expected = 0.5 + (level - parameters["vmid"] * ratio) / (2 * full * ratio)
+    assert held - ideal == pytest.approx(expected - (0.5 + (level - parameters["vmid"]) / (2 * full)), abs=0.001)
+    assert held > ideal + 0.002
