@@ -56,7 +56,8 @@ XCMP   out clk rstb bs qb vdd_real 0         lulvox_comparator
 
 * ---------------------------------------------------------------- copies with probes
 XREPC   gate_rep net_rep bal_copy vdd_copy 0                                  replica_copy
-XINTC   in_copy dac_copy net_rep bal_copy gate_int x_copy out_copy vdd_copy 0  integrator_copy
+XINTC   in_copy dac_copy vmid_copy bal_copy gate_int x_copy out_copy vdd_copy 0  integrator_copy
+XREFC   vmid_copy vdd_copy 0                                                  lulvox_replica_ref
 XDACC   q_copy dac_copy vdd_copy 0                                     lulvox_dac
 XCMPC   out_copy clk rstb bs_copy qb_copy vdd_copy 0                   lulvox_comparator
 
@@ -70,14 +71,16 @@ IZINT  0         gate_int   dc 0 ac 0
 * The blocks carry no wire estimates of their own, because the drawn core's
 * extraction gives them. These are the wire capacitances of its extracted
 * netlist on the loop nodes, on the originals and on the copies alike.
-CWX     xint.x     0  69f
-CWXC    x_copy     0  69f
-CWOUT   out        0  74f
-CWOUTC  out_copy   0  74f
-CWVMID  vmid       0  65f
-CWVMIDC net_rep  0  65f
-CWBAL   bal        0  62f
-CWBALC  bal_copy   0  62f
+CWX     xint.x     0  106f
+CWXC    x_copy     0  106f
+CWOUT   out        0  85f
+CWOUTC  out_copy   0  85f
+CWGATE  xrep.gate  0  124f
+CWGATEC net_rep    0  124f
+CWVMID  vmid       0  74f
+CWVMIDC vmid_copy  0  74f
+CWBAL   bal        0  46f
+CWBALC  bal_copy   0  46f
 
 * ---------------------------------------------------------------- DC hold
 * Open above a few Hz, so the integrator loop is the inverter and C alone
@@ -85,8 +88,8 @@ LHOLD   out       xint.x  1G
 LHOLDC  out_copy  x_copy  1G
 
 * ---------------------------------------------------------------- equivalence stimulus
-IVMID   0  vmid       dc 0 ac 0
-IVMIDC  0  net_rep  dc 0 ac 0
+IGATE   0  xrep.gate  dc 0 ac 0
+IGATEC  0  net_rep    dc 0 ac 0
 
 .control
 set num_threads=1
@@ -115,8 +118,8 @@ end
 
 * ---------------------------------------------------------------- copies against originals, small signal
 alter @vin[acmag] = 1
-alter @ivmid[acmag] = 10u
-alter @ivmidc[acmag] = 10u
+alter @igate[acmag] = 10u
+alter @igatec[acmag] = 10u
 ac dec 40 10 10G
 let out_error  = vecmax(abs(v(out_copy) - v(out))) / vecmax(abs(v(out)))
 let vmid_error = vecmax(abs(v(bal_copy) - v(bal))) / vecmax(abs(v(bal)))
@@ -130,8 +133,8 @@ if vmid_error > 0.03
   quit 1
 end
 alter @vin[acmag] = 0
-alter @ivmid[acmag] = 0
-alter @ivmidc[acmag] = 0
+alter @igate[acmag] = 0
+alter @igatec[acmag] = 0
 
 * ---------------------------------------------------------------- injections
 alter @vzint[acmag] = 1

@@ -1,6 +1,6 @@
 Lulvox mid-rail start-up after a supply ramp
 * ----------------------------------------------------------------------------
-* startup.sp    VMID settling after a 10 us supply ramp
+* startup.sp    VMID and BAL settling after a 10 us supply ramp
 * ----------------------------------------------------------------------------
 
 * ---------------------------------------------------------------- supply ramp
@@ -40,9 +40,10 @@ tran 10n 30u
 * script judges settling against it and the op plot has no time scale.
 let vdd_final  = {$final_plot}.v(vdd) + 0 * v(vmid)
 let vmid_final = {$final_plot}.v(vmid) + 0 * v(vmid)
+let bal_final  = {$final_plot}.v(xdut.bal) + 0 * v(vmid)
 set wr_singlescale
 set wr_vecnames
 option numdgt=15
-wrdata startup.data v(vmid) vdd_final vmid_final
+wrdata startup.data v(vmid) v(xdut.bal) vdd_final vmid_final bal_final
 .endc
 .end

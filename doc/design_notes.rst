@@ -198,6 +198,97 @@ and read it after the next operating point, which had replaced the plot, so
 every whole-circuit bench stopped with "vector is not available". The rest
 level now rides in a control variable, and VIN is read back from its source.
 
+1.16 Density behind the coupling capacitor
+-------------------------------------------
+
+With the balance network of note 1.8 the current that cancels the DAC's
+imbalance flowed from VMID through Rin. A coupling capacitor passes no DC, so
+that current had to come through Rb, and only Rin / (Rin + Rb + r_vmid), about
+15 %, of it flowed. The DC-coupled benches forced IN through 1 kohm and never
+saw it. The loop model with Cc fitted read +0.023 of density at fs, with
+about 0.1 mA of DC in the receiver, and the error followed rhigh's spread and
+temperature coefficient.
+
+Fix: the balance current reaches X through its own resistor Rbal from the
+replica's output BAL, and Rb biases IN from the replica's input VMID, which
+rests at the trip point. Rx (24 narrow units) from X to VSS takes most of the
+DAC's imbalance, so BAL supplies only what the trip point's spread leaves. The
+replica became a full-width copy whose input sees an exact copy of the DC
+network of X, which halves its I/gm offset. The DC-coupled density bench now
+also prints the density that a coupled input settles to, from the source's
+mean current through Rb parallel to Rin, and the density_coupled rows judge
+it. On the schematic at fs it read 0.0022 against 0.023 before.
+
+1.17 DAC charge that depends on the bits before it
+---------------------------------------------------
+
+The high side of the DAC settled through Rp and Rdac's substrate capacitance,
+so the charge that it delivered in a clock depended on the bit pattern before
+it, and the loop model with each corner's parameters gave an in-band noise and
+distortion of -37 to -57 dBFS at some speech levels. The speed-up capacitor of
+note 1.11 matched the two edges only in the mean.
+
+Fix: the DAC inverter drives X from both rails through the same 11 units, with
+no Rp and no speed-up capacitor. Both edges then see one network, so the
+charge of a clock is a linear function of the bits, which the loop filters in
+band like any input. The unequal sides that note 1.9 kept are no longer
+needed, because the balance no longer passes through VMID. The model of the
+high side's shortfall was taken out with them.
+
+1.18 Dead band of the idle pattern at small levels
+--------------------------------------------------
+
+The first drawing of note 1.16 had Rbal of 10 wide units (182 kohm). The loop
+model of the extracted core at tt then gave -58.6 dBFS of noise and
+distortion for a tone at -60 dBFS, with spurs at the second harmonic 3 dB
+below the tone. With X balanced exactly, the loop sits at a density of one
+half in the dead band that the finite-gain leak opens around the 1010 pattern,
+and a tone smaller than the band is not followed. The leak grows with the
+conductance at X, which Rbal and Rx had raised by 63 %. The same model with a
+density offset of 0.002 gave -66 dBFS or better at every level, which is how
+the earlier network's offsets had hidden the band, and with the gain raised
+twofold -63.6 dBFS.
+
+Fix: Rbal and its copy RF are 20 narrow units (727 kohm). They carry only the
+residual current, so their matching matters little. On the model, with the
+balance branch at 397 kohm and its current unchanged, the floor moved to
+-61.9 dBFS, and the redrawn core gave -65.2 dBFS at tt.
+
+1.19 Zero-nulling resistor with the symmetric DAC
+-------------------------------------------------
+
+With the DAC of note 1.17 the four units of Rz chosen in note 4.2.1 were no
+longer best. The loop model of the extracted core at each corner, with Rz
+scaled to one, two and three units, gave a worst-case SNDR of 63.8, 59.7 and
+57.5 dB against 58.8 dB for four units. Rz is one unit again, and its planted
+fault, one unit where the design had four, no longer applies. It was replaced
+by a replica network without its copy of Rx.
+
+1.20 VMID in the operating point is not its rest level
+-------------------------------------------------------
+
+The benches took the rest level of IN from an operating point with Q held low
+by reset. The DAC held high sends far more current to BAL than the running
+loop, and the replica answers by moving VMID, 7 mV away from its rest at tt.
+The density bench's 0 FS was off by that much, 0.008 of density, and the loop
+model's VMID by the same.
+
+Fix: the benches take VMID with BS held high and then low through a 10 ohm
+override of the flip-flop's output, open in the transient, and use the mean.
+The model fits VMID and the balance branch against the currents of Rb and BAL
+over two network sweeps, one with the DAC held low, and takes them at the
+rest point. The DAC-low sweep starts IN at 0.2 V, because from -0.4 V it drove
+X below ground, where the DAC fit refused it.
+
+1.21 Supply step bench stopped with "timestep too small"
+---------------------------------------------------------
+
+The first supply step bench ran the whole circuit for 113.7 us, and it stopped
+with "timestep too small" twice on the schematic at tt, at 16.9 and 22.5 us,
+while the density bench with the same circuit ran its 28.9 us. The output
+stage takes no part in the loop, so the bench now runs the core alone with
+its pin loads, as the quiescent current bench does, and runs through.
+
 2. Output stage
 ===============
 
@@ -433,6 +524,21 @@ Fix: Rz is drawn as four units in parallel (4.66 kohm, 0.5/gm at tt). Of one
 to four units, four gave the highest worst case over the five corners, 55.3
 dB at slow and fast. The SNDR of every count at every corner is tabled in the
 datasheet, section 8.3.
+
+4.2.2 Floor and supply rows on the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The SNDR row judged one level and an ideal supply. The model bench now also
+runs tones at -60, -50, -40, -30 and -20 dBFS (noise_floor row), the source
+at rest with Cc fitted over five coupling time constants (density_silence
+row), and the -6 dBFS tone with all three supplies on a 10 ohm cell. The
+cell gave 45.3 to 46.9 dB over the corners on the extracted core, under the
+specification's 50 dB, through the second harmonic of the bridge's own
+supply current, which acts on X's trip point (notes of the datasheet, section
+8.11). No change inside the macro can reject that ripple, since the source
+behind Cc is referred to ground and X to the supply, so the datasheet gives
+the core supply an application filter of 1 ms, and the sndr_filtered row
+judges the -6 dBFS tone with it (59.7 to 61.1 dB).
 
 5. Sequencer
 ============

@@ -178,27 +178,35 @@ def stability(folder):
 
 
 # ---------------------------------------------------------------- start-up
-def startup(table):
-    """Last time VMID is outside the band around its operating point, counted
-    from the end of the supply ramp and never below zero."""
-    time = column(table, "time")
-    vmid = column(table, "v(vmid)")
-    vdd_final = constant_column(table, "vdd_final")
-    vmid_final = constant_column(table, "vmid_final")
-    band = SETTLE_BAND * vdd_final
+STARTUP_NODES = {"vmid": "v(vmid)", "bal": "v(xdut.bal)"}
 
-    if not abs(vmid[-1] - vmid_final) <= band:
-        raise MeasureError("VMID is outside the 1% band at the end of the run")
-    edges, _ = crossings(time, np.abs(vmid - vmid_final), band)
+
+def settling(time, values, final, band, name):
+    """Last time values are outside the band around final."""
+    if not abs(values[-1] - final) <= band:
+        raise MeasureError(f"{name} is outside the 1% band at the end of the run")
+    edges, _ = crossings(time, np.abs(values - final), band)
     if len(edges) == 0:
-        raise MeasureError("VMID never crosses into the 1% band")
-    last_outside = float(edges[-1])
-    return {
-        "last_outside": last_outside,
-        "vmid_final": vmid_final,
-        "vmid_end": float(vmid[-1]),
-        "settle_us": max(0.0, (last_outside - RAMP_END_S) * 1e6),
-    }
+        raise MeasureError(f"{name} never crosses into the 1% band")
+    return float(edges[-1])
+
+
+def startup(table):
+    """Settling of VMID, the input bias, and of BAL, the balance loop's
+    output, into a band around their operating points, counted from the end
+    of the supply ramp and never below zero. The later of the two is the
+    figure."""
+    time = column(table, "time")
+    vdd_final = constant_column(table, "vdd_final")
+    band = SETTLE_BAND * vdd_final
+    figures = {}
+    for name, vector in STARTUP_NODES.items():
+        final = constant_column(table, f"{name}_final")
+        last = settling(time, column(table, vector), final, band, name.upper())
+        figures[f"{name}_final"] = final
+        figures[f"{name}_settle_us"] = max(0.0, (last - RAMP_END_S) * 1e6)
+    figures["settle_us"] = max(figures[f"{name}_settle_us"] for name in STARTUP_NODES)
+    return figures
 
 
 # ---------------------------------------------------------------- command line

@@ -20,7 +20,7 @@ RDAC_UNITS       = 11
 RBAL_UNITS       = 20
 RX_UNITS         = 24
 RZ_UNITS         = 1
-RZ_PARALLEL      = 4
+RZ_PARALLEL      = 1
 RF_UNITS         = 20
 RU_UNITS         = 22
 RL_UNITS         = 22
@@ -33,6 +33,7 @@ RPPD_DUMMIES     = 2
 
 INTEGRATOR_UNITS = 6
 REPLICA_UNITS    = 6
+REFERENCE_UNITS  = 2
 FIRST_STAGE      = 2
 MOS_DUMMIES      = 1
 NMOS_UNIT        = {"w": "0.8u", "l": "6u", "ng": 1}
@@ -184,10 +185,10 @@ CHAINS = [
     ("rdac", RDAC_UNITS, "DAC",  "X",    "bottom"),
     ("rbal", RBAL_UNITS, "BAL",  "X",    "top"),
     ("rx",   RX_UNITS,   "X",    "VSS",  "top"),
-    ("rf",   RF_UNITS,   "BAL",  "VMID", "top"),
-    ("ru",   RU_UNITS,   "VMID", "VDD",  "top"),
-    ("rl",   RL_UNITS,   "VMID", "VSS",  "top"),
-    ("rxr",  RX_UNITS,   "VMID", "VSS",  "top"),
+    ("rf",   RF_UNITS,   "BAL",  "GATE", "top"),
+    ("ru",   RU_UNITS,   "GATE", "VDD",  "top"),
+    ("rl",   RL_UNITS,   "GATE", "VSS",  "top"),
+    ("rxr",  RX_UNITS,   "GATE", "VSS",  "top"),
 ]
 # Rz is RZ_PARALLEL single units side by side, each a chain of its own
 CHAINS[2:2] = [(f"rz{index}", RZ_UNITS, "X", "ZERO", "top") for index in range(RZ_PARALLEL)]
@@ -243,7 +244,8 @@ else:
     channels["array_top"].pin("VMID", rb_jog, ("array", rhigh_lift + rhigh_bottom.top))
 
 # ---------------------------------------------------------------- transistor rows
-GROUPS = [("integrator", INTEGRATOR_UNITS, "X", "INT"), ("replica", REPLICA_UNITS, "VMID", "BAL"),
+GROUPS = [("integrator", INTEGRATOR_UNITS, "X", "INT"), ("replica", REPLICA_UNITS, "GATE", "BAL"),
+          ("reference", REFERENCE_UNITS, "VMID", "VMID"),
           ("first", FIRST_STAGE, "INT", "S1")]
 group_nets = {name: (gate, drain) for name, _, gate, drain in GROUPS}
 order = ["dummy"] * MOS_DUMMIES + [name for name, _ in spread([(name, count) for name, count, *_ in GROUPS])] + ["dummy"] * MOS_DUMMIES

@@ -117,13 +117,10 @@ XRX24    RX23    VSS     VSS  rppd  w=0.5u  l=70.5u
 
 * ---------------------------------------------------------------- zero-nulling resistor
 * Without it the feedforward through C moves OUT the wrong way by I/gm at
-* every DAC edge, as much as one integration step. Four units in parallel
-* gave the highest worst-case SNDR of one to four units on the loop model
-* (45.5, 51.2, 54.2 and 55.3 dB, every corner).
-XRZ1   X      ZERO   VSS  rppd  w=1u  l=70.5u  $ 4.55 kohm, 0.5/gm at tt, 0.3/gm at slow
-XRZ2   X      ZERO   VSS  rppd  w=1u  l=70.5u
-XRZ3   X      ZERO   VSS  rppd  w=1u  l=70.5u
-XRZ4   X      ZERO   VSS  rppd  w=1u  l=70.5u
+* every DAC edge, as much as one integration step. With both DAC edges on one
+* network, one unit gave the highest worst-case SNDR of one to four units in
+* parallel on the loop model (63.8, 59.7, 57.5 and 58.8 dB, every corner).
+XRZ1   X      ZERO   VSS  rppd  w=1u  l=70.5u  $ 18.2 kohm, 2/gm at tt, 1.1/gm at slow
 
 * ---------------------------------------------------------------- integrating capacitor
 * Bottom plate (MINUS) on OUT, the driven node, to keep its parasitic off X

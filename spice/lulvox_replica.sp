@@ -1,12 +1,25 @@
 * ----------------------------------------------------------------------------
-* lulvox_replica.sp    Self-biased replica of the integrator and its network
+* lulvox_replica.sp    Self-biased replica, its network and the input bias
 * ----------------------------------------------------------------------------
 
 .subckt lulvox_replica VMID BAL VDD VSS
-XAMP  VMID BAL VDD VSS          lulvox_replica_amp
-XNET  BAL VMID VDD VSS          lulvox_replica_net
+XAMP  GATE BAL VDD VSS          lulvox_replica_amp
+XNET  BAL GATE VDD VSS          lulvox_replica_net
 XCD   BAL VSS  cap_cmim  w=36.5u  l=36.5u  $ 2 pF, dominant pole of the loop
+XREF  VMID VDD VSS              lulvox_replica_ref
 .ends lulvox_replica
+
+* ---------------------------------------------------------------- input bias
+* Rb takes IN to VMID, an inverter of the integrator's units with its input
+* tied to its output, so VMID rests at the trip point. It is kept apart from
+* the balance loop, because a DC input's current through Rb would move BAL
+* and return to X through Rbal, as a gain error of Rin / Rb.
+.subckt lulvox_replica_ref VMID VDD VSS
+XMN1  VMID VMID VSS VSS  sg13_lv_nmos  w=0.8u  l=6u  ng=1  ad=0.272p  as=0.272p  pd=2.28u  ps=2.28u  $ integrator unit device
+XMN2  VMID VMID VSS VSS  sg13_lv_nmos  w=0.8u  l=6u  ng=1  ad=0.272p  as=0.272p  pd=2.28u  ps=2.28u
+XMP1  VMID VMID VDD VDD  sg13_lv_pmos  w=2.1u  l=7u  ng=1  ad=0.714p  as=0.714p  pd=4.88u  ps=4.88u  $ integrator unit device
+XMP2  VMID VMID VDD VDD  sg13_lv_pmos  w=2.1u  l=7u  ng=1  ad=0.714p  as=0.714p  pd=4.88u  ps=4.88u
+.ends lulvox_replica_ref
 
 * ---------------------------------------------------------------- replica inverter
 * The integrator's six unit devices of each type, so the trip point is the
@@ -28,13 +41,13 @@ XMP6  BAL GATE VDD VDD  sg13_lv_pmos  w=2.1u  l=7u  ng=1  ad=0.714p  as=0.714p  
 .ends lulvox_replica_amp
 
 * ---------------------------------------------------------------- copy of the integrator's DC network
-* VMID, the inverter's input, rests at the trip point Vt and sees the DC
+* GATE, the inverter's input, rests at the trip point Vt and sees the DC
 * network of X: the balance resistor from BAL, the DAC at a density of one
 * half (22 units to each rail, as 11 units switched between them) and Rx to
 * VSS. BAL therefore settles where the same network at X draws no current,
 * so 0 FS is the DAC's balance point at any trip point and any sheet
 * resistance. Same unit as Rin and Rdac.
-.subckt lulvox_replica_net BAL VMID VDD VSS
+.subckt lulvox_replica_net BAL GATE VDD VSS
 XRF1     BAL     RF1     VSS  rppd  w=0.5u  l=70.5u  $ 36.4 kohm narrow unit, as Rbal
 XRF2     RF1     RF2     VSS  rppd  w=0.5u  l=70.5u
 XRF3     RF2     RF3     VSS  rppd  w=0.5u  l=70.5u
@@ -54,8 +67,8 @@ XRF16    RF15    RF16    VSS  rppd  w=0.5u  l=70.5u
 XRF17    RF16    RF17    VSS  rppd  w=0.5u  l=70.5u
 XRF18    RF17    RF18    VSS  rppd  w=0.5u  l=70.5u
 XRF19    RF18    RF19    VSS  rppd  w=0.5u  l=70.5u
-XRF20    RF19    VMID    VSS  rppd  w=0.5u  l=70.5u
-XRU1     VMID    RU1     VSS  rppd  w=1u  l=70.5u  $ 18.18 kohm unit, twice Rdac
+XRF20    RF19    GATE    VSS  rppd  w=0.5u  l=70.5u
+XRU1     GATE    RU1     VSS  rppd  w=1u  l=70.5u  $ 18.18 kohm unit, twice Rdac
 XRU2     RU1     RU2     VSS  rppd  w=1u  l=70.5u
 XRU3     RU2     RU3     VSS  rppd  w=1u  l=70.5u
 XRU4     RU3     RU4     VSS  rppd  w=1u  l=70.5u
@@ -77,7 +90,7 @@ XRU19    RU18    RU19    VSS  rppd  w=1u  l=70.5u
 XRU20    RU19    RU20    VSS  rppd  w=1u  l=70.5u
 XRU21    RU20    RU21    VSS  rppd  w=1u  l=70.5u
 XRU22    RU21    VDD     VSS  rppd  w=1u  l=70.5u
-XRL1     VMID    RL1     VSS  rppd  w=1u  l=70.5u  $ 18.18 kohm unit, twice Rdac
+XRL1     GATE    RL1     VSS  rppd  w=1u  l=70.5u  $ 18.18 kohm unit, twice Rdac
 XRL2     RL1     RL2     VSS  rppd  w=1u  l=70.5u
 XRL3     RL2     RL3     VSS  rppd  w=1u  l=70.5u
 XRL4     RL3     RL4     VSS  rppd  w=1u  l=70.5u
@@ -99,7 +112,7 @@ XRL19    RL18    RL19    VSS  rppd  w=1u  l=70.5u
 XRL20    RL19    RL20    VSS  rppd  w=1u  l=70.5u
 XRL21    RL20    RL21    VSS  rppd  w=1u  l=70.5u
 XRL22    RL21    VSS     VSS  rppd  w=1u  l=70.5u
-XRX1     VMID    RX1     VSS  rppd  w=0.5u  l=70.5u  $ 36.4 kohm narrow unit, as Rx
+XRX1     GATE    RX1     VSS  rppd  w=0.5u  l=70.5u  $ 36.4 kohm narrow unit, as Rx
 XRX2     RX1     RX2     VSS  rppd  w=0.5u  l=70.5u
 XRX3     RX2     RX3     VSS  rppd  w=0.5u  l=70.5u
 XRX4     RX3     RX4     VSS  rppd  w=0.5u  l=70.5u

@@ -250,13 +250,17 @@ def test_stability_fails_on_a_missing_or_garbled_file(tmp_path, capsys):
 
 
 # ---------------------------------------------------------------- start-up
-def startup_record(tau, vdd=1.1, vmid_final=0.5, side=-1, stop=30e-6, step=10e-9):
+def startup_record(tau, vdd=1.1, vmid_final=0.5, side=-1, stop=30e-6, step=10e-9, bal_tau=None):
+    """VMID, and BAL with its own time constant, settling from either side."""
     time = np.arange(0, stop + step / 2, step)
+    bal_tau = tau if bal_tau is None else bal_tau
     return {
         "time": time,
         "v(vmid)": vmid_final + side * vmid_final * np.exp(-time / tau),
+        "v(xdut.bal)": vmid_final + side * vmid_final * np.exp(-time / bal_tau),
         "vdd_final": np.full_like(time, vdd),
         "vmid_final": np.full_like(time, vmid_final),
+        "bal_final": np.full_like(time, vmid_final),
     }
 
 
@@ -264,14 +268,20 @@ def startup_record(tau, vdd=1.1, vmid_final=0.5, side=-1, stop=30e-6, step=10e-9
 def test_settling_known_answer_from_either_side(side):
     # 0.5 exp(-t / 3 us) meets the 11 mV band at 3 us ln(0.5 / 0.011) = 11.450 us
     figures = blocks.startup(startup_record(3e-6, side=side))
-    assert figures["last_outside"] == pytest.approx(11.450e-6, rel=1e-4)
+    assert figures["vmid_settle_us"] == pytest.approx(1.450, abs=2e-3)
     assert figures["settle_us"] == pytest.approx(1.450, abs=2e-3)
     assert figures["vmid_final"] == 0.5
 
 
+@pytest.mark.parametrize("vmid_tau, bal_tau", [(3e-6, 2e-6), (2e-6, 3e-6)])
+def test_settling_takes_the_later_node_in_both_orders(vmid_tau, bal_tau):
+    figures = blocks.startup(startup_record(vmid_tau, bal_tau=bal_tau))
+    assert figures["settle_us"] == pytest.approx(1.450, abs=2e-3)
+    assert min(figures["vmid_settle_us"], figures["bal_settle_us"]) < 1.0
+
+
 def test_settling_inside_the_ramp_counts_as_zero():
     figures = blocks.startup(startup_record(1e-6))
-    assert figures["last_outside"] == pytest.approx(3.817e-6, rel=1e-3)
     assert figures["settle_us"] == 0.0
 
 
@@ -281,7 +291,7 @@ def test_settling_counts_the_last_excursion(first, second):
     table = startup_record(1e-6)
     time = table["time"]
     for height, centre in ((first, 16e-6), (second, 20e-6)):
-        table["v(vmid)"] = table["v(vmid)"] + height * np.clip(1 - np.abs(time - centre) / 0.5e-6, 0, None)
+        table["v(xdut.bal)"] = table["v(xdut.bal)"] + height * np.clip(1 - np.abs(time - centre) / 0.5e-6, 0, None)
     last = 20e-6 + 0.5e-6 * (1 - 0.011 / second)
     assert blocks.startup(table)["settle_us"] == pytest.approx((last - 10e-6) * 1e6, abs=2e-3)
 
@@ -294,6 +304,7 @@ def test_settling_refuses_vmid_outside_the_band_at_the_end():
 def test_settling_refuses_a_record_without_a_start():
     table = startup_record(1e-6)
     table["v(vmid)"] = table["vmid_final"].copy()
+    table["v(xdut.bal)"] = table["bal_final"].copy()
     with pytest.raises(blocks.MeasureError, match="never crosses"):
         blocks.startup(table)
 
