@@ -58,7 +58,7 @@ VSS        ground     Common ground
 The integrator inverter's input X is the virtual ground. The input current
 flows through Rin (10 rppd units of 18.18 kohm) from IN, and the DAC current
 through its own resistors from the DAC inverter, which inverts Q. A 5 pF
-cap_cmim in series with Rz (four rppd units in parallel) runs from X to the
+cap_cmim in series with Rz (one rppd unit) runs from X to the
 output and
 integrates the sum. Three inverters slice the integrator output, and the kit
 flip-flop sg13g2_dfrbp_1 samples it on the rising clock edge.
@@ -80,27 +80,22 @@ With X at the trip point Vt rather than at mid-rail, the DAC alone would push
 at a trip ratio of 0.407. The rest, which follows the trip point's spread,
 comes from the replica's output BAL through the balance resistor Rbal (20
 narrow units, 727 kohm). The replica is a full-width copy of the integrator
-inverter. Its input VMID sees an exact copy of the DC network of X: RF from
-BAL equal to Rbal, the DAC at a density of one half as 22 units to each rail,
-and a copy of Rx. Its loop holds VMID at the trip point and sets BAL where
-that network draws no current, so X balances at a density of one half for any
+inverter. Its input sees an exact copy of the DC network of X: RF from BAL
+equal to Rbal, the DAC at a density of one half as 22 units to each rail, and
+a copy of Rx. Its loop holds that input at the trip point and sets BAL where
+the network draws no current, so X balances at a density of one half for any
 trip point and any sheet resistance. Rb (5 rhigh units, 1 Mohm) biases IN
-from VMID. Since VMID rests at the trip point, no DC flows in Rin at rest, and
-a coupling capacitor at IN leaves the density where a DC-coupled source at
-VMID puts it. The density of Q is D = 0.5 + x / (2 FS) for an input x above
+from VMID, an inverter of two integrator units each with its input tied to
+its output, which rests at the trip point apart from the balance loop. No DC
+then flows in Rin at rest, and a coupling capacitor at IN leaves the density
+where a DC-coupled source at VMID puts it. The density of Q is D = 0.5 + x / (2 FS) for an input x above
 VMID.
 
 Rz sets the zero that the feedforward through C would put at gm / (2 pi C),
 below the clock, and with it how much of the X movement at each DAC edge
-reaches OUT and the comparator. One unit (18.2 kohm, near 1/gm at slow) made
-OUT step the right way and gave the 0111 and 1000 patterns of a first-order
-loop at +-0.5 FS, but the charge error of each DAC edge then depended on the
-count of edges, an even function of the input, and the loop model's SNDR fell
-to 45.5 dB at fast by its second harmonic. Rz is four units in parallel (4.55
-kohm, 0.5/gm at tt and 0.3/gm at slow), the count of one to four with the
-highest worst-case SNDR (section 8.3). The loop then runs in pairs at
-+-0.5 FS (32 rising edges in 256 clocks at tt) and between the 1010 and 1100
-patterns at 0 FS.
+reaches OUT and the comparator. Rz is one unit (18.2 kohm, 2/gm at tt and
+1.1/gm at slow), the count of one to four units in parallel with the highest
+worst-case SNDR on the loop model (section 8.3).
 
 3.2 Output stage
 ----------------
@@ -260,21 +255,23 @@ The rules below bind the system around the macro.
 
 The table below gives the main devices of each block. Every rppd unit of the
 core is 1 um by 70.5 um, so that every ratio of the loop is a count of one
-unit.
+unit. The balance branch (Rbal, RF and both Rx) uses narrow units of 0.5 um
+by 70.5 um, which carry only the residual current of the balance.
 
 ==================  ==========================================================
 Block               Devices
 ==================  ==========================================================
 lulvox_integrator   Inverter of 6 NMOS 0.8/6 um and 6 PMOS 2.1/7 um, 7.6 uA
-                    at tt. Rin 10 units, Rdac 9 units, Rz 4 units in
-                    parallel, C 5 pF.
+                    at tt. Rin 10 units, Rdac 11 units, Rbal 20 narrow
+                    units, Rx 24 narrow units, Rz 1 unit, C 5 pF.
                     Rb 1 Mohm to VMID, five rhigh units of 0.5/62 um
-lulvox_replica      3 + 3 of the integrator's unit devices, balance network
-                    of 10, 26 and 18 units, 2 pF decoupling
+lulvox_replica      6 + 6 of the integrator's unit devices with a copy of
+                    the DC network of X (RF 20 narrow, 22 and 22 units, Rx
+                    copy), 2 pF on BAL. VMID from 2 + 2 unit devices with
+                    input tied to output
 lulvox_comparator   First stage 2 + 2 integrator units, then 0.3/1 and
                     0.3/0.13 um inverters into sg13g2_dfrbp_1
-lulvox_dac          NMOS 2/0.13 um, PMOS 4/0.13 um, Rp of 4 units on the
-                    PMOS side with a 0.27 pF speed-up cap_cmim across it
+lulvox_dac          NMOS 2/0.13 um, PMOS 4/0.13 um, both on the DAC node
 lulvox_core         The four blocks above, the drawn cell
 lulvox_nog          NAND of Q and RUN, 3-input NOR with 7 um PMOS stack, banks
                     of 1 to 8 units of 6.6 fF, drivers tapered by about 4
@@ -294,21 +291,21 @@ lulvox (top)        lulvox_core, lulvox_seq, lulvox_clkdet, lulvox_nog,
 
 lulvox_core is drawn by ``scripts/draw_core.py`` (``make layout``) from the
 kit's PCells and the kit's flip-flop layout, and ``make layout-plot`` writes
-the picture below. The cell is 130.3 um by 172.3 um
-(22456 um2).
+the picture below. The cell is 230.9 um by 175.8 um
+(40596 um2).
 
-* The integrator (6 + 6), replica (3 + 3) and comparator first-stage (2 + 2)
-  units form one common-centroid row of each device type, in the order
-  I R I C I R I C I R I, with a dummy at each end whose gate is tied to its
-  source rail.
-* The 81 rppd units of Rin, Rdac, Rz, Rp and the replica network stand in one
-  row at a 1.36 um pitch, interleaved so that the centroid of every chain lies
-  on the centre of the row (Rdac within 0.22 of a column, the four Rz units
-  within 0.5), with two dummy units
-  at each end tied to VSS. The five rhigh units of Rb stand beside the row.
-* The three cap_cmim (VMID decoupling, integrating C, DAC speed-up) sit above
-  the devices, each top plate reached by a TopMetal1 tab and a Metal5
-  island.
+* The integrator (6 + 6), replica (6 + 6), VMID reference (2 + 2) and
+  comparator first-stage (2 + 2) units form one common-centroid row of each
+  device type, with a dummy at each end whose gate is tied to its source
+  rail.
+* The 154 rppd units of Rin, Rdac, Rbal, Rx, Rz and the replica network stand
+  in one row at a 1.36 um pitch, interleaved so that the centroid of every
+  chain lies near the centre of the row, with two dummy units at each end
+  tied to VSS. A narrow unit sits centred in its column, with its implant
+  and blocking layers filled out to the wide unit's. The five rhigh units of
+  Rb stand beside the row.
+* The two cap_cmim (BAL decoupling, integrating C) sit above the devices,
+  each top plate reached by a TopMetal1 tab and a Metal5 island.
 * A ptap row runs under the NMOS row and the resistor row, and an ntap row
   under the VDD rail. The rails are 1.6 um Metal1 with 1.2 um Metal3 risers.
 
@@ -335,7 +332,9 @@ read while VIN sat at 0.5 V.
 The stability bench must open the integrator and replica loops, which close
 inside the drawn cell, so it builds both blocks from their own inner
 subcircuits with a probe at each inverter gate, and adds the extracted wire
-capacitance of the loop nodes (X 69 fF, OUT 74 fF, GATE 65 fF, VMID 62 fF).
+capacitance of the loop nodes (X 106 fF, OUT 85 fF, the replica's input
+124 fF, BAL 46 fF, VMID 74 fF), summed from the extracted netlist of the core
+as now drawn.
 Its rows therefore come from the schematic. Every other row that involves the core simulates the extracted
 netlist.
 

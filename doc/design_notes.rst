@@ -210,8 +210,8 @@ about 0.1 mA of DC in the receiver, and the error followed rhigh's spread and
 temperature coefficient.
 
 Fix: the balance current reaches X through its own resistor Rbal from the
-replica's output BAL, and Rb biases IN from the replica's input VMID, which
-rests at the trip point. Rx (24 narrow units) from X to VSS takes most of the
+replica's output BAL, and Rb biases IN from a node at the trip point (note
+1.22). Rx (24 narrow units) from X to VSS takes most of the
 DAC's imbalance, so BAL supplies only what the trip point's spread leaves. The
 replica became a full-width copy whose input sees an exact copy of the DC
 network of X, which halves its I/gm offset. The DC-coupled density bench now
@@ -288,6 +288,24 @@ with "timestep too small" twice on the schematic at tt, at 16.9 and 22.5 us,
 while the density bench with the same circuit ran its 28.9 us. The output
 stage takes no part in the loop, so the bench now runs the core alone with
 its pin loads, as the quiescent current bench does, and runs through.
+
+1.22 Input current through Rb returned to X
+-------------------------------------------
+
+In the first drawing of note 1.16 Rb ran from IN to the replica's input. The
+replica holds that node, so a DC input's current through Rb left through RF,
+moved BAL by x RF / Rb and returned to X through Rbal as -x / Rb, a gain
+error of Rin / Rb (18 %). The stability bench, whose input sits at full scale,
+showed it first: BAL rested at 0.19 V, where the replica inverter's gain is
+6.4, and the replica's loop gain fell to 1.04 at tt and 0.41 at fast, so
+that the phase margin could not be read.
+
+Fix: VMID is an inverter of two integrator units each with its input tied to
+its output, which rests at the trip point with 28 kohm of output resistance
+at tt, and Rb returns there. The balance loop's input is an inner node. On
+the extracted core at tt the replica loop then kept 57 deg at 0.92 MHz and
+52 deg at fast, and the density read 0 at +0.5 FS (tt) and +0.004 at
+-0.5 FS (fs).
 
 2. Output stage
 ===============

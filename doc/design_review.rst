@@ -36,12 +36,15 @@ column names the run or test that covers each row.
        corner put the minimum on code 15 (datasheet section 8.5).
    * - 2
      - One more or one fewer 1 in a 40-clock window moves the VDDO current by
-       58 uA, against 2 to 4 uA a code, so the count decides the trim.
+       about 110 uA with the receiver's response (58 uA was first estimated
+       without it), against 2 to 4 uA a code, so the count decides the trim.
      - Medium
-     - Every code runs from the same reset with the same bitstream, and the
-       procedure refuses a log whose counts of ones or bit signatures
-       differ, in place of a correction to a common count (row 19).
-     - tests/test_trim.py (trim_ones and trim_bitstream cases refused).
+     - Every code runs from the same reset with the same bitstream. The
+       procedure refuses a code whose counts of ones or of rising edges
+       differ from code 0's, and takes the first matching run of up to
+       three (row 38).
+     - tests/test_trim.py (trim_ones, trim_rises, trim_no_match refused,
+       trim_second_attempt picked).
    * - 3
      - The finite-gain leak at +-0.5 FS was missing from the density budget.
      - High
@@ -295,9 +298,9 @@ reason for none. No limit was eased.
      - logic bench, with straps moved while counting and after RUN.
    * - 29
      - A stopped clock with EN high leaves one bridge diagonal on.
-     - Low
-     - Application rule: EN falls before CLK stops.
-     - Not covered by a bench.
+     - Low, raised to medium by row 37
+     - The clock-loss detector of row 37.
+     - clock_loss bench and rows.
    * - 30
      - One derate command with both -early and -late is refused, and the
        kit's slow Liberty is at 1.08 V and 125 C, not at 0.95 V.
@@ -320,7 +323,83 @@ reason for none. No limit was eased.
        record.
      - tests/test_model.py, model_agreement row.
 
-3. Cases of the model, sequencer and trim
+3. The macro in the hearing aid
+===============================
+
+A later review drove the macro as a hearing aid does, with a coupling
+capacitor at the input, speech levels, the supply on one cell, a clock that
+can stop and the tester's repeated runs. Each case was worked from the files,
+several on the loop model with the parameters of each corner, before it was
+repaired. The rows below give the case, the fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - Behind a coupling capacitor the balance current that VMID sent through
+       Rin had to come through Rb, so only 15 % of it flowed. The model with
+       Cc fitted gave +0.023 of density at fs, with 0.1 mA of DC in the
+       receiver.
+     - High
+     - Balance current to X through its own resistor from BAL, Rx to VSS,
+       the replica's network an exact copy of X's, and Rb from a trip-point
+       reference (design notes 1.16 and 1.22).
+     - density_coupled and density_coupled_mismatch rows (DC-coupled run,
+       source current through Rb parallel to Rin), density_silence row on
+       the model over five time constants of Cc, every corner.
+   * - 34
+     - The DAC's high side settled through Rp and Rdac's substrate
+       capacitance, so its charge in a clock depended on the bits before it.
+       The in-band noise and distortion reached -37 to -57 dBFS at speech
+       levels.
+     - High
+     - Symmetric DAC into one Rdac of 11 units. Rbal of 20 narrow units, so
+       the leak keeps the idle dead band small. Rz of one unit
+       (design notes 1.17 to 1.19).
+     - noise_floor row on the model at -60 to -20 dBFS, every corner; sndr
+       row; make sndr-sweep at every corner (datasheet section 8.4); the
+       agreement bench for model_edges.
+   * - 35
+     - X rests at 0.41 VDD while behind Cc the source holds IN, so a ripple
+       on VDD acts as an input of -0.41 of it. With one 10 ohm cell, the
+       bridge's own supply current at -6 dBFS gave HD2 near -47 dBc.
+     - High
+     - No change inside the macro rejects it. The datasheet gives a
+       first-order filter of 1 ms on the core supply (47 ohm, 22 uF) and
+       the ripple limit (datasheet section 8.11).
+     - supply_step bench at every corner (density change for a 50 mV step
+       with the source held); model bench's cell figure; sndr_filtered row.
+   * - 36
+     - With the clock stopped and EN high, one diagonal stays on and 2.3 mA
+       flows in the receiver, and a restart gives a click, because IN
+       drifted behind Cc.
+     - Medium
+     - lulvox_clkdet, two RC timers and a NOR on VDDD, clears the sequencer
+       within 5 us of the last edge, and a restart waits out the whole hold.
+     - clock_loss bench and its three rows at every corner.
+   * - 37
+     - The trim procedure refused a good die whose decision near threshold
+       was random, and readings of different bitstreams cannot be compared.
+     - Medium
+     - Up to three runs of a code, the first whose counts of ones and of
+       rising edges equal code 0's is taken, and the die is refused when none
+       does. The datasheet states that code 15 is the least efficient code.
+     - tests/test_trim.py; trim_code row.
+   * - 38
+     - The listener hears the receiver current, which passes the latch, its
+       dead time and the bridge outside the loop. At slow the code that the
+       trim picks cost 4 dB of SNDR at the receiver.
+     - Medium
+     - See the receiver rows of section 4.
+     - receiver bench.
+
+4. Cases of the model, sequencer and trim
 =========================================
 
 Each part built for the loop model, the sequencer and the trim is covered by
