@@ -108,12 +108,18 @@ is skewed toward VDDO, so a switch turns on only after the other switch of its
 leg has turned off. With RUN low both phases are off and the bridge is
 tristated.
 
-Each latch node carries a 4-bit binary bank of cap_cmim units (6.6 fF, 1 to 8
-units) switched to ground by the TRIM pins, which lengthens the dead time. At
-+0.5 FS the coil current never reverses, so every rising edge is
-hard-switched and a longer dead time lowers the VDDO current. The
+Each latch node carries a 4-bit binary bank of cap_cmim units (1.33 fF, 1 to
+8 units, 20 fF in all) switched to ground by the TRIM pins, which lengthens
+the dead time. At +0.5 FS the coil current never reverses, so every rising
+edge is hard-switched and a longer dead time lowers the VDDO current. The
 minimum-current trim therefore picks the top code, which is the committed
 code 15.
+
+Every hard-switched edge that the bank delays also moves the receiver current
+away from the bitstream, outside the loop. The bank is therefore small against
+the latch's own gap. Its whole range adds 0.13 ns to the 0.77 ns of dead time
+at slow and code 0, and the receiver current holds the bitstream's SNDR within
+1 dB at code 15 at every corner (section 8.5).
 
 3.3 Sequencer
 -------------
@@ -274,7 +280,8 @@ lulvox_comparator   First stage 2 + 2 integrator units, then 0.3/1 and
 lulvox_dac          NMOS 2/0.13 um, PMOS 4/0.13 um, both on the DAC node
 lulvox_core         The four blocks above, the drawn cell
 lulvox_nog          NAND of Q and RUN, 3-input NOR with 7 um PMOS stack, banks
-                    of 1 to 8 units of 6.6 fF, drivers tapered by about 4
+                    of 1 to 8 units of 1.33 fF (the unit is two 2.66 fF
+                    plates in series), drivers tapered by about 4
 lulvox_bridge       P switches 288/0.13 um (48 fingers), N switches 88/0.13 um
                     (22 fingers), 0.4 pF wire estimate per output
 lulvox_seq          Synthesised RTL, 72 kit cells with 19 flip-flops, 1528
@@ -956,19 +963,41 @@ the code committed in ``benches/lulvox_bench.inc``. The project row trim_code
 holds pick_offset at exactly 0 at tt. The current and efficiency at each code
 are printed as ``iddo_ua_code_N`` and ``eff_pct_code_N``, which no row judges.
 
-``signoff sim signoff/lulvox.toml trim_search --corner tt`` picked code 15,
-the committed code, so pick_offset is 0 and the trim_code row is met. The 16
-runs took 482 s of ngspice CPU time on one core (28 to 31 s a code), and the
-whole command 8 minutes. The readings at tt are those of the tt column in
-the table below, to the last digit. The current falls by 0.15 to 0.21 uA at every
-step, 2.71 uA from code 0 to code 15, which is far above the 0.01 uA
-resolution of the log and the 0.03 uA by which the solver settings below
-moved a reading.
+The trim search was run at tt with the present bank on 2026-12-23, one code
+at a time on one core, with the corner header and cells that signoff gives
+the bench. It picked code 15, the committed code, so pick_offset is 0 and the
+trim_code row is met. The 16 runs took 503 s of ngspice CPU time. The current
+falls by 0.028 to 0.056 uA at every step, 0.58 uA from code 0 to code 15, so
+every step is at least twice the 0.01 uA resolution of the log. The readings
+are given in the next table.
+
+=====  =========  ========
+Code   VDDO (uA)  Eff. (%)
+=====  =========  ========
+0      574.05     94.773
+1      574.01     94.772
+2      573.97     94.771
+3      573.93     94.770
+4      573.88     94.769
+5      573.84     94.767
+6      573.78     94.767
+7      573.74     94.766
+8      573.70     94.765
+9      573.67     94.763
+10     573.64     94.762
+11     573.60     94.760
+12     573.57     94.759
+13     573.53     94.758
+14     573.50     94.756
+15     573.46     94.755
+=====  =========  ========
 
 The trim search deck uses trapezoidal integration at reltol 5e-4 like the output_stage
 bench, and sets trtol back to the default of 7 from the header's 1. That
 halves the run time. The settings tried at code 15 are given below, from
-single ngspice runs of the deck at tt.
+single ngspice runs of the deck at tt with the earlier bank of 6.6 fF units.
+The 0.03 uA by which they moved a reading is as large as the smallest step
+between codes of the present bank, so the deck's settings must not be loosened.
 
 =====================================  ==========  ==============
 Options                                CPU (s)     VDDO (uA)
@@ -981,15 +1010,17 @@ trap, reltol 5e-4, trtol 3             39          571.246
 trap, reltol 5e-4, trtol 7 (used)      30          571.240
 =====================================  ==========  ==============
 
-``make trim-sweep`` (``scripts/trim_sweep.py``) ran the trim search once at
-each corner with ``signoff sim signoff/lulvox.toml trim_search --corner X``,
-two corners at a time, from 06:22 to 06:48 UTC on 2026-12-23. It wrote
-``doc/trim_sweep.csv``, which names the run folder and start time of each
-corner, and the plot below. The corners are tt (1.1 V, 27 C), slow (ss,
-0.95 V, -20 C, wcs passives), fast (ff, 1.3 V, 85 C, bcs passives), and sf
-and fs (1.1 V, 27 C). Each corner took 489 to 562 s of ngspice CPU time,
-the slow corner the longest. The mean VDDO current (uA) and the efficiency
-(%) at each code are given in the next table.
+The sweep at every corner below was made with the earlier bank of 6.6 fF
+units (99 fF in all, five times the present bank) and has not been repeated
+with the present bank. ``make trim-sweep`` (``scripts/trim_sweep.py``) ran the
+trim search once at each corner with ``signoff sim signoff/lulvox.toml
+trim_search --corner X``, two corners at a time, from 06:22 to 06:48 UTC on
+2026-12-23. It wrote ``doc/trim_sweep.csv``, which names the run folder and
+start time of each corner, and the plot below. The corners are tt (1.1 V,
+27 C), slow (ss, 0.95 V, -20 C, wcs passives), fast (ff, 1.3 V, 85 C, bcs
+passives), and sf and fs (1.1 V, 27 C). Each corner took 489 to 562 s of
+ngspice CPU time, the slow corner the longest. The mean VDDO current (uA) and
+the efficiency (%) at each code are given in the next table.
 
 =====  =======  =====  =======  =====  =======  =====  =======  =====  =======  =====
 Code   tt uA    %      slow uA  %      fast uA  %      sf uA    %      fs uA    %
@@ -1017,9 +1048,8 @@ Code   tt uA    %      slow uA  %      fast uA  %      sf uA    %      fs uA    
 The outcome at each corner is summarised in the next table. The lowest code
 is the procedure's rule applied to the log of that corner. At slow and fast
 the procedure refused the log, as it must, because the supply was not 1.1 V.
-The dead time at codes 0 and 15 is that of the nog_gap bench in the
-datasheet's section on the output stage (runs of 2026-12-22), which was not
-run at sf and fs.
+The dead time at codes 0 and 15 is that of the nog_gap bench with the earlier
+bank (runs of 2026-12-22), which was not run at sf and fs.
 
 ======  ======  ==============  ============  ===========  ==================
 Corner  Supply  Dead time (ns)  Fall, code    Lowest code  Procedure
@@ -1032,36 +1062,80 @@ sf      1.1                     2.39          15           pick = 15
 fs      1.1                     3.03          15           pick = 15
 ======  ======  ==============  ============  ===========  ==================
 
-The minimum lies on code 15 at every corner, for the reason given in
-section 7. The current falls by 11 uA per ns of added dead time at tt, 13 uA at slow
+With the earlier bank the minimum lay on code 15 at every corner, for the
+reason given in section 7. The current falls by 11 uA per ns of added dead time at tt, 13 uA at slow
 and 7 uA at fast, and the mean load current falls with it (1.1283 to 1.1248
 mA at tt), because the hard-switched rising edge starts later and the output
 rests on the body diode meanwhile. The efficiency is highest at code 0 at every
-corner, and code 15 costs 0.14 points at tt, 0.66 at slow and 0.06 at fast.
-At fast the bank adds only 0.11 ns, so the current falls by 0.05 uA a code,
-and the reading at code 1 is 0.10 uA above that at code 0. The cause of that
-step was not looked into. It does not move the minimum, which is 0.74 uA
-below code 0.
+corner, and code 15 cost 0.14 points at tt, 0.66 at slow and 0.06 at fast.
+At fast the earlier bank added only 0.11 ns, so the current fell by 0.05 uA a
+code, and the reading at code 1 was 0.10 uA above that at code 0. The cause of
+that step was not looked into. It did not move the minimum, which was 0.74 uA
+below code 0. The present bank adds 0.03 ns at fast, and the trim search was
+not run there with it.
 
 Closing the loop around the bridge, so that the minimum of the supply current
 becomes the optimum of efficiency, is later work.
 
-The dead time and the smallest gap of a leg, from the nog_gap bench with a
-01010011 pattern (runs of 2026-12-22), are given in the next table.
+The dead time and the smallest gap of a leg with the present bank, from the
+nog_gap bench with a 01010011 pattern (``signoff sim signoff/lulvox.toml
+nog_gap --corner X --at code=N``, runs of 2026-12-23), are given in the next
+table. The figure is the smaller of the two legs.
 
 ======  =====  ==============  ==============
 Corner  Code   Dead time (ns)  Leg gap (ps)
 ======  =====  ==============  ==============
-tt      0      0.36            342
-tt      15     0.60            569
-slow    0      0.79            714
-slow    15     1.36            1280
-fast    0      0.20            194
-fast    15     0.31            296
+tt      0      0.35            334
+tt      15     0.40            385
+slow    0      0.77            694
+slow    15     0.89            816
+fast    0      0.19            189
+fast    15     0.22            212
 ======  =====  ==============  ==============
 
 A switch counts as on once its gate is 0.3 V past its off rail, which is below
 the switch threshold at every corner, so any conduction shows as overlap.
+
+The bitstream reaches the listener through the latch, its dead time and the
+bridge, all outside the loop, so the command bench receiver (``python3 -m
+lulvox.receiver``) judges the receiver current itself. It characterises the
+extracted core at its corner as the model bench does, runs the loop model for
+a -6 dBFS tone on bin 3 of a 16384-clock record (1.83 kHz) after 64 clocks of
+settling, and drives the schematic of lulvox_nog and lulvox_bridge with that
+bitstream at the committed code into the 470 ohm and 1 mH receiver. Q and QB
+come from sources with 0.2 ns edges 0.15 ns after each clock edge, because in
+a record this long the kit flip-flop at trtol 7 held Q through single-clock
+pulses. Both N gates are read 60 ns after every clock edge, and the bench fails
+when one of them does not follow its bit. The figure is the SNDR in 10 kHz
+(Hann window) of the clock-mean receiver current less that of the bitstream,
+and the project row receiver_sndr holds it at -1 dB or more at every corner.
+
+The results at code 15 with the present bank are given in the next table, from
+``signoff sim signoff/lulvox.toml receiver --corner X`` of 2026-12-23.
+
+======  ==============  =============  ==========  ==================
+Corner  Bitstream (dB)  Receiver (dB)  Difference  HD3 bitstream /
+                                       (dB)        receiver (dBc)
+======  ==============  =============  ==========  ==================
+tt      59.31           59.68          +0.37       -60.7 / -61.3
+slow    55.77           55.36          -0.41       -62.5 / -60.5
+fast    54.91           54.98          +0.06       -63.1 / -62.9
+sf      58.74           60.01          +1.27       -61.0 / -62.4
+fs      60.45           61.40          +0.95       -62.5 / -63.3
+======  ==============  =============  ==========  ==================
+
+At tt, sf and fs the receiver current reads above the bitstream and its HD3
+is lower, so the bridge's error partly cancels the loop's own third harmonic
+there. The cause was not looked into further. Each run took 408 to 631 s of
+ngspice CPU time for the output stage and 21 to 27 s for the characterisation
+and the model, so the bench runs in CI at every corner.
+
+The same bench with the earlier bank of 6.6 fF units lost 0.35 dB at tt and
+4.58 dB at slow at code 15, with an HD3 of -52.7 dBc at slow. At slow it lost
+1.06 dB at code 5 (33 fF) and 0.50 dB at code 3 (20 fF), which set the size of
+the present bank (Lulvox design notes, section 2.7). With the present bank the
+efficiency bench gave 95.03 % at tt and at fast, and the trim search at tt
+cost 0.02 points of efficiency from code 0 to code 15.
 
 8.6 Reset
 ---------
@@ -1348,6 +1422,13 @@ The following was run for this datasheet:
   powerup``, the crossings of section 8.10 and the bridge_ron bench at every
   corner, each with the run named where its figures are given.
 
+The dead-time bank was made smaller after the sign-off run of section 8.1.
+With the present bank the efficiency bench at tt and fast, the nog_gap bench at
+tt, slow and fast, the trim search at tt and the receiver bench at every corner
+were run (section 8.5). The other rows, the trim sweep at the other corners
+and the crossings were not repeated with it, and the receiver_sndr row has not
+yet been through a whole sign-off run.
+
 The crossings and the power-up run were made on the core with Rz of one unit,
 before Rz became four units in parallel, and were not repeated. Rz moves the
 loop's edge pattern and the integrator's phase margin but none of the block
@@ -1355,8 +1436,6 @@ figures of the replica, the comparator or the output stage.
 
 The cases below are not covered by any run:
 
-* the distortion that the bridge's dead time adds at the receiver, since the
-  SNDR row judges the bitstream (design review row 20);
 * supply and ground impedance shared by the core and the bridge, since the
   benches feed each supply from its own source (row 25);
 * a coupling capacitor with a long reset (row 26), which the application

@@ -361,6 +361,21 @@ hard-switched edges lose less. The block-level figure is kept in the datasheet
 as the bound for a busier bitstream.
 
 
+2.7 The top code costs SNDR at the receiver
+-------------------------------------------
+
+The receiver bench drove the output stage with the model's bitstream of a
+-6 dBFS tone and compared the SNDR of the clock-mean receiver current with the
+bitstream's. With the bank of 6.6 fF units at code 15, the committed code, the
+receiver lost 0.35 dB at tt and 4.58 dB at slow (51.19 against 55.77 dB), and
+its HD3 rose from -62.5 to -52.7 dBc. The bank delays every hard-switched
+edge, and the minimum-current trim always takes the top code. Codes 3 and 5 of
+that bank (20 and 33 fF) lost 0.50 and 1.06 dB at slow.
+
+Fix: the whole bank is 20 fF (units of 1.33 fF, the LSB two 2.66 fF plates in
+series). Code 15 then adds 0.13 ns to the 0.77 ns of the latch at slow and
+loses 0.41 dB there. The leg gaps at fast and code 0 fell from 193 to 189 ps.
+
 3. Verification runs
 ====================
 
@@ -734,3 +749,28 @@ so the gate runs on digital events, which set no analog breakpoints. The
 stops then take about 500 points per us, set by the receiver's ring, and the
 run takes 4.6 minutes at tt with the same figures (1.1179 us against 1.1178
 us for the worst turn-off, 34 clocks at every restart).
+
+8. Receiver bench
+=================
+
+8.1 Bitstream edges rounded to whole ns
+---------------------------------------
+
+The first receiver run at tt lost 4.04 dB against the bitstream, and ngspice
+warned 2046 times of non-increasing PWL time points. The bitstream sources
+were written with seven significant digits, which at 1.6 ms round the 0.2 ns
+edges and the Q delay to whole ns, so every pulse moved by up to 0.5 ns.
+
+Fix: the times carry 12 digits, and a test checks the last edges of a full
+record to 1 ps. The same run then lost 0.35 dB with no warning.
+
+8.2 Record too short for its tone
+---------------------------------
+
+The first draft of the bench ran 8192 clocks. Bin 3 then lay at 3.66 kHz in
+place of 1.83 kHz, and the 10 kHz band ended at bin 8, so 4 of the 17 tests
+failed because their in-band spur at bin 10 fell outside the band.
+
+Fix: the record is 16384 clocks after 64 of settling, as the tone of 1.83 kHz
+needs.
+

@@ -25,14 +25,18 @@ xsense1_n  spb   GPB   VSS   VSS   sg13_lv_nmos  w=0.5u        l=0.13u  ng=1  ad
 * ---------------------------------------------------------------- phase 1 dead-time bank
 * Binary cap_cmim units on the latch node, each grounded through its
 * TRIM switch. An open switch leaves its cap floating on the junction.
-xbank1_0   n1    n1b0   cap_cmim  w=2.05u l=2.05u                                                                                              $ 6.6 fF unit, code 15 at 1.36 ns slow
-xbank1_1   n1    n1b1   cap_cmim  w=2.05u l=4.1u
-xbank1_2   n1    n1b2   cap_cmim  w=4.1u l=4.1u
-xbank1_3   n1    n1b3   cap_cmim  w=4.1u l=8.2u
+* The whole bank is 20 fF, because at slow a bank of 33 fF already cost
+* 1.1 dB of SNDR at the receiver. The LSB is two 2.66 fF plates in series,
+* since one plate of the 1.14 um minimum width would still be 2.1 fF.
+xbank1_0a  n1    n1m0   cap_cmim  w=1.28u l=1.28u                                                                                              $ 1.33 fF unit in series
+xbank1_0b  n1m0  n1b0   cap_cmim  w=1.28u l=1.28u
+xbank1_1   n1    n1b1   cap_cmim  w=1.28u l=1.28u                                                                                              $ 2.66 fF
+xbank1_2   n1    n1b2   cap_cmim  w=1.83u l=1.83u                                                                                              $ 5.32 fF
+xbank1_3   n1    n1b3   cap_cmim  w=2.61u l=2.61u                                                                                              $ 10.64 fF
 xtrim1_0   n1b0  TRIM0 VSS   VSS   sg13_lv_nmos  w=0.3u        l=0.13u  ng=1  ad=0.102p as=0.102p pd=1.28u ps=1.28u                            $ switch RC under 20 ps
-xtrim1_1   n1b1  TRIM1 VSS   VSS   sg13_lv_nmos  w=0.6u        l=0.13u  ng=1  ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xtrim1_2   n1b2  TRIM2 VSS   VSS   sg13_lv_nmos  w=1.2u        l=0.13u  ng=1  ad=0.408p as=0.408p pd=3.08u ps=3.08u
-xtrim1_3   n1b3  TRIM3 VSS   VSS   sg13_lv_nmos  w=2.4u        l=0.13u  ng=1  ad=0.816p as=0.816p pd=5.48u ps=5.48u
+xtrim1_1   n1b1  TRIM1 VSS   VSS   sg13_lv_nmos  w=0.3u        l=0.13u  ng=1  ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xtrim1_2   n1b2  TRIM2 VSS   VSS   sg13_lv_nmos  w=0.3u        l=0.13u  ng=1  ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xtrim1_3   n1b3  TRIM3 VSS   VSS   sg13_lv_nmos  w=0.6u        l=0.13u  ng=1  ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
 * ---------------------------------------------------------------- phase 1 drivers
 xgpa1_p    gpa1  n1    VDDO  VDDO  sg13_lv_pmos  w=3u          l=0.13u  ng=1  ad=1.02p as=1.02p pd=6.68u ps=6.68u                              $ taper of about 4 into the P switch
@@ -69,14 +73,18 @@ xsense2_n  spa   GPA   VSS   VSS   sg13_lv_nmos  w=0.5u        l=0.13u  ng=1  ad
 * ---------------------------------------------------------------- phase 2 dead-time bank
 * Binary cap_cmim units on the latch node, each grounded through its
 * TRIM switch. An open switch leaves its cap floating on the junction.
-xbank2_0   n2    n2b0   cap_cmim  w=2.05u l=2.05u                                                                                              $ 6.6 fF unit, code 15 at 1.36 ns slow
-xbank2_1   n2    n2b1   cap_cmim  w=2.05u l=4.1u
-xbank2_2   n2    n2b2   cap_cmim  w=4.1u l=4.1u
-xbank2_3   n2    n2b3   cap_cmim  w=4.1u l=8.2u
+* The whole bank is 20 fF, because at slow a bank of 33 fF already cost
+* 1.1 dB of SNDR at the receiver. The LSB is two 2.66 fF plates in series,
+* since one plate of the 1.14 um minimum width would still be 2.1 fF.
+xbank2_0a  n2    n2m0   cap_cmim  w=1.28u l=1.28u                                                                                              $ 1.33 fF unit in series
+xbank2_0b  n2m0  n2b0   cap_cmim  w=1.28u l=1.28u
+xbank2_1   n2    n2b1   cap_cmim  w=1.28u l=1.28u                                                                                              $ 2.66 fF
+xbank2_2   n2    n2b2   cap_cmim  w=1.83u l=1.83u                                                                                              $ 5.32 fF
+xbank2_3   n2    n2b3   cap_cmim  w=2.61u l=2.61u                                                                                              $ 10.64 fF
 xtrim2_0   n2b0  TRIM0 VSS   VSS   sg13_lv_nmos  w=0.3u        l=0.13u  ng=1  ad=0.102p as=0.102p pd=1.28u ps=1.28u                            $ switch RC under 20 ps
-xtrim2_1   n2b1  TRIM1 VSS   VSS   sg13_lv_nmos  w=0.6u        l=0.13u  ng=1  ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xtrim2_2   n2b2  TRIM2 VSS   VSS   sg13_lv_nmos  w=1.2u        l=0.13u  ng=1  ad=0.408p as=0.408p pd=3.08u ps=3.08u
-xtrim2_3   n2b3  TRIM3 VSS   VSS   sg13_lv_nmos  w=2.4u        l=0.13u  ng=1  ad=0.816p as=0.816p pd=5.48u ps=5.48u
+xtrim2_1   n2b1  TRIM1 VSS   VSS   sg13_lv_nmos  w=0.3u        l=0.13u  ng=1  ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xtrim2_2   n2b2  TRIM2 VSS   VSS   sg13_lv_nmos  w=0.3u        l=0.13u  ng=1  ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xtrim2_3   n2b3  TRIM3 VSS   VSS   sg13_lv_nmos  w=0.6u        l=0.13u  ng=1  ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
 * ---------------------------------------------------------------- phase 2 drivers
 xgpb1_p    gpb1  n2    VDDO  VDDO  sg13_lv_pmos  w=3u          l=0.13u  ng=1  ad=1.02p as=1.02p pd=6.68u ps=6.68u                              $ taper of about 4 into the P switch
