@@ -63,22 +63,27 @@ plots:
 	$(PYTHON) scripts/plots.py
 
 # ---------------------------------------------------------------- loop model long records
-# Both run the model at the tt parameters of a model-bench run, which is
-# made first if missing, and need matplotlib for their plots
-MODEL_PARAMS := build/signoff/lulvox.sim.model/spec/model/tt/model.params
+# Both run the model at the parameters of model-bench runs, made first where
+# missing, and need matplotlib for their plots
+CORNERS      := tt slow fast sf fs
+MODEL_RUNS   := build/model_runs
+MODEL_PARAMS := $(MODEL_RUNS)/tt.params
 
-$(MODEL_PARAMS):
-	$(SIM) model --corner tt
+$(MODEL_RUNS)/%.params:
+	$(SIM) model --corner $* --out $(MODEL_RUNS)/$*
+	cp $(MODEL_RUNS)/$*/spec/model/$*/model.params $@
 
-# 2^20 clocks, 991.8 Hz at -6 dBFS, about 4 minutes
+# 2^20 clocks at -6 and at -40 dBFS, 991.8 Hz on bin 104, about 4 minutes each
 spectrum: $(MODEL_PARAMS)
 	$(PYTHON) -m lulvox.model spectrum --params $(MODEL_PARAMS) --clocks 1048576 --tone-bin 104 \
 	  --output build/model_records/spectrum.txt --plot doc/plots/output_spectrum.png
+	$(PYTHON) -m lulvox.model spectrum --params $(MODEL_PARAMS) --clocks 1048576 --tone-bin 104 --level -40 \
+	  --output build/model_records/spectrum_40.txt --plot doc/plots/output_spectrum_40.png
 
-# -60 to 0 dBFS, 131072 clocks a level, about 5 minutes
-sndr-sweep: $(MODEL_PARAMS)
-	$(PYTHON) -m lulvox.model sweep --params $(MODEL_PARAMS) --table doc/sndr_sweep.csv \
-	  --plot doc/plots/sndr_level.png
+# -60 to 0 dBFS at every corner, 131072 clocks a level, about 5 minutes a corner
+sndr-sweep: $(foreach corner,$(CORNERS),$(MODEL_RUNS)/$(corner).params)
+	$(PYTHON) -m lulvox.model sweep $(foreach corner,$(CORNERS),--params $(corner)=$(MODEL_RUNS)/$(corner).params) \
+	  --table doc/sndr_sweep.csv --plot doc/plots/sndr_level.png
 
 # ---------------------------------------------------------------- core layout
 # PYTHON_EXE names a Python with the klayout module and the kit's PCells

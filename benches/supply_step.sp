@@ -4,10 +4,10 @@ Lulvox supply rejection, bitstream density across a VDD step
 * ----------------------------------------------------------------------------
 
 * The source stays where input_level.inc sets it at the nominal supply, as a
-* coupling capacitor holds it at audio frequencies, while VDD steps by 50 mV
-* toward 1.1 V at clock 560. The output stage takes no part in the loop, so
+* coupling capacitor holds it at audio frequencies, while VDD steps by 100 mV
+* toward 1.1 V at clock 300. The output stage takes no part in the loop, so
 * the core runs alone with its pin loads.
-.param step_at={50n+560*100n} vdd_step={vdd < 1.1 ? 0.05 : -0.05}
+.param step_at={50n+300*100n} vdd_step={vdd < 1.1 ? 0.1 : -0.1}
 
 * ---------------------------------------------------------------- supply and stimulus
 VDD   vdd   0     dc {vdd} pwl(0 {vdd} {step_at} {vdd} {step_at+1u} {vdd+vdd_step})
@@ -42,8 +42,8 @@ set num_threads=1
 save v(bs) v(int) v(vmid) v(vdd) v(xfsn) v(inp) v(in)
 
 * ---------------------------------------------------------------- transient
-* Clocks 32 to 543 and 624 to 1135 are counted by the post script
-tran 1n 113.7u 0 1n
+* Clocks 32 to 287 and 332 to 587 are counted by the post script
+tran 1n 58.9u 0 1n
 set wr_singlescale
 set wr_vecnames
 option numdgt=15

@@ -129,8 +129,8 @@ def coupled_shift(table, source, vdd):
 
 # ---------------------------------------------------------------- supply rejection
 STEP_BEFORE = 32       # first clock of the window before the VDD step
-STEP_AFTER  = 624      # and after it, 64 clocks past the step
-STEP_COUNT  = 512
+STEP_AFTER  = 332      # and after it, 32 clocks past the step
+STEP_COUNT  = 256
 
 
 def supply_step(table, before=STEP_BEFORE, after=STEP_AFTER, count=STEP_COUNT):

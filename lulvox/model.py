@@ -746,11 +746,11 @@ def agreement():
 
 
 # ---------------------------------------------------------------- long records
-def spectrum(parameter_file, clocks, tone_bin, output, plot):
+def spectrum(parameter_file, clocks, tone_bin, output, plot, level_dbfs=LEVEL_DBFS):
     parameters = read_parameters(parameter_file)
     folder = Path(output).parent
     folder.mkdir(parents=True, exist_ok=True)
-    sndr, bits = model_sndr(folder, parameters, LEVEL_DBFS, clocks, tone_bin, name="spectrum")
+    sndr, bits = model_sndr(folder, parameters, level_dbfs, clocks, tone_bin, name="spectrum")
     levels = bits_to_levels(bits)
     count = len(levels)
     window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
@@ -768,39 +768,50 @@ def spectrum(parameter_file, clocks, tone_bin, output, plot):
         axes.axvline(BAND_HZ, color="grey", linestyle="--", linewidth=0.8)
         axes.set_xlabel("Frequency (Hz)")
         axes.set_ylabel("Power relative to the tone (dB)")
-        axes.set_title(f"Model bitstream, {LEVEL_DBFS:g} dBFS, {clocks} clocks: SNDR {sndr:.1f} dB", fontsize=10)
-        axes.set_ylim(-160, 5)
+        axes.set_title(f"Model bitstream, {level_dbfs:g} dBFS, {clocks} clocks: SNDR {sndr:.1f} dB", fontsize=10)
+        axes.set_ylim(-200, 5)
         axes.grid(True, which="both", linewidth=0.3)
         figure.tight_layout()
         figure.savefig(plot, dpi=120)
     return {"sndr_db": sndr}
 
 
-def sweep(parameter_file, levels, table, plot):
-    parameters = read_parameters(parameter_file)
-    rows = []
-    for level in levels:
-        sndr, _ = model_sndr(build_folder(), parameters, level, name=f"sweep_{abs(level):g}")
-        rows.append((level, sndr))
-        print(f"level {level:g} dBFS: SNDR {sndr:.2f} dB", flush=True)
-    lines = ["# written by python3 -m lulvox.model sweep (make sndr-sweep): model SNDR in 10 kHz,",
-             f"# {CLOCKS} clocks, tone bin {TONE_BIN}, Hann window, parameters {parameter_file}",
-             "level_dbfs,sndr_db"]
-    lines += [f"{level:g},{sndr:.2f}" for level, sndr in rows]
+def sweep(parameter_files, levels, table, plot):
+    """SNDR against level for each corner's parameter file, given as
+    CORNER=FILE, one column a corner."""
+    corners = {}
+    for given in parameter_files:
+        corner, _, path = given.partition("=")
+        if not path or corner in corners:
+            raise ModelError(f"expected CORNER=FILE once a corner, not {given!r}")
+        corners[corner] = read_parameters(path)
+    results = {corner: [] for corner in corners}
+    for corner, parameters in corners.items():
+        for level in levels:
+            sndr, _ = model_sndr(build_folder(), parameters, level, name=f"sweep_{corner}_{abs(level):g}")
+            results[corner].append(sndr)
+            print(f"{corner} {level:g} dBFS: SNDR {sndr:.2f} dB", flush=True)
+    lines = ["# written by python3 -m lulvox.model sweep (make sndr-sweep): model SNDR in 10 kHz (dB),",
+             f"# {CLOCKS} clocks, tone bin {TONE_BIN}, Hann window, parameters {' '.join(parameter_files)}",
+             ",".join(["level_dbfs"] + list(corners))]
+    lines += [",".join([f"{level:g}"] + [f"{results[corner][k]:.2f}" for corner in corners])
+              for k, level in enumerate(levels)]
     Path(table).write_text("\n".join(lines) + "\n")
     if plot:
         import matplotlib
         matplotlib.use("Agg")
         import matplotlib.pyplot as plt
         figure, axes = plt.subplots(figsize=(6, 4))
-        axes.plot([row[0] for row in rows], [row[1] for row in rows], marker="o")
+        for corner in corners:
+            axes.plot(levels, results[corner], marker="o", markersize=3, label=corner)
         axes.set_xlabel("Input level (dBFS)")
         axes.set_ylabel("SNDR in 10 kHz (dB)")
         axes.set_title("Model SNDR against input level, 991.8 Hz")
         axes.grid(True, linewidth=0.3)
+        axes.legend()
         figure.tight_layout()
         figure.savefig(plot, dpi=120)
-    return {"sndr_peak_db": max(row[1] for row in rows)}
+    return {f"sndr_peak_{corner}_db": max(values) for corner, values in results.items()}
 
 
 def build_folder():
@@ -832,9 +843,10 @@ def main(argv=None):
     long_record.add_argument("--tone-bin", type=int, default=103)
     long_record.add_argument("--output", default="build/model_records/spectrum.txt")
     long_record.add_argument("--plot")
+    long_record.add_argument("--level", type=float, default=LEVEL_DBFS)
     level_sweep = commands.add_parser("sweep")
-    level_sweep.add_argument("--params", required=True)
-    level_sweep.add_argument("--levels", default="-60,-50,-40,-30,-20,-12,-6,-3,-1,0")
+    level_sweep.add_argument("--params", required=True, action="append", help="CORNER=FILE, once a corner")
+    level_sweep.add_argument("--levels", default="-60,-55,-50,-45,-40,-35,-30,-25,-20,-12,-6,-3,-1,0")
     level_sweep.add_argument("--table", default="doc/sndr_sweep.csv")
     level_sweep.add_argument("--plot")
     args = parser.parse_args(argv)
@@ -844,7 +856,7 @@ def main(argv=None):
     if args.command == "agreement":
         return report(agreement)
     if args.command == "spectrum":
-        return report(lambda: spectrum(args.params, args.clocks, args.tone_bin, args.output, args.plot))
+        return report(lambda: spectrum(args.params, args.clocks, args.tone_bin, args.output, args.plot, args.level))
     levels = [float(word) for word in args.levels.split(",")]
     return report(lambda: sweep(args.params, levels, args.table, args.plot))
 

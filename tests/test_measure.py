@@ -304,9 +304,9 @@ def test_powerup_fails_on_a_garbled_file(capsys):
 
 
 # ---------------------------------------------------------------- supply rejection
-def stepped_supply(missing_after, step_v=-0.05, clocks=1136):
+def stepped_supply(missing_after, step_v=-0.1, clocks=588):
     """Alternating bits, with missing_after ones dropped from the window after
-    a VDD step of step_v at clock 560."""
+    a VDD step of step_v at clock 300."""
     bits = np.array([k % 2 for k in range(clocks)])
     ones = [k for k in range(measure.STEP_AFTER, measure.STEP_AFTER + measure.STEP_COUNT) if bits[k]]
     for k in ones[:abs(missing_after)]:
@@ -315,7 +315,7 @@ def stepped_supply(missing_after, step_v=-0.05, clocks=1136):
         zeros = [k for k in range(measure.STEP_AFTER, measure.STEP_AFTER + measure.STEP_COUNT) if not bits[k]]
         bits[zeros[:-missing_after]] = 1
     table = bitstream_record(bits, 0.0)
-    step_time = measure.CLOCK_EDGE_S + 560 * measure.PERIOD_S
+    step_time = measure.CLOCK_EDGE_S + 300 * measure.PERIOD_S
     table["v(vdd)"] = np.where(table["time"] < step_time, VDD, VDD + step_v)
     return table
 
@@ -323,18 +323,18 @@ def stepped_supply(missing_after, step_v=-0.05, clocks=1136):
 def test_supply_step_known_answer():
     figures = measure.supply_step(stepped_supply(10))
     shift = -10 / measure.STEP_COUNT
-    assert figures["step_mv"] == pytest.approx(-50, abs=0.01)
+    assert figures["step_mv"] == pytest.approx(-100, abs=0.01)
     assert figures["density_before"] == pytest.approx(0.5)
     assert figures["density_after"] == pytest.approx(0.5 + shift)
     change = 2 * measure.FULL_SCALE * VDD * shift
-    assert figures["input_per_supply"] == pytest.approx(change / -0.05, rel=1e-6)
-    assert figures["rejection_db"] == pytest.approx(20 * np.log10(0.05 / abs(change)), abs=1e-6)
+    assert figures["input_per_supply"] == pytest.approx(change / -0.1, rel=1e-6)
+    assert figures["rejection_db"] == pytest.approx(20 * np.log10(0.1 / abs(change)), abs=1e-6)
 
 
 def test_supply_step_keeps_the_sign_of_the_shift():
     assert measure.supply_step(stepped_supply(10))["input_per_supply"] > 0
     assert measure.supply_step(stepped_supply(-10))["input_per_supply"] < 0
-    assert measure.supply_step(stepped_supply(10, step_v=0.05))["input_per_supply"] < 0
+    assert measure.supply_step(stepped_supply(10, step_v=0.1))["input_per_supply"] < 0
 
 
 def test_supply_step_doubles_with_twice_the_shift():
@@ -354,6 +354,6 @@ def test_supply_step_refuses_an_unmoved_density():
 
 def test_supply_step_refuses_a_short_record():
     table = stepped_supply(10)
-    short = table["time"] < measure.CLOCK_EDGE_S + 900 * measure.PERIOD_S
+    short = table["time"] < measure.CLOCK_EDGE_S + 500 * measure.PERIOD_S
     with pytest.raises(measure.MeasureError):
         measure.supply_step({name: values[short] for name, values in table.items()})

@@ -11,18 +11,24 @@ integrator sums the input current and the 1-bit DAC current on its virtual
 ground, three inverters slice the integrator output, and a kit flip-flop
 clocked at 10 MHz samples it. The flip-flop output is the PDM bitstream. It
 feeds the DAC and a non-overlap generator that switches a full H-bridge into
-the receiver with no LC filter. A half-width replica of the integrator
-inverter with a resistor network at its input sets VMID at the DAC's balance
-point, so the input rests where the density is one half at any trip point.
+the receiver with no LC filter. The DAC drives X from both rails through one
+resistor, so its charge in a clock does not depend on the bits before it. A
+replica of the integrator inverter with a copy of X's DC network sends the
+current that balances the DAC at the trip point to X through its own
+resistor, and a trip-point reference biases the input, so no DC flows in Rin
+at rest and a coupling capacitor leaves the density at one half. A clock-loss
+detector turns the bridge off within 5 us when the clock stops.
 
 ```
-                VMID <---[replica + network]
+                VMID <---[trip-point reference]
                   |
                  Rb               Rz   C (cap_cmim, 5 pF)
                   |           +---/\/\---||---+
  IN --Rs--||--+---+---Rin-----+---[inv]------+--[inv]-[inv]-[inv]--D  Q---+---> BS
    (source, Cc)              X|  integrator        comparator       FF    |
-                              +---Rdac---Rp/[DAC inv]<---------------------+
+                              +---Rdac---[DAC inv]<------------------------+
+                              +---Rbal---BAL<---[replica + copy of X's network]
+                              +---Rx---VSS
                                                                           |
  TRIM[3:0] --> [NOR latch + cap banks + drivers] ==GPA GNA GPB GNB==> H-bridge --> OUTP, OUTN
  EN, RESET_B, HOLD --[lulvox_seq]--RUN--> ^      <== four gates sensed back     (470 ohm + 1 mH)
@@ -32,7 +38,8 @@ The modulator core (replica, integrator, comparator with its flip-flop, DAC)
 is drawn as the cell lulvox_core by a klayout.db script, and its extracted
 netlist is what the benches simulate. A synthesised sequencer, lulvox_seq,
 holds the bridge off until the input's coupling capacitor has settled, for a
-length set on two straps. A real-number SystemVerilog model of the loop takes
+length set on two straps, and the clock-loss detector clears it when CLK
+stops. A real-number SystemVerilog model of the loop takes
 its parameters from the extracted core at each corner and gives the SNDR, and
 a production trim procedure in Python picks the dead-time code from a
 tester's log. The design, its sizes and the reasons
