@@ -105,7 +105,7 @@ save v(clk) v(en) v(bs) v(xdut.run) v(xdut.clkgood) v(xdut.xclkdet.low) v(xdut.x
 * ---------------------------------------------------------------- transient
 * RUN rises 34 clocks after EN at 1 us, and after each restart once the hold
 * has run again. The record ends 0.4 us after the last restart's RUN.
-tran 1n 68.8u 0 10n
+tran 1n 68.8u 0 2n
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

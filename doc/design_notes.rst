@@ -750,6 +750,15 @@ stops then take about 500 points per us, set by the receiver's ring, and the
 run takes 4.6 minutes at tt with the same figures (1.1179 us against 1.1178
 us for the worst turn-off, 34 clocks at every restart).
 
+7.3 Restart stopped with "timestep too small"
+----------------------------------------------
+
+With the core as now drawn, the clock_loss bench at tt stopped with "timestep
+too small" at 20.5 us, where RUN rises after the first restart and the bridge
+starts to switch, with the largest step of 10 ns that note 7.2 had set. Runs
+with 5 ns and 2 ns both ran through with the same figures (1.1176 and 1.1177
+us for the worst turn-off, 34 clocks at every restart). The bench takes 2 ns.
+
 8. Receiver bench
 =================
 
