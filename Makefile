@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/lulvox.toml
 SIM     := signoff sim $(CONFIG)
 
-.PHONY: all typical signoff crossings test trim-sweep plots spectrum sndr-sweep layout layout-plot seq-vvp flow powerup clean
+.PHONY: all typical signoff crossings test trim-sweep plots spectrum sndr-sweep cell-sweep layout layout-plot seq-vvp flow powerup clean
 
 all: test signoff
 
@@ -84,6 +84,11 @@ spectrum: $(MODEL_PARAMS)
 sndr-sweep: $(foreach corner,$(CORNERS),$(MODEL_RUNS)/$(corner).params)
 	$(PYTHON) -m lulvox.model sweep $(foreach corner,$(CORNERS),--params $(corner)=$(MODEL_RUNS)/$(corner).params) \
 	  --table doc/sndr_sweep.csv --plot doc/plots/sndr_level.png
+
+# -6 dBFS with the supplies on a cell of 0 to 10 ohm, every corner, about 9 minutes
+cell-sweep: $(foreach corner,$(CORNERS),$(MODEL_RUNS)/$(corner).params)
+	$(PYTHON) -m lulvox.model cells $(foreach corner,$(CORNERS),--params $(corner)=$(MODEL_RUNS)/$(corner).params) \
+	  --table doc/cell_sweep.csv
 
 # ---------------------------------------------------------------- core layout
 # PYTHON_EXE names a Python with the klayout module and the kit's PCells

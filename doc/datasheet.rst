@@ -722,26 +722,21 @@ is the largest share that the named run or calculation allows at any corner.
 ===========================================  ========  ======================
 Source                                       Bound     Note
 ===========================================  ========  ======================
-Balance point, replica against integrator    0.005     replica output current
-                                                       over gm, sf and fs
-Replica against integrator, mismatch         0.004     common-centroid row
+Balance point at the skewed corners          0.008     replica's I/gm, model
+                                                       at silence, fs
+Replica and reference against integrator,    0.004     common-centroid row
+mismatch
 256-clock window                             0.004     one count
-X movement with unequal DAC sides            0.008     I / gm against 9 and
-                                                       13 units, slow
-DAC high side settling at 1010               0.002     with the speed-up
-                                                       cap (design notes
-                                                       1.11)
 Finite-gain leak                             0.0025    INT anywhere in its
                                                        swing, 36.6 dB
 Resistor ratio, source, DAC on-resistance    0.002
 Comparator offset through the gain           0.0005
 ===========================================  ========  ======================
 
-The bounds sum to 0.028, more than the limit, because they do not all meet
-at one corner and input. The X movement is largest at slow, where the
-balance-point error is smallest, and the leak bound takes INT at the end of
-its swing, where it spends little time. The density rows at every corner are
-the measure of the sum.
+The bounds sum to 0.021, just over the limit, because they do not all meet
+at one corner and input. The balance error is largest at sf and fs, and the
+leak bound takes INT at the end of its swing, where it spends little time.
+The density rows at every corner are the measure of the sum.
 
 8.3 SNDR and agreement
 ----------------------
@@ -758,33 +753,26 @@ extracted at each corner.
 
 The zero-nulling resistor Rz is drawn as parallel rppd units of 18.18 kohm,
 and its count was chosen on this figure. The table below gives the SNDR for one
-to four units from ``signoff sim signoff/lulvox.toml model --corner CORNER``
-after ``make layout`` with each count in the layout script and the
-integrator's schematic.
+to four units. The four-unit column is from ``signoff sim signoff/lulvox.toml
+model --corner CORNER`` on the extracted core with four units, run while
+designing, and the other columns from the same parameter files with rz scaled
+to the count, so they leave out the small change of the extracted wiring.
 
 =====  =========  ======  ======  ======  ======  ======  =====
 Units  Rz (tt)    tt      slow    fast    sf      fs      Worst
 =====  =========  ======  ======  ======  ======  ======  =====
-1      18.7 k     50.8    55.0    45.5    49.0    53.8    45.5
-2      9.33 k     53.4    51.2    51.4    55.2    58.7    51.2
-3      6.22 k     59.6    54.2    54.6    58.2    61.5    54.2
-4      4.66 k     60.8    55.3    55.3    59.7    60.9    55.3
+1      18.7 k     64.9    66.2    65.8    65.5    63.8    63.8
+2      9.35 k     60.2    59.7    59.8    62.7    62.3    59.7
+3      6.23 k     62.9    61.2    57.5    62.6    61.6    57.5
+4      4.67 k     62.0    61.2    58.8    61.6    62.4    58.8
 =====  =========  ======  ======  ======  ======  ======  =====
 
-Four units give the highest worst case, 55.3 dB at slow and fast, and are the
-design. The final CI run of 2026-12-23 gave the same figures on the
-four-unit design (60.8, 55.3, 55.3, 59.7 and 60.9 dB at tt, slow, fast, sf
-and fs). The limit of 50 dB is met at every corner, and the stretch of 60 dB at
-tt and fs only. Rz is then 0.5/gm at tt and 0.3/gm at slow (gm 107 and 60 uS).
-With one unit the second harmonic set the figure. Each DAC edge moves X by
-I/gm and the high side settles late, and the charge error of an edge depends on
-the count of edges, which is an even function of the input. A lower Rz leaves
-less of the X movement on OUT at the comparator. With four units the third
-harmonic is the largest in the band (section 8.4).
-
-With four units the integrator's phase margin was 84.8 deg at fast and 93.6
-deg at slow (``signoff sim signoff/lulvox.toml stability --corner fast`` and
-``--corner slow``), against the limit of 45 deg.
+One unit gives the highest worst case and is the design. With the earlier DAC,
+whose high side settled late, one unit had given 45.5 dB at fast, because the
+charge error of each DAC edge then depended on the count of edges, and four
+units were chosen. With both DAC edges on one network the charge of a clock is
+linear in the bits, and a higher Rz keeps more of the integrator's own
+response. The CI figures at every corner are in section 8.1.
 
 The model starts the coupling capacitor at the DC voltage that the running
 loop holds across it, with X at the trip point, and starts the sine at the
@@ -877,15 +865,12 @@ at tt. The band power lies some 84 dB below the -6 dBFS tone. The tt
 parameters run with noise_v set to 0 in the same way as for the coupling capacitor above gave
 61.3 dB against 60.8 dB with it.
 
-The planted fault ``tests/faults/rz_one_unit.patch`` draws and netlists Rz as
-one unit where the design has four in parallel, a count left at its earlier
-value in both the layout script and the schematic, so LVS still matches. On a
-patched copy, ``make layout`` and ``signoff run signoff/lulvox_core.toml --only
-drc,lvs,pex -j 1`` passed DRC, LVS and extraction, and ``signoff sim
-signoff/lulvox.toml model --corner fast`` gave 45.5 dB, against 55.3 dB
-unpatched, so the sndr row fails at fast. The sweep above gives the
-patched figures at the other corners (one unit): 49.0 dB at sf also misses the
-limit, and tt, slow and fs pass.
+The planted fault ``tests/faults/replica_without_rx.patch`` leaves the copy
+of Rx out of the replica's network, in both the layout script and the
+schematic, so LVS still matches. BAL then settles where the network without
+Rx balances, and X carries the whole current of Rx, about -0.09 of density.
+The fault entry builds the patched copy and expects the density_silence row
+of the loop model to fail (section 8.1 gives the run).
 
 8.4 Output spectrum and SNDR against level
 ------------------------------------------
@@ -1401,6 +1386,58 @@ signoff/crossings/lulvox_crossings.toml density`` of 2026-12-23, 02:48 UTC),
 which gave +0.0078 (86 edges) and +0.0117 (62 edges). At low supply and high
 temperature the loop runs in pairs at 0 FS, as at the slow corner, and the
 X movement of the density budget is largest there.
+
+8.11 Silence, speech levels and the supply cell
+-----------------------------------------------
+
+A coupling capacitor passes no DC, so at silence the loop settles where the
+network at X balances with no current from the source. The density bench runs
+DC-coupled at 0 FS, and its post step adds the shift that the source's mean
+current would cause through Rb parallel to Rin (the lone rppd and rhigh units
+of the deck give both at the corner). The model bench runs the source at rest
+with the 10 nF capacitor fitted over five of its time constants after 4000
+clocks, so that where the run starts cannot set the figure. The table below
+gives both figures and the in-band noise and distortion at speech levels,
+from @RUN@.
+
+@SILENCE_TABLE@
+
+The floor is the worst of the five tones at -60, -50, -40, -30 and -20 dBFS,
+each 131072 clocks with the measurement of section 8.3, given as the level
+less its SNDR. With X balanced, the loop idles at a density of one half in
+the dead band that the integrator's finite gain opens around the 1010 pattern,
+and a tone smaller than the band is followed only in part, so the floor rises
+at the lowest levels (design notes 1.18).
+
+X rests at the trip point, about 0.41 VDD, while behind Cc the source holds
+IN, so a change of VDD acts as an input. The supply_step bench runs the core
+alone with the source held at its rest level and steps VDD by 100 mV toward
+1.1 V at clock 300. It counts the bitstream over clocks 32 to 287 and 332 to
+587 and gives the input change that would move the density as much, per volt
+of supply. The model takes every level of the core in proportion to its
+supply, which gives about -0.41 V/V.
+
+@SUPPLY_TABLE@
+
+With all three supplies on one zinc-air cell of 10 ohm, the bridge's supply
+current carries the receiver current with the polarity of Q. At -6 dBFS its
+second harmonic is about 0.28 mA, which moves VDD by 2.8 mV and reaches the
+bitstream as an input of about -0.41 of that, so the model's SNDR falls under
+the specification's 50 dB at every corner (sndr_cell_db above). The macro
+cannot reject this ripple, because the source behind Cc is referred to ground
+and X to VDD, so the application filters the core supply:
+
+* VDDO and VDDD connect to the cell directly.
+* VDD connects to the cell through 47 ohm, with 22 uF from the VDD pin to
+  VSS (a 1 ms time constant). The core's 25 uA drops 1.2 mV across the
+  resistor.
+* The ripple on VDD must stay below 0.3 mV peak at audio frequencies for the
+  sndr row's 50 dB. The filter brings the 2.8 mV of the cell's second
+  harmonic at 2 kHz to 0.22 mV.
+
+The model runs the same -6 dBFS tone with the core supply through that
+filter (sndr_filtered_db above), and the project row sndr_filtered holds it
+at 50 dB at every corner.
 
 9. Verification status
 ======================

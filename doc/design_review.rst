@@ -42,7 +42,7 @@ column names the run or test that covers each row.
      - Every code runs from the same reset with the same bitstream. The
        procedure refuses a code whose counts of ones or of rising edges
        differ from code 0's, and takes the first matching run of up to
-       three (row 38).
+       three (row 37).
      - tests/test_trim.py (trim_ones, trim_rises, trim_no_match refused,
        trim_second_attempt picked).
    * - 3
@@ -225,10 +225,10 @@ reason for none. No limit was eased.
        that the dead time adds at the receiver, which grows with the top
        code that the trim picks.
      - Medium
-     - None. The specification sets the row on the loop model, and no model
-       of the output stage is built. The datasheet says which figure refers
-       to the bitstream.
-     - Not covered.
+     - The specification sets the SNDR row on the loop model. The receiver
+       bench now drives the output stage with the model's bitstream and
+       judges the receiver current against it (row 38).
+     - receiver bench and receiver_sndr row.
    * - 21
      - A coupling capacitor that starts discharged leaves a decaying term in
        the SNDR record worth 22 to 28 dB.
@@ -298,8 +298,8 @@ reason for none. No limit was eased.
      - logic bench, with straps moved while counting and after RUN.
    * - 29
      - A stopped clock with EN high leaves one bridge diagonal on.
-     - Low, raised to medium by row 37
-     - The clock-loss detector of row 37.
+     - Low, raised to medium by row 36
+     - The clock-loss detector of row 36.
      - clock_loss bench and rows.
    * - 30
      - One derate command with both -early and -late is refused, and the
@@ -396,8 +396,11 @@ repaired. The rows below give the case, the fix and the run that covers it.
        dead time and the bridge outside the loop. At slow the code that the
        trim picks cost 4 dB of SNDR at the receiver.
      - Medium
-     - See the receiver rows of section 4.
-     - receiver bench.
+     - A dead-time bank of 20 fF in all (1.33 fF unit), which adds little to
+       the latch's own gap, so the trim still picks code 15 by its rule.
+     - receiver bench and receiver_sndr row at every corner, which drive
+       the latch from sources with the model's bitstream; efficiency,
+       nog_gap and trim_code rows.
 
 4. Cases of the model, sequencer and trim
 =========================================

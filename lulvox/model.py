@@ -814,6 +814,31 @@ def sweep(parameter_files, levels, table, plot):
     return {f"sndr_peak_{corner}_db": max(values) for corner, values in results.items()}
 
 
+def cell_sweep(parameter_files, resistances, table):
+    """SNDR at -6 dBFS against the cell resistance for each corner's parameter
+    file, given as CORNER=FILE, with the core supply taken from the cell
+    directly, and the ripple that the cell's second harmonic puts on it."""
+    corners = {}
+    for given in parameter_files:
+        corner, _, path = given.partition("=")
+        if not path or corner in corners:
+            raise ModelError(f"expected CORNER=FILE once a corner, not {given!r}")
+        corners[corner] = read_parameters(path)
+    results = {}
+    for corner, parameters in corners.items():
+        for ohms in resistances:
+            sndr, _ = model_sndr(build_folder(), parameters, name=f"cell_{corner}_{ohms:g}", cell_ohm=ohms)
+            results[corner, ohms] = sndr
+            print(f"{corner} {ohms:g} ohm: SNDR {sndr:.2f} dB", flush=True)
+    lines = ["# written by python3 -m lulvox.model cells (make cell-sweep): model SNDR in 10 kHz (dB) at",
+             f"# {LEVEL_DBFS:g} dBFS with every supply on a cell of the given resistance, {CLOCKS} clocks,",
+             f"# parameters {' '.join(parameter_files)}",
+             ",".join(["cell_ohm"] + list(corners))]
+    lines += [",".join([f"{ohms:g}"] + [f"{results[corner, ohms]:.2f}" for corner in corners]) for ohms in resistances]
+    Path(table).write_text("\n".join(lines) + "\n")
+    return {f"sndr_{corner}_{ohms:g}_db": value for (corner, ohms), value in results.items()}
+
+
 def build_folder():
     folder = ROOT / "build/model_records"
     folder.mkdir(parents=True, exist_ok=True)
@@ -849,6 +874,10 @@ def main(argv=None):
     level_sweep.add_argument("--levels", default="-60,-55,-50,-45,-40,-35,-30,-25,-20,-12,-6,-3,-1,0")
     level_sweep.add_argument("--table", default="doc/sndr_sweep.csv")
     level_sweep.add_argument("--plot")
+    cells = commands.add_parser("cells")
+    cells.add_argument("--params", required=True, action="append", help="CORNER=FILE, once a corner")
+    cells.add_argument("--ohms", default="0,1,2,3,5,10")
+    cells.add_argument("--table", default="doc/cell_sweep.csv")
     args = parser.parse_args(argv)
 
     if args.command == "bench":
@@ -857,6 +886,9 @@ def main(argv=None):
         return report(agreement)
     if args.command == "spectrum":
         return report(lambda: spectrum(args.params, args.clocks, args.tone_bin, args.output, args.plot, args.level))
+    if args.command == "cells":
+        resistances = [float(word) for word in args.ohms.split(",")]
+        return report(lambda: cell_sweep(args.params, resistances, args.table))
     levels = [float(word) for word in args.levels.split(",")]
     return report(lambda: sweep(args.params, levels, args.table, args.plot))
 

@@ -300,3 +300,11 @@ def test_filtered_cell_moves_the_density_as_its_mean_supply(tmp_path):
     expected = 0.5 + (level - parameters["vmid"] * ratio) / (2 * full * ratio)
     assert held - ideal == pytest.approx(expected - (0.5 + (level - parameters["vmid"]) / (2 * full)), abs=0.001)
     assert held > ideal + 0.002
+
+
+def test_sweeps_refuse_a_parameter_file_without_its_corner(tmp_path):
+    with pytest.raises(model.ModelError, match="CORNER=FILE"):
+        model.sweep([str(CASES / "model_tt.params")], [-6.0], tmp_path / "sweep.csv", None)
+    with pytest.raises(model.ModelError, match="CORNER=FILE"):
+        model.cell_sweep([f"tt={CASES / 'model_tt.params'}", f"tt={CASES / 'model_tt.params'}"], [0.0],
+                         tmp_path / "cells.csv")
