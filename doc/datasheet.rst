@@ -875,40 +875,39 @@ of the loop model to fail (section 8.1 gives the run).
 8.4 Output spectrum and SNDR against level
 ------------------------------------------
 
-``make spectrum`` runs the model for 2^20 clocks with a 991.8 Hz sine at -6
-dBFS on bin 104 and the Hann window. With the parameters of ``signoff sim
-signoff/lulvox.toml model --corner tt`` on the core with Rz of four units
-(``make spectrum MODEL_PARAMS=FILE``, FILE its model.params) it gave an SNDR
-of 61.0 dB. The plot shows the third harmonic at about -65 dBc, the fourth at
--71 dBc and the second at -79 dBc, and the first-order shaping of the
-quantization noise above the band.
+``make spectrum`` runs the model for 2^20 clocks with a 991.8 Hz sine on bin
+104 and the Hann window, once at -6 dBFS and once at -40 dBFS, with the tt
+parameters of the CI run of section 8.1 (``build/model_runs/tt.params``, a
+copy of that run's model.params). Each plot is scaled to the tone.
+
+At -6 dBFS the SNDR is @SPEC6@ dB. The band holds the tone, its low harmonics
+and the first-order shaped quantization noise, which rises by 20 dB a decade
+above the band.
 
 .. image:: plots/output_spectrum.png
 
-``make sndr-sweep`` runs the model for 131072 clocks at each level, with the
-measurement of section 8.3, and writes ``doc/sndr_sweep.csv`` and the plot
-below. It was run with the tt parameters of the spectrum above (``make sndr-sweep
-MODEL_PARAMS=FILE``). The SNDR in the band is given in the next table.
+At -40 dBFS the SNDR is @SPEC40@ dB. The band holds a comb of the tone's
+harmonics from the second upward, which rise with their order from about
+-48 dBc at the second to about -42 dBc at the ninth, so the worst of them lies
+near -82 dBFS, with the shaped noise some 30 dB below them. The comb is the
+idle pattern of the loop, which the tone moves in and out of the dead band
+around a density of one half (design notes 1.18): a small input is followed
+in steps, not smoothly. Above the band the largest lines are the 1010 pattern
+at 5 MHz and the 1100 pattern near 2.5 MHz.
 
-==============  =========
-Level (dBFS)    SNDR (dB)
-==============  =========
--60             25.9
--50             33.8
--40             18.1
--30             40.2
--20             51.3
--12             51.7
--6              60.8
--3              61.9
--1              54.1
-0               55.2
-==============  =========
+.. image:: plots/output_spectrum_40.png
 
-The SNDR peaks at 61.9 dB at -3 dBFS. It is 54 to 55 dB at -1 and 0 dBFS and
-51 to 52 dB at -20 and -12 dBFS. Below -30 dBFS it no longer follows the level
-(18.1 dB at -40 dBFS), which fits the limit cycles of a leaky first-order loop
-near mid-scale. The spectra at these levels were not examined on this design.
+``make sndr-sweep`` runs the model for 131072 clocks at each level and each
+corner, with the measurement of section 8.3 and the parameters of the CI run
+at each corner, and writes ``doc/sndr_sweep.csv`` and the plot below. The
+SNDR in the band in dB is given in the next table.
+
+@SWEEP_TABLE@
+
+The in-band noise and distortion, the level less the SNDR, stays at or below
+@FLOORWORST@ dBFS from -60 to -20 dBFS at every corner, which is the
+noise_floor row of section 8.11. The SNDR peaks near -3 dBFS and falls near
+full scale, where the loop's patterns grow long.
 
 .. image:: plots/sndr_level.png
 
@@ -1431,9 +1430,18 @@ and X to VDD, so the application filters the core supply:
 * VDD connects to the cell through 47 ohm, with 22 uF from the VDD pin to
   VSS (a 1 ms time constant). The core's 25 uA drops 1.2 mV across the
   resistor.
-* The ripple on VDD must stay below 0.3 mV peak at audio frequencies for the
-  sndr row's 50 dB. The filter brings the 2.8 mV of the cell's second
-  harmonic at 2 kHz to 0.22 mV.
+* The ripple on the VDD pin must stay below 1.4 mV peak at audio
+  frequencies. The filter brings the 2.8 mV of the cell's second harmonic
+  at 2 kHz to 0.22 mV.
+
+The limit comes from ``make cell-sweep``, which runs the -6 dBFS tone with
+every supply on a cell of 0 to 10 ohm and the core supply taken from the cell
+directly, with the parameters of the CI run (``doc/cell_sweep.csv``, written
+by that target). The sndr row's 50 dB holds at every corner up to 5 ohm,
+whose second harmonic on VDD is about 1.4 mV peak by the estimate above. The
+SNDR in the next table is in dB.
+
+@CELL_TABLE@
 
 The model runs the same -6 dBFS tone with the core supply through that
 filter (sndr_filtered_db above), and the project row sndr_filtered holds it

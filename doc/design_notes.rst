@@ -429,6 +429,24 @@ In the same run the trim search started after every other bench and ran its
 16 codes one after another for 8 minutes while most cores stood idle. Its
 codes now run four at a time, one ngspice thread each.
 
+3.5 Larger core, slower runs
+----------------------------
+
+The core of notes 1.16 to 1.22 holds 154 rppd units and 5 rhigh units
+against 85 and 5 before, 88 of them narrow units in the balance branch, and
+its extracted netlist 2269 capacitors. One 289-clock density run at tt on the
+extracted core took 10.5 minutes against 3.4 before, with 82031 time points
+in its record, so the cost is in each time point, where every rppd unit is
+one r3_cmc resistor. With the added model, supply, clock-loss and receiver
+runs, the fresh-clone CI run exceeded the 40 minutes aimed at (section 9 of
+the datasheet gives its time).
+
+The balance branch carries only the residual of the DAC's balance, and the
+copy principle holds for any resistor kind, so Rbal, Rx and their replica
+copies can be rhigh units (four of about 200 kohm each in place of 20 and 24
+narrow rppd units), which would bring the device count back to that of the
+earlier core. That change was not made in this work.
+
 4. Loop model
 =============
 

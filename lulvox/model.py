@@ -755,7 +755,7 @@ def spectrum(parameter_file, clocks, tone_bin, output, plot, level_dbfs=LEVEL_DB
     count = len(levels)
     window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
     power = np.abs(np.fft.rfft((levels - levels.mean()) * window)) ** 2
-    power_db = 10 * np.log10(power / power.max() + 1e-30)
+    power_db = 10 * np.log10(power / power[tone_bin - 1:tone_bin + 2].max() + 1e-30)
     frequency = np.arange(len(power)) / (count * parameters["period"])
     np.savetxt(output, np.column_stack([frequency, power_db]), fmt="%.6g",
                header=f"written by python3 -m lulvox.model spectrum, {clocks} clocks, SNDR {sndr:.2f} dB")
@@ -769,7 +769,7 @@ def spectrum(parameter_file, clocks, tone_bin, output, plot, level_dbfs=LEVEL_DB
         axes.set_xlabel("Frequency (Hz)")
         axes.set_ylabel("Power relative to the tone (dB)")
         axes.set_title(f"Model bitstream, {level_dbfs:g} dBFS, {clocks} clocks: SNDR {sndr:.1f} dB", fontsize=10)
-        axes.set_ylim(-200, 5)
+        axes.set_ylim(-200, 45)
         axes.grid(True, which="both", linewidth=0.3)
         figure.tight_layout()
         figure.savefig(plot, dpi=120)
