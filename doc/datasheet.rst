@@ -522,11 +522,14 @@ time delays the hard-switched edge and lowers the mean load voltage, and with
 it the load current and the mean VDDO current. The minimum VDDO current
 therefore lies on code 15 at every corner. Code 15 is also the least efficient
 code at every corner, because the added dead time is spent in diode conduction
-and the load power falls faster than the supply power. Its efficiency is 0.14
-points below that of code 0 at tt and 0.66 points below at slow, from the trim
-sweep of section 8.5 (``doc/trim_sweep.csv``). The procedure thus picks the
-code that moves the load voltage most, not the code of least loss. Code 15 is
-the committed code, and the efficiency rows are met with it.
+and the load power falls faster than the supply power. With the earlier bank
+of 99 fF its efficiency was 0.14 points below that of code 0 at tt and 0.66
+points below at slow, from the trim sweep of section 8.5
+(``doc/trim_sweep.csv``). With the present bank of 20 fF the trim search at tt
+gave 0.02 points. The sweep at the other corners was not repeated with it.
+The procedure thus picks the code that moves the load voltage most, not the
+code of least loss. Code 15 is the committed code, and the efficiency rows
+are met with it.
 
 7.1 Tester's log
 ----------------
@@ -701,13 +704,7 @@ of 1/256. Rows with no value stand in ``signoff/pending``.
 
 .. include:: results.rst
 
-The density runs printed 21 to 63 rising edges in the window (32 at +-0.5 FS
-and 63 at 0 FS at tt), and the 8 mismatch samples at 0 FS read 0 to +0.0039.
-The planted Rin fault (11 units, drawn and netlisted alike) moved the density
-error at tt by one count past the limit, and the density_typical row caught it.
-The density_running row counts the bitstream over the efficiency window with
-the bridge switching (200 clocks, steps of 0.005). The table and plots come
-from the CI run of 2026-12-23 on commit 9c57ebb.
+@DENSITY_PARAGRAPH@
 
 .. image:: plots/density_error.png
 
@@ -880,16 +877,16 @@ of the loop model to fail (section 8.1 gives the run).
 parameters of the CI run of section 8.1 (``build/model_runs/tt.params``, a
 copy of that run's model.params). Each plot is scaled to the tone.
 
-At -6 dBFS the SNDR is @SPEC6@ dB. The band holds the tone, its low harmonics
+At -6 dBFS the SNDR is 64.5 dB. The band holds the tone, its low harmonics
 and the first-order shaped quantization noise, which rises by 20 dB a decade
 above the band.
 
 .. image:: plots/output_spectrum.png
 
-At -40 dBFS the SNDR is @SPEC40@ dB. The band holds a comb of the tone's
+At -40 dBFS the SNDR is 34.3 dB. The band holds a comb of the tone's
 harmonics from the second upward, which rise with their order from about
 -48 dBc at the second to about -42 dBc at the ninth, so the worst of them lies
-near -82 dBFS, with the shaped noise some 30 dB below them. The comb is the
+near -82 dBFS, with the shaped noise 20 to 30 dB below them. The comb is the
 idle pattern of the loop, which the tone moves in and out of the dead band
 around a density of one half (design notes 1.18): a small input is followed
 in steps, not smoothly. Above the band the largest lines are the 1010 pattern
@@ -902,12 +899,30 @@ corner, with the measurement of section 8.3 and the parameters of the CI run
 at each corner, and writes ``doc/sndr_sweep.csv`` and the plot below. The
 SNDR in the band in dB is given in the next table.
 
-@SWEEP_TABLE@
+============  ======  ======  ======  ======  ======
+Level (dBFS)  tt      slow    fast    sf      fs
+============  ======  ======  ======  ======  ======
+-60           2.78    25.12   8.52    25.62   26.11
+-55           9.22    16.62   14.02   30.79   31.15
+-50           18.18   18.47   13.14   35.49   35.92
+-45           27.51   23.32   17.05   40.52   40.67
+-40           34.82   35.00   30.48   32.31   32.18
+-35           43.75   41.59   31.70   40.32   38.86
+-30           47.81   46.91   41.85   48.93   49.36
+-25           54.78   55.91   51.23   52.24   53.95
+-20           57.78   56.95   55.59   57.38   58.06
+-12           61.72   61.65   62.47   62.44   61.01
+-6            64.73   64.37   65.57   64.37   63.32
+-3            65.99   63.68   67.92   66.53   65.24
+-1            66.32   60.96   68.75   67.08   65.38
+0             66.37   60.92   68.26   64.69   63.30
+============  ======  ======  ======  ======  ======
 
 The in-band noise and distortion, the level less the SNDR, stays at or below
-@FLOORWORST@ dBFS from -60 to -20 dBFS at every corner, which is the
-noise_floor row of section 8.11. The SNDR peaks near -3 dBFS and falls near
-full scale, where the loop's patterns grow long.
+-62.0 dBFS from -60 to -20 dBFS at every corner, which is the
+noise_floor row of section 8.11 at five of these levels. The SNDR reaches 64
+to 69 dB between -6 and -1 dBFS, and at slow it falls to 60.9 dB at full
+scale, where the loop's patterns grow long.
 
 .. image:: plots/sndr_level.png
 
@@ -1452,46 +1467,34 @@ at 50 dB at every corner.
 
 The following was run for this datasheet:
 
-* ``signoff run`` on signoff/lulvox.toml (tt, slow, fast, sf and fs, 8
-  mismatch samples of the density at tt, and the planted Rin, Rz and
+* ``bash .ci/run`` in a fresh clone of commit b39d73e with an empty HOME:
+  ``signoff run`` on signoff/lulvox.toml (tt, slow, fast, sf and fs, 8
+  mismatch samples of the density at tt, and the planted Rin, replica and
   hold-counter faults) and on signoff/lulvox_core.toml (drc, lvs, pex, the
-  quiescent row and the planted layout slip), in the run named in section 8.1;
-* ``make test``, the known-answer tests of the bench measurements, of the
-  model's SNDR measurement, noise scaling, agreement state and parameter
-  reader, of the logic and flow readers, and of the trim procedure with the
-  cases of section 7.2;
-* ``signoff sim signoff/lulvox.toml clock_loss`` at tt, slow and fast, the
-  reset bench at tt once the detector was in, and the one-block sweep of
-  lulvox_clkdet (section 8.7), none of them part of the CI run of section 8.1;
-* ``make trim-sweep``, ``make spectrum``, ``make sndr-sweep`` and ``make
-  powerup``, the crossings of section 8.10 and the bridge_ron bench at every
-  corner, each with the run named where its figures are given.
+  quiescent row and the planted layout slip), and ``make test``. @CI_RESULT@
+* after that run, with its model parameters: ``make sndr-sweep``, ``make
+  spectrum`` and ``make cell-sweep``;
+* while designing, one bench at one corner at a time, as named where each
+  figure is given (design notes 1.16 to 1.22).
 
-The dead-time bank was made smaller after the sign-off run of section 8.1.
-With the present bank the efficiency bench at tt and fast, the nog_gap bench at
-tt, slow and fast, the trim search at tt and the receiver bench at every corner
-were run (section 8.5). The other rows, the trim sweep at the other corners
-and the crossings were not repeated with it, and the receiver_sndr row has not
-yet been through a whole sign-off run.
+The commits after b39d73e change documents, the long-record make targets of
+the model (the spectrum's scale and the cell sweep) and their tests, and no
+circuit, bench or row.
 
-The crossings and the power-up run were made on the core with Rz of one unit,
-before Rz became four units in parallel, and were not repeated. Rz moves the
-loop's edge pattern and the integrator's phase margin but none of the block
-figures of the replica, the comparator or the output stage.
+The following was not repeated on the core as now drawn and stands as made
+on the earlier core, with its run named where its figures are given:
+
+* ``make trim-sweep`` at every corner (section 8.5), which the smaller
+  dead-time bank also changes; the trim search bench of the CI run covers tt;
+* the crossings of section 8.10;
+* ``make powerup`` (section 8.9).
 
 The cases below are not covered by any run:
 
-* supply and ground impedance shared by the core and the bridge, since the
-  benches feed each supply from its own source (row 25);
-* a coupling capacitor with a long reset (row 26), which the application
-  rules of section 3.5 cover;
+* supply and ground impedance shared by the core and the bridge within one
+  run of the transistors, since the benches feed each supply from its own
+  source; the loop model's cell runs stand in for it (section 8.11);
 * the sequencer's netlist at 0.95 V, below the kit's slow Liberty corner
-  (row 30);
-* the clock-loss rows at sf and fs, and the density, efficiency, core
-  current and power-up benches with the clock-loss detector in the circuit.
+  (row 30 of the review).
 
-One item stands in ``signoff/pending``. The model_edges row is missed in 3
-of its 15 cases, at tt and 0 FS and at fast and +-0.5 FS (section 8.3). The
-final CI run took 28 minutes on 8 cores, within the 30 minutes aimed at. The
-clock_loss bench, which that run did not hold, adds about 24 minutes of one
-core over the five corners.
+@PENDING_PARAGRAPH@

@@ -423,11 +423,11 @@ datasheet records.
    * - Model against transistors, density and rising edges
      - agreement bench at every corner and at -0.5, 0 and +0.5 FS
      - model_agreement and model_edges rows
-   * - Integrator fault, Rz of one unit where the design has four
-     - [[fault]] tests/faults/rz_one_unit.patch
-     - caught by the sndr row
+   * - Replica fault, its network without the copy of Rx
+     - [[fault]] tests/faults/replica_without_rx.patch
+     - caught by the density_silence row
    * - Long record and SNDR against level
-     - make spectrum, make sndr-sweep at tt
+     - make spectrum at tt (-6 and -40 dBFS), make sndr-sweep at every corner
      - datasheet section 8.4
    * - Sequencer sequences, hold lengths and strap changes
      - logic bench, tb/lulvox_seq_tb.sv around the loop model
