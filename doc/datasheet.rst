@@ -1163,21 +1163,22 @@ the rising edges from the first edge of the restart until RUN rises, and the
 rows hold the worst stop. The run fails if CLKGOOD falls while the clock
 runs, if a case is missing, or if RUN is still high when the clock restarts.
 
-The next table gives the figures from ``signoff sim signoff/lulvox.toml
-clock_loss --corner CORNER`` at tt, slow and fast, run after the CI run of
-section 8.1, which therefore lists none of the three rows. The sf and fs
-corners were not run by hand. Each run took 4.6 to 4.9 minutes on one core.
+The next table gives the three rows' figures from the CI run of section 8.1,
+on the core as now drawn. The row clock_loss_load_ua is printed in uA as its
+limit is, and its values are some pA.
 
-=====================================================  =========  =========  =========  ===========
-Figure                                                 tt         slow       fast       Limit
-=====================================================  =========  =========  =========  ===========
-Last edge to every switch off, worst stop              1.118 us   1.711 us   0.654 us   at most 5 us
-Last edge to CLKGOOD falling, worst stop               1.114 us   1.695 us   0.651 us
-Receiver current 10 us after the last edge, worst      2.4 pA     10.5 pA    6.3 pA     at most 10 uA
-Rising edges from the restart until RUN, every stop    34         34         34         exactly 34
-Rising edges from EN until RUN                         34         34         34
-Highest timer level while the clock runs, of VDDD      2.8 %      2.1 %      4.5 %
-=====================================================  =========  =========  =========  ===========
+======================================================  ========  ========  ========  ========  ========  ============
+Figure                                                  tt        slow      fast      sf        fs        Limit
+======================================================  ========  ========  ========  ========  ========  ============
+Last edge to every switch off, worst stop (us)          1.118     1.710     0.654     1.211     1.026     at most 5
+Receiver current 10 us after the last edge (pA)         5.9       14.4      6.3       7.9       4.8       at most 10 uA
+Rising edges from the restart until RUN, every stop     34        34        34        34        34        exactly 34
+======================================================  ========  ========  ========  ========  ========  ============
+
+Earlier runs on the previous core at tt, slow and fast, made by hand with
+``signoff sim``, also gave the time to CLKGOOD falling (1.114, 1.695 and
+0.651 us), 34 rising edges from EN until RUN, and the highest timer level while
+the clock runs (2.8, 2.1 and 4.5 % of VDDD).
 
 A stop high trips up to 30 ns (fast) earlier than a stop low, because the
 NOR's two inputs have slightly different thresholds, and at slow the two

@@ -165,6 +165,22 @@ def measured_step(bits, out):
     return float(step)
 
 
+def window_step(bits, out, parameters):
+    """The measured step of a window, or, where its bits strictly alternate
+    and cannot tell the step from the feedthrough, the step of the DAC's two
+    currents at the trip point over C. An alternating window of an even
+    count ends where it starts, so the state correction hardly uses it.
+    Returns the step and whether it was measured."""
+    try:
+        return measured_step(bits, out), True
+    except ModelError as error:
+        if "cannot tell" not in str(error):
+            raise
+    vt = parameters["vt"]
+    current = (parameters["dac_high_v"] - vt) / parameters["dac_high_r"] - (parameters["dac_low_v"] - vt) / parameters["dac_low_r"]
+    return current * parameters["period"] / parameters["c_int"], False
+
+
 def density_with_state(ones, count, out_start, out_stop, step):
     """Density of a window whose integrator state moved from out_start to
     out_stop. A rise of OUT stands for ones that the input did not call for,
@@ -688,7 +704,6 @@ def transistor_window(folder):
     return {
         "bits": bits,
         "out": out,
-        "step": measured_step(bits, out),
         "edges": rising_bits(bits),
         "vin": float(np.median(column_of(table, "v(inp)"))),
     }
@@ -727,7 +742,7 @@ def agreement():
 
     # Both densities with the transistors' measured step, so that they
     # differ only by their ones and their OUT
-    step = transistors["step"]
+    step, measured = window_step(transistors["bits"], transistors["out"], parameters)
     densities = [density_with_state(int(record_bits.sum()), WINDOW_COUNT, record_out[0], record_out[-1], step)
                  for record_bits, record_out in ((window, window_out), (transistors["bits"], transistors["out"]))]
     model_edges = rising_bits(window)
@@ -741,7 +756,8 @@ def agreement():
         "edges_transistors": transistors["edges"],
         "edges_diff_pct": 100.0 * (model_edges - transistors["edges"]) / transistors["edges"],
         "step_mv": step * 1e3,
-        "step_model_mv": measured_step(window, window_out) * 1e3,
+        "step_measured": int(measured),
+        "step_model_mv": window_step(window, window_out, parameters)[0] * 1e3,
     }
 
 

@@ -308,3 +308,20 @@ def test_sweeps_refuse_a_parameter_file_without_its_corner(tmp_path):
     with pytest.raises(model.ModelError, match="CORNER=FILE"):
         model.cell_sweep([f"tt={CASES / 'model_tt.params'}", f"tt={CASES / 'model_tt.params'}"], [0.0],
                          tmp_path / "cells.csv")
+
+
+def test_window_step_measures_a_mixed_window():
+    bits, out = stepped_record(0.11)
+    step, measured = model.window_step(bits, out, {})
+    assert measured and step == pytest.approx(0.11, rel=1e-9)
+
+
+def test_window_step_of_alternating_bits_comes_from_the_dac_currents():
+    bits = np.array([k % 2 for k in range(256)])
+    out = 0.45 + 0.05 * np.concatenate([[0], bits])
+    parameters = {"vt": 0.45, "dac_high_v": 1.1, "dac_high_r": 200e3, "dac_low_v": 0.0, "dac_low_r": 200e3,
+                  "period": 100e-9, "c_int": 5e-12}
+    step, measured = model.window_step(bits, out, parameters)
+    assert not measured
+    assert step == pytest.approx((0.65 / 200e3 + 0.45 / 200e3) * 100e-9 / 5e-12)
+    assert model.window_step(bits, out, dict(parameters, c_int=10e-12))[0] == pytest.approx(step / 2)
