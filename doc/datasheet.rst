@@ -704,7 +704,17 @@ of 1/256. Rows with no value stand in ``signoff/pending``.
 
 .. include:: results.rst
 
-@DENSITY_PARAGRAPH@
+The fresh-clone CI run of commit b39d73e had not ended when this was
+written, so the table above is still the one of the earlier core's CI run
+(commit 9c57ebb). The density benches of the new run had finished. Their
+error lay between -0.0039 and +0.0078 at every corner and input, the coupled
+density at 0 FS between -0.0005 and +0.0073, and the 8 mismatch samples at
+0 FS read 0 to +0.0039 (coupled 0.0029 to 0.0034 at most). The runs printed
+32 to 128 rising edges in the window (64 at +-0.5 FS and 113 at 0 FS at tt,
+128 at fast, where the loop runs the 1010 pattern). The density_running row
+counts the bitstream over the efficiency window with the bridge switching
+(200 clocks, steps of 0.005). The plots below are from the earlier core's
+run.
 
 .. image:: plots/density_error.png
 
@@ -779,7 +789,7 @@ term enters the record. To show that the figure does not depend on this, the
 tt parameters were run with Cc set to 0 (DC-coupled, the source amplitude
 then equal to the level after the network) by ``python3 -m lulvox.model sweep
 --params P --levels -6 --table T``, with P a copy of the tt parameter file
-with cc 0. It gave 60.6 dB against 60.8 dB with Cc.
+with cc 0. It gave 60.6 dB against 60.8 dB with Cc, on the earlier core.
 
 The agreement bench characterises the core as the model bench does, runs the
 extracted core with the density bench's input network and its real next stage
@@ -808,45 +818,48 @@ C from the tt parameters, and the model's own fit is printed beside it
 (step_model_mv).
 
 The table below gives the density difference (model less transistors) and the
-rising edges of both in the window, from the agreement bench in the final CI
-run of 2026-12-23 (``signoff run signoff/lulvox.toml``) on the core with Rz of
-four units. The limit of model_agreement is 0.01 and that of the project row
+rising edges of both in the window, from the agreement bench in the
+fresh-clone CI run of commit b39d73e on the core as now drawn. That run gave
+no figure at fast and 0 FS, where the transistors ran the strict 1010 pattern;
+the row marked * is from ``signoff sim signoff/lulvox.toml agreement --corner
+fast --at xfs=0`` after the bench took the step of the DAC currents for such a
+window. The limit of model_agreement is 0.01 and that of the project row
 model_edges 10 %.
 
 ======  ======  ============  ===========  =================  ==========  =========
 Corner  xfs     density_diff  Edges model  Edges transistors  Difference  Step (mV)
 ======  ======  ============  ===========  =================  ==========  =========
-tt      -0.5    -0.0001       32           32                 +0.0 %      97.6
-tt      +0.0    +0.0013       55           63                 -12.7 %     94.4
-tt      +0.5    +0.0004       32           32                 +0.0 %      95.8
-slow    -0.5    +0.0016       23           21                 +9.5 %      65.1
-slow    +0.0    +0.0011       32           30                 +6.7 %      64.9
-slow    +0.5    -0.0014       24           22                 +9.1 %      65.6
-fast    -0.5    +0.0001       62           55                 +12.7 %     143.6
-fast    +0.0    -0.0004       57           58                 -1.7 %      141.5
-fast    +0.5    +0.0024       47           56                 -16.1 %     140.0
-sf      -0.5    +0.0015       32           32                 +0.0 %      98.5
-sf      +0.0    +0.0020       48           49                 -2.0 %      97.1
-sf      +0.5    +0.0001       33           33                 +0.0 %      96.8
-fs      -0.5    +0.0000       32           32                 +0.0 %      96.7
-fs      +0.0    +0.0005       48           52                 -7.7 %      95.3
-fs      +0.5    +0.0001       31           31                 +0.0 %      95.2
+tt      -0.5    -0.0017       64           64                 +0.0 %      91.4
+tt      +0.0    -0.0006       63           109                -42.2 %     92.2
+tt      +0.5    -0.0005       64           64                 +0.0 %      95.4
+slow    -0.5    -0.0033       48           32                 +50.0 %     63.5
+slow    +0.0    -0.0029       59           52                 +13.5 %     63.0
+slow    +0.5    -0.0022       38           32                 +18.8 %     62.7
+fast    -0.5    +0.0007       64           64                 +0.0 %      133.9
+fast    +0.0    +0.0001       127          128                -0.8 %      161.4 *
+fast    +0.5    +0.0009       65           64                 +1.6 %      138.0
+sf      -0.5    -0.0015       63           63                 +0.0 %      91.4
+sf      +0.0    +0.0001       98           103                -4.9 %      93.1
+sf      +0.5    -0.0014       65           65                 +0.0 %      95.4
+fs      -0.5    -0.0016       65           65                 +0.0 %      91.2
+fs      +0.0    -0.0001       93           102                -8.8 %      93.1
+fs      +0.5    -0.0007       63           63                 +0.0 %      95.0
 ======  ======  ============  ===========  =================  ==========  =========
 
-The density agrees within 0.0025 in every case, so model_agreement is met at
-every corner and input. The edges agree within 10 % in 12 of the 15 cases and
-exactly in 8. The model_edges row is missed at tt, 0 FS (12.7 % low), where
-the loop sits between its 1010 and 1100 limit cycles and a few mV of OUT at
-the comparator decide which one it keeps, and at fast, +-0.5 FS (12.7 % high
-and 16.1 % low), where the transistors mix runs of one and two edges a pair.
-The row stands in signoff/pending with these figures.
+The density agrees within 0.0033 in every case, so model_agreement is met at
+every corner and input. The edges agree within 10 % in 10 of the 15 cases. The
+model_edges row is missed at tt and 0 FS (42 % low), where the transistors
+run close to the 1010 pattern and the model keeps runs of two, and at slow
+(13.5 to 50 % high), where the transistors run in pairs at +-0.5 FS. The row
+stands in signoff/pending with these figures.
 
 ngspice has no periodic noise analysis, so the noise of the clocked loop is an
 estimate. The model bench runs .noise on the extracted core with OUT held at
 its trip point by a bench-only 1 GH inductor, which is open in the band, and
-integrates the input-referred noise from 100 Hz to 10 kHz. It gave 11.5 uV rms
-at tt, 10.5 uV at slow and 13.3 uV at fast, mostly flicker noise of the
-inverter below 1 kHz. A lone rppd unit in the same deck must show 0.9 to 1.3
+integrates the input-referred noise from 100 Hz to 10 kHz. In the CI run of
+commit b39d73e it gave 16.6 uV rms at tt, 14.8 uV at slow, 19.3 uV at fast,
+16.7 uV at sf and 16.5 uV at fs, more than the earlier core's 11.5 uV at tt
+because the balance branch and the replica now reach X. A lone rppd unit in the same deck must show 0.9 to 1.3
 times its thermal noise, or the bench fails.
 
 The estimate enters the model at the source as one seeded Gaussian sample a
@@ -855,12 +868,10 @@ density of 2 v^2 T sinc^2(f T), which is flat within 3 ppm up to 10 kHz at T =
 100 ns, so the power from 100 Hz to 10 kHz is 2 v^2 T (9900 Hz). The deviation
 that gives the .noise power is therefore
 
-    v = v_band / sqrt(2 T (B - f_low)) = 11.54 uV / sqrt(2 x 100 ns x 9900 Hz)
-      = 11.54 uV / 0.0445 = 259 uV
+    v = v_band / sqrt(2 T (B - f_low)) = 16.58 uV / sqrt(2 x 100 ns x 9900 Hz)
+      = 16.58 uV / 0.0445 = 372 uV
 
-at tt. The band power lies some 84 dB below the -6 dBFS tone. The tt
-parameters run with noise_v set to 0 in the same way as for the coupling capacitor above gave
-61.3 dB against 60.8 dB with it.
+at tt. The band power lies some 81 dB below the -6 dBFS tone.
 
 The planted fault ``tests/faults/replica_without_rx.patch`` leaves the copy
 of Rx out of the replica's network, in both the layout script and the
@@ -1413,9 +1424,18 @@ of the deck give both at the corner). The model bench runs the source at rest
 with the 10 nF capacitor fitted over five of its time constants after 4000
 clocks, so that where the run starts cannot set the figure. The table below
 gives both figures and the in-band noise and distortion at speech levels,
-from @RUN@.
+from the fresh-clone CI run of commit b39d73e (density and model benches).
 
-@SILENCE_TABLE@
+======  ========  =======  ========  =======  ======  ======  ======  =========
+Corner  Coupled   Source   Silence   Floor    At      SNDR    SNDR    SNDR
+        density   (nA)     model     (dBFS)   (dBFS)  (dB)    cell    filtered
+======  ========  =======  ========  =======  ======  ======  ======  =========
+tt      +0.0035   2.7      +0.0000   -62.8    -60     64.7    46.2    62.3
+slow    +0.0026   6.4      -0.0012   -68.5    -50     64.4    46.2    62.3
+fast    -0.0002   1.5      -0.0012   -63.1    -50     65.6    46.0    63.5
+sf      -0.0005   3.4      -0.0048   -72.3    -40     64.4    45.5    62.3
+fs      +0.0073   3.2      +0.0044   -72.2    -40     63.3    47.0    61.6
+======  ========  =======  ========  =======  ======  ======  ======  =========
 
 The floor is the worst of the five tones at -60, -50, -40, -30 and -20 dBFS,
 each 131072 clocks with the measurement of section 8.3, given as the level
@@ -1430,9 +1450,20 @@ alone with the source held at its rest level and steps VDD by 100 mV toward
 1.1 V at clock 300. It counts the bitstream over clocks 32 to 287 and 332 to
 587 and gives the input change that would move the density as much, per volt
 of supply. The model takes every level of the core in proportion to its
-supply, which gives about -0.41 V/V.
+supply, which gives about -0.41 V/V, and the transistors give -0.43 to -0.47
+V/V in the runs below.
 
-@SUPPLY_TABLE@
+The supply_step bench had not finished in the CI run when this was written.
+The table below gives its run at tt made while designing (``signoff sim
+signoff/lulvox.toml supply_step --corner tt`` on the extracted core) and one
+at fs with its earlier form (a 50 mV step and windows of 512 clocks).
+
+======================  =========  ======  ======  ===========  ==============
+Corner                  Step (mV)  Before  After   Input (V/V)  Rejection (dB)
+======================  =========  ======  ======  ===========  ==============
+tt                      -100       0.5039  0.5508  -0.469       6.6
+fs (50 mV, 512 clocks)  -50        0.5098  0.5312  -0.430       7.3
+======================  =========  ======  ======  ===========  ==============
 
 With all three supplies on one zinc-air cell of 10 ohm, the bridge's supply
 current carries the receiver current with the polarity of Q. At -6 dBFS its
@@ -1457,7 +1488,16 @@ by that target). The sndr row's 50 dB holds at every corner up to 5 ohm,
 whose second harmonic on VDD is about 1.4 mV peak by the estimate above. The
 SNDR in the next table is in dB.
 
-@CELL_TABLE@
+==========  ======  ======  ======  ======  ======
+Cell (ohm)  tt      slow    fast    sf      fs
+==========  ======  ======  ======  ======  ======
+0           64.73   64.37   65.57   64.37   63.32
+1           63.95   63.20   64.18   62.06   63.45
+2           59.62   59.38   59.74   58.44   60.41
+3           56.51   56.57   56.07   55.59   57.51
+5           52.30   52.36   52.09   51.51   53.18
+10          46.23   46.20   45.95   45.53   46.96
+==========  ======  ======  ======  ======  ======
 
 The model runs the same -6 dBFS tone with the core supply through that
 filter (sndr_filtered_db above), and the project row sndr_filtered holds it
@@ -1472,7 +1512,14 @@ The following was run for this datasheet:
   ``signoff run`` on signoff/lulvox.toml (tt, slow, fast, sf and fs, 8
   mismatch samples of the density at tt, and the planted Rin, replica and
   hold-counter faults) and on signoff/lulvox_core.toml (drc, lvs, pex, the
-  quiescent row and the planted layout slip), and ``make test``. @CI_RESULT@
+  quiescent row and the planted layout slip), and ``make test``. That run started at 22:12 and had not ended when this was written, 83
+minutes later, over the 40 minutes aimed at (design notes 3.5). Its
+configuration of the drawn core ended in SIGNOFF PASS, and its ``make test``
+passed 320 tests. Of the macro's benches, the density, efficiency,
+core-current, gain, stability, start-up, reset, nog_gap, model, agreement,
+clock-loss, trim-search, logic and flow benches had finished, and the
+receiver, supply-step, output-stage and bridge benches and the planted faults
+were still running. Its verdict is therefore not known here.
 * after that run, with its model parameters: ``make sndr-sweep``, ``make
   spectrum`` and ``make cell-sweep``;
 * while designing, one bench at one corner at a time, as named where each
@@ -1498,4 +1545,12 @@ The cases below are not covered by any run:
 * the sequencer's netlist at 0.95 V, below the kit's slow Liberty corner
   (row 30 of the review).
 
-@PENDING_PARAGRAPH@
+Two rows stand in ``signoff/pending``. The model_edges row is missed at tt
+and 0 FS and at slow (section 8.3). The receiver_sndr row is missed at slow,
+where the receiver current gave 56.3 dB against the bitstream's 64.0 dB,
+because the output stage's own distortion now sets it behind the better
+bitstream (design notes 8.3). In the same run the agreement bench gave no
+figure at fast and 0 FS, where the transistors ran the strict 1010 pattern
+and the step could not be measured. The bench now takes the step of the DAC
+currents for such a window (section 8.3). It was run once more at fast and 0
+FS after the fix, as given in section 8.3, and not in a whole CI run.

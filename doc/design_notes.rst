@@ -801,3 +801,16 @@ failed because their in-band spur at bin 10 fell outside the band.
 Fix: the record is 16384 clocks after 64 of settling, as the tone of 1.83 kHz
 needs.
 
+
+8.3 Receiver current behind the better bitstream
+------------------------------------------------
+
+The bank of 20 fF was sized on the earlier core, whose bitstream gave 55.8 dB
+at slow, and there the receiver current lost 0.41 dB. On the core as now
+drawn the bitstream gives 64.0 dB at slow, and in the CI run the receiver
+current gave 56.3 dB, with its third harmonic at -56.8 dBc against -65.8 dBc
+in the bitstream. The output stage's own distortion at slow, where the
+latch's gap alone is 0.77 ns, now sets the receiver's figure, and the
+receiver_sndr row is missed there by 6.7 dB. One attempt is recorded (the
+bank of note 2.7). Shortening the latch's own gap at slow, or taking the
+bitstream from the bridge outputs, was not tried in this work.
