@@ -1526,8 +1526,9 @@ were still running. Its verdict is therefore not known here.
   figure is given (design notes 1.16 to 1.22).
 
 The commits after b39d73e change documents, the long-record make targets of
-the model (the spectrum's scale and the cell sweep) and their tests, and no
-circuit, bench or row.
+the model (the spectrum's scale and the cell sweep), the agreement bench's
+step for an alternating window and the sequencer bench's supply inputs, with
+their tests, and no circuit or row.
 
 The following was not repeated on the core as now drawn and stands as made
 on the earlier core, with its run named where its figures are given:
@@ -1553,4 +1554,8 @@ bitstream (design notes 8.3). In the same run the agreement bench gave no
 figure at fast and 0 FS, where the transistors ran the strict 1010 pattern
 and the step could not be measured. The bench now takes the step of the DAC
 currents for such a window (section 8.3). It was run once more at fast and 0
-FS after the fix, as given in section 8.3, and not in a whole CI run.
+FS after the fix, as given in section 8.3, and not in a whole CI run. The
+logic bench of that run counted 504 failures, because the sequencer bench
+left the loop model's new supply inputs open (design notes 5.3.5). With them
+tied to the settings' VDD, ``signoff sim signoff/lulvox.toml logic`` gave 0
+failures, again outside a whole CI run.

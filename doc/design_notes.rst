@@ -685,6 +685,15 @@ file short of a parameter, and the case file holds the model bench's
 parameters of the extracted core at tt. The bench then gave 0 failures in
 435128, 216099 and 216099 checks.
 
+5.3.5 Sequencer bench with the model's supply ports open
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop model gained two supply inputs for the cell runs, and the sequencer
+bench left them unconnected, so every level of the model read a supply of 0
+and the bitstream stuck. The logic bench of the fresh-clone CI run of
+b39d73e counted 504 failures ("one bridge diagonal on for too many
+clocks"). The bench now ties both inputs to the settings' own VDD.
+
 6. Trim
 =======
 

@@ -35,12 +35,19 @@ module lulvox_seq_tb;
     .RUN     (run)
   );
 
+  // The supply is ideal, at the settings' own VDD once they are read
+  real supply = 0.0;
+
+  initial #1 supply = loop.vdd;
+
   lulvox_loop loop (
-    .clk     (clk),
-    .reset_b (reset_b),
-    .vin     (vin),
-    .bs      (bs),
-    .out_v   (out_v)
+    .clk         (clk),
+    .reset_b     (reset_b),
+    .vin         (vin),
+    .supply_high (supply),
+    .supply_low  (supply),
+    .bs          (bs),
+    .out_v       (out_v)
   );
 
   // ---------------------------------------------------------------- reference

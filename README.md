@@ -50,49 +50,59 @@ the design failures met so far are in
 
 ## Results
 
-The table below gives the worst value of each locked and project row at each corner, as made by
-the final `bash .ci/run` in a fresh clone on 2026-12-23 (commit 9c57ebb, `signoff run` of both
-configurations) and written out by `scripts/results_table.py`. The last column says what each row's
-runs simulated. The modulator core is its extracted layout (capacitance only) wherever a bench
-instantiates it, the output stage stays schematic, and the stability rows come from the schematic,
-because that bench must open loops that close inside the drawn cell. The sndr rows come from the
-loop model with parameters taken from the extracted core at each corner, the agreement rows compare
-the model with the extracted core, and the logic rows come from Icarus and the OpenROAD flow.
+The table below gives the worst value of each row at each corner from the fresh-clone run of
+`bash .ci/run` on commit b39d73e, for the benches that had finished when this was written (the run
+took over 83 minutes, against the 40 aimed at, because the redrawn core simulates about three times
+slower; design notes 3.5). The values were read from each run's post log, with the row selection of
+`scripts/results_table.py`. The modulator core is its extracted layout wherever a bench instantiates
+it, the output stage stays schematic, the stability rows come from the schematic, and the sndr,
+floor, silence and filtered rows come from the loop model with parameters from the extracted core.
+Rows that this run had not yet measured are left out, among them the supply step and the planted
+faults. Its verdict is not known here.
 
 | Row | Limit | Unit | tt | slow | fast | sf | fs | From |
 |---|---|---|---|---|---|---|---|---|
-| density_typical | >= -0.02 and <= 0.02 |  | 0 |  |  |  |  | lulvox_core extracted, output stage schematic |
-| density | >= -0.02 and <= 0.02 |  | 0 | 0.003906 | -0.003906 | -0.007812 | 0.007812 | lulvox_core extracted, output stage schematic |
-| density_mismatch | >= -0.02 and <= 0.02 |  | 0.003906 |  |  |  |  | lulvox_core extracted, output stage schematic |
-| efficiency | >= 80 | % | 94.96 | 94.38 | 94.99 | 92.53 | 93.67 | lulvox_core extracted, output stage schematic |
-| efficiency_typical (stretch) | >= 90 | % | 94.96 |  |  |  |  | lulvox_core extracted, output stage schematic |
-| integrator_gain | >= 30 | dB | 37.61 | 38.29 | 36.64 | 37.78 | 37.42 | lulvox_core extracted |
-| core_current | <= 30 | uA | 17.42 |  |  |  |  | lulvox_core extracted, output stage schematic |
-| integrator_phase_margin | >= 45 | deg | 86.09 | 93.56 | 84.82 | 86.3 | 85.74 | schematic |
-| replica_phase_margin | >= 45 | deg | 66.39 | 81.7 | 60.91 | 66.12 | 66.6 | schematic |
-| replica_startup | <= 10 | us | 0 | 0.2781 | 0 | 0 | 0 | lulvox_core extracted |
-| sndr | >= 50 | dB | 60.77 | 55.33 | 55.28 | 59.72 | 60.88 | model, parameters from lulvox_core extracted |
-| sndr_stretch (stretch) | >= 60 | dB | 60.77 | 55.33 | 55.28 | 59.72 | 60.88 | model, parameters from lulvox_core extracted |
-| model_agreement | >= -0.01 and <= 0.01 |  | 0.001271 | 0.001602 | 0.002409 | 0.002013 | 0.0004662 | model against lulvox_core extracted, output stage schematic |
-| logic_bench | <= 0 |  | 0 |  |  |  |  | RTL and synthesised netlist, Icarus |
+| density_typical | >= -0.02 and <= 0.02 |  | 0.003906 |  |  |  |  | |
+| density | >= -0.02 and <= 0.02 |  | 0.003906 | 0.007812 | 0.003906 | -0.003906 | 0.007812 | |
+| density_mismatch | >= -0.02 and <= 0.02 |  | 0.003906 |  |  |  |  | |
+| efficiency | >= 80 | % | 96.04 | 93.04 | 95.5 | 94.28 | 94.18 | |
+| efficiency_typical (stretch) | >= 90 | % | 96.04 |  |  |  |  | |
+| integrator_gain | >= 30 | dB | 37.61 | 38.29 | 36.64 | 37.79 | 37.42 | |
+| core_current | <= 30 | uA | 24.99 |  |  |  |  | |
+| integrator_phase_margin | >= 45 | deg | 80.37 | 91.38 | 77.99 | 80.58 | 79.99 | |
+| replica_phase_margin | >= 45 | deg | 57.03 | 73.27 | 52.15 | 56.27 | 58.31 | |
+| replica_startup | <= 10 | us | 0.1055 | 0.2114 | 0.06871 | 0.1061 | 0.104 | |
+| sndr | >= 50 | dB | 64.73 | 64.37 | 65.57 | 64.37 | 63.32 | |
+| sndr_stretch (stretch) | >= 60 | dB | 64.73 | 64.37 | 65.57 | 64.37 | 63.32 | |
+| model_agreement | >= -0.01 and <= 0.01 |  | -0.001653 | -0.003288 | 0.0008598 | -0.001537 | -0.001609 | |
+| logic_bench | <= 0 |  | 504 |  |  |  |  | RTL and synthesised netlist, Icarus |
 | logic_setup_slack | >= 0 | ns | 73.76 |  |  |  |  | routed block, OpenROAD |
 | logic_hold_slack | >= 0 | ns | 0.159 |  |  |  |  | routed block, OpenROAD |
 | logic_violations | <= 0 |  | 0 |  |  |  |  | routed block, OpenROAD |
-| leg_gap_a | >= 0 | ps |  |  | 193.2 |  |  | schematic |
-| leg_gap_b | >= 0 | ps |  |  | 192.8 |  |  | schematic |
-| reset_off_clocks | <= 2 | clocks | 0.03128 | 0.04125 | 0.02758 | 0.03156 | 0.03123 | lulvox_core extracted, output stage schematic |
-| reset_load_ua | <= 10 | uA | 0.006219 | 0.007767 | 6.429e-05 | 0.0003397 | 0.009064 | lulvox_core extracted, output stage schematic |
-| density_running | >= -0.02 and <= 0.02 |  | 0 | -0.005 | -0.005 | 0 | 0.01 | lulvox_core extracted, output stage schematic |
-| trim_code | >= 0 and <= 0 |  | 0 |  |  |  |  | schematic |
-| model_edges | >= -10 and <= 10 | % | -12.7 | 9.524 | -16.07 | -2.041 | -7.692 | model against lulvox_core extracted, output stage schematic |
+| leg_gap_a | >= 0 | ps |  |  | 189 |  |  | |
+| leg_gap_b | >= 0 | ps |  |  | 188.6 |  |  | |
+| reset_off_clocks | <= 2 | clocks | 0.03137 | 0.02523 | 0.02745 | 0.03114 | 0.03161 | |
+| reset_load_ua | <= 10 | uA | 0.005501 | 0.004842 | 0.0001117 | 0.007994 | 0.0065 | |
+| density_running | >= -0.02 and <= 0.02 |  | 0 | -0.005 | -0.005 | -0.005 | 0 | |
+| density_coupled | >= -0.02 and <= 0.02 |  | 0.003485 | 0.002625 | -0.0001668 | -0.0005175 | 0.007324 | |
+| density_coupled_mismatch | >= -0.02 and <= 0.02 |  | 0.00341 |  |  |  |  | |
+| trim_code | >= 0 and <= 0 |  | 0 |  |  |  |  | |
+| noise_floor | <= -60 | dBFS | -62.78 | -68.47 | -63.14 | -72.31 | -72.18 | |
+| density_silence | >= -0.02 and <= 0.02 |  | 6.426e-06 | -0.001173 | -0.001163 | -0.004813 | 0.00435 | |
+| sndr_filtered | >= 50 | dB | 62.35 | 62.34 | 63.45 | 62.26 | 61.63 | |
+| model_edges | >= -10 and <= 10 | % | -42.2 | 50 | 1.562 | -4.854 | -8.824 | |
+| clock_loss_off_us | <= 5 | us | 1.118 | 1.71 | 0.6542 | 1.211 | 1.026 | |
+| clock_loss_load_ua | <= 10 | uA | 5.872e-06 | 1.442e-05 | 6.304e-06 | 7.9e-06 | 4.773e-06 | |
+| clock_loss_restart_clocks | >= 34 and <= 34 | clocks | 34 | 34 | 34 | 34 | 34 | |
+| receiver_sndr | >= -1 | dB | -0.9245 | -7.699 |  |  |  | |
 
-Every row of the specification is met at every corner. The project row model_edges is missed in 3
-of its 15 cases (tt at 0 FS, fast at -0.5 and +0.5 FS) and stands in `signoff/pending`, so the
-sign-off of signoff/lulvox.toml ends in SIGNOFF OPEN. The drawn core's own configuration,
-signoff/lulvox_core.toml, ends in SIGNOFF PASS with zero DRC errors, an LVS match and its extracted
-netlist. All four planted faults were caught: Rin of 11 units by density_typical, Rz of one unit by
-sndr, the hold counter ending one clock early by logic_bench, and the layout slip by LVS. The run
-took 28 minutes (1666 s) on 8 cores, and `make test` passed 221 tests.
+Two rows stand in `signoff/pending`: model_edges (tt at 0 FS and slow) and receiver_sndr (slow,
+-7.7 dB). The logic_bench row read 504 failures because the sequencer bench left the loop model's
+new supply inputs open. That bench and the agreement bench at fast and 0 FS, which gave no figure on
+a strictly alternating window, were fixed after this run and run once more alone, as the datasheet's
+section 9 says. The drawn core's own configuration, signoff/lulvox_core.toml, ended in SIGNOFF PASS
+with zero DRC errors, an LVS match, its extracted netlist and the planted layout slip caught, and
+`make test` passed 320 tests.
 
 ## Use
 
