@@ -1453,8 +1453,10 @@ of supply. The model takes every level of the core in proportion to its
 supply, which gives about -0.41 V/V, and the transistors give -0.43 to -0.47
 V/V in the runs below.
 
-The supply_step bench had not finished in the CI run when this was written.
-The table below gives its run at tt made while designing (``signoff sim
+The CI run of commit b39d73e did not run the supply_step bench, because no
+row read its figure then. The project row supply_rejection now holds it at
+5 dB or more at every corner, and has not yet been through a CI run. The table
+below gives the bench's run at tt made while designing (``signoff sim
 signoff/lulvox.toml supply_step --corner tt`` on the extracted core) and one
 at fs with its earlier form (a 50 mV step and windows of 512 clocks).
 
@@ -1512,14 +1514,14 @@ The following was run for this datasheet:
   ``signoff run`` on signoff/lulvox.toml (tt, slow, fast, sf and fs, 8
   mismatch samples of the density at tt, and the planted Rin, replica and
   hold-counter faults) and on signoff/lulvox_core.toml (drc, lvs, pex, the
-  quiescent row and the planted layout slip), and ``make test``. That run started at 22:12 and had not ended when this was written, 83
-minutes later, over the 40 minutes aimed at (design notes 3.5). Its
-configuration of the drawn core ended in SIGNOFF PASS, and its ``make test``
-passed 320 tests. Of the macro's benches, the density, efficiency,
-core-current, gain, stability, start-up, reset, nog_gap, model, agreement,
-clock-loss, trim-search, logic and flow benches had finished, and the
-receiver, supply-step, output-stage and bridge benches and the planted faults
-were still running. Its verdict is therefore not known here.
+  quiescent row and the planted layout slip), and ``make test``. That run
+  started at 22:12 and its spec check ended after 88 minutes (5275 s), over
+  the 40 minutes aimed at (design notes 3.5); its planted faults were still
+  running when this was written. Its configuration of the drawn core ended in
+  SIGNOFF PASS, and its ``make test`` passed 320 tests. The spec check of the
+  macro failed on logic_bench, model_agreement (no figure at fast and 0 FS),
+  receiver_sndr and model_edges, and it did not run the supply step bench,
+  because no row read its figure then;
 * after that run, with its model parameters: ``make sndr-sweep``, ``make
   spectrum`` and ``make cell-sweep``;
 * while designing, one bench at one corner at a time, as named where each

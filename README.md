@@ -57,8 +57,9 @@ slower; design notes 3.5). The values were read from each run's post log, with t
 `scripts/results_table.py`. The modulator core is its extracted layout wherever a bench instantiates
 it, the output stage stays schematic, the stability rows come from the schematic, and the sndr,
 floor, silence and filtered rows come from the loop model with parameters from the extracted core.
-Rows that this run had not yet measured are left out, among them the supply step and the planted
-faults. Its verdict is not known here.
+Rows that this run had not measured when this was written are left out. It did not run the supply
+step bench, because no row read its figure then (the supply_rejection row now does), and its planted
+faults were still running.
 
 | Row | Limit | Unit | tt | slow | fast | sf | fs | From |
 |---|---|---|---|---|---|---|---|---|
