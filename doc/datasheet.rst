@@ -1456,16 +1456,18 @@ V/V in the runs below.
 The CI run of commit b39d73e did not run the supply_step bench, because no
 row read its figure then. The project row supply_rejection now holds it at
 5 dB or more at every corner, and has not yet been through a CI run. The table
-below gives the bench's run at tt made while designing (``signoff sim
-signoff/lulvox.toml supply_step --corner tt`` on the extracted core) and one
-at fs with its earlier form (a 50 mV step and windows of 512 clocks).
+below gives the bench's runs on the extracted core made with ``signoff sim
+signoff/lulvox.toml supply_step --corner CORNER`` after that CI run.
 
-======================  =========  ======  ======  ===========  ==============
-Corner                  Step (mV)  Before  After   Input (V/V)  Rejection (dB)
-======================  =========  ======  ======  ===========  ==============
-tt                      -100       0.5039  0.5508  -0.469       6.6
-fs (50 mV, 512 clocks)  -50        0.5098  0.5312  -0.430       7.3
-======================  =========  ======  ======  ===========  ==============
+======  =========  ======  ======  ===========  ==============
+Corner  Step (mV)  Before  After   Input (V/V)  Rejection (dB)
+======  =========  ======  ======  ===========  ==============
+tt           -100  0.5039  0.5508       -0.469             6.6
+slow         +100  0.5039  0.4570       -0.405             7.9
+fast         -100  0.5000  0.5391       -0.462             6.7
+sf           -100  0.4961  0.5430       -0.469             6.6
+fs           -100  0.5078  0.5547       -0.469             6.6
+======  =========  ======  ======  ===========  ==============
 
 With all three supplies on one zinc-air cell of 10 ohm, the bridge's supply
 current carries the receiver current with the polarity of Q. At -6 dBFS its
