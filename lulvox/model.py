@@ -792,15 +792,21 @@ def spectrum(parameter_file, clocks, tone_bin, output, plot, level_dbfs=LEVEL_DB
     return {"sndr_db": sndr}
 
 
-def sweep(parameter_files, levels, table, plot):
-    """SNDR against level for each corner's parameter file, given as
-    CORNER=FILE, one column a corner."""
+def corner_parameters(parameter_files):
+    """Parameters of each corner, from files given as CORNER=FILE."""
     corners = {}
     for given in parameter_files:
         corner, _, path = given.partition("=")
         if not path or corner in corners:
             raise ModelError(f"expected CORNER=FILE once a corner, not {given!r}")
         corners[corner] = read_parameters(path)
+    return corners
+
+
+def sweep(parameter_files, levels, table, plot):
+    """SNDR against level for each corner's parameter file, given as
+    CORNER=FILE, one column a corner."""
+    corners = corner_parameters(parameter_files)
     results = {corner: [] for corner in corners}
     for corner, parameters in corners.items():
         for level in levels:
@@ -833,13 +839,8 @@ def sweep(parameter_files, levels, table, plot):
 def cell_sweep(parameter_files, resistances, table):
     """SNDR at -6 dBFS against the cell resistance for each corner's parameter
     file, given as CORNER=FILE, with the core supply taken from the cell
-    directly, and the ripple that the cell's second harmonic puts on it."""
-    corners = {}
-    for given in parameter_files:
-        corner, _, path = given.partition("=")
-        if not path or corner in corners:
-            raise ModelError(f"expected CORNER=FILE once a corner, not {given!r}")
-        corners[corner] = read_parameters(path)
+    directly."""
+    corners = corner_parameters(parameter_files)
     results = {}
     for corner, parameters in corners.items():
         for ohms in resistances:

@@ -21,7 +21,7 @@ from pathlib import Path
 import numpy as np
 
 from lulvox import model
-from lulvox.measure import PERIOD_S, MeasureError, column, read_table
+from lulvox.measure import PERIOD_S, MeasureError, column, read_table, report
 from lulvox.trim_search import SearchError, committed_code
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -228,14 +228,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lulvox.receiver")
     parser.add_argument("--clocks", type=int, default=CLOCKS)
     args = parser.parse_args(argv)
-    try:
-        figures = bench(args.clocks)
-    except (MeasureError, KeyError) as error:
-        print(f"error: {error}")
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(lambda: bench(args.clocks))
 
 
 if __name__ == "__main__":
