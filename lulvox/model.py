@@ -144,6 +144,14 @@ def bits_to_levels(bits):
 
 
 # ---------------------------------------------------------------- density with the integrator state
+def step_design(bits):
+    """Columns of the fit of OUT's change over each clock: a constant, Q and
+    the change of Q."""
+    bits = np.asarray(bits)
+    level = bits[1:].astype(float)
+    return np.column_stack([np.ones_like(level), level, level - bits[:-1]])
+
+
 def measured_step(bits, out):
     """OUT change per count of a window. bits[k] is Q after rising edge k
     and out[k] OUT at edge k, one more than the bits. OUT at an edge also
@@ -155,8 +163,7 @@ def measured_step(bits, out):
     if len(out) != len(bits) + 1 or len(bits) < 8 or not np.all(np.isfinite(out)):
         raise ModelError("a window needs OUT at every edge and one more")
     change = np.diff(out)[1:]
-    level = bits[1:].astype(float)
-    design = np.column_stack([np.ones_like(level), level, level - bits[:-1]])
+    design = step_design(bits)
     if np.linalg.matrix_rank(design) < 3:
         raise ModelError("the window's bits cannot tell the step from the feedthrough")
     (_, step, _), *_ = np.linalg.lstsq(design, change, rcond=None)
@@ -171,11 +178,8 @@ def window_step(bits, out, parameters):
     currents at the trip point over C. An alternating window of an even
     count ends where it starts, so the state correction hardly uses it.
     Returns the step and whether it was measured."""
-    try:
+    if np.linalg.matrix_rank(step_design(bits)) == 3:
         return measured_step(bits, out), True
-    except ModelError as error:
-        if "cannot tell" not in str(error):
-            raise
     vt = parameters["vt"]
     current = (parameters["dac_high_v"] - vt) / parameters["dac_high_r"] - (parameters["dac_low_v"] - vt) / parameters["dac_low_r"]
     return current * parameters["period"] / parameters["c_int"], False
@@ -315,10 +319,9 @@ def dc_points(folder, nodes, vdd):
     # BAL sends to X, which the DAC held at one level makes far larger than
     # it is in the running loop. At rest X sits at the trip point, Rb carries
     # nothing and BAL sends what the DAC at a density of one half and Rx leave.
-    l_vmid = v_vmid_low
     bal_current = np.concatenate([g_bal * (v_bal - v_x), g_bal * (l_bal - l_x)])
     design = np.column_stack([np.ones_like(rb_current), rb_current, bal_current])
-    (vmid_fit, r_vmid, r_cross), *_ = np.linalg.lstsq(design, np.concatenate([v_vmid, l_vmid]), rcond=None)
+    (vmid_fit, r_vmid, r_cross), *_ = np.linalg.lstsq(design, np.concatenate([v_vmid, v_vmid_low]), rcond=None)
     rest_dac = ((dac_high_v - vt) / dac_high_r + (dac_low_v - vt) / dac_low_r) / 2
     vmid = float(vmid_fit + r_cross * (g_x * vt - rest_dac))
 
@@ -609,16 +612,21 @@ def read_record(path, clocks):
     return bits.astype(int), data[:, 1]
 
 
+def coupling_tau(parameters):
+    """Time constant of the coupling capacitor with the source, Rin to the
+    virtual ground and Rb to VMID."""
+    load = 1 / (1 / parameters["rin"] + 1 / (parameters["rb"] + parameters["r_vmid"]))
+    return parameters["cc"] * (parameters["rs"] + load)
+
+
 def sine_drive(parameters, level_dbfs, frequency):
     """Source amplitude and starting phase for a sine of level_dbfs after the
     coupling network. The phase starts the coupling capacitor on its steady
     state, so that no decaying offset enters the record."""
-    load = 1 / (1 / parameters["rin"] + 1 / (parameters["rb"] + parameters["r_vmid"]))
-    resistance = parameters["rs"] + load
     omega = 2 * math.pi * frequency
     amplitude = 10 ** (level_dbfs / 20) * FULL_SCALE * parameters["vdd"]
     if parameters["cc"] > 0:
-        tau = parameters["cc"] * resistance
+        tau = coupling_tau(parameters)
         return amplitude * abs(1 + 1 / (1j * omega * tau)), math.atan(omega * tau)
     return amplitude, 0.0
 
@@ -637,13 +645,6 @@ def run_folder():
     if not folder or not Path(folder).is_dir():
         raise ModelError("SIGNOFF_DIR names no run folder")
     return Path(folder)
-
-
-def coupling_tau(parameters):
-    """Time constant of the coupling capacitor with the source, Rin to the
-    virtual ground and Rb to VMID."""
-    load = 1 / (1 / parameters["rin"] + 1 / (parameters["rb"] + parameters["r_vmid"]))
-    return parameters["cc"] * (parameters["rs"] + load)
 
 
 def silence_error(folder, parameters):
