@@ -447,6 +447,16 @@ copies can be rhigh units (four of about 200 kohm each in place of 20 and 24
 narrow rppd units), which would bring the device count back to that of the
 earlier core. That change was not made in this work.
 
+3.6 Planted faults against a redrawn core
+-----------------------------------------
+
+The fresh-clone CI run of b39d73e could not apply the replica fault, whose
+patch had been written before the replica's network moved to an inner node,
+and the Rin and layout-slip patches applied only with fuzz. The hold-counter
+fault was refused because the logic bench failed without it (design notes
+5.3.5). All four patches are now written against the present files, and
+``git apply --check`` takes each of them.
+
 4. Loop model
 =============
 
