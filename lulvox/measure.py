@@ -76,16 +76,22 @@ def window_mean(time, values, start, stop):
 
 
 # ---------------------------------------------------------------- bitstream
+def logic_levels(time, values, high, instants, name="Q"):
+    """A logic node read at the instants, as 0 or 1. A reading within 10 %
+    of the supply from half the supply, or past the record's end, fails."""
+    if instants[-1] > time[-1]:
+        raise MeasureError("the record ends before the last clock of the window")
+    levels = np.interp(instants, time, values)
+    undecided = np.abs(levels - high / 2) < 0.1 * high
+    if np.any(undecided):
+        raise MeasureError(f"{name} is between the rails at {instants[undecided][0]:g} s")
+    return (levels > high / 2).astype(int)
+
+
 def sample_bits(time, q, high, first, count):
     """Q read SAMPLE_S after the rising edges first .. first+count-1, as 0 or 1."""
     instants = CLOCK_EDGE_S + PERIOD_S * np.arange(first, first + count) + SAMPLE_S
-    if instants[-1] > time[-1]:
-        raise MeasureError("the record ends before the last clock of the window")
-    levels = np.interp(instants, time, q)
-    undecided = np.abs(levels - high / 2) < 0.1 * high
-    if np.any(undecided):
-        raise MeasureError(f"Q is between the rails at {instants[undecided][0]:g} s")
-    return (levels > high / 2).astype(int)
+    return logic_levels(time, q, high, instants)
 
 
 def rising_bits(bits):

@@ -21,7 +21,7 @@ from pathlib import Path
 import numpy as np
 
 from lulvox import model
-from lulvox.measure import PERIOD_S, MeasureError, column, read_table, report
+from lulvox.measure import PERIOD_S, MeasureError, column, logic_levels, read_table, report
 from lulvox.trim_search import SearchError, committed_code
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -102,12 +102,7 @@ def harmonic_dbc(samples, tone_bin, order):
 def gate_bits(time, gate, high, count, first_edge=FIRST_EDGE_S, period=PERIOD_S):
     """A gate read GATE_SAMPLE_S after each clock edge, as 0 or 1."""
     instants = first_edge + period * np.arange(count) + GATE_SAMPLE_S
-    if instants[-1] > time[-1]:
-        raise ReceiverError("the record ends before the last clock")
-    levels = np.interp(instants, time, gate)
-    if np.any(np.abs(levels - high / 2) < 0.1 * high):
-        raise ReceiverError("a gate is between the rails at a sampling instant")
-    return (levels > high / 2).astype(int)
+    return logic_levels(time, gate, high, instants, name="a gate")
 
 
 def receiver_figures(table, bits, settle=SETTLE_CLOCKS, tone_bin=TONE_BIN):

@@ -20,7 +20,8 @@ from pathlib import Path
 import numpy as np
 
 from lulvox import trim
-from lulvox.measure import PERIOD_S, MeasureError, column, read_table, rising_edge, stage_figures, window_mean
+from lulvox.measure import (PERIOD_S, MeasureError, column, logic_levels, read_table, rising_edge, stage_figures,
+                            window_mean)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -66,12 +67,7 @@ def window_bits(time, q, high, start, count):
     instants = first_edge + PERIOD_S * np.arange(-1, count) + SAMPLE_S
     if instants[0] < time[0]:
         raise MeasureError("the record starts after the clock before the window")
-    if instants[-1] > time[-1]:
-        raise MeasureError("the record ends before the last clock of the window")
-    levels = np.interp(instants, time, q)
-    if np.any(np.abs(levels - high / 2) < 0.1 * high):
-        raise MeasureError("Q is between the rails at a sampling instant")
-    return (levels > high / 2).astype(int)
+    return logic_levels(time, q, high, instants)
 
 
 def signature(bits):
