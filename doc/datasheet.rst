@@ -118,8 +118,10 @@ code 15.
 Every hard-switched edge that the bank delays also moves the receiver current
 away from the bitstream, outside the loop. The bank is therefore small against
 the latch's own gap. Its whole range adds 0.13 ns to the 0.77 ns of dead time
-at slow and code 0, and the receiver current holds the bitstream's SNDR within
-1 dB at code 15 at every corner (section 8.5).
+at slow and code 0. On the earlier core the receiver current then held the
+bitstream's SNDR within 1 dB at code 15 at every corner. Behind the present
+core's better bitstream it misses that at slow, where the output stage's own
+distortion sets the receiver's figure (section 8.5).
 
 3.3 Sequencer
 -------------
