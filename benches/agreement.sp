@@ -16,12 +16,6 @@ VIN   inp   0 dc 0.5
 RS    inp   in 1k
 VXFS  xfsn  0 {xfs}
 
-* ---------------------------------------------------------------- DAC override of input_level.inc
-* Open in the transient. For the operating points it holds BS at each level
-* in turn through 10 ohm, over the flip-flop's output.
-VBSF  bsf   0 0
-RBSF  bsf   bs 1e12
-
 * ---------------------------------------------------------------- clock and reset
 VCLK  clks  0 pulse(0 {vdd} 50n 0.5n 0.5n 49.5n 100n)
 RCLK  clks  clk 200

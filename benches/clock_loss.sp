@@ -82,12 +82,6 @@ ACLK   [dpass dstoph] dclkg  gate_or
 AGOUT  [dclkg] [clks]        gate_out
 RCLK   clks  clk 200
 
-* ---------------------------------------------------------------- DAC override of input_level.inc
-* Open in the transient. For the operating points it holds BS at each level
-* in turn through 10 ohm, over the flip-flop's output.
-VBSF  bsf   0 0
-RBSF  bsf   bs 1e12
-
 * ---------------------------------------------------------------- circuit and receiver
 XDUT  in vmid clk rstb en hold1 hold0 trim3 trim2 trim1 trim0 bs outp outn vdd vddo vddd 0 lulvox
 RREC  outp  coil 470

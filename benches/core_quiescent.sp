@@ -18,12 +18,6 @@ XDUT  in vmid clk rstb bs qb int vdd 0  lulvox_core
 CBS   bs    0     20f
 CQB   qb    0     20f
 
-* ---------------------------------------------------------------- DAC override of input_level.inc
-* Open in the transient. For the operating points it holds BS at each level
-* in turn through 10 ohm, over the flip-flop's output.
-VBSF  bsf   0 0
-RBSF  bsf   bs 1e12
-
 * ---------------------------------------------------------------- VMID probe of input_level.inc
 * A tf analysis of vmid_probe against VPROBE returns v(vmid) at the operating
 * point. The probe senses VMID and loads nothing.

@@ -13,43 +13,21 @@
 set num_threads=1
 
 * ---------------------------------------------------------------- rest level
-* Behind a coupling capacitor IN rests at VMID with no current in Rb. VMID
-* also moves with the current that BAL sends to X, which the DAC held at one
-* level sets far from the running loop's, so the rest level is the mean of
-* VMID with BS held high and held low, as the loop holds it at a density of
-* one half. At each level the first point runs with VIN at a guess, whose
-* current through Rb pulls VMID, and the level is taken again with VIN on
-* VMID.
+* Behind a coupling capacitor IN rests at VMID with no current in Rb. The
+* first point runs with VIN at a guess, whose current through Rb pulls VMID,
+* so the rest level is taken again with VIN on VMID.
 let vdd_dc = @vdd[dc]
 let xfs_dc = @vxfs[dc]
-alter rbsf = 10
-
-alter vbsf dc = vdd_dc
 tf v(vmid_probe) vprobe
 let vin_dc = transfer_function
 if vin_dc < 0.1 * vdd_dc
-  echo "error: no VMID operating point with BS high"
+  echo "error: no VMID operating point"
   quit 1
 end
 alter vin dc = vin_dc
 tf v(vmid_probe) vprobe
-set vmid_high = $&transfer_function
-
-alter vbsf dc = 0
-tf v(vmid_probe) vprobe
-let vin_dc = transfer_function
-if vin_dc < 0.1 * vdd_dc
-  echo "error: no VMID operating point with BS low"
-  quit 1
-end
-alter vin dc = vin_dc
-tf v(vmid_probe) vprobe
-set vmid_low = $&transfer_function
-
-alter rbsf = 1e12
-let rest_level = ($vmid_high + $vmid_low) / 2
-set vmid_rest = $&rest_level
-let vin_dc = rest_level + xfs_dc * vdd_dc * 10 / 22
+set vmid_rest = $&transfer_function
+let vin_dc = transfer_function + xfs_dc * vdd_dc * 10 / 22
 alter vin dc = vin_dc
 
 * ---------------------------------------------------------------- applied level

@@ -21,12 +21,6 @@ VXFS  xfsn  0 {xfs}
 VPROBE probe_gain 0 0
 BPROBE vmid_probe 0 v = v(vmid) * v(probe_gain)
 
-* ---------------------------------------------------------------- DAC override of input_level.inc
-* Open in the transient. For the operating points it holds BS at each level
-* in turn through 10 ohm, over the flip-flop's output.
-VBSF  bsf   0 0
-RBSF  bsf   bs 1e12
-
 * ---------------------------------------------------------------- clock, reset and enable
 VCLK  clks  0 pulse(0 {vdd} 50n 0.5n 0.5n 49.5n 100n)
 RCLK  clks  clk 200

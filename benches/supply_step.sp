@@ -25,12 +25,6 @@ XDUT  in vmid clk rstb bs qb int vdd 0  lulvox_core
 CBS   bs    0     26f
 CQB   qb    0     26f
 
-* ---------------------------------------------------------------- DAC override of input_level.inc
-* Open in the transient. For the operating points it holds BS at each level
-* in turn through 10 ohm, over the flip-flop's output.
-VBSF  bsf   0 0
-RBSF  bsf   bs 1e12
-
 * ---------------------------------------------------------------- VMID probe of input_level.inc
 VPROBE probe_gain 0 0
 BPROBE vmid_probe 0 v = v(vmid) * v(probe_gain)

@@ -273,8 +273,10 @@ loop, and the replica answers by moving VMID, 7 mV away from its rest at tt.
 The density bench's 0 FS was off by that much, 0.008 of density, and the loop
 model's VMID by the same.
 
-Fix: the benches take VMID with BS held high and then low through a 10 ohm
-override of the flip-flop's output, open in the transient, and use the mean.
+Fix: the benches first took VMID with BS held high and then low through a
+10 ohm override of the flip-flop's output and used the mean. Once VMID came
+from its own trip-point reference (note 1.22), the DAC's state no longer
+moved it, and the benches went back to one operating point with no override.
 The model fits VMID and the balance branch against the currents of Rb and BAL
 over two network sweeps, one with the DAC held low, and takes them at the
 rest point. The DAC-low sweep starts IN at 0.2 V, because from -0.4 V it drove
