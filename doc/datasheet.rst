@@ -706,17 +706,14 @@ of 1/256. Rows with no value stand in ``signoff/pending``.
 
 .. include:: results.rst
 
-The fresh-clone CI run of commit b39d73e had not ended when this was
-written, so the table above is still the one of the earlier core's CI run
-(commit 9c57ebb). The density benches of the new run had finished. Their
-error lay between -0.0039 and +0.0078 at every corner and input, the coupled
-density at 0 FS between -0.0005 and +0.0073, and the 8 mismatch samples at
-0 FS read 0 to +0.0039 (coupled 0.0029 to 0.0034 at most). The runs printed
-32 to 128 rising edges in the window (64 at +-0.5 FS and 113 at 0 FS at tt,
-128 at fast, where the loop runs the 1010 pattern). The density_running row
-counts the bitstream over the efficiency window with the bridge switching
-(200 clocks, steps of 0.005). The plots below are from the earlier core's
-run.
+The table and plots come from the fresh-clone CI run of commit a35a63e,
+which took 106 minutes on 8 cores. The density error lay between -0.0039 and
++0.0078 at every corner and input, the coupled density at 0 FS between
+-0.0011 and +0.0073, and the 8 mismatch samples at 0 FS read 0 to +0.0039
+(coupled at most +0.0034). The density_running row counts the bitstream over
+the efficiency window with the bridge switching (200 clocks, steps of 0.005).
+The planted Rin fault moved density_typical past its limit, the replica fault
+density_silence, and the hold-counter fault logic_bench.
 
 .. image:: plots/density_error.png
 
@@ -821,45 +818,43 @@ C from the tt parameters, and the model's own fit is printed beside it
 
 The table below gives the density difference (model less transistors) and the
 rising edges of both in the window, from the agreement bench in the
-fresh-clone CI run of commit b39d73e on the core as now drawn. That run gave
-no figure at fast and 0 FS, where the transistors ran the strict 1010 pattern;
-the row marked * is from ``signoff sim signoff/lulvox.toml agreement --corner
-fast --at xfs=0`` after the bench took the step of the DAC currents for such a
-window. The limit of model_agreement is 0.01 and that of the project row
-model_edges 10 %.
+fresh-clone CI run of commit a35a63e. Where the transistors ran the strict
+1010 pattern (fast, 0 FS) the step cannot be measured, and the bench takes the
+step of the DAC currents. The limit of model_agreement is 0.01 and that of the
+project row model_edges 10 %.
 
 ======  ======  ============  ===========  =================  ==========  =========
 Corner  xfs     density_diff  Edges model  Edges transistors  Difference  Step (mV)
 ======  ======  ============  ===========  =================  ==========  =========
 tt      -0.5    -0.0017       64           64                 +0.0 %      91.4
-tt      +0.0    -0.0006       63           109                -42.2 %     92.2
-tt      +0.5    -0.0005       64           64                 +0.0 %      95.4
-slow    -0.5    -0.0033       48           32                 +50.0 %     63.5
-slow    +0.0    -0.0029       59           52                 +13.5 %     63.0
-slow    +0.5    -0.0022       38           32                 +18.8 %     62.7
+tt      +0.0    -0.0006       63           106                -40.6 %     92.2
+tt      +0.5    -0.0005       64           64                 +0.0 %      95.3
+slow    -0.5    -0.0027       63           32                 +96.9 %     63.5
+slow    +0.0    -0.0022       62           51                 +21.6 %     63.0
+slow    +0.5    -0.0027       36           32                 +12.5 %     62.7
 fast    -0.5    +0.0007       64           64                 +0.0 %      133.9
-fast    +0.0    +0.0001       127          128                -0.8 %      161.4 *
-fast    +0.5    +0.0009       65           64                 +1.6 %      138.0
+fast    +0.0    +0.0001       127          128                -0.8 %      161.4
+fast    +0.5    +0.0008       65           64                 +1.6 %      138.0
 sf      -0.5    -0.0015       63           63                 +0.0 %      91.4
-sf      +0.0    +0.0001       98           103                -4.9 %      93.1
+sf      +0.0    +0.0003       99           103                -3.9 %      93.1
 sf      +0.5    -0.0014       65           65                 +0.0 %      95.4
-fs      -0.5    -0.0016       65           65                 +0.0 %      91.2
-fs      +0.0    -0.0001       93           102                -8.8 %      93.1
-fs      +0.5    -0.0007       63           63                 +0.0 %      95.0
+fs      -0.5    -0.0016       65           65                 +0.0 %      91.3
+fs      +0.0    -0.0012       93           102                -8.8 %      93.1
+fs      +0.5    -0.0006       63           63                 +0.0 %      95.0
 ======  ======  ============  ===========  =================  ==========  =========
 
-The density agrees within 0.0033 in every case, so model_agreement is met at
-every corner and input. The edges agree within 10 % in 10 of the 15 cases. The
-model_edges row is missed at tt and 0 FS (42 % low), where the transistors
+The density agrees within 0.0027 in every case, so model_agreement is met at
+every corner and input. The edges agree within 10 % in 11 of the 15 cases. The
+model_edges row is missed at tt and 0 FS (41 % low), where the transistors
 run close to the 1010 pattern and the model keeps runs of two, and at slow
-(13.5 to 50 % high), where the transistors run in pairs at +-0.5 FS. The row
-stands in signoff/pending with these figures.
+(12.5 to 97 % high), where the transistors run in pairs at +-0.5 FS and the
+model does not. The row stands in signoff/pending with these figures.
 
 ngspice has no periodic noise analysis, so the noise of the clocked loop is an
 estimate. The model bench runs .noise on the extracted core with OUT held at
 its trip point by a bench-only 1 GH inductor, which is open in the band, and
 integrates the input-referred noise from 100 Hz to 10 kHz. In the CI run of
-commit b39d73e it gave 16.6 uV rms at tt, 14.8 uV at slow, 19.3 uV at fast,
+commit a35a63e it gave 16.6 uV rms at tt, 14.8 uV at slow, 19.3 uV at fast,
 16.7 uV at sf and 16.5 uV at fs, more than the earlier core's 11.5 uV at tt
 because the balance branch and the replica now reach X. A lone rppd unit in the same deck must show 0.9 to 1.3
 times its thermal noise, or the bench fails.
@@ -1122,23 +1117,24 @@ when one of them does not follow its bit. The figure is the SNDR in 10 kHz
 (Hann window) of the clock-mean receiver current less that of the bitstream,
 and the project row receiver_sndr holds it at -1 dB or more at every corner.
 
-The results at code 15 with the present bank are given in the next table, from
-``signoff sim signoff/lulvox.toml receiver --corner X`` of 2026-12-23.
+The results at code 15 with the present bank and the present core are given
+in the next table, from the fresh-clone CI run of commit a35a63e.
 
 ======  ==============  =============  ==========  ==================
 Corner  Bitstream (dB)  Receiver (dB)  Difference  HD3 bitstream /
-                                       (dB)        receiver (dBc)
 ======  ==============  =============  ==========  ==================
-tt      59.31           59.68          +0.37       -60.7 / -61.3
-slow    55.77           55.36          -0.41       -62.5 / -60.5
-fast    54.91           54.98          +0.06       -63.1 / -62.9
-sf      58.74           60.01          +1.27       -61.0 / -62.4
-fs      60.45           61.40          +0.95       -62.5 / -63.3
+tt      64.56           63.64          -0.92       -65.3 / -64.1
+slow    64.03           56.33          -7.70       -65.8 / -56.8
+fast    65.18           65.90          +0.72       -71.3 / -73.7
+sf      63.92           63.59          -0.33       -64.1 / -63.8
+fs      62.78           62.75          -0.03       -64.0 / -63.7
 ======  ==============  =============  ==========  ==================
 
-At tt, sf and fs the receiver current reads above the bitstream and its HD3
-is lower, so the bridge's error partly cancels the loop's own third harmonic
-there. The cause was not looked into further. Each run took 408 to 631 s of
+Behind the present core's bitstream the receiver current holds its SNDR within
+1 dB at tt, fast, sf and fs, and misses it at slow by 6.7 dB, where its third
+harmonic rises to -56.8 dBc. The row stands in signoff/pending (design notes
+8.3). On the earlier core the receiver current read above the bitstream at tt, sf
+and fs, with a lower HD3. The cause was not looked into further. Each run took 408 to 631 s of
 ngspice CPU time for the output stage and 21 to 27 s for the characterisation
 and the model, so the bench runs in CI at every corner.
 
@@ -1426,17 +1422,17 @@ of the deck give both at the corner). The model bench runs the source at rest
 with the 10 nF capacitor fitted over five of its time constants after 4000
 clocks, so that where the run starts cannot set the figure. The table below
 gives both figures and the in-band noise and distortion at speech levels,
-from the fresh-clone CI run of commit b39d73e (density and model benches).
+from the fresh-clone CI run of commit a35a63e.
 
 ======  ========  =======  ========  =======  ======  ======  ======  =========
 Corner  Coupled   Source   Silence   Floor    At      SNDR    SNDR    SNDR
         density   (nA)     model     (dBFS)   (dBFS)  (dB)    cell    filtered
 ======  ========  =======  ========  =======  ======  ======  ======  =========
-tt      +0.0035   2.7      +0.0000   -62.8    -60     64.7    46.2    62.3
-slow    +0.0026   6.4      -0.0012   -68.5    -50     64.4    46.2    62.3
-fast    -0.0002   1.5      -0.0012   -63.1    -50     65.6    46.0    63.5
-sf      -0.0005   3.4      -0.0048   -72.3    -40     64.4    45.5    62.3
-fs      +0.0073   3.2      +0.0044   -72.2    -40     63.3    47.0    61.6
+tt      -0.0003   2.0      +0.0000   -62.8    -60     64.7    46.2    62.3
+slow    -0.0011   5.6      -0.0012   -68.5    -50     64.4    46.2    62.3
+fast    -0.0002   1.7      -0.0012   -63.1    -50     65.6    46.0    63.5
+sf      -0.0006   3.6      -0.0048   -72.3    -40     64.4    45.5    62.3
+fs      +0.0073   3.5      +0.0044   -72.2    -40     63.3    47.0    61.6
 ======  ========  =======  ========  =======  ======  ======  ======  =========
 
 The floor is the worst of the five tones at -60, -50, -40, -30 and -20 dBFS,
@@ -1453,22 +1449,20 @@ alone with the source held at its rest level and steps VDD by 100 mV toward
 587 and gives the input change that would move the density as much, per volt
 of supply. The model takes every level of the core in proportion to its
 supply, which gives about -0.41 V/V, and the transistors give -0.43 to -0.47
-V/V in the runs below.
+V/V in the CI run below.
 
-The CI run of commit b39d73e did not run the supply_step bench, because no
-row read its figure then. The project row supply_rejection now holds it at
-5 dB or more at every corner, and has not yet been through a CI run. The table
-below gives the bench's runs on the extracted core made with ``signoff sim
-signoff/lulvox.toml supply_step --corner CORNER`` after that CI run.
+The next table gives the supply_step bench in the fresh-clone CI run of
+commit a35a63e, where the project row supply_rejection holds it at 5 dB or
+more.
 
 ======  =========  ======  ======  ===========  ==============
 Corner  Step (mV)  Before  After   Input (V/V)  Rejection (dB)
 ======  =========  ======  ======  ===========  ==============
-tt           -100  0.5039  0.5508       -0.469             6.6
-slow         +100  0.5039  0.4570       -0.405             7.9
-fast         -100  0.5000  0.5391       -0.462             6.7
-sf           -100  0.4961  0.5430       -0.469             6.6
-fs           -100  0.5078  0.5547       -0.469             6.6
+tt      -100       0.5039  0.5469  -0.430       7.3
+slow    +100       0.5039  0.4570  -0.405       7.9
+fast    -100       0.5000  0.5391  -0.462       6.7
+sf      -100       0.4961  0.5430  -0.469       6.6
+fs      -100       0.5078  0.5547  -0.469       6.6
 ======  =========  ======  ======  ===========  ==============
 
 With all three supplies on one zinc-air cell of 10 ohm, the bridge's supply
@@ -1514,27 +1508,23 @@ at 50 dB at every corner.
 
 The following was run for this datasheet:
 
-* ``bash .ci/run`` in a fresh clone of commit b39d73e with an empty HOME:
-  ``signoff run`` on signoff/lulvox.toml (tt, slow, fast, sf and fs, 8
+* ``bash .ci/run`` in a fresh clone of commit a35a63e with an empty HOME,
+  once: ``signoff run`` on signoff/lulvox.toml (tt, slow, fast, sf and fs, 8
   mismatch samples of the density at tt, and the planted Rin, replica and
   hold-counter faults) and on signoff/lulvox_core.toml (drc, lvs, pex, the
-  quiescent row and the planted layout slip), and ``make test``. That run
-  started at 22:12 and its spec check ended after 88 minutes (5275 s), over
-  the 40 minutes aimed at (design notes 3.5); its planted faults were still
-  running when this was written. Its configuration of the drawn core ended in
-  SIGNOFF PASS, and its ``make test`` passed 320 tests. The spec check of the
-  macro failed on logic_bench, model_agreement (no figure at fast and 0 FS),
-  receiver_sndr and model_edges, and it did not run the supply step bench,
-  because no row read its figure then;
-* after that run, with its model parameters: ``make sndr-sweep``, ``make
-  spectrum`` and ``make cell-sweep``;
+  quiescent row and the planted layout slip), and ``make test``. It exited
+  0. signoff/lulvox.toml ended in SIGNOFF OPEN with every row met but the
+  two of ``signoff/pending`` and every fault caught, signoff/lulvox_core.toml
+  in SIGNOFF PASS, and ``make test`` passed 323 tests. The run took 106
+  minutes on 8 cores, over the 40 minutes aimed at (design notes 3.5);
+* ``make sndr-sweep``, ``make spectrum`` and ``make cell-sweep``, with the
+  model parameters of an earlier fresh-clone run of b39d73e, which equal
+  those of the run of a35a63e in every digit;
 * while designing, one bench at one corner at a time, as named where each
   figure is given (design notes 1.16 to 1.22).
 
-The commits after b39d73e change documents, the long-record make targets of
-the model (the spectrum's scale and the cell sweep), the agreement bench's
-step for an alternating window and the sequencer bench's supply inputs, with
-their tests, and no circuit or row.
+The commits after a35a63e change documents, plots and the results table
+only.
 
 The following was not repeated on the core as now drawn and stands as made
 on the earlier core, with its run named where its figures are given:
@@ -1553,15 +1543,8 @@ The cases below are not covered by any run:
   (row 30 of the review).
 
 Two rows stand in ``signoff/pending``. The model_edges row is missed at tt
-and 0 FS and at slow (section 8.3). The receiver_sndr row is missed at slow,
-where the receiver current gave 56.3 dB against the bitstream's 64.0 dB,
-because the output stage's own distortion now sets it behind the better
-bitstream (design notes 8.3). In the same run the agreement bench gave no
-figure at fast and 0 FS, where the transistors ran the strict 1010 pattern
-and the step could not be measured. The bench now takes the step of the DAC
-currents for such a window (section 8.3). It was run once more at fast and 0
-FS after the fix, as given in section 8.3, and not in a whole CI run. The
-logic bench of that run counted 504 failures, because the sequencer bench
-left the loop model's new supply inputs open (design notes 5.3.5). With them
-tied to the settings' VDD, ``signoff sim signoff/lulvox.toml logic`` gave 0
-failures, again outside a whole CI run.
+and 0 FS and at slow (section 8.3), with four earlier attempts recorded in
+the design notes. The receiver_sndr row is missed at slow, where the receiver
+current gave 56.3 dB against the bitstream's 64.0 dB, because the output
+stage's own distortion now sets it behind the better bitstream (design notes
+8.3). One attempt is recorded for it, fewer than three.

@@ -50,60 +50,62 @@ the design failures met so far are in
 
 ## Results
 
-The table below gives the worst value of each row at each corner from the fresh-clone run of
-`bash .ci/run` on commit b39d73e, for the benches that had finished when this was written (the run
-took over 83 minutes, against the 40 aimed at, because the redrawn core simulates about three times
-slower; design notes 3.5). The values were read from each run's post log, with the row selection of
-`scripts/results_table.py`. The modulator core is its extracted layout wherever a bench instantiates
-it, the output stage stays schematic, the stability rows come from the schematic, and the sndr,
-floor, silence and filtered rows come from the loop model with parameters from the extracted core.
-Rows that this run had not measured when this was written are left out. It did not run the supply
-step bench, because no row read its figure then (the supply_rejection row now does), and its planted
-faults were still running.
+The table below gives the worst value of each locked and project row at each corner, as made by
+the final `bash .ci/run` in a fresh clone with an empty HOME (commit a35a63e, `signoff run` of both
+configurations) and written out by `scripts/results_table.py`. The last column says what each row's
+runs simulated. The modulator core is its extracted layout (capacitance only) wherever a bench
+instantiates it, the output stage stays schematic, and the stability rows come from the schematic,
+because that bench must open loops that close inside the drawn cell. The sndr, floor, silence and
+filtered rows come from the loop model with parameters taken from the extracted core at each corner,
+the agreement rows compare the model with the extracted core, and the logic rows come from Icarus
+and the OpenROAD flow.
 
 | Row | Limit | Unit | tt | slow | fast | sf | fs | From |
 |---|---|---|---|---|---|---|---|---|
-| density_typical | >= -0.02 and <= 0.02 |  | 0.003906 |  |  |  |  | |
-| density | >= -0.02 and <= 0.02 |  | 0.003906 | 0.007812 | 0.003906 | -0.003906 | 0.007812 | |
-| density_mismatch | >= -0.02 and <= 0.02 |  | 0.003906 |  |  |  |  | |
-| efficiency | >= 80 | % | 96.04 | 93.04 | 95.5 | 94.28 | 94.18 | |
-| efficiency_typical (stretch) | >= 90 | % | 96.04 |  |  |  |  | |
-| integrator_gain | >= 30 | dB | 37.61 | 38.29 | 36.64 | 37.79 | 37.42 | |
-| core_current | <= 30 | uA | 24.99 |  |  |  |  | |
-| integrator_phase_margin | >= 45 | deg | 80.37 | 91.38 | 77.99 | 80.58 | 79.99 | |
-| replica_phase_margin | >= 45 | deg | 57.03 | 73.27 | 52.15 | 56.27 | 58.31 | |
-| replica_startup | <= 10 | us | 0.1055 | 0.2114 | 0.06871 | 0.1061 | 0.104 | |
-| sndr | >= 50 | dB | 64.73 | 64.37 | 65.57 | 64.37 | 63.32 | |
-| sndr_stretch (stretch) | >= 60 | dB | 64.73 | 64.37 | 65.57 | 64.37 | 63.32 | |
-| model_agreement | >= -0.01 and <= 0.01 |  | -0.001653 | -0.003288 | 0.0008598 | -0.001537 | -0.001609 | |
-| logic_bench | <= 0 |  | 504 |  |  |  |  | RTL and synthesised netlist, Icarus |
+| density_typical | >= -0.02 and <= 0.02 |  | 0 |  |  |  |  | lulvox_core extracted, output stage schematic |
+| density | >= -0.02 and <= 0.02 |  | 0 | 0.007812 | 0.003906 | -0.003906 | 0.007812 | lulvox_core extracted, output stage schematic |
+| density_mismatch | >= -0.02 and <= 0.02 |  | 0.003906 |  |  |  |  | lulvox_core extracted, output stage schematic |
+| efficiency | >= 80 | % | 96.04 | 93.42 | 95.51 | 94.28 | 94.19 | lulvox_core extracted, output stage schematic |
+| efficiency_typical (stretch) | >= 90 | % | 96.04 |  |  |  |  | lulvox_core extracted, output stage schematic |
+| integrator_gain | >= 30 | dB | 37.61 | 38.29 | 36.64 | 37.79 | 37.42 | lulvox_core extracted |
+| core_current | <= 30 | uA | 24.99 |  |  |  |  | lulvox_core extracted, output stage schematic |
+| integrator_phase_margin | >= 45 | deg | 80.37 | 91.38 | 77.99 | 80.58 | 79.99 | schematic |
+| replica_phase_margin | >= 45 | deg | 57.03 | 73.27 | 52.15 | 56.27 | 58.31 | schematic |
+| replica_startup | <= 10 | us | 0.1055 | 0.2114 | 0.06871 | 0.1061 | 0.104 | lulvox_core extracted |
+| sndr | >= 50 | dB | 64.73 | 64.37 | 65.57 | 64.37 | 63.32 | model, parameters from lulvox_core extracted |
+| sndr_stretch (stretch) | >= 60 | dB | 64.73 | 64.37 | 65.57 | 64.37 | 63.32 | model, parameters from lulvox_core extracted |
+| model_agreement | >= -0.01 and <= 0.01 |  | -0.001674 | -0.00271 | 0.0008393 | -0.001524 | -0.001645 | model against lulvox_core extracted, output stage schematic |
+| logic_bench | <= 0 |  | 0 |  |  |  |  | RTL and synthesised netlist, Icarus |
 | logic_setup_slack | >= 0 | ns | 73.76 |  |  |  |  | routed block, OpenROAD |
 | logic_hold_slack | >= 0 | ns | 0.159 |  |  |  |  | routed block, OpenROAD |
 | logic_violations | <= 0 |  | 0 |  |  |  |  | routed block, OpenROAD |
-| leg_gap_a | >= 0 | ps |  |  | 189 |  |  | |
-| leg_gap_b | >= 0 | ps |  |  | 188.6 |  |  | |
-| reset_off_clocks | <= 2 | clocks | 0.03137 | 0.02523 | 0.02745 | 0.03114 | 0.03161 | |
-| reset_load_ua | <= 10 | uA | 0.005501 | 0.004842 | 0.0001117 | 0.007994 | 0.0065 | |
-| density_running | >= -0.02 and <= 0.02 |  | 0 | -0.005 | -0.005 | -0.005 | 0 | |
-| density_coupled | >= -0.02 and <= 0.02 |  | 0.003485 | 0.002625 | -0.0001668 | -0.0005175 | 0.007324 | |
-| density_coupled_mismatch | >= -0.02 and <= 0.02 |  | 0.00341 |  |  |  |  | |
-| trim_code | >= 0 and <= 0 |  | 0 |  |  |  |  | |
-| noise_floor | <= -60 | dBFS | -62.78 | -68.47 | -63.14 | -72.31 | -72.18 | |
-| density_silence | >= -0.02 and <= 0.02 |  | 6.426e-06 | -0.001173 | -0.001163 | -0.004813 | 0.00435 | |
-| sndr_filtered | >= 50 | dB | 62.35 | 62.34 | 63.45 | 62.26 | 61.63 | |
-| model_edges | >= -10 and <= 10 | % | -42.2 | 50 | 1.562 | -4.854 | -8.824 | |
-| clock_loss_off_us | <= 5 | us | 1.118 | 1.71 | 0.6542 | 1.211 | 1.026 | |
-| clock_loss_load_ua | <= 10 | uA | 5.872e-06 | 1.442e-05 | 6.304e-06 | 7.9e-06 | 4.773e-06 | |
-| clock_loss_restart_clocks | >= 34 and <= 34 | clocks | 34 | 34 | 34 | 34 | 34 | |
-| receiver_sndr | >= -1 | dB | -0.9245 | -7.699 |  |  |  | |
+| leg_gap_a | >= 0 | ps |  |  | 189 |  |  | schematic |
+| leg_gap_b | >= 0 | ps |  |  | 188.6 |  |  | schematic |
+| reset_off_clocks | <= 2 | clocks | 0.03137 | 0.02523 | 0.02744 | 0.03121 | 0.03164 | lulvox_core extracted, output stage schematic |
+| reset_load_ua | <= 10 | uA | 0.005501 | 0.004843 | 0.0001387 | 0.007994 | 0.0065 | lulvox_core extracted, output stage schematic |
+| density_running | >= -0.02 and <= 0.02 |  | 0 | 0 | -0.005 | -0.005 | 0 | lulvox_core extracted, output stage schematic |
+| supply_rejection | >= 5 | dB | 7.337 | 7.855 | 6.714 | 6.581 | 6.581 | lulvox_core extracted |
+| density_coupled | >= -0.02 and <= 0.02 |  | -0.0003137 | -0.001127 | -0.0001884 | -0.0005572 | 0.007269 | lulvox_core extracted, output stage schematic |
+| density_coupled_mismatch | >= -0.02 and <= 0.02 |  | 0.003359 |  |  |  |  | lulvox_core extracted, output stage schematic |
+| trim_code | >= 0 and <= 0 |  | 0 |  |  |  |  | schematic |
+| noise_floor | <= -60 | dBFS | -62.78 | -68.47 | -63.14 | -72.31 | -72.18 | model, parameters from lulvox_core extracted |
+| density_silence | >= -0.02 and <= 0.02 |  | 6.426e-06 | -0.001173 | -0.001163 | -0.004813 | 0.00435 | model, parameters from lulvox_core extracted |
+| sndr_filtered | >= 50 | dB | 62.35 | 62.34 | 63.45 | 62.26 | 61.63 | model, parameters from lulvox_core extracted |
+| model_edges | >= -10 and <= 10 | % | -40.57 | 96.88 | 1.562 | -3.884 | -8.824 | model against lulvox_core extracted, output stage schematic |
+| clock_loss_off_us | <= 5 | us | 1.118 | 1.71 | 0.6541 | 1.211 | 1.025 | lulvox_core extracted, output stage schematic |
+| clock_loss_load_ua | <= 10 | uA | 5.863e-06 | 1.439e-05 | 6.304e-06 | 8.259e-06 | 4.784e-06 | lulvox_core extracted, output stage schematic |
+| clock_loss_restart_clocks | >= 34 and <= 34 | clocks | 34 | 34 | 34 | 34 | 34 | lulvox_core extracted, output stage schematic |
+| receiver_sndr | >= -1 | dB | -0.9245 | -7.699 | 0.7207 | -0.3297 | -0.03018 | model's bitstream into the output stage, lulvox_core extracted, output stage schematic |
 
-Two rows stand in `signoff/pending`: model_edges (tt at 0 FS and slow) and receiver_sndr (slow,
--7.7 dB). The logic_bench row read 504 failures because the sequencer bench left the loop model's
-new supply inputs open. That bench and the agreement bench at fast and 0 FS, which gave no figure on
-a strictly alternating window, were fixed after this run and run once more alone, as the datasheet's
-section 9 says. The drawn core's own configuration, signoff/lulvox_core.toml, ended in SIGNOFF PASS
-with zero DRC errors, an LVS match, its extracted netlist and the planted layout slip caught, and
-`make test` passed 320 tests.
+Every row of the specification is met at every corner. Two project rows stand in
+`signoff/pending`: model_edges (tt at 0 FS and slow) and receiver_sndr (slow, -7.7 dB, where the
+output stage's own distortion now sets the receiver's figure), so the sign-off of
+signoff/lulvox.toml ends in SIGNOFF OPEN. signoff/lulvox_core.toml ends in SIGNOFF PASS with zero
+DRC errors, an LVS match and its extracted netlist. All four planted faults were caught: Rin of 11
+units by density_typical, the replica network without its copy of Rx by density_silence, the hold
+counter ending one clock early by logic_bench, and the layout slip by LVS. `make test` passed 323
+tests. The run took 106 minutes on 8 cores, over the 40 minutes aimed at, because the redrawn core
+simulates about three times slower (design notes 3.5).
 
 ## Use
 
