@@ -1523,8 +1523,8 @@ The following was run for this datasheet:
 * while designing, one bench at one corner at a time, as named where each
   figure is given (design notes 1.16 to 1.22).
 
-The commits after a35a63e change documents, plots and the results table
-only.
+The commits after a35a63e change documents, plots, the results table and the
+wording of the reasons in ``signoff/pending``, whose keys are unchanged.
 
 The following was not repeated on the core as now drawn and stands as made
 on the earlier core, with its run named where its figures are given:
