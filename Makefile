@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/lulvox.toml
 SIM     := signoff sim $(CONFIG)
 
-.PHONY: all typical signoff crossings test trim-sweep plots spectrum sndr-sweep cell-sweep layout layout-plot seq-vvp flow powerup clean
+.PHONY: all typical signoff crossings test trim-sweep plots spectrum sndr-sweep cell-sweep layout layout-plot seq-vvp flow powerup core-parts run-table clean
 
 all: test signoff
 
@@ -46,6 +46,15 @@ flow:
 powerup: seq-vvp layout
 	$(SIM) powerup --corner tt --out build/powerup
 	$(PYTHON) -m lulvox.measure powerup --data build/powerup/spec/powerup/tt/powerup.data --plot doc/plots/powerup.png
+
+# Core current of each block at tt, 0 FS, on the schematic, about 2 minutes
+core-parts: seq-vvp
+	$(SIM) core_parts --corner tt --schematic --out build/core_parts
+
+# CPU time of every transistor run of the last make signoff, for the
+# datasheet's run table
+run-table:
+	$(PYTHON) scripts/run_table.py build/signoff/lulvox --rst doc/run_table.rst
 
 # ---------------------------------------------------------------- tests
 test:
@@ -89,6 +98,13 @@ sndr-sweep: $(foreach corner,$(CORNERS),$(MODEL_RUNS)/$(corner).params)
 cell-sweep: $(foreach corner,$(CORNERS),$(MODEL_RUNS)/$(corner).params)
 	$(PYTHON) -m lulvox.model cells $(foreach corner,$(CORNERS),--params $(corner)=$(MODEL_RUNS)/$(corner).params) \
 	  --table doc/cell_sweep.csv
+
+# Receiver current at -6 dBFS on the 10 ohm cell with VDD filtered, against a
+# ground of 0 to 1 ohm shared with the source, every corner, about 18 minutes
+.PHONY: ground-sweep
+ground-sweep: $(foreach corner,$(CORNERS),$(MODEL_RUNS)/$(corner).params)
+	$(PYTHON) -m lulvox.model grounds $(foreach corner,$(CORNERS),--params $(corner)=$(MODEL_RUNS)/$(corner).params) \
+	  --table doc/ground_sweep.csv
 
 # ---------------------------------------------------------------- core layout
 # PYTHON_EXE names a Python with the klayout module and the kit's PCells

@@ -32,6 +32,9 @@ let eff_bound = 100 * 470 / (470 + ron_p + ron_n)
 echo "ron_p_ohm = $&ron_p"
 echo "ron_n_ohm = $&ron_n"
 echo "eff_bound_pct = $&eff_bound"
+
+* ---------------------------------------------------------------- run cost
+rusage all
 .endc
 
 .end

@@ -83,7 +83,7 @@ AGOUT  [dclkg] [clks]        gate_out
 RCLK   clks  clk 200
 
 * ---------------------------------------------------------------- circuit and receiver
-XDUT  in vmid clk rstb en hold1 hold0 trim3 trim2 trim1 trim0 bs outp outn vdd vddo vddd 0 lulvox
+XDUT  in vmid clk rstb en hold1 hold0 trim3 trim2 trim1 trim0 bs outp outn vdd vddo vddd 0 0 lulvox
 RREC  outp  coil 470
 LREC  coil  outn 1m
 RLOSS coil  outn 1.26Meg
@@ -105,5 +105,8 @@ set wr_vecnames
 option numdgt=12
 wrdata clock_loss.data v(clk) v(en) v(bs) v(xdut.run) v(xdut.clkgood) v(xdut.xclkdet.low) v(xdut.xclkdet.high)
 + v(xdut.gpa) v(xdut.gna) v(xdut.gpb) v(xdut.gnb) v(outp) v(coil) v(vddd) v(vddo)
+
+* ---------------------------------------------------------------- run cost
+rusage all
 .endc
 .end

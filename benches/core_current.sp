@@ -19,5 +19,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=15
 wrdata core_current.data i(vdd) v(vdd) v(vmid) v(xfsn)
+
+* ---------------------------------------------------------------- run cost
+rusage all
 .endc
 .end

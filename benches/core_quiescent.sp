@@ -14,7 +14,7 @@ VRST  rsts  0     pwl(0 0 30n 0 31n {vdd})
 RRST  rsts  rstb  1k
 
 * ---------------------------------------------------------------- core and loads
-XDUT  in vmid clk rstb bs qb int vdd 0  lulvox_core
+XDUT  in vmid clk rstb 0 0 bs qb int vdd vdd 0  lulvox_core
 CBS   bs    0     20f
 CQB   qb    0     20f
 
@@ -36,5 +36,8 @@ set num_threads=1
 tran 1n 15.1u 0 1n
 let supply_ua = -1e6 * i(vdd)
 meas tran idd_ua avg supply_ua from=5.05u to=15.05u
+
+* ---------------------------------------------------------------- run cost
+rusage all
 .endc
 .end

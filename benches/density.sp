@@ -3,10 +3,9 @@ Lulvox bitstream density at a DC input
 * density.sp        Whole-circuit bitstream density against the ideal
 * ----------------------------------------------------------------------------
 
-* EN stays low, so the output stage is idle while the loop runs. The bridge
-* sits outside the loop on its own supply, and idle it takes a third off
-* the run time.
-.param xfs=0 run_at=1
+* EN rises before the first clock, so RUN rises 34 clocks later and the
+* bridge closes the loop over the whole window, as in the macro's use.
+.param xfs=0 run_at=10n
 .include benches/lulvox_bench.inc
 
 .include benches/input_level.inc
@@ -22,15 +21,18 @@ XCHKH  rchk_high  0  0  rhigh  w=0.5u  l=62u
 
 .control
 set num_threads=1
-save v(bs) v(xdut.int) v(vmid) v(vdd) v(xfsn) v(inp) v(in) v(rchk_ppd) v(rchk_high)
+save v(bs) v(xdut.int) v(xdut.run) v(vmid) v(vdd) v(xfsn) v(inp) v(in) v(rchk_ppd) v(rchk_high)
 
 * ---------------------------------------------------------------- transient
-* Clocks 32 to 287 are counted by the post script
-tran 1n 28.9u 0 1n
+* Clocks 40 to 295 are counted by the post script
+tran 1n 29.7u 0 1n
 set wr_singlescale
 set wr_vecnames
 option numdgt=15
-wrdata density.data v(bs) v(xdut.int) v(vmid) v(vdd) v(xfsn) v(inp) v(in)
+wrdata density.data v(bs) v(xdut.int) v(xdut.run) v(vmid) v(vdd) v(xfsn) v(inp) v(in)
 + v(rchk_ppd) v(rchk_high)
+
+* ---------------------------------------------------------------- run cost
+rusage all
 .endc
 .end

@@ -18,7 +18,7 @@ VRST  rsts  0  0
 RRST  rsts  rstb  1k
 
 * ---------------------------------------------------------------- core and its load
-XDUT  in vmid clk rstb bs qb int vdd 0  lulvox_core
+XDUT  in vmid clk rstb 0 0 bs qb int vdd vdd 0  lulvox_core
 CBS   bs    0  20f
 CQB   qb    0  20f
 
@@ -35,5 +35,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 wrdata integrator_gain.data v(int) v(xdut.xint.x)
+
+* ---------------------------------------------------------------- run cost
+rusage all
 .endc
 .end

@@ -44,7 +44,7 @@ VT1   trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 VT0   trim0 0 {vdd*(code-2*floor(code/2))}
 
 * ---------------------------------------------------------------- circuit and receiver
-XDUT  in vmid clk rstb en hold1 hold0 trim3 trim2 trim1 trim0 bs outp outn vdd vddo vddd 0 lulvox
+XDUT  in vmid clk rstb en hold1 hold0 trim3 trim2 trim1 trim0 bs outp outn vdd vddo vddd 0 0 lulvox
 RREC  outp  coil 470
 LREC  coil  outn 1m
 RLOSS coil  outn 1.26Meg

@@ -28,7 +28,7 @@ RRST  rsts  rstb  1k
 VOUT  outs  0  {vt_point}
 LHOLD outs  int   1G
 
-XDUT  in vmid clk rstb bs qb int vdd 0  lulvox_core
+XDUT  in vmid clk rstb 0 0 bs qb int vdd vdd 0  lulvox_core
 CBS   bs    0  20f
 CQB   qb    0  20f
 
@@ -46,7 +46,7 @@ option numdgt=15
 
 op
 print v(int) v($node_x) v(rchk)
-wrdata model_op.data v(int) v($node_x) v(rchk) v(vmid)
+wrdata model_op.data v(int) v($node_x) v(rchk) v(vmid) i(vdd)
 
 * ---------------------------------------------------------------- node voltages at 1, 3 and 5 MHz
 ac lin 3 1meg 5meg
@@ -59,5 +59,8 @@ wrdata model_noise.data inoise_spectrum
 noise v(rchk) ICHK lin 3 1k 10k
 setplot noise3
 wrdata model_rppd_noise.data onoise_spectrum
+
+* ---------------------------------------------------------------- run cost
+rusage all
 .endc
 .end

@@ -1,14 +1,15 @@
 Lulvox loop model characterisation, DC points of the core
 * ----------------------------------------------------------------------------
-* model_dc.sp    Trip point, gain, gm, network and comparator threshold
+* model_dc.sp    Trip point, gain, gm, network, feedback and threshold
 * ----------------------------------------------------------------------------
 
 .include header.spice
 .include cells.spice
 .include model_nodes.inc
 
-* ---------------------------------------------------------------- supply and input
+* ---------------------------------------------------------------- supplies and input
 VDD   vdd   0  {vdd}
+VDDO  vddo  0  {vdd}
 VIN   inp   0  0
 RS    inp   in    1k
 
@@ -31,8 +32,14 @@ ROUT  outs  int   1e12
 VBSF  bsf   0  {vdd}
 RBSF  bsf   bs    1e12
 
+* ---------------------------------------------------------------- feedback select
+* RUN low selects the DAC inverter. The last sweeps raise it and hold FB,
+* which is OUTN in the macro, at each rail.
+VRUN  run   0  0
+VFB   fb    0  0
+
 * ---------------------------------------------------------------- core and its load
-XDUT  in vmid clk rstb bs qb int vdd 0  lulvox_core
+XDUT  in vmid clk rstb run fb bs qb int vdd vddo 0  lulvox_core
 CBS   bs    0  20f
 CQB   qb    0  20f
 
@@ -80,5 +87,28 @@ alter ROUT = 1e12
 alter RBSF = 10
 dc VIN 0.2 0.9 0.5m
 wrdata model_low.data v(in) v(inp) v(int) v($node_x) v($node_dac) v(vmid) v($node_bal)
+
+* ---------------------------------------------------------------- FB through the gate, RUN high
+let vdd_dc = @vdd[dc]
+set vdd_value = $&vdd_dc
+alter RBSF = 1e12
+alter VRUN dc = $vdd_value
+alter VFB dc = $vdd_value
+dc VIN -0.4 0.3 2m
+wrdata model_fb_high.data v(in) v($node_x) v($node_dac)
+alter VFB dc = 0
+dc VIN 0.2 0.9 2m
+wrdata model_fb_low.data v(in) v($node_x) v($node_dac)
+
+* ---------------------------------------------------------------- replica copy against VDDO
+alter VRUN dc = 0
+alter VIN dc = $vin_trip
+let low = $vdd_value - 0.05
+let high = $vdd_value + 0.05
+dc VDDO $&low $&high 5m
+wrdata model_vddo.data v(vddo) v($node_bal) v($node_x)
+
+* ---------------------------------------------------------------- run cost
+rusage all
 .endc
 .end

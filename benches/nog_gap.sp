@@ -67,6 +67,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=15
 wrdata nog_gap.data v(gpa) v(gna) v(gpb) v(gnb) v(vddo)
+
+* ---------------------------------------------------------------- run cost
+rusage all
 .endc
 
 .end

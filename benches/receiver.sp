@@ -64,6 +64,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 wrdata receiver.data recv_charge v(gna) v(gnb) v(vddo)
+
+* ---------------------------------------------------------------- run cost
+rusage all
 .endc
 
 .end

@@ -30,6 +30,7 @@ VDDR  vdd_real  0  {vdd}
 VDDC  vdd_copy  0  {vdd}
 
 * ---------------------------------------------------------------- input and DAC levels
+* RUN is held low, so the DAC inverter closes the loop as in the hold.
 * Q is held high, so the DAC sinks Vtrip / 11 units from X. Against the
 * replica's balance current that is an input of full scale, so IN is set
 * from the control block to VMID + 10/22 VDD, and the inverter rests at its
@@ -49,16 +50,16 @@ RCLK  clk_source  clk  200
 VRST  rst_source  0  0
 RRST  rst_source  rstb  1k
 
-XREP   vmid bal vdd_real 0                   lulvox_replica
+XREP   vmid bal vdd_real vdd_real 0          lulvox_replica
 XINT   in dac vmid bal out vdd_real 0        lulvox_integrator
-XDAC   q dac vdd_real 0                      lulvox_dac
+XDAC   q 0 0 dac vdd_real 0                  lulvox_dac
 XCMP   out clk rstb bs qb vdd_real 0         lulvox_comparator
 
 * ---------------------------------------------------------------- copies with probes
 XREPC   gate_rep net_rep bal_copy vdd_copy 0                                  replica_copy
 XINTC   in_copy dac_copy vmid_copy bal_copy gate_int x_copy out_copy vdd_copy 0  integrator_copy
 XREFC   vmid_copy vdd_copy 0                                                  lulvox_replica_ref
-XDACC   q_copy dac_copy vdd_copy 0                                     lulvox_dac
+XDACC   q_copy 0 0 dac_copy vdd_copy 0                                 lulvox_dac
 XCMPC   out_copy clk rstb bs_copy qb_copy vdd_copy 0                   lulvox_comparator
 
 * Middlebrook double injection: series voltage and shunt current at each gate
@@ -71,16 +72,16 @@ IZINT  0         gate_int   dc 0 ac 0
 * The blocks carry no wire estimates of their own, because the drawn core's
 * extraction gives them. These are the wire capacitances of its extracted
 * netlist on the loop nodes, on the originals and on the copies alike.
-CWX     xint.x     0  106f
-CWXC    x_copy     0  106f
-CWOUT   out        0  85f
-CWOUTC  out_copy   0  85f
-CWGATE  xrep.gate  0  124f
-CWGATEC net_rep    0  124f
-CWVMID  vmid       0  74f
-CWVMIDC vmid_copy  0  74f
-CWBAL   bal        0  46f
-CWBALC  bal_copy   0  46f
+CWX     xint.x     0  84f
+CWXC    x_copy     0  84f
+CWOUT   out        0  89f
+CWOUTC  out_copy   0  89f
+CWGATE  xrep.gate  0  95f
+CWGATEC net_rep    0  95f
+CWVMID  vmid       0  29f
+CWVMIDC vmid_copy  0  29f
+CWBAL   bal        0  51f
+CWBALC  bal_copy   0  51f
 
 * ---------------------------------------------------------------- DC hold
 * Open above a few Hz, so the integrator loop is the inverter and C alone
@@ -167,5 +168,8 @@ setplot $rep_voltage
 wrdata stability_rep_v.data v(net_rep) v(gate_rep)
 setplot $rep_current
 wrdata stability_rep_i.data vzrep#branch
+
+* ---------------------------------------------------------------- run cost
+rusage all
 .endc
 .end

@@ -21,7 +21,7 @@ RRST  rsts  rstb  1k
 
 * ---------------------------------------------------------------- core and loads
 * The latch's inputs and the top level's wires, as in the macro
-XDUT  in vmid clk rstb bs qb int vdd 0  lulvox_core
+XDUT  in vmid clk rstb 0 0 bs qb int vdd vdd 0  lulvox_core
 CBS   bs    0     26f
 CQB   qb    0     26f
 
@@ -42,5 +42,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=15
 wrdata supply_step.data v(bs) v(int) v(vmid) v(vdd) v(xfsn) v(inp) v(in)
+
+* ---------------------------------------------------------------- run cost
+rusage all
 .endc
 .end

@@ -69,6 +69,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=15
 wrdata trim.data i(vddo) i(vsense) v(vddo) v(q) v(run)
+
+* ---------------------------------------------------------------- run cost
+rusage all
 .endc
 
 .end

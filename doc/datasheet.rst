@@ -17,19 +17,29 @@ in its linear region, after the architecture of the paper "First-Order
 Sigma-Delta Audio Band Power Amplifier for Hearing Aids". The clock is 10 MHz
 and the audio band is 10 kHz.
 
-The modulator core (replica, integrator, comparator with its flip-flop, DAC) is
-drawn as one cell, lulvox_core, and signed off on its extracted netlist. The
-non-overlap generator and the bridge stay schematic. A synthesised sequencer,
-lulvox_seq, releases the bridge once the input network has settled, and a
-clock-loss detector, lulvox_clkdet, turns the bridge off when the clock stops. A
-real-number model of the loop, characterised from the extracted core at each
-corner, gives the SNDR, and a production trim procedure sets the dead time.
+While the bridge runs, the loop closes through it: the bridge output OUTN
+takes the DAC inverter's place in the feedback, so the dead time, the
+switches' drops and the ripple of the output supply are inside the loop, and
+the receiver hears what the loop computes. While the bridge is off the DAC
+inverter closes the loop and keeps the integrator settled.
+
+The modulator core (replica, integrator, comparator with its flip-flop, DAC
+and feedback select) is drawn as one cell, lulvox_core, and signed off on its
+extracted netlist. The non-overlap generator and the bridge stay schematic
+and return to their own ground pin, PGND. A synthesised sequencer,
+lulvox_seq, releases the bridge once the input network has settled, a
+clock-loss detector, lulvox_clkdet, turns the bridge off when the clock stops,
+and a VDD-good detector, lulvox_vddgood, holds it off until the filtered core
+supply has caught up with the cell. A real-number model of the loop with its
+output stage, characterised from the extracted core and the output stage at
+each corner, gives the SNDR at the receiver, and a production trim procedure
+sets the dead time.
 
 2. Pins
 =======
 
-The macro has the pins below. All three supplies come from the cell at the
-same voltage.
+The macro has the pins below. VDDO and VDDD sit on the cell, and VDD comes
+from the cell through the application filter of section 3.6.
 
 =========  =========  ========================================================
 Pin        Direction  Function
@@ -46,8 +56,13 @@ OUTP/OUTN  output     H-bridge outputs to the receiver
 VDD        supply     Modulator core (replica, integrator, comparator, DAC)
 VDDO       supply     Non-overlap generator, gate drivers and bridge
 VDDD       supply     Sequencer, its RUN buffer and the clock-loss detector
-VSS        ground     Common ground
+VSS        ground     Core and logic ground
+PGND       ground     Ground of the non-overlap generator, drivers and bridge
 =========  =========  ========================================================
+
+VSS and PGND are joined off the macro beside the input source's reference,
+so the bridge's return current does not flow in the core's ground (section
+3.6).
 
 3. Operation
 ============
@@ -65,8 +80,8 @@ flip-flop sg13g2_dfrbp_1 samples it on the rising clock edge.
 
 The inverter trips at r = 0.41 of the supply at tt, slow and fast rather than
 at one half, because only a trip ratio near 0.41 stays flat from the slow to
-the fast corner with channels long enough for the gain. The DAC inverter
-drives X from both rails through Rdac (11 units), so the full scale is
+the fast corner with channels long enough for the gain. The feedback drives
+X from both rails through Rdac (11 units), so the full scale is
 
     FS = Rin VDD / (2 Rdac) = 0.4545 VDD
 
@@ -74,22 +89,36 @@ Both DAC levels leave the same node through the same resistor, so a rising
 and a falling edge see one network, and the charge that the DAC delivers in a
 clock does not depend on the bits before it.
 
-With X at the trip point Vt rather than at mid-rail, the DAC alone would push
-(VDD - 2 Vt) / (2 Rdac) into X at a density of one half, 0.52 uA at tt. Rx
-(24 narrow rppd units, 874 kohm) from X to VSS takes Vt / Rx, which cancels it
-at a trip ratio of 0.407. The rest, which follows the trip point's spread,
-comes from the replica's output BAL through the balance resistor Rbal (20
-narrow units, 727 kohm). The replica is a full-width copy of the integrator
+While RUN is high, the feedback into Rdac is the bridge output OUTN, which
+is low while Q is high as the DAC inverter's output is. Two transmission gates
+in lulvox_dac pass either the inverter's node (RUN low) or OUTN (RUN high) to
+Rdac, and the inverter drives its own node at all times, so no node of the
+select floats. In a symmetric bridge OUTP and OUTN sum to VDDO at every
+instant, dead time included, because the coil's current leaves one output as
+it enters the other, so OUTN carries the differential output. The loop
+therefore holds the mean of OUTN, not the bitstream's density, to the input:
+the density moves by the switches' drop against the supply (about 0.013 at
++0.5 FS at slow), and the full scale follows VDDO while the bridge runs.
+
+With X at the trip point Vt rather than at mid-rail, the feedback alone would
+push (VDD - 2 Vt) / (2 Rdac) into X at a density of one half, 0.52 uA at tt.
+Rx (4 rhigh units, 874 kohm) from X to VSS takes Vt / Rx, which cancels it at
+a trip ratio of 0.407. The rest, which follows the trip point's spread, comes
+from the replica's output BAL through the balance resistor Rbal (4 rhigh
+units, 727 kohm). The replica is a full-width copy of the integrator
 inverter. Its input sees an exact copy of the DC network of X: RF from BAL
-equal to Rbal, the DAC at a density of one half as 22 units to each rail, and
-a copy of Rx. Its loop holds that input at the trip point and sets BAL where
-the network draws no current, so X balances at a density of one half for any
-trip point and any sheet resistance. Rb (5 rhigh units, 1 Mohm) biases IN
-from VMID, an inverter of two integrator units each with its input tied to
-its output, which rests at the trip point apart from the balance loop. No DC
-then flows in Rin at rest, and a coupling capacitor at IN leaves the density
-where a DC-coupled source at VMID puts it. The density of Q is D = 0.5 + x / (2 FS) for an input x above
-VMID.
+equal to Rbal, the feedback at a density of one half as 22 units to VDDO and
+22 to VSS, and a copy of Rx. Its loop holds that input at the trip point and
+sets BAL where the network draws no current, so X balances at a density of
+one half for any trip point and any sheet resistance. Each copy is of the
+same material as the branch that it copies, and the copy of the feedback
+sits on VDDO, the supply of the feedback that closes the loop while the
+bridge runs. Rb (5 rhigh units, 1 Mohm) biases IN from VMID, an inverter of
+one integrator unit of each type with its input tied to its output, which
+rests at the trip point apart from the balance loop. No DC then flows in Rin
+at rest, and a coupling capacitor at IN leaves the density where a
+DC-coupled source at VMID puts it. The density of Q is D = 0.5 + x / (2 FS)
+for an input x above VMID.
 
 Rz sets the zero that the feedforward through C would put at gm / (2 pi C),
 below the clock, and with it how much of the X movement at each DAC edge
@@ -197,8 +226,8 @@ The high-phase timer does the same on the inverted clock. At 10 MHz each
 timer charges for 50 ns and stays under 5 % of VDDD. When the clock stops at
 either level, one timer keeps charging and passes the threshold of an
 sg13g2_nor2_1 (0.46 to 0.54 of VDDD), whose output CLKGOOD then falls. An
-sg13g2_and2_1 on VDDD combines CLKGOOD with RESET_B into the sequencer's
-asynchronous clear, so RUN falls without a clock. The core's flip-flop keeps
+sg13g2_and3_1 on VDDD combines CLKGOOD and VDDGOOD (section 3.5) with
+RESET_B into the sequencer's asynchronous clear, so RUN falls without a clock. The core's flip-flop keeps
 RESET_B alone.
 
 The trip time is RC ln(1 / (1 - threshold)), so it follows the rhigh sheet
@@ -235,13 +264,61 @@ an edge can. That case was not simulated.
 The detector also holds the sequencer cleared at power-up while CLK has not
 started, once a timer has charged (every whole-circuit bench starts with
 CLKGOOD low, from its operating point with CLK low). A clock that runs from power-up leaves it idle, so
-the power-up rule of section 3.5 stands.
+the power-up rule of section 3.6 stands.
 
-3.5 Application rules
+3.5 VDD-good detector
+---------------------
+
+In the hearing aid the core supply VDD comes from the cell through the
+application filter (47 ohm and 22 uF, 1 ms), while VDDO and VDDD sit on the
+cell. At power-up VDD therefore lags the cell, and with HOLD 01 it would
+stand at 55 % of the cell when the hold ends. lulvox_vddgood holds the
+sequencer in its clear until VDD has caught up: its output VDDGOOD is the
+third input of the clear gate, so RUN stays low while VDD is low and a hold
+runs in full once it is good. It is a schematic block on VDDD and adds no
+pin.
+
+A ladder of 40 rhigh units of 0.5/100 um across VDDD (11.8 Mohm) gives two
+taps, at 38/40 and 37/40 of VDDD. A StrongARM latch, reset while CLK is low,
+compares VDD, through one ladder unit and 0.5 pF, with the tap that the
+present decision selects, and a NOR latch keeps the decision while the clock
+is stopped. VDDGOOD rises when VDD passes 0.95 of VDDD and falls when it drops
+under 0.925, at every cell voltage, because both taps are counts of one unit.
+Behind the filter VDD rests about 1.4 mV under the cell, and every row of this
+datasheet is signed with VDD equal to the cell, so the release point lies
+between the two. VDD reaches only a gate, so the detector draws no DC current
+from VDD.
+
+The vdd_good bench ramps VDD by 1 % of VDDD a microsecond with the clock
+running and EN high, and gives the figures below on the schematic.
+
+=======================================  ==========  ==========  ==========
+Figure                                   tt          slow        fast
+=======================================  ==========  ==========  ==========
+VDD/VDDD at which VDDGOOD rises          0.9515      0.9526      0.9515
+VDD/VDDD at which VDDGOOD falls          0.9215      0.9214      0.9235
+Clocks of RUN high with VDD under it     0           0           0
+Clocks from VDDGOOD to RUN, HOLD 00      34          34          34
+VDDD current of the detector (uA)        0.38        0.28        0.58
+=======================================  ==========  ==========  ==========
+
+The slow and fast figures were taken with the ladder drawn as 40 separate
+units, the tt figures with the three strips of the present schematic (37,
+one and two units in series, equal to 0.1 %). The CI run gives every corner
+on the present schematic (section 8).
+
+3.6 Application rules
 ---------------------
 
 The rules below bind the system around the macro.
 
+* VDDO and VDDD are fed from the cell, and VDD from the cell through 47 ohm
+  and 22 uF. VDD-good then releases the sequencer about 3.1 ms after the
+  cell rises (three filter time constants, to 0.95 of the cell), and RUN
+  follows after the hold.
+* VSS and PGND are joined off the macro beside the reference of the input
+  source, and no ground path that carries the bridge's current is shared
+  with the core's beyond the resistance that section 8.11 gives.
 * EN or RESET_B must stay low until VDDD is valid and CLK runs, because
   nothing else clears the sequencer's registers at power-up.
 * HOLD 00 suits a DC-coupled input, or one that the system brings back to
@@ -263,89 +340,124 @@ The rules below bind the system around the macro.
 
 The table below gives the main devices of each block. Every rppd unit of the
 core is 1 um by 70.5 um, so that every ratio of the loop is a count of one
-unit. The balance branch (Rbal, RF and both Rx) uses narrow units of 0.5 um
-by 70.5 um, which carry only the residual current of the balance.
+unit. The balance branch (Rbal, RF and both Rx), which carries only the
+residual current of the balance, is of rhigh units, four to a branch, each
+copy of the same unit as the branch that it copies.
 
 ==================  ==========================================================
 Block               Devices
 ==================  ==========================================================
-lulvox_integrator   Inverter of 6 NMOS 0.8/6 um and 6 PMOS 2.1/7 um, 7.6 uA
-                    at tt. Rin 10 units, Rdac 11 units, Rbal 20 narrow
-                    units, Rx 24 narrow units, Rz 1 unit, C 5 pF.
-                    Rb 1 Mohm to VMID, five rhigh units of 0.5/62 um
+lulvox_integrator   Inverter of 6 NMOS 0.8/6 um and 6 PMOS 2.1/7 um, 7.7 uA
+                    at tt. Rin 10 units, Rdac 11 units, Rbal 4 rhigh units
+                    of 0.5/56 um, Rx 4 rhigh units of 0.5/67.4 um, Rz 1
+                    unit, C 5 pF. Rb 1 Mohm to VMID, five rhigh units of
+                    0.5/62 um
 lulvox_replica      6 + 6 of the integrator's unit devices with a copy of
-                    the DC network of X (RF 20 narrow, 22 and 22 units, Rx
-                    copy), 2 pF on BAL. VMID from 2 + 2 unit devices with
-                    input tied to output
+                    the DC network of X (RF and Rx copy 4 rhigh units each,
+                    22 units to VDDO and 22 to VSS), 2 pF on BAL. VMID from
+                    1 + 1 unit devices with input tied to output
 lulvox_comparator   First stage 2 + 2 integrator units, then 0.3/1 and
                     0.3/0.13 um inverters into sg13g2_dfrbp_1
-lulvox_dac          NMOS 2/0.13 um, PMOS 4/0.13 um, both on the DAC node
+lulvox_dac          Inverter NMOS 2/0.13 um, PMOS 4/0.13 um on its own node,
+                    two transmission gates of the same sizes to Rdac (from
+                    the inverter while RUN is low, from OUTN while it is
+                    high), RUN inverter 0.3 and 0.6/0.13 um
 lulvox_core         The four blocks above, the drawn cell
 lulvox_nog          NAND of Q and RUN, 3-input NOR with 7 um PMOS stack, banks
                     of 1 to 8 units of 1.33 fF (the unit is two 2.66 fF
-                    plates in series), drivers tapered by about 4
+                    plates in series), drivers tapered by about 4, on PGND
 lulvox_bridge       P switches 288/0.13 um (48 fingers), N switches 88/0.13 um
-                    (22 fingers), 0.4 pF wire estimate per output
+                    (22 fingers), 0.4 pF wire estimate per output, on PGND
 lulvox_seq          Synthesised RTL, 72 kit cells with 19 flip-flops, 1528
                     um2, RUN through an sg13g2_buf_1
 lulvox_clkdet       Two timers of a 0.3/0.13 um PMOS switch, four rhigh
                     units of 0.5/154 um, a 22.4 um square cap_cmim and a
                     0.5/0.13 um NMOS reset, sg13g2_inv_1 and sg13g2_nor2_1
-lulvox (top)        lulvox_core, lulvox_seq, lulvox_clkdet, lulvox_nog,
-                    lulvox_bridge, sg13g2_and2_1 joining CLKGOOD and RESET_B
+lulvox_vddgood      rhigh ladder of 40 units of 0.5/100 um in three strips,
+                    two 0.5 pF cap_cmim, a StrongARM latch of 1/1 um input
+                    pair, two sg13g2_nor2_1 and an sg13g2_inv_1
+lulvox (top)        lulvox_core, lulvox_seq, lulvox_clkdet, lulvox_vddgood,
+                    lulvox_nog, lulvox_bridge, sg13g2_and3_1 joining
+                    RESET_B, CLKGOOD and VDDGOOD
 ==================  ==========================================================
+
+The core current's parts at tt and 0 FS come from ``make core-parts``, which
+runs the core's blocks on the schematic, each from its own supply source, in
+the hold loop (RUN low). The flip-flop's part is read from a copy of it
+driven by the same D, clock and reset, and the slicer's is the comparator's
+less it.
+
+==========================================  ===========
+Part                                        Current
+==========================================  ===========
+Replica inverter (6 + 6 units)              7.61 uA
+Integrator inverter (6 + 6 units)           7.68 uA
+Comparator slicer (three inverters)         2.50 uA
+Flip-flop at 10 MHz                         0.73 uA
+DAC inverter and its load through Rdac      1.91 uA
+Trip-point reference (1 + 1 units)          1.27 uA
+Sum on VDD                                  21.70 uA
+Copy of the feedback network, on VDDO       1.63 uA
+==========================================  ===========
+
+The trip-point reference biases IN through 1 Mohm only, so one unit of each
+type serves, where two drew 2.5 uA. The copy of the feedback network draws
+from VDDO, the supply of the feedback that it copies. With RUN high the DAC
+inverter drives only its own node and the feedback's current comes from
+VDDO, so the whole-circuit core_current row (RUN high, extracted core) reads
+less than the sum above.
 
 5. Layout
 =========
 
 lulvox_core is drawn by ``scripts/draw_core.py`` (``make layout``) from the
 kit's PCells and the kit's flip-flop layout, and ``make layout-plot`` writes
-the picture below. The cell is 230.9 um by 175.8 um
-(40596 um2).
+the picture below. The cell is 173.7 um by 171.6 um (29814 um2).
 
-* The integrator (6 + 6), replica (6 + 6), VMID reference (2 + 2) and
+* The integrator (6 + 6), replica (6 + 6), VMID reference (1 + 1) and
   comparator first-stage (2 + 2) units form one common-centroid row of each
   device type, with a dummy at each end whose gate is tied to its source
   rail.
-* The 154 rppd units of Rin, Rdac, Rbal, Rx, Rz and the replica network stand
-  in one row at a 1.36 um pitch, interleaved so that the centroid of every
-  chain lies near the centre of the row, with two dummy units at each end
-  tied to VSS. A narrow unit sits centred in its column, with its implant
-  and blocking layers filled out to the wide unit's. The five rhigh units of
-  Rb stand beside the row.
+* The 66 rppd units of Rin, Rdac, Rz and the replica's copy of the feedback
+  stand in one row at a 1.36 um pitch, interleaved so that the centroid of
+  every chain lies near the centre of the row, with two dummy units at each
+  end tied to VSS.
+* The 21 rhigh units of Rb, Rbal, RF and both Rx stand in a second row at the
+  same pitch, interleaved so that each chain's centroid lies at the row's
+  centre and each copy sits beside its original, with two dummies at each
+  end. At a 0.86 um pitch a short unit's head met its longer neighbour's
+  salicide block (Sal.d), so the row keeps the rppd pitch.
+* The DAC's inverter, transmission gates and RUN inverter sit beside the
+  comparator's small devices. A device whose source is a signal net reaches
+  it through the gate channel rather than a rail stub.
 * The two cap_cmim (BAL decoupling, integrating C) sit above the devices,
   each top plate reached by a TopMetal1 tab and a Metal5 island.
-* A ptap row runs under the NMOS row and the resistor row, and an ntap row
+* A ptap row runs under the NMOS row and the resistor rows, and an ntap row
   under the VDD rail. The rails are 1.6 um Metal1 with 1.2 um Metal3 risers.
 
-The table below gives the sign-off of the drawn core, from
-``signoff run signoff/lulvox_core.toml`` in the CI run of 2026-12-23.
+The table below gives the sign-off of the drawn core, from ``signoff run
+signoff/lulvox_core.toml`` on the core as now drawn (run of 2026-12-24 while
+designing; the CI run of section 9 repeats it).
 
 ==================================  ==========================================
 Check                               Result
 ==================================  ==========================================
 DRC (kit KLayout deck)              no violation
-LVS (Magic and Netgen)              match, devices, ports and port order
-PEX (capacitance only)              1402 fF of wiring
-Quiescent current, tt, extracted    17.5 uA, limit 30 uA (see below)
+LVS (Magic and Netgen)              match, 165 devices and 12 ports in order
+PEX (capacitance only)              1453 fF of wiring in 1270 capacitors
+Quiescent current, tt, extracted    23.8 uA, limit 30 uA (23.3 uA schematic)
 Planted layout slip                 caught by LVS
 ==================================  ==========================================
-
-The quiescent current is from ``signoff sim signoff/lulvox_core.toml
-core_quiescent`` after the CI run, once its bench took the input level from the
-same operating points as the other benches. The CI run gave 17.9 uA with VMID
-read while VIN sat at 0.5 V.
 
 .. image:: plots/core_layout.png
 
 The stability bench must open the integrator and replica loops, which close
 inside the drawn cell, so it builds both blocks from their own inner
 subcircuits with a probe at each inverter gate, and adds the extracted wire
-capacitance of the loop nodes (X 106 fF, OUT 85 fF, the replica's input
-124 fF, BAL 46 fF, VMID 74 fF), summed from the extracted netlist of the core
-as now drawn.
-Its rows therefore come from the schematic. Every other row that involves the core simulates the extracted
-netlist.
+capacitance of the loop nodes (X 84 fF, OUT 89 fF, the replica's input
+95 fF, BAL 51 fF, VMID 29 fF), summed from the extracted netlist of the core
+as now drawn. Its rows therefore come from the schematic. Every other row that
+involves the core simulates the extracted netlist.
 
 6. Loop model
 =============
@@ -441,20 +553,27 @@ Parameter      Source                                              tt
 vt, gain       DC sweep of IN, OUT free: OUT equals X, slope       446.4 mV, 75.9
 gm             DC sweep of IN, OUT held at vt through 1 kohm       107.4 uS
 rin, rb        Source current against IN-X and IN-VMID             181.8 k, 1.005 M
-dac_high_v/r   X against the DAC current, Q held low               1.100 V, 200.7 k
-dac_low_v/r    X against the DAC current, Q held high              0.0 V, 200.5 k
-bias_v/r       Balance branch against X, both sweeps, Rb apart     236.8 mV, 408.0 k
-vmid, r_vmid   VMID against the currents of Rb and BAL, at rest    446.9 mV, 17.6 k
+dac_high_v/r   X against the DAC current, Q held low               1.100 V, 201.2 k
+dac_low_v/r    X against the DAC current, Q held high              0.0 V, 200.8 k
+fb_high/low_r  Rdac and the gate from FB, RUN high, FB held        200.6 k, 200.4 k
+bias_v/r       Balance branch against X, both sweeps, Rb apart     233.6 mV, 411.1 k
+bias_vddo      Balance level against VDDO, a sweep of VDDO         -1.009 V/V
+vmid, r_vmid   VMID against the currents of Rb and BAL, at rest    446.2 mV, 55.8 k
 vth            DC sweep of OUT: D crosses half the supply          446.1 mV
 cmp_trip/gain  S1 at vth, slope of S1 against OUT                  469.4 mV, 77.8
 cmp_low/high   S1 range over the sweep                             51, 1038 mV
-c_x, rz, c_int Node currents at X and ZERO in the AC run           1.67 pF, 4.70 k, 4.85 pF
-c_out          OUT node in the AC run, gm from DC                  0.43 pF
-cmp_tau_s      S1 against OUT at 1 MHz                             94.7 ns
-dac_fall_s     Charge-equivalent step of the falling edge          0.81 ns
-dac_rise_s     Charge-equivalent step of the rising edge           0.78 ns
-cmp_delay_s    S1 crossing cmp_trip to D crossing, less CLK pin    2.57 ns
-noise_v        .noise, see section 8.3                             435 uV
+c_x, rz, c_int Node currents at X and ZERO in the AC run           1.43 pF, 18.5 k, 4.93 pF
+c_out          OUT node in the AC run, gm from DC                  0.67 pF
+cmp_tau_s      S1 against OUT at 1 MHz                             100.5 ns
+dac_fall_s     Charge-equivalent step of the falling edge          0.86 ns
+dac_rise_s     Charge-equivalent step of the rising edge           0.83 ns
+cmp_delay_s    S1 crossing cmp_trip to D crossing, less CLK pin    2.77 ns
+q_rise/fall_s  Clock edge to Q, timing transient                   0.65, 0.64 ns
+core_a         VDD current at the operating point                  26.3 uA
+noise_v        .noise, see section 8.3                             389 uV
+ron_p, ron_n   Output-stage deck, OUTN level against the current   7.81, 8.14 ohm
+outn tables    Output-stage deck, OUTN edge after Q at 11 currents 0.89 to 1.30 ns
+edge_charge    Output-stage deck, VDDO charge of the drivers       1.99 pC
 =============  ==================================================  ============
 
 The network at X is read from two DC sweeps of IN with OUT free, one with Q
@@ -478,8 +597,52 @@ after the down ramp, at least 100 ns later and 50 ns before the end.
 
 The source resistance (1 kohm, as in the density bench) and the coupling
 capacitor (10 nF, a 100 Hz corner with Rb parallel to Rin) are application
-values. The bench takes about 50 s on one core at tt: 24 s of ngspice and 25 s
-of model.
+values. The bench takes about 5 minutes on one core at tt: 67 s of ngspice and
+228 s of model runs (``signoff sim signoff/lulvox.toml model --corner tt`` on
+the core as now drawn, the run that gave the table above).
+
+6.4 Output stage in the loop
+----------------------------
+
+While RUN is high the model takes its feedback from OUTN, as the macro does.
+The output-stage deck (``benches/model_output.sp``) drives lulvox_nog and
+lulvox_bridge at the committed trim code from Q and QB sources, with a DC
+current source between OUTP and OUTN in place of the coil, which holds its
+current over a few ns. At 11 coil currents from -1.2 to +1.2 mA it gives the
+charge-equivalent time of each OUTN edge after the Q edge, rising and
+falling, and the switches' resistances. A hard-switched edge waits out the
+dead time and a soft one is carried by the coil's current, so the two tables
+cross near zero current. In the equations below the voltages are against the
+joined VSS and PGND, s is +1 while Q is high, and i is the receiver current
+from OUTP to OUTN.
+
+.. code-block:: text
+
+    OUTN          = VDDO + ron_p i   (Q low),   ron_n i   (Q high)
+    i_fb          = (OUTN - X) / fb_r            in place of the DAC's (V_d - X) / R_d
+    t_edge        = q_delay + outn_table(direction, i)
+    s VDDO - (ron_p + ron_n) i = 470 i + v_L,   i = i_L + v_L / 1.26 Mohm,   1 mH di_L/dt = v_L
+    I_cell        = s i + I_edge + I_logic + I_vdd
+    VDDO = VDDD   = vdd - (R_cell + R_gnd) I_cell
+    C_f dVDD/dt   = (VDDO - VDD) / 47 ohm - core_a       (with the filter)
+    V_bias        = bias_v VDD / vdd + bias_vddo (VDDO - VDD)
+    source seen   = vin - R_gnd I_cell
+
+The interval solutions of section 6.1 stay exact for the nominal edge time.
+An edge that the table moves by dt from it enters X as the charge dt times
+the change of the feedback current, since dt is a few ns against the
+network's time constants. The receiver current is solved exactly over each
+part of the period, before and after the edge. I_edge is the drivers' charge
+per edge over the period, and I_logic a 1 uA estimate of the logic's current,
+which was not simulated. While RUN is low the model is the hold-mode loop of
+section 6.1, and with RUN held low it reproduces the earlier model's bits
+over 16384 clocks.
+
+The ports run (input), cell_ohm, filter_s and ground_ohm (real inputs, from
+``+cell``, ``+filter`` and ``+ground``) and load_a (real output, the receiver
+current) are added to the table of section 6. The testbench raises RUN 5 ns
+after clock edge 33, as the sequencer does at HOLD 00 (``+hold=N``, 0 keeps
+it low).
 
 7. Trim procedure
 =================
@@ -1316,36 +1479,28 @@ synchroniser.
 8.9 Power-up
 ------------
 
-``make powerup`` runs benches/powerup.sp at tt on one core with the coupling
-capacitor fitted. The source sits at 0 V ahead of Rs (1 kohm) and Cc
-(1.04 nF, 160 us with Rb parallel to Rin). All three supplies ramp from 0
-over 10 us, the clock starts after the ramp, RESET_B and EN rise together at
-12 us, and HOLD is strapped to 01 (8192 clocks), so RUN rises at about
-831.4 us. The run ends 50 clocks later. Its post step prints RUN's time, the
-peak and mean receiver current over the first 20 clocks after RUN, and IN
-less VMID at RUN, and the make target writes doc/plots/powerup.png.
+``benches/powerup.sp`` (``make powerup``) now feeds the macro as the
+application does: the cell rises from 0 over 10 us behind 10 ohm, VDDO and
+VDDD sit on it, and VDD comes through 47 ohm and 22 uF. The coupling
+capacitor is fitted (1.04 nF, 160 us with Rb parallel to Rin), RESET_B and
+EN rise at 12 us, and HOLD is strapped to 01. VDD-good rises when VDD reaches
+0.95 of the cell, three filter time constants or about 3.1 ms after the cell,
+and RUN 8194 clocks later, near 3.93 ms, so the run spans about 39600
+clocks of the whole circuit. At the cost of the runs of section 9 that is
+about ten hours on one core, and it was not run for this datasheet. What it
+would show is covered in part by shorter runs:
 
-The run took 118 minutes on one core (``signoff sim signoff/lulvox.toml
-powerup --corner tt --out build/powerup``). Its data held 76 repeated time
-points, which the post step refused, so the figures below and the plot were
-computed from the same data with the repeats dropped (benches/powerup.sp now
-writes 12 digits). The next table gives the result.
+* the vdd_good bench shows RUN low while VDD is under 0.95 of VDDD, and RUN
+  rising after the full hold once it is good, at every corner (section 3.5);
+* at the release VDD still rises by about 25 mV/ms (1.1 V cell), so VMID
+  rises by about 10 mV/ms and IN lags it by the coupling time constant,
+  about 1.6 mV, or 0.3 % of full scale, against the 11.7 mV of clock ripple
+  that the earlier run found at RUN.
 
-=================================================  ==========
-Figure                                             tt
-=================================================  ==========
-RUN rises at                                       831.35 us
-Peak receiver current, first 20 clocks after RUN   209 uA
-Mean receiver current, first 20 clocks after RUN   69.8 uA
-IN less VMID at RUN                                +11.7 mV
-=================================================  ==========
-
-IN carries about 15 mV of clock ripple from the running loop, which sets the
-offset at RUN. The receiver current is the ripple of a bitstream near 0 FS
-and decays from the first clock, against about 2.3 mA of DC that a bridge
-started with IN at 0 V would drive.
-
-.. image:: plots/powerup.png
+The earlier power-up run, with all three supplies ramped together and no
+filter, gave RUN at 831.35 us, a peak receiver current of 209 uA and a mean of
+69.8 uA over the first 20 clocks after RUN, with IN 11.7 mV from VMID at RUN
+(core before the loop was closed around the bridge).
 
 8.10 Crossings
 --------------

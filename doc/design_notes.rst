@@ -835,3 +835,102 @@ latch's gap alone is 0.77 ns, now sets the receiver's figure, and the
 receiver_sndr row is missed there by 6.7 dB. One attempt is recorded (the
 bank of note 2.7). Shortening the latch's own gap at slow, or taking the
 bitstream from the bridge outputs, was not tried in this work.
+
+9. The loop around the bridge
+=============================
+
+9.1 Tri-state DAC stopped the solver
+------------------------------------
+
+The first feedback select was a tri-state DAC inverter, with the enable
+devices at the rails and the Q devices at DAC, and a transmission gate from
+OUTN. With RUN high and Q high, the inner node between the two PMOS devices
+floated on its junctions and was pumped to 1.158 V, 58 mV over VDD. Density
+runs at tt with the KLU solver stopped with "timestep too small" at
+13.9157 us (+0.5 FS, schematic core), at the same instant with maxord 2 and
+with gmin of 1e-11. Runs at reltol 1e-3 stopped at other instants.
+
+Fix: the inverter drives its own node DACI at all times, and two
+transmission gates pass DACI (RUN low) or OUTN (RUN high) to Rdac, so no node
+of the select floats. The same KLU run then went through, with the bits of
+the run on the default solver.
+
+9.2 Solver settings on the closed loop
+--------------------------------------
+
+Each setting below ran the density bench at tt and 0 FS on the schematic
+core, 297 clocks, five runs side by side (ngspice's own analysis time).
+Every run gave the same 128 ones and 127 rising edges.
+
+=====================================================  ==========  ===========
+Options                                                Time (s)    Time points
+=====================================================  ==========  ===========
+gear, reltol 1e-4, trtol 1, largest step 1 ns          702         192382
+as above with KLU                                      684         192360
+as above with KLU and a largest step of 5 ns           654         179444
+gear with a largest step of 5 ns                       656         179552
+gear with itl4 of 40                                   623         192382
+trapezoidal, trtol 7                                   565         148918
+=====================================================  ==========  ===========
+
+The time points are set by the truncation error, not by Newton's iterations
+(itl4 left them unchanged, and 23 % were rejected in every gear run). KLU and
+a longer largest step save under 7 %. The trapezoidal method at trtol 7 saves
+20 %, but it dropped single-clock pulses of the kit flip-flop in long records
+(note 2.5), and reltol 1e-3 stopped with "timestep too small" in two of three
+density runs (and stopped the flip-flop in note 3.2). The options stay at
+gear, reltol 1e-4 and trtol 1.
+
+9.3 Where a closed-loop run spends its time
+-------------------------------------------
+
+The 0 FS run of note 9.2 took 277 time points a clock while RUN was low and
+528 while the bridge switched every clock. Of those, 283 fall within 0.5 to
+2 ns of the rising clock edge, where the flip-flop, the latch, the drivers
+and the bridge switch together. A switch of 8 ohm on 0.6 pF gives the
+hard-switched output an edge of a few picoseconds, and every device of the
+circuit is evaluated at each of those points. A density run with the bridge
+in the loop therefore costs about twice one with the bridge idle, and the
+count of runs, not the options, sets the CI time (section 9 of the
+datasheet).
+
+9.4 The balance loop's gain left VDDO's ripple at X
+---------------------------------------------------
+
+With the copy of the feedback on VDDO, the model at tt gave 59.6 dB at the
+receiver against 64.5 dB with an ideal output stage and supplies (extracted
+core). The characterised balance level moved by -0.82 V per volt of VDDO,
+where -1.02 cancels the feedback's own VDDO term at a density of one half.
+BAL and Rbal load the replica inverter to a gain of about 26, and GATE sees a
+fifth of BAL's move through RF, so the balance loop's gain of about 4 left a
+fifth of the correction undone, and the cell's second harmonic on VDDO reached
+X. The same shortfall held at DC, where it left a fifth of the trip point's
+spread uncorrected.
+
+Fix: RF is five of Rbal's units against its four. BAL then moves 5/4 as far
+for the same correction at GATE, and X receives the whole of it. The balance
+level then moved by -1.009 V/V, and the receiver gave 62.3 dB at tt with a
+loss of 2.2 dB against the ideal (``signoff sim signoff/lulvox.toml model
+--corner tt``, extracted core, both runs).
+
+9.5 Bitstream density with the bridge in the loop
+-------------------------------------------------
+
+With OUTN fed back, the loop holds OUTN's mean, which sits one switch drop
+above its ideal level in both phases (OUTN is i Ron while low and VDDO plus
+i Ron while high). At +0.5 FS the density therefore rises by about i Ron over
+VDDO: +0.0156 at slow over 256 clocks and +0.020 over the efficiency window
+(extracted core, against +0.0078 and 0 on the earlier core). The receiver's
+voltage is the one the loop now sets right, so this is a use of the density
+budget, not an error at the receiver, but it leaves the slow corner with
+little margin in the density_running row.
+
+9.6 Ladder of forty resistors in every whole-circuit run
+--------------------------------------------------------
+
+The first VDD-good detector drew its ladder as 40 rhigh devices, which would
+have added 40 r3_cmc evaluations at every time point of every whole-circuit
+run. A long strip equals its units in series to 0.1 % (one unit of 100 um,
+37 units as one strip of 3700 um: 324.1 against 323.8 kohm a unit at tt), so
+the ladder is three strips, and the thresholds moved by 0.001 of VDDD or less
+(0.9515 and 0.9215 against 0.9515 and 0.9225 at tt).

@@ -402,7 +402,85 @@ repaired. The rows below give the case, the fix and the run that covers it.
        the latch from sources with the model's bitstream; efficiency,
        nog_gap and trim_code rows.
 
-4. Cases of the model, sequencer and trim
+4. The receiver inside the loop
+==============================
+
+The landing of the macro in the hearing aid was reviewed once more from its
+netlists, benches, rows and documents, with arithmetic and short runs. It
+found that the output stage, outside the loop, set what the listener hears,
+and that CI had no room left. The rows below give each case with its fix and
+the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 39
+     - At slow the receiver current reached 56.3 dB against the bitstream's
+       64.0 dB. The latch's own dead time delays each hard-switched edge by
+       the sign of the coil current, outside the loop.
+     - High
+     - The loop closes around the bridge: OUTN takes the DAC inverter's place
+       at Rdac while RUN is high (datasheet section 3.1). The model carries
+       OUTN's edge times against the coil current (section 6.4).
+     - receiver_loop_sndr and receiver_loop_loss rows at every corner on the
+       model; density, efficiency, density_running and model_agreement rows
+       with the bridge switching
+   * - 40
+     - With VDD behind the filter and VDDO on a 10 ohm cell, the bridge's
+       second harmonic on VDDO multiplies the output (3.3 mV of ripple,
+       receiver 61.7 dB against 64.9 dB at tt), and no bench saw it.
+     - High
+     - The replica's copy of the feedback sits on VDDO, and the replica's
+       copy of Rbal is 5/4 of Rbal, so the balance follows the feedback's
+       VDDO term in full (bias_vddo -1.009 against -1.02 needed, where the
+       exact copy gave -0.82 through the balance loop's gain of about 4).
+       The receiver row runs on the application's supplies.
+     - receiver_loop_sndr row (10 ohm cell, 1 ms filter) at every corner;
+       datasheet section 8.3
+   * - 41
+     - The bridge's return current shares VSS with the core's references,
+       about -58.6 dBc of second harmonic per ohm of shared ground at
+       -6 dBFS.
+     - Medium
+     - PGND pin for the latch, drivers and bridge, joined to VSS off the
+       macro beside the source's reference. The model carries a shared
+       ground resistance.
+     - make ground-sweep (doc/ground_sweep.csv); datasheet section 8.11
+       gives the largest shared resistance
+   * - 42
+     - With the 1 ms filter VDD stands at 55 % when an 8192-clock hold ends,
+       below every signed supply, and nothing senses it.
+     - High
+     - lulvox_vddgood, a clocked comparator of VDD against 38/40 and 37/40
+       of VDDD, is the third input of the sequencer's clear.
+     - vdd_good bench and its seven rows at every corner; the power-up run
+       with the filter (datasheet section 8.9)
+   * - 43
+     - The core drew 25.0 uA of the 30 uA, leaving no room for a second
+       integrator.
+     - High
+     - The trip-point reference is one unit of each type, and the copy of
+       the feedback draws from VDDO. The core current's parts are tabled.
+     - core_current row; make core-parts (datasheet section 4)
+   * - 44
+     - CI took 106 minutes of its 120-minute cap, and runs under load came
+       near their own 30-minute limit.
+     - High
+     - The run table of the datasheet; balance branches of 16 rhigh units
+       in place of 88 narrow rppd units; the VDD-good ladder in three strips;
+       shorter settling in the efficiency, reset and agreement runs; the
+       network faults rerun the short silence bench; every long bench sets
+       its minutes to twice its time under load.
+     - The fresh-clone CI run and the run table (datasheet section 9). The
+       hour is not met (design notes 9.3 and 9.4).
+
+5. Cases of the model, sequencer and trim
 =========================================
 
 Each part built for the loop model, the sequencer and the trim is covered by
@@ -457,3 +535,19 @@ datasheet records.
    * - Trim at every corner
      - make trim-sweep
      - datasheet section 8.5
+   * - Output stage in the model's loop
+     - output-stage deck of the model, silence and agreement benches, every
+       corner
+     - receiver_loop_sndr, receiver_loop_loss rows, datasheet section 6.4
+   * - Rin of 11 units
+     - [[fault]] tests/faults/rin_eleven_units.patch
+     - caught by the full_scale row of the silence bench
+   * - VDD-good thresholds and RUN
+     - vdd_good bench at every corner
+     - vdd_good rows, datasheet section 3.5
+   * - Shared ground of PGND and VSS
+     - make ground-sweep
+     - datasheet section 8.11
+   * - Core current by block
+     - make core-parts at tt
+     - datasheet section 4

@@ -31,52 +31,6 @@ X_PROBES = ("v(xdut.xint.x)", "v(xdut.xint_x)")
 
 
 # ---------------------------------------------------------------- reading
-def read_sweep(path, scale):
-    """Columns of a DC or AC wrdata file written with wr_singlescale and
-    wr_vecnames, whose first column is named scale.
-
-    wrdata writes a complex vector as two adjacent columns under one name,
-    real part first, and they come back as one complex column."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such data file")
-    lines = path.read_text().split("\n")
-    header = lines[0].split()
-    if not header or header[0] != scale:
-        raise MeasureError(f"{path}: no header line naming {scale} and the vectors")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: unreadable line") from None
-        if len(values) != len(header) or not all(map(math.isfinite, values)):
-            raise MeasureError(f"{path}:{number}: expected {len(header)} finite numbers")
-        rows.append(values)
-    if len(rows) < 3:
-        raise MeasureError(f"{path}: fewer than three samples")
-    columns = np.array(rows).T
-
-    table = {scale: columns[0]}
-    index = 1
-    while index < len(header):
-        name = header[index]
-        if name in table:
-            raise MeasureError(f"{path}: vector {name} appears twice")
-        if index + 1 < len(header) and header[index + 1] == name:
-            table[name] = columns[index] + 1j * columns[index + 1]
-            index += 2
-        else:
-            table[name] = columns[index]
-            index += 1
-    if np.any(np.diff(table[scale]) <= 0):
-        raise MeasureError(f"{path}: {scale} does not rise")
-    return table
-
-
 def first_present(table, names):
     found = [name for name in names if name in table]
     if len(found) != 1:
@@ -166,8 +120,8 @@ def phase_margin(frequency, gain):
 def stability(folder):
     figures = {}
     for loop, (stem, node, gate, branch) in LOOPS.items():
-        voltage = read_sweep(Path(folder) / f"{stem}_v.data", "frequency")
-        current = read_sweep(Path(folder) / f"{stem}_i.data", "frequency")
+        voltage = read_table(Path(folder) / f"{stem}_v.data", "frequency")
+        current = read_table(Path(folder) / f"{stem}_i.data", "frequency")
         try:
             unity, margin = phase_margin(*loop_gain(voltage, current, node, gate, branch))
         except MeasureError as error:
@@ -218,7 +172,7 @@ def main(argv=None):
 
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR", "."))
     compute = {
-        "integrator_gain": lambda: integrator_gain(read_sweep(folder / "integrator_gain.data", "v-sweep")),
+        "integrator_gain": lambda: integrator_gain(read_table(folder / "integrator_gain.data", "v-sweep")),
         "stability": lambda: stability(folder),
         "startup": lambda: startup(read_table(folder / "startup.data")),
     }[args.bench]

@@ -18,6 +18,7 @@ import sys
 from pathlib import Path
 
 from lulvox import model
+from lulvox.characterise import characterise
 
 # ---------------------------------------------------------------- sources
 ROOT       = Path(__file__).resolve().parent.parent
@@ -105,7 +106,7 @@ def loop_parameters(work, given):
     if not os.environ.get("SIGNOFF_NETLIST"):
         raise LogicError("no $SIGNOFF_NETLIST to characterise the core from, and no --params")
     try:
-        parameters, _ = model.characterise(work)
+        parameters, _ = characterise(work)
     except (model.ModelError, KeyError, ValueError) as error:
         raise LogicError(f"core characterisation: {error}") from None
     # The bench drives a DC level, as at the shortest hold, which is meant

@@ -30,32 +30,48 @@ class MeasureError(Exception):
 
 
 # ---------------------------------------------------------------- reading
-def read_table(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+def read_table(path, scale="time", least=2):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames,
+    whose first column is named scale and rises, or, where scale is None,
+    any first column (an operating point's). wrdata writes a complex vector
+    as two adjacent columns under one name, real part first, and they come
+    back as one complex column."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such data file")
     lines = path.read_text().split("\n")
-    names = lines[0].split()
-    if not names or names[0] != "time":
-        raise MeasureError(f"{path}: no header line naming time and the vectors")
+    header = lines[0].split()
+    if not header or scale is not None and header[0] != scale:
+        raise MeasureError(f"{path}: no header line naming {scale or 'the vectors'}")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         if not line.strip():
             continue
-        words = line.split()
         try:
-            values = [float(word) for word in words]
+            values = [float(word) for word in line.split()]
         except ValueError:
             raise MeasureError(f"{path}:{number}: unreadable line") from None
-        if len(values) != len(names) or not all(map(math.isfinite, values)):
-            raise MeasureError(f"{path}:{number}: expected {len(names)} finite numbers")
+        if len(values) != len(header) or not all(map(math.isfinite, values)):
+            raise MeasureError(f"{path}:{number}: expected {len(header)} finite numbers")
         rows.append(values)
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two samples")
-    table = dict(zip(names, np.array(rows).T))
-    if np.any(np.diff(table["time"]) <= 0):
-        raise MeasureError(f"{path}: time does not rise")
+    if len(rows) < least:
+        raise MeasureError(f"{path}: fewer than {least} samples")
+
+    columns = np.array(rows).T
+    table = {header[0]: columns[0]}
+    index = 1
+    while index < len(header):
+        name = header[index]
+        if name in table:
+            raise MeasureError(f"{path}: vector {name} appears twice")
+        if index + 1 < len(header) and header[index + 1] == name:
+            table[name] = columns[index] + 1j * columns[index + 1]
+            index += 2
+        else:
+            table[name] = columns[index]
+            index += 1
+    if scale is not None and np.any(np.diff(table[scale]) <= 0):
+        raise MeasureError(f"{path}: {scale} does not rise")
     return table
 
 
@@ -101,12 +117,26 @@ def rising_bits(bits):
     return int(np.sum((bits[1:] == 1) & (bits[:-1] == 0)))
 
 
-def density(table, first=32, count=256):
+# Window of the density bench, clocks after the first rising edge. RUN
+# rises at edge 34, so the bridge closes the loop over every counted clock.
+DENSITY_FIRST = 40
+DENSITY_COUNT = 256
+
+
+def running_over(time, run, high, start, stop):
+    """Fails unless RUN is high from start to stop."""
+    inside = (time >= start) & (time <= stop)
+    if time[0] > start or time[-1] < stop or not np.all(run[inside] > high / 2):
+        raise MeasureError("RUN is not high over the whole window")
+
+
+def density(table, first=DENSITY_FIRST, count=DENSITY_COUNT):
     time, vdd = column(table, "time"), column(table, "v(vdd)")
     xfs = float(np.median(column(table, "v(xfsn)")))
     bits = sample_bits(time, column(table, "v(bs)"), float(np.median(vdd)), first, count)
     start = CLOCK_EDGE_S + PERIOD_S * first
     stop = start + PERIOD_S * count
+    running_over(time, column(table, "v(xdut.run)"), float(np.median(vdd)), start, stop)
     ones = int(bits.sum())
     error = ones / count - (0.5 + 0.5 * xfs)
     source = window_mean(time, column(table, "v(inp)") - column(table, "v(in)"), start, stop) / SOURCE_OHM

@@ -1,17 +1,19 @@
 # ----------------------------------------------------------------------------
 # model.py    Loop model parameters, runs, SNDR and agreement
 # ----------------------------------------------------------------------------
-"""The model bench characterises the extracted core at the corner that signoff
-gives it, writes the parameters of the real-number loop model into its run
-folder, runs the model in Icarus and prints the SNDR. The agreement bench
-characterises the core the same way, runs the core with its next stage on
+"""The model bench characterises the core and the output stage at the corner
+that signoff gives it, writes the parameters of the real-number loop model
+into its run folder, runs the model in Icarus with the loop closed around the
+bridge and prints the SNDR of the bitstream and of the receiver current. The
+agreement bench characterises the same way, runs the loop as built on
 transistors and the model from the same reset, and compares both densities.
-Run as ``python3 -m lulvox.model bench`` or ``agreement``; ``spectrum`` and
-``sweep`` make the long records of the datasheet."""
+Run as ``python3 -m lulvox.model bench`` or ``agreement``; ``spectrum``,
+``sweep``, ``cells`` and ``grounds`` make the long records of the datasheet."""
 
 import argparse
 import math
 import os
+import resource
 import shutil
 import subprocess
 import sys
@@ -19,59 +21,43 @@ from pathlib import Path
 
 import numpy as np
 
-from lulvox.blocks import crossings, read_sweep
+from lulvox.characterise import (BAND_HZ, BENCHES, ModelError, characterise, column_of, spice, stage_code,
+                                 stage_names)
 from lulvox.measure import (CLOCK_EDGE_S, FULL_SCALE, PERIOD_S, MeasureError, read_table,
-                            rising_bits, sample_bits)
+                            rising_bits, running_over, sample_bits, window_mean)
 
-ROOT    = Path(__file__).resolve().parent.parent
-BENCHES = ROOT / "benches"
-MODEL   = ROOT / "model"
+ROOT  = Path(__file__).resolve().parent.parent
+MODEL = ROOT / "model"
 
 # ---------------------------------------------------------------- record and measurement
 CLOCKS       = 131072
 TONE_BIN     = 13           # 991.8 Hz, a prime count of cycles in the record
-BAND_HZ      = 10e3
 LEVEL_DBFS   = -6.0
 DC_BINS      = 2            # bins 0 and 1 hold the Hann window's DC lobe
 TONE_LOBE    = 1            # a coherent tone fills its bin and one each side
-NOISE_LOW_HZ = 100.0        # lower end of the integrated noise
 
-# ---------------------------------------------------------------- application and bench values
-SOURCE_OHM   = 1e3          # the density bench's source resistance
-COUPLING_F   = 10e-9        # input corner of 100 Hz with Rb parallel to Rin
-
+# ---------------------------------------------------------------- application values
 # Speech levels of the noise floor, the supply cell and the silence run
 FLOOR_LEVELS = (-60.0, -50.0, -40.0, -30.0, -20.0)
 CELL_OHM     = 10.0         # one zinc-air cell feeding all three supplies
 SILENCE_TAUS = 5            # coupling time constants in the silence window
 SILENCE_SKIP = 4000         # clocks before the silence window
 FILTER_S     = 1e-3         # core supply filter of the application circuit, 47 ohm and 22 uF
-FORCE_OHM    = 1e3          # the characterisation decks' OUT forcing resistor
-CHECK_AMPS   = 1e-6         # current through the lone rppd unit of model_ac.sp
-BOLTZMANN    = 1.380649e-23
+HOLD_CLOCKS  = 34           # RUN high from this edge on, as at HOLD 00
+RIN_OVER_RDAC = 10 / 11     # unit counts of Rin and Rdac
 
-# Window of the agreement, as in the density bench
-WINDOW_FIRST = 32
-WINDOW_COUNT = 256
+# Window of the agreement, clocks 8 to 135 after RUN is high. The state
+# correction makes the density of a window continuous, so 128 clocks
+# resolve it far inside the row's 0.01 at half the cost of 256.
+WINDOW_FIRST  = HOLD_CLOCKS + 8
+WINDOW_COUNT  = 128
+RUN_DELAY_S   = 5e-9         # RUN after its clock edge, in the deck and in the model's testbench
 
 NAMES = ("vdd", "vmid", "r_vmid", "period", "rs", "cc", "rb", "rin", "vt", "gm", "gain", "rz",
          "c_int", "c_x", "c_out", "dac_high_v", "dac_high_r", "dac_low_v", "dac_low_r",
          "dac_rise_s", "dac_fall_s", "bias_v", "bias_r", "vth", "cmp_trip", "cmp_gain", "cmp_low", "cmp_high",
-         "cmp_tau_s", "cmp_delay_s", "noise_v", "seed")
-
-# Inner nets of the core as the extracted netlist names them, and as the schematic does
-NODES = {
-    "node_x":    ("xint_x", "xint.x"),
-    "node_zero": ("xint_xnet_zero", "xint.xnet.zero"),
-    "node_dac":  ("dac", "dac"),
-    "node_bal":  ("bal", "bal"),
-    "node_d":    ("xcmp_d", "xcmp.d"),
-    "node_s1":   ("xcmp_s1", "xcmp.s1"),
-}
-
-
-class ModelError(MeasureError):
-    """The characterisation or the model run cannot give the figure."""
+         "cmp_tau_s", "cmp_delay_s", "noise_v", "seed", "fb_high_r", "fb_low_r", "bias_vddo", "q_rise_s",
+         "q_fall_s", "core_a", "ron_p", "ron_n", "edge_charge") + stage_names()
 
 
 # ---------------------------------------------------------------- parameter files
@@ -173,15 +159,15 @@ def measured_step(bits, out):
 
 
 def window_step(bits, out, parameters):
-    """The measured step of a window, or, where its bits strictly alternate
-    and cannot tell the step from the feedthrough, the step of the DAC's two
-    currents at the trip point over C. An alternating window of an even
-    count ends where it starts, so the state correction hardly uses it.
-    Returns the step and whether it was measured."""
+    """The measured step of a running window, or, where its bits strictly
+    alternate and cannot tell the step from the feedthrough, the step of
+    OUTN's two currents at the trip point over C. An alternating window of
+    an even count ends where it starts, so the state correction hardly uses
+    it. Returns the step and whether it was measured."""
     if np.linalg.matrix_rank(step_design(bits)) == 3:
         return measured_step(bits, out), True
     vt = parameters["vt"]
-    current = (parameters["dac_high_v"] - vt) / parameters["dac_high_r"] - (parameters["dac_low_v"] - vt) / parameters["dac_low_r"]
+    current = (parameters["vdd"] - vt) / parameters["fb_high_r"] + vt / parameters["fb_low_r"]
     return current * parameters["period"] / parameters["c_int"], False
 
 
@@ -190,379 +176,8 @@ def density_with_state(ones, count, out_start, out_stop, step):
     out_stop. A rise of OUT stands for ones that the input did not call for,
     so it is taken off the count."""
     if count <= 0 or not step > 0:
-        raise ModelError("a window needs clocks and a positive DAC step")
+        raise ModelError("a window needs clocks and a positive feedback step")
     return (ones - (out_stop - out_start) / step) / count
-
-
-# ---------------------------------------------------------------- ngspice runs
-def spice(folder, deck):
-    """Runs one deck of benches/ in folder, with the kit's .spiceinit."""
-    folder = Path(folder)
-    shutil.copy(BENCHES / deck, folder / deck)
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    log = folder / (Path(deck).stem + ".log")
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
-                              env=environment)
-    text = log.read_text(errors="replace")
-    if done.returncode != 0 or "error" in text.lower().replace("reference value", ""):
-        raise ModelError(f"ngspice failed on {deck}, see {log}")
-
-
-def prepare(folder):
-    """Header, netlist, .spiceinit and the inner net names in the run folder."""
-    folder = Path(folder)
-    header = Path(os.environ.get("SIGNOFF_HEADER", ""))
-    netlist = Path(os.environ.get("SIGNOFF_NETLIST", ""))
-    for source, name in ((header, "header.spice"), (netlist, "cells.spice")):
-        if not source.is_file():
-            raise ModelError(f"no {name}: {source} is not a file")
-        if source.resolve() != (folder / name).resolve():
-            shutil.copy(source, folder / name)
-    spiceinit = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    if not spiceinit.is_file():
-        raise ModelError(f"no kit .spiceinit at {spiceinit}")
-    shutil.copy(spiceinit, folder / ".spiceinit")
-
-    text = (folder / "cells.spice").read_text()
-    core = text[text.lower().find(".subckt lulvox_core"):]
-    if not core:
-        raise ModelError("cells.spice holds no lulvox_core")
-    core = core[:core.lower().find(".ends")].lower()
-    words = set(core.split())
-    lines = [".control"]
-    for variable, (extracted, schematic) in NODES.items():
-        name = extracted if extracted in words else schematic
-        lines.append(f"set {variable} = xdut.{name}")
-    lines.append(".endc")
-    (folder / "model_nodes.inc").write_text("\n".join(lines) + "\n")
-    return {variable: "v(xdut." + (extracted if extracted in words else schematic) + ")"
-            for variable, (extracted, schematic) in NODES.items()}
-
-
-def fit_line(x, y):
-    slope, intercept = np.polyfit(np.asarray(x, dtype=float), np.asarray(y, dtype=float), 1)
-    return float(slope), float(intercept)
-
-
-def column_of(table, name):
-    if name not in table:
-        raise ModelError(f"no vector {name} in the data")
-    return table[name]
-
-
-# ---------------------------------------------------------------- DC points
-def dc_points(folder, nodes, vdd):
-    folder = Path(folder)
-    free = read_sweep(folder / "model_free.data", "v-sweep")
-    v_in, v_source = column_of(free, "v(in)"), column_of(free, "v(inp)")
-    v_out, v_x = column_of(free, "v(int)"), column_of(free, nodes["node_x"])
-    v_dac, v_vmid = column_of(free, nodes["node_dac"]), column_of(free, "v(vmid)")
-    sweep = free["v-sweep"]
-
-    # Trip point and gain where OUT equals X
-    trips, _ = crossings(sweep, v_out - v_x, 0.0)
-    if len(trips) == 0:
-        raise ModelError("OUT never equals X over the sweep")
-    slope = np.gradient(v_out, sweep, edge_order=2) / np.gradient(v_x, sweep, edge_order=2)
-    gain = -float(np.interp(trips[0], sweep, slope))
-    if not gain > 1:
-        raise ModelError("no inverting gain where OUT equals X")
-    vt = float(np.interp(trips[0], sweep, v_x))
-
-    # Input network: the source current splits into Rin and Rb
-    source_current = (v_source - v_in) / SOURCE_OHM
-    design = np.column_stack([v_in - v_x, v_in - v_vmid])
-    (g_in, g_bias), *_ = np.linalg.lstsq(design, source_current, rcond=None)
-    if not g_in > 0 or not g_bias > 0:
-        raise ModelError("the input network gives no positive Rin and Rb")
-    rin, rb = 1 / g_in, 1 / g_bias
-
-    # X: the DAC, the balance resistor from BAL and Rx to VSS take what Rin
-    # brings. With the DAC held high and then low, a joint fit separates
-    # their conductances.
-    low = read_sweep(folder / "model_low.data", "v-sweep")
-    l_in, l_x = column_of(low, "v(in)"), column_of(low, nodes["node_x"])
-    l_dac, l_bal = column_of(low, nodes["node_dac"]), column_of(low, nodes["node_bal"])
-    v_bal = column_of(free, nodes["node_bal"])
-    into_x = -np.concatenate([(v_in - v_x), (l_in - l_x)]) / rin
-    both_x, both_dac, both_bal = np.concatenate([v_x, l_x]), np.concatenate([v_dac, l_dac]), np.concatenate([v_bal, l_bal])
-    design = np.column_stack([both_dac - both_x, both_bal - both_x, -both_x])
-    (g_dac, g_bal, g_x), *_ = np.linalg.lstsq(design, into_x, rcond=None)
-    if not (g_dac > 0 and g_bal > 0 and g_x > 0):
-        raise ModelError("the network at X gives no positive Rdac, balance resistor and Rx")
-    rdac = 1 / g_dac
-
-    # DAC levels: X against the DAC current, Thevenin of each side
-    high_current = g_dac * (v_dac - v_x)
-    low_current = g_dac * (l_dac - l_x)
-    if not (np.all(high_current > 0) and np.all(low_current < 0)):
-        raise ModelError("the DAC does not drive X up when high and down when low")
-    slope, dac_high_v = fit_line(high_current, v_x)
-    dac_high_r = -slope
-    slope, dac_low_v = fit_line(low_current, l_x)
-    dac_low_r = -slope
-
-    # Balance branch: BAL through its resistor and Rx, as one Thevenin source.
-    # The sweeps pull VMID through Rb, which the replica answers by moving
-    # BAL, so the fit takes the current of Rb apart. At rest Rb carries none.
-    v_vmid_low = column_of(low, "v(vmid)")
-    rb_current = np.concatenate([v_in - v_vmid, l_in - v_vmid_low]) / rb
-    bias_current = np.concatenate([g_bal * (v_bal - v_x) - g_x * v_x, g_bal * (l_bal - l_x) - g_x * l_x])
-    design = np.column_stack([np.ones_like(both_x), both_x, rb_current])
-    (intercept, slope, _), *_ = np.linalg.lstsq(design, bias_current, rcond=None)
-    if not slope < 0:
-        raise ModelError("the balance branch shows no positive resistance")
-    bias_r, bias_v = float(-1 / slope), float(-intercept / slope)
-
-    # VMID moves with the current that Rb brings and with the current that
-    # BAL sends to X, which the DAC held at one level makes far larger than
-    # it is in the running loop. At rest X sits at the trip point, Rb carries
-    # nothing and BAL sends what the DAC at a density of one half and Rx leave.
-    bal_current = np.concatenate([g_bal * (v_bal - v_x), g_bal * (l_bal - l_x)])
-    design = np.column_stack([np.ones_like(rb_current), rb_current, bal_current])
-    (vmid_fit, r_vmid, r_cross), *_ = np.linalg.lstsq(design, np.concatenate([v_vmid, v_vmid_low]), rcond=None)
-    rest_dac = ((dac_high_v - vt) / dac_high_r + (dac_low_v - vt) / dac_low_r) / 2
-    vmid = float(vmid_fit + r_cross * (g_x * vt - rest_dac))
-
-    # gm with OUT held at the trip point through the forcing resistor
-    forced = read_sweep(folder / "model_forced.data", "v-sweep")
-    f_x, f_out = column_of(forced, nodes["node_x"]), column_of(forced, "v(int)")
-    force_current = (column_of(forced, "v(outs)") - f_out) / FORCE_OHM
-    near = np.abs(f_x - vt) < 5e-3
-    if near.sum() < 5:
-        raise ModelError("too few forced points within 5 mV of the trip point")
-    gm_guess, _ = fit_line(f_x[near] - vt, force_current[near])
-    output_conductance = gm_guess / gain
-    gm, _ = fit_line(f_x[near] - vt, force_current[near] - output_conductance * (f_out[near] - vt))
-    if not gm > 0:
-        raise ModelError("no positive gm at the trip point")
-
-    # Comparator threshold: D falls as OUT rises through it. The first stage
-    # S1 is taken as linear between its two rails, with its gain at the
-    # threshold and at the trip point.
-    threshold = read_sweep(folder / "model_threshold.data", "v-sweep")
-    t_out, t_d = column_of(threshold, "v(int)"), column_of(threshold, nodes["node_d"])
-    t_s1 = column_of(threshold, nodes["node_s1"])
-    falls, direction = crossings(t_out, t_d, vdd / 2)
-    falls = falls[direction < 0]
-    if len(falls) != 1:
-        raise ModelError(f"D crosses half the supply {len(falls)} times going down, once expected")
-    stage_slope = -np.gradient(t_s1, t_out)
-
-    return {
-        "vin_trip": float(trips[0]), "vt": vt, "gain": gain, "gm": gm, "rin": rin, "rb": rb,
-        "rdac": rdac, "dac_high_v": dac_high_v, "dac_high_r": dac_high_r, "dac_low_v": dac_low_v,
-        "dac_low_r": dac_low_r, "g_bal": float(g_bal), "g_x": float(g_x), "bias_v": bias_v, "bias_r": bias_r,
-        "v_bal": float(np.median(v_bal)), "vmid": vmid,
-        "r_vmid": max(r_vmid, 0.0), "vth": float(falls[0]),
-        "cmp_trip": float(np.interp(falls[0], t_out, t_s1)),
-        "cmp_gain": float(np.interp(falls[0], t_out, stage_slope)),
-        "cmp_gain_at_vt": float(np.interp(vt, t_out, stage_slope)),
-        "cmp_low": float(t_s1.min()), "cmp_high": float(t_s1.max()),
-    }
-
-
-# ---------------------------------------------------------------- small signal and noise
-def ac_points(folder, nodes, points, temperature):
-    """Capacitances and Rz from the node voltages of the AC run, by least
-    squares over its frequencies, with gm and the output conductance taken
-    from the DC points."""
-    folder = Path(folder)
-    ac = read_sweep(folder / "model_ac.data", "frequency")
-    omega = 2 * np.pi * ac["frequency"]
-    v_in, v_x = column_of(ac, "v(in)"), column_of(ac, nodes["node_x"])
-    v_zero, v_out = column_of(ac, nodes["node_zero"]), column_of(ac, "v(int)")
-    v_dac, v_s1 = column_of(ac, nodes["node_dac"]), column_of(ac, nodes["node_s1"])
-    v_bal = column_of(ac, nodes["node_bal"])
-    if not all(np.iscomplexobj(value) for value in (v_in, v_x, v_zero, v_out, v_dac, v_s1, v_bal)):
-        raise ModelError("the AC data holds no complex node voltages")
-
-    # X: Rin, Rdac and the balance branch bring current, Cx and Rz take it
-    into_x = ((v_in - v_x) / points["rin"] + (v_dac - v_x) / points["rdac"]
-              + points["g_bal"] * (v_bal - v_x) - points["g_x"] * v_x)
-    across = v_x - v_zero
-    matrix = np.concatenate([np.column_stack([omega * v_x.imag, -across.real]),
-                             np.column_stack([-omega * v_x.real, -across.imag])])
-    (c_x, g_zero), *_ = np.linalg.lstsq(matrix, np.concatenate([-into_x.real, -into_x.imag]), rcond=None)
-
-    # ZERO: the current of Rz charges C
-    i_zero = g_zero * across
-    c_int = float(np.mean((i_zero / (1j * omega * (v_zero - v_out))).real))
-
-    # OUT: C's current against the inverter and the load capacitance
-    rest = i_zero - points["gm"] * v_x - points["gm"] / points["gain"] * v_out
-    drive = 1j * omega * v_out
-    c_out = float(np.sum((np.conj(drive) * rest).real) / np.sum(np.abs(drive) ** 2))
-    for name, value in (("C", c_int), ("Cx", c_x), ("Cout", c_out), ("Rz", 1 / g_zero)):
-        if not value > 0:
-            raise ModelError(f"the AC points give no positive {name}")
-
-    # Comparator first stage: one pole, read at the lowest frequency, with its
-    # gain at the AC operating point from the threshold sweep
-    response = np.abs(v_s1[0] / v_out[0])
-    stage_gain = points["cmp_gain_at_vt"]
-    if not stage_gain > response:
-        raise ModelError("the comparator's first stage shows no pole below the AC frequencies")
-    cmp_tau = math.sqrt((stage_gain / response) ** 2 - 1) / omega[0]
-
-    # Noise, trusted only once the lone rppd unit shows its thermal noise
-    op = read_table_any(folder / "model_op.data")
-    resistance = float(op["v(rchk)"][0]) / CHECK_AMPS
-    check = read_sweep(folder / "model_rppd_noise.data", "frequency")
-    measured = float(np.abs(check["onoise_spectrum"][-1]))
-    thermal = math.sqrt(4 * BOLTZMANN * (temperature + 273.15) * resistance)
-    if not 0.9 < measured / thermal < 1.3:
-        raise ModelError(f"the rppd unit makes {measured:.3g} V/rtHz in .noise against {thermal:.3g} thermal")
-    noise = read_sweep(folder / "model_noise.data", "frequency")
-    frequency = noise["frequency"]
-    density = np.abs(noise["inoise_spectrum"])
-    band = (frequency >= NOISE_LOW_HZ * 0.999) & (frequency <= BAND_HZ * 1.001)
-    if band.sum() < 10:
-        raise ModelError("the noise run does not cover the band")
-    noise_rms = math.sqrt(float(np.trapezoid(density[band] ** 2, frequency[band])))
-
-    return {"c_int": c_int, "c_x": float(c_x), "c_out": c_out, "rz": float(1 / g_zero), "cmp_tau_s": cmp_tau,
-            "noise_rms": noise_rms, "rppd_noise_ratio": measured / thermal}
-
-
-def read_table_any(path):
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path}: no such data file")
-    lines = [line.split() for line in path.read_text().split("\n") if line.strip()]
-    if len(lines) < 2:
-        raise ModelError(f"{path}: no data line")
-    try:
-        values = [float(word) for word in lines[1]]
-    except ValueError:
-        raise ModelError(f"{path}: unreadable line") from None
-    if len(values) != len(lines[0]):
-        raise ModelError(f"{path}: the data line does not match its header")
-    return {name: np.array([value]) for name, value in zip(lines[0], values)}
-
-
-# ---------------------------------------------------------------- timing
-# Ramps of OUT in model_tran.sp: up from this instant, across the threshold
-# near 163 ns, and down from the next, across it near 353 ns
-RAMP_UP_S   = 90e-9
-RAMP_DOWN_S = 280e-9
-DAC_SPAN_S  = 100e-9         # Q stays low this long, so the rising DAC edge settles
-
-
-def clock_edge_of(instant):
-    """Last rising clock edge at or before instant."""
-    return CLOCK_EDGE_S + PERIOD_S * math.floor((instant - CLOCK_EDGE_S) / PERIOD_S + 1e-6)
-
-
-def q_edges(time, q, vdd):
-    """Clock edges at which the DAC rose (Q fell) and fell again (Q rose) in
-    the timing run. Q must rise at the first edge, fall once between the
-    ramps and rise once after the down ramp, so a comparator that did not
-    follow its ramp fails the run."""
-    if len(time) < 2 or time[-1] < CLOCK_EDGE_S + 2 * PERIOD_S:
-        raise ModelError("the timing run is too short")
-    found, direction = crossings(time, q, vdd / 2)
-    found, direction = found[found > CLOCK_EDGE_S - 1e-9], direction[found > CLOCK_EDGE_S - 1e-9]
-    if len(found) != 3 or list(direction) != [1, -1, 1]:
-        raise ModelError(f"Q crossed half the supply {len(found)} times in the timing run, "
-                         "expected up at the first edge, then down and up once each")
-    first, q_fall, q_rise = (clock_edge_of(instant) for instant in found)
-    if abs(first - CLOCK_EDGE_S) > 1e-12:
-        raise ModelError(f"Q did not rise at the first clock edge but at {first * 1e9:.0f} ns")
-    if not RAMP_UP_S < q_fall < RAMP_DOWN_S:
-        raise ModelError(f"Q fell at {q_fall * 1e9:.0f} ns, not between the two ramps")
-    if not q_rise - q_fall >= DAC_SPAN_S - 1e-12 or q_rise + 50e-9 > time[-1]:
-        raise ModelError(f"Q rose at {q_rise * 1e9:.0f} ns, too soon after its fall or too late in the run")
-    return q_fall, q_rise
-
-
-def timing(folder, nodes, points, vdd):
-    table = read_table(Path(folder) / "model_tran.data")
-    time = table["time"]
-    clock, out = column_of(table, "v(clk)"), column_of(table, "v(int)")
-    q, v_x, v_dac = column_of(table, "v(bs)"), column_of(table, nodes["node_x"]), column_of(table, nodes["node_dac"])
-    d = column_of(table, nodes["node_d"])
-
-    def at(instant, values):
-        return float(np.interp(instant, time, values))
-
-    def first(values, level, after, sign):
-        found, direction = crossings(time, values, level)
-        found = found[(direction == sign) & (found > after)]
-        if len(found) == 0:
-            raise ModelError(f"no crossing of {level:.3g} V after {after * 1e9:.0f} ns")
-        return float(found[0])
-
-    # DAC edges at the clock edges where Q actually changed
-    rise_edge, fall_edge = q_edges(time, q, vdd)
-
-    # DAC edges, each a step that carries the same charge into X as the real
-    # edge. Both levels drive the same node into Rdac, so the two steps differ
-    # only by the inverter's two halves.
-    through_rdac = (v_dac - v_x) / points["rdac"]
-    high = (points["dac_high_v"] - v_x) / points["dac_high_r"]
-    low = (points["dac_low_v"] - v_x) / points["dac_low_r"]
-    fall = step_time(time, through_rdac, high, low, fall_edge, 45e-9)
-    rise = step_time(time, through_rdac, low, high, rise_edge, 45e-9)
-
-    # Second and third stages: S1 crossing its trip level to D crossing half
-    # the supply, less the clock pin's own delay, since the flip-flop samples
-    # D there
-    s1 = column_of(table, nodes["node_s1"])
-    up_s1 = first(s1, points["cmp_trip"], RAMP_UP_S, -1)
-    down_s1 = first(s1, points["cmp_trip"], RAMP_DOWN_S, 1)
-    up = first(d, vdd / 2, up_s1, -1) - up_s1
-    down = first(d, vdd / 2, down_s1, 1) - down_s1
-    clock_pin = first(clock, vdd / 2, fall_edge - 10e-9, 1) - fall_edge
-    delay = (up + down) / 2 - clock_pin
-    if not (0 < fall < 20e-9 and 0 < rise < 20e-9 and 0 < delay < 30e-9):
-        raise ModelError(f"timing out of range: DAC {fall:.3g} and {rise:.3g} s, comparator {delay:.3g} s")
-    return {"dac_fall_s": fall, "dac_rise_s": rise, "cmp_delay_s": delay}
-
-
-def step_time(time, current, before, after, edge, span, lead=5e-9):
-    """Delay after edge of a step from before to after (arrays over time)
-    that moves the same charge as current does from edge - lead to edge + span."""
-    inside = (time >= edge - lead) & (time <= edge + span)
-    if inside.sum() < 20:
-        raise ModelError(f"too few points around the DAC edge at {edge * 1e9:.0f} ns")
-    t, i = time[inside], current[inside]
-    step = float(np.mean(after[inside]) - np.mean(before[inside]))
-    if abs(step) < 1e-9:
-        raise ModelError(f"no DAC step at {edge * 1e9:.0f} ns")
-    return float(np.trapezoid(after[inside] - i, t)) / step - lead
-
-
-# ---------------------------------------------------------------- characterisation
-def held_noise_v(band_rms, period=PERIOD_S, low=NOISE_LOW_HZ, high=BAND_HZ):
-    """Deviation of one Gaussian sample a clock, held for the clock, whose
-    power from low to high equals band_rms squared. The held samples have a
-    one-sided density of 2 v^2 T sinc^2(f T), flat to 3 ppm at 10 kHz."""
-    return band_rms / math.sqrt(2 * period * (high - low))
-
-
-def characterise(folder):
-    """Model parameters of the core at the corner of the environment."""
-    folder = Path(folder)
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    temperature = float(os.environ["SIGNOFF_TEMP"])
-    nodes = prepare(folder)
-
-    spice(folder, "model_dc.sp")
-    points = dc_points(folder, nodes, vdd)
-    (folder / "model_point.inc").write_text(
-        f".param vin_trip={points['vin_trip']:.9g} vt_point={points['vt']:.9g} vth_point={points['vth']:.9g}\n")
-    spice(folder, "model_ac.sp")
-    points.update(ac_points(folder, nodes, points, temperature))
-    spice(folder, "model_tran.sp")
-    points.update(timing(folder, nodes, points, vdd))
-
-    noise_v = held_noise_v(points["noise_rms"])
-    parameters = {name: points[name] for name in NAMES if name in points}
-    parameters.update({"vdd": vdd, "period": PERIOD_S, "rs": SOURCE_OHM, "cc": COUPLING_F,
-                       "noise_v": noise_v, "seed": int(os.environ.get("SIGNOFF_SEED", "1") or 1)})
-    return parameters, points
 
 
 # ---------------------------------------------------------------- model runs
@@ -577,11 +192,14 @@ def compile_model(folder):
     return program
 
 
-def run_model(folder, parameters, clocks, level, amplitude=0.0, frequency=0.0, phase=0.0, name="loop",
-              cell_ohm=0.0, filter_s=0.0):
-    """Bits after each clock edge and OUT at each edge, clocks 0 to clocks-1.
-    A cell_ohm above zero supplies the macro from a cell of that resistance,
-    and a filter_s above zero filters the core's supply from it."""
+def run_loop(folder, parameters, clocks, level, amplitude=0.0, frequency=0.0, phase=0.0, name="loop",
+             cell_ohm=0.0, filter_s=0.0, ground_ohm=0.0, hold=HOLD_CLOCKS):
+    """Bits after each clock edge, OUT at each edge and the receiver current
+    over each clock, clocks 0 to clocks-1. RUN rises after hold clocks, and
+    0 keeps it low. A cell_ohm above zero supplies the macro from a cell of
+    that resistance, a filter_s above zero filters VDD from it, and a
+    ground_ohm above zero lifts the macro's ground above the source's
+    reference by the cell's current."""
     folder = Path(folder)
     program = compile_model(folder)
     parameter_file = folder / f"{name}.params"
@@ -589,9 +207,10 @@ def run_model(folder, parameters, clocks, level, amplitude=0.0, frequency=0.0, p
     write_parameters(parameter_file, parameters)
     if record.exists():
         record.unlink()
-    done = subprocess.run(["vvp", "-n", str(program), f"+params={parameter_file}", f"+clocks={clocks}",
-                           f"+record={record}", f"+level={level:.12g}", f"+amplitude={amplitude:.12g}",
-                           f"+frequency={frequency:.12g}", f"+phase={phase:.12g}", f"+cell={cell_ohm:.12g}", f"+filter={filter_s:.12g}"],
+    settings = {"clocks": clocks, "hold": hold, "level": level, "amplitude": amplitude, "frequency": frequency,
+                "phase": phase, "cell": cell_ohm, "filter": filter_s, "ground": ground_ohm}
+    done = subprocess.run(["vvp", "-n", str(program), f"+params={parameter_file}", f"+record={record}"]
+                          + [f"+{key}={value:.12g}" for key, value in settings.items()],
                           capture_output=True, text=True)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "FATAL" in done.stdout + done.stderr or not record.is_file():
@@ -599,17 +218,35 @@ def run_model(folder, parameters, clocks, level, amplitude=0.0, frequency=0.0, p
     return read_record(record, clocks)
 
 
+def run_model(*args, **kwargs):
+    """Bits and OUT of run_loop."""
+    bits, out, _ = run_loop(*args, **kwargs)
+    return bits, out
+
+
 def read_record(path, clocks):
     try:
         data = np.loadtxt(path, ndmin=2)
     except ValueError:
         raise ModelError(f"{path}: unreadable record") from None
-    if data.shape != (clocks, 2) or not np.all(np.isfinite(data)):
-        raise ModelError(f"{path}: expected {clocks} lines of a bit and OUT")
+    if data.shape != (clocks, 3) or not np.all(np.isfinite(data)):
+        raise ModelError(f"{path}: expected {clocks} lines of a bit, OUT and the receiver current")
     bits = data[:, 0]
     if not np.all((bits == 0) | (bits == 1)):
         raise ModelError(f"{path}: a bit is neither 0 nor 1")
-    return bits.astype(int), data[:, 1]
+    return bits.astype(int), data[:, 1], data[:, 2]
+
+
+def ideal_stage(parameters):
+    """The same parameters with an output stage of no switch drop, no
+    drivers' charge and one OUTN delay, the mean of both tables, for every
+    edge and current."""
+    ideal = dict(parameters)
+    delays = [name for name in stage_names() if name.startswith("outn_")]
+    mean = float(np.mean([parameters[name] for name in delays]))
+    ideal.update({name: mean for name in delays})
+    ideal.update({"ron_p": 0.0, "ron_n": 0.0, "edge_charge": 0.0})
+    return ideal
 
 
 def coupling_tau(parameters):
@@ -631,12 +268,38 @@ def sine_drive(parameters, level_dbfs, frequency):
     return amplitude, 0.0
 
 
-def model_sndr(folder, parameters, level_dbfs=LEVEL_DBFS, clocks=CLOCKS, tone_bin=TONE_BIN, name="loop",
-               cell_ohm=0.0, filter_s=0.0):
+def tone(folder, parameters, level_dbfs=LEVEL_DBFS, clocks=CLOCKS, tone_bin=TONE_BIN, name="loop", **network):
+    """Bits and clock-mean receiver current of a coherent sine at level_dbfs.
+    The network keywords are those of run_loop."""
     frequency = tone_bin / (clocks * parameters["period"])
     amplitude, phase = sine_drive(parameters, level_dbfs, frequency)
-    bits, _ = run_model(folder, parameters, clocks, parameters["vmid"], amplitude, frequency, phase, name, cell_ohm, filter_s)
+    bits, _, current = run_loop(folder, parameters, clocks, parameters["vmid"], amplitude, frequency, phase, name,
+                                **network)
+    return bits, current
+
+
+def model_sndr(folder, parameters, level_dbfs=LEVEL_DBFS, clocks=CLOCKS, tone_bin=TONE_BIN, name="loop", **network):
+    bits, _ = tone(folder, parameters, level_dbfs, clocks, tone_bin, name, **network)
     return sndr_db(bits_to_levels(bits), tone_bin, BAND_HZ, parameters["period"]), bits
+
+
+def receiver_sndr(folder, parameters, name="receiver", **network):
+    """SNDR of the bitstream and of the clock-mean receiver current of the
+    -6 dBFS tone."""
+    bits, current = tone(folder, parameters, name=name, **network)
+    return (sndr_db(bits_to_levels(bits), TONE_BIN, BAND_HZ, parameters["period"]),
+            sndr_db(current, TONE_BIN, BAND_HZ, parameters["period"]))
+
+
+def receiver_loss(folder, parameters, ground_ohm=0.0, name="receiver"):
+    """Receiver SNDR with every supply on the 10 ohm cell, VDD through the
+    application filter and the given shared ground, that SNDR less the one
+    of an ideal output stage on ideal supplies, and the bitstream's SNDR of
+    the first run."""
+    bitstream, receiver = receiver_sndr(folder, parameters, name, cell_ohm=CELL_OHM, filter_s=FILTER_S,
+                                        ground_ohm=ground_ohm)
+    _, ideal = receiver_sndr(folder, ideal_stage(parameters), name + "_ideal")
+    return receiver, receiver - ideal, bitstream, ideal
 
 
 # ---------------------------------------------------------------- benches
@@ -665,23 +328,34 @@ def noise_floor(folder, parameters, levels=FLOOR_LEVELS):
     return floors[worst], worst, floors
 
 
+def cpu_seconds():
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def bench():
     folder = run_folder()
     parameters, points = characterise(folder)
     write_parameters(folder / "model.params", parameters)
+    characterised = cpu_seconds()
+
     sndr, _ = model_sndr(folder, parameters)
     floor, floor_level, _ = noise_floor(folder, parameters)
-    silence, silence_clocks = silence_error(folder, parameters)
     cell, _ = model_sndr(folder, parameters, name="cell", cell_ohm=CELL_OHM)
-    filtered, _ = model_sndr(folder, parameters, name="filtered", cell_ohm=CELL_OHM, filter_s=FILTER_S)
+
+    # The filtered run gives both the bitstream's figure and the receiver's
+    receiver, loss, filtered, ideal = receiver_loss(folder, parameters, name="filtered")
+    print(f"CPU time: {characterised:.0f} s of characterisation, {cpu_seconds() - characterised:.0f} s of model")
+    delays = [points[name] for name in stage_names() if name.startswith("outn_")]
     return {
         "sndr_db": sndr,
         "floor_dbfs": floor,
         "floor_level_dbfs": floor_level,
-        "silence_error": silence,
-        "silence_clocks": silence_clocks,
         "sndr_cell_db": cell,
         "sndr_filtered_db": filtered,
+        "receiver_sndr_db": receiver,
+        "receiver_ideal_db": ideal,
+        "receiver_loss_db": loss,
         "gain_db": 20 * math.log10(parameters["gain"]),
         "gm_us": parameters["gm"] * 1e6,
         "vt_mv": parameters["vt"] * 1e3,
@@ -691,21 +365,49 @@ def bench():
         "cmp_tau_ns": parameters["cmp_tau_s"] * 1e9,
         "noise_uv": points["noise_rms"] * 1e6,
         "rppd_noise_ratio": points["rppd_noise_ratio"],
+        "core_ua": parameters["core_a"] * 1e6,
+        "fb_high_kohm": parameters["fb_high_r"] * 1e-3,
+        "fb_low_kohm": parameters["fb_low_r"] * 1e-3,
+        "ron_p_ohm": parameters["ron_p"],
+        "ron_n_ohm": parameters["ron_n"],
+        "outn_delay_ns": float(np.mean(delays)) * 1e9,
+        "outn_spread_ps": (max(delays) - min(delays)) * 1e12,
+        "edge_skew_ps": points["edge_skew_s"] * 1e12,
+        "edge_charge_pc": parameters["edge_charge"] * 1e12,
     }
 
 
-def transistor_window(folder):
+def silence():
+    """Short bench of the network at rest: the density at silence behind the
+    coupling capacitor and the full scale that Rin and Rdac set, against
+    its design value Rin VDD / (2 Rdac) = 10/22 VDD."""
+    folder = run_folder()
+    parameters, points = characterise(folder)
+    write_parameters(folder / "silence.params", parameters)
+    error, clocks = silence_error(folder, parameters)
+    ratio = parameters["rin"] / points["rdac"]
+    return {
+        "silence_error": error,
+        "silence_clocks": clocks,
+        "rin_kohm": parameters["rin"] * 1e-3,
+        "rdac_kohm": points["rdac"] * 1e-3,
+        "full_scale_error_pct": 100.0 * (ratio / RIN_OVER_RDAC - 1.0),
+    }
+
+
+def transistor_window(folder, vdd):
     table = read_table(Path(folder) / "agreement.data")
-    time, vdd = table["time"], float(np.median(column_of(table, "v(vdd)")))
+    time = table["time"]
     bits = sample_bits(time, column_of(table, "v(bs)"), vdd, WINDOW_FIRST, WINDOW_COUNT)
     edges = CLOCK_EDGE_S + PERIOD_S * np.arange(WINDOW_FIRST, WINDOW_FIRST + WINDOW_COUNT + 1)
     if edges[-1] > time[-1]:
         raise ModelError("the transistor record ends before the window")
-    out = np.interp(edges, time, column_of(table, "v(int)"))
+    running_over(time, column_of(table, "v(run)"), vdd, edges[0], edges[-1])
     return {
         "bits": bits,
-        "out": out,
+        "out": np.interp(edges, time, column_of(table, "v(int)")),
         "edges": rising_bits(bits),
+        "load": window_mean(time, column_of(table, "i(vsense)"), edges[0], edges[-1]),
         "vin": float(np.median(column_of(table, "v(inp)"))),
     }
 
@@ -719,25 +421,29 @@ def agreement():
     parameters.update({"cc": 0.0, "noise_v": 0.0})
     write_parameters(folder / "agreement.params", parameters)
 
-    # Transistors: the core with its next stage, at the density bench's input.
-    # A run that stops with "timestep too small" is run once more with half
-    # the largest step, which got the fs corner at 0 FS through.
+    # Transistors: the loop as built, at the density bench's input, with RUN
+    # rising as the model's testbench raises it. A run that stops with
+    # "timestep too small" is run once more with half the largest step.
     shutil.copy(BENCHES / "input_level.inc", folder / "input_level.inc")
+    run_at = CLOCK_EDGE_S + PERIOD_S * (HOLD_CLOCKS - 1) + RUN_DELAY_S
+    stop = CLOCK_EDGE_S + PERIOD_S * (WINDOW_FIRST + WINDOW_COUNT) + 50e-9
     for max_step in ("1n", "0.5n"):
         (folder / "agreement_point.inc").write_text(
-            f".param xfs={xfs:.9g}\n.control\nset max_step = {max_step}\n.endc\n")
+            f".param xfs={xfs:.9g} run_at={run_at:.9e} code={stage_code()}\n"
+            f".control\nset max_step = {max_step}\nset stop = {stop:.9e}\n.endc\n")
         try:
             spice(folder, "agreement.sp")
             break
         except ModelError:
             if max_step != "1n" or "timestep too small" not in (folder / "agreement.log").read_text().lower():
                 raise
-    transistors = transistor_window(folder)
+    transistors = transistor_window(folder, parameters["vdd"])
 
-    # Model: the same source level from the same reset
+    # Model: the same source level from the same reset, RUN at the same clock
     clocks = WINDOW_FIRST + WINDOW_COUNT + 1
-    bits, out = run_model(folder, parameters, clocks, transistors["vin"], name="agreement")
+    bits, out, current = run_loop(folder, parameters, clocks, transistors["vin"], name="agreement")
     window, window_out = bits[WINDOW_FIRST:WINDOW_FIRST + WINDOW_COUNT], out[WINDOW_FIRST:]
+    load = float(np.mean(current[WINDOW_FIRST:WINDOW_FIRST + WINDOW_COUNT]))
     if transistors["edges"] == 0:
         raise ModelError("the transistor window has no rising edge to compare with")
 
@@ -756,6 +462,8 @@ def agreement():
         "edges_model": model_edges,
         "edges_transistors": transistors["edges"],
         "edges_diff_pct": 100.0 * (model_edges - transistors["edges"]) / transistors["edges"],
+        "load_model_ma": load * 1e3,
+        "load_transistors_ma": transistors["load"] * 1e3,
         "step_mv": step * 1e3,
         "step_measured": int(measured),
         "step_model_mv": window_step(window, window_out, parameters)[0] * 1e3,
@@ -857,6 +565,45 @@ def cell_sweep(parameter_files, resistances, table):
     return {f"sndr_{corner}_{ohms:g}_db": value for (corner, ohms), value in results.items()}
 
 
+def ground_sweep(parameter_files, resistances, table, sndr_min=60.0, loss_min=-1.0):
+    """Receiver SNDR and its loss against the ideal output stage at -6 dBFS,
+    with every supply on the 10 ohm cell and VDD filtered, against the shared
+    ground, for each corner's parameter file, given as CORNER=FILE. Gives
+    the largest resistance up to which every corner holds both bars."""
+    corners = corner_parameters(parameter_files)
+    resistances = sorted(resistances)
+    if not resistances or resistances[0] < 0:
+        raise ModelError("the ground sweep needs resistances of 0 ohm or more")
+    results = {}
+    for corner, parameters in corners.items():
+        _, ideal = receiver_sndr(build_folder(), ideal_stage(parameters), f"ground_{corner}_ideal")
+        for ohms in resistances:
+            _, receiver = receiver_sndr(build_folder(), parameters, f"ground_{corner}_{ohms:g}", cell_ohm=CELL_OHM,
+                                        filter_s=FILTER_S, ground_ohm=ohms)
+            results[corner, ohms] = (receiver, receiver - ideal)
+            print(f"{corner} {ohms:g} ohm: receiver SNDR {receiver:.2f} dB, {receiver - ideal:+.2f} dB", flush=True)
+    lines = ["# written by python3 -m lulvox.model grounds (make ground-sweep): receiver current SNDR in",
+             f"# 10 kHz (dB) at {LEVEL_DBFS:g} dBFS, {CLOCKS} clocks, every supply on a {CELL_OHM:g} ohm cell and VDD",
+             f"# through the {FILTER_S * 1e3:g} ms filter, against the ground shared with the source's reference,",
+             "# and the loss against an ideal output stage on ideal supplies,",
+             f"# parameters {' '.join(parameter_files)}",
+             ",".join(["ground_ohm"] + [f"{corner}_{kind}" for corner in corners for kind in ("sndr_db", "loss_db")])]
+    lines += [",".join([f"{ohms:g}"] + [f"{value:.2f}" for corner in corners for value in results[corner, ohms]])
+              for ohms in resistances]
+    Path(table).write_text("\n".join(lines) + "\n")
+
+    held = [ohms for ohms in resistances
+            if all(results[corner, ohms][0] >= sndr_min and results[corner, ohms][1] >= loss_min for corner in corners)]
+    largest = -1.0
+    for ohms in resistances:
+        if ohms not in held:
+            break
+        largest = ohms
+    figures = {f"sndr_{corner}_{ohms:g}_db": results[corner, ohms][0] for corner, ohms in results}
+    figures["ground_limit_ohm"] = largest
+    return figures
+
+
 def build_folder():
     folder = ROOT / "build/model_records"
     folder.mkdir(parents=True, exist_ok=True)
@@ -880,6 +627,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("bench")
     commands.add_parser("agreement")
+    commands.add_parser("silence")
     long_record = commands.add_parser("spectrum")
     long_record.add_argument("--params", required=True)
     long_record.add_argument("--clocks", type=int, default=2 ** 20)
@@ -896,17 +644,24 @@ def main(argv=None):
     cells.add_argument("--params", required=True, action="append", help="CORNER=FILE, once a corner")
     cells.add_argument("--ohms", default="0,1,2,3,5,10")
     cells.add_argument("--table", default="doc/cell_sweep.csv")
+    grounds = commands.add_parser("grounds")
+    grounds.add_argument("--params", required=True, action="append", help="CORNER=FILE, once a corner")
+    grounds.add_argument("--ohms", default="0,0.1,0.2,0.3,0.5,0.7,1")
+    grounds.add_argument("--table", default="doc/ground_sweep.csv")
     args = parser.parse_args(argv)
 
     if args.command == "bench":
         return report(bench)
     if args.command == "agreement":
         return report(agreement)
+    if args.command == "silence":
+        return report(silence)
     if args.command == "spectrum":
         return report(lambda: spectrum(args.params, args.clocks, args.tone_bin, args.output, args.plot, args.level))
-    if args.command == "cells":
+    if args.command in ("cells", "grounds"):
         resistances = [float(word) for word in args.ohms.split(",")]
-        return report(lambda: cell_sweep(args.params, resistances, args.table))
+        sweep_of = cell_sweep if args.command == "cells" else ground_sweep
+        return report(lambda: sweep_of(args.params, resistances, args.table))
     levels = [float(word) for word in args.levels.split(",")]
     return report(lambda: sweep(args.params, levels, args.table, args.plot))
 

@@ -17,40 +17,51 @@ OUTPUT = Path(__file__).resolve().parent.parent / "build/gds/lulvox_core.gds"
 # ---------------------------------------------------------------- device counts and sizes
 RIN_UNITS        = 10
 RDAC_UNITS       = 11
-RBAL_UNITS       = 20
-RX_UNITS         = 24
 RZ_UNITS         = 1
 RZ_PARALLEL      = 1
-RF_UNITS         = 20
 RU_UNITS         = 22
 RL_UNITS         = 22
-RB_UNITS         = 5
 RPPD_UNIT        = {"w": "1u", "l": "70.5u"}
-RPPD_NARROW      = {"w": "0.5u", "l": "70.5u"}
-NARROW_CHAINS    = ("rbal", "rx", "rf", "rxr")
-RHIGH_UNIT       = {"w": "0.5u", "l": "62u"}
 RPPD_DUMMIES     = 2
+
+RB_UNITS         = 5
+RBAL_UNITS       = 4
+RF_UNITS         = 5
+RX_UNITS         = 4
+RB_UNIT          = {"w": "0.5u", "l": "62u"}
+RBAL_UNIT        = {"w": "0.5u", "l": "56u"}
+RX_UNIT          = {"w": "0.5u", "l": "67.4u"}
+RHIGH_DUMMIES    = 2
 
 INTEGRATOR_UNITS = 6
 REPLICA_UNITS    = 6
-REFERENCE_UNITS  = 2
+REFERENCE_UNITS  = 1
 FIRST_STAGE      = 2
 MOS_DUMMIES      = 1
 NMOS_UNIT        = {"w": "0.8u", "l": "6u", "ng": 1}
 PMOS_UNIT        = {"w": "2.1u", "l": "7u", "ng": 1}
-SMALL_NMOS       = [({"w": "0.3u", "l": "1u", "ng": 1}, "S1", "S2"),
-                    ({"w": "0.3u", "l": "0.13u", "ng": 1}, "S2", "D"),
-                    ({"w": "2u", "l": "0.13u", "ng": 1}, "BS", "DAC")]
-SMALL_PMOS       = [({"w": "0.6u", "l": "1u", "ng": 1}, "S1", "S2"),
-                    ({"w": "0.6u", "l": "0.13u", "ng": 1}, "S2", "D"),
-                    ({"w": "4u", "l": "0.13u", "ng": 1}, "BS", "DAC")]
+
+# Comparator stages, RUN inverter, DAC inverter and its two transmission gates: (size, gate, drain, source)
+SMALL_NMOS       = [({"w": "0.3u", "l": "1u",    "ng": 1}, "S1",   "S2",   "VSS"),
+                    ({"w": "0.3u", "l": "0.13u", "ng": 1}, "S2",   "D",    "VSS"),
+                    ({"w": "0.3u", "l": "0.13u", "ng": 1}, "RUN",  "RUNB", "VSS"),
+                    ({"w": "2u",   "l": "0.13u", "ng": 1}, "BS",   "DACI", "VSS"),
+                    ({"w": "2u",   "l": "0.13u", "ng": 1}, "RUNB", "DAC",  "DACI"),
+                    ({"w": "2u",   "l": "0.13u", "ng": 1}, "RUN",  "DAC",  "FB")]
+SMALL_PMOS       = [({"w": "0.6u", "l": "1u",    "ng": 1}, "S1",   "S2",   "VDD"),
+                    ({"w": "0.6u", "l": "0.13u", "ng": 1}, "S2",   "D",    "VDD"),
+                    ({"w": "0.6u", "l": "0.13u", "ng": 1}, "RUN",  "RUNB", "VDD"),
+                    ({"w": "4u",   "l": "0.13u", "ng": 1}, "BS",   "DACI", "VDD"),
+                    ({"w": "4u",   "l": "0.13u", "ng": 1}, "RUN",  "DAC",  "DACI"),
+                    ({"w": "4u",   "l": "0.13u", "ng": 1}, "RUNB", "DAC",  "FB")]
+RAILS            = ("VDD", "VSS")
 
 CI_SIDE          = 57.7
 CD_SIDE          = 36.5
 
 # ---------------------------------------------------------------- pitches and widths, um
 RPPD_PITCH       = 1.36
-RHIGH_PITCH      = 0.86
+RHIGH_PITCH      = 1.36
 MOS_PITCH        = 8.6
 SMALL_PITCH      = 3.0
 TRACK_PITCH      = 0.7
@@ -179,32 +190,24 @@ def riser(net, x, fixed=False):
     return risers.setdefault(net, {"x": snap(x), "fixed": fixed, "ends": []})
 
 
-# ---------------------------------------------------------------- resistor array
-CHAINS = [
-    ("rin",  RIN_UNITS,  "IN",   "X",    "top"),
-    ("rdac", RDAC_UNITS, "DAC",  "X",    "bottom"),
-    ("rbal", RBAL_UNITS, "BAL",  "X",    "top"),
-    ("rx",   RX_UNITS,   "X",    "VSS",  "top"),
-    ("rf",   RF_UNITS,   "BAL",  "GATE", "top"),
-    ("ru",   RU_UNITS,   "GATE", "VDD",  "top"),
-    ("rl",   RL_UNITS,   "GATE", "VSS",  "top"),
-    ("rxr",  RX_UNITS,   "GATE", "VSS",  "top"),
+# ---------------------------------------------------------------- resistor rows
+# (chain, units, first net, last net, side of the first head, unit)
+RPPD_CHAINS = [
+    ("rin",  RIN_UNITS,  "IN",   "X",    "top",    RPPD_UNIT),
+    ("rdac", RDAC_UNITS, "DAC",  "X",    "bottom", RPPD_UNIT),
+    ("ru",   RU_UNITS,   "GATE", "VDDO", "top",    RPPD_UNIT),
+    ("rl",   RL_UNITS,   "GATE", "VSS",  "top",    RPPD_UNIT),
 ]
 # Rz is RZ_PARALLEL single units side by side, each a chain of its own
-CHAINS[2:2] = [(f"rz{index}", RZ_UNITS, "X", "ZERO", "top") for index in range(RZ_PARALLEL)]
-chains = {name: (count, first, last, side) for name, count, first, last, side in CHAINS}
-columns = [("dummy", 0)] * RPPD_DUMMIES + spread([(name, count) for name, count, *_ in CHAINS]) + [("dummy", 0)] * RPPD_DUMMIES
-rppd = device("rppd", RPPD_UNIT)
-rppd_narrow = device("rppd", RPPD_NARROW)
-head_bottom, head_top = sorted(boxes(rppd, "Metal1"), key=lambda box: box.bottom)
-array_right = len(columns) * RPPD_PITCH
-
-# Narrow units sit centred in their columns, so every head lies on the same pitch.
-narrow_shift = head_top.center().x - sorted(boxes(rppd_narrow, "Metal1"), key=lambda box: box.bottom)[1].center().x
-
-
-def unit_cell(name):
-    return (rppd_narrow, narrow_shift) if name in NARROW_CHAINS else (rppd, 0.0)
+RPPD_CHAINS[2:2] = [(f"rz{index}", RZ_UNITS, "X", "ZERO", "top", RPPD_UNIT) for index in range(RZ_PARALLEL)]
+RHIGH_CHAINS = [
+    ("rb",   RB_UNITS,   "IN",   "VMID", "top",    RB_UNIT),
+    ("rbal", RBAL_UNITS, "BAL",  "X",    "top",    RBAL_UNIT),
+    ("rf",   RF_UNITS,   "BAL",  "GATE", "top",    RBAL_UNIT),
+    ("rx",   RX_UNITS,   "X",    "VSS",  "top",    RX_UNIT),
+    ("rxr",  RX_UNITS,   "GATE", "VSS",  "top",    RX_UNIT),
+]
+chains = {name: (count, first, last, side) for name, count, first, last, side, _ in RPPD_CHAINS + RHIGH_CHAINS}
 
 
 def heads(name, unit):
@@ -217,31 +220,44 @@ def heads(name, unit):
     return (start, end) if (side == "top") == (unit % 2 == 0) else (end, start)
 
 
-for column, (name, unit) in enumerate(columns):
-    x = column * RPPD_PITCH + head_top.center().x
-    top_net, bottom_net = heads(name, unit)
-    if top_net == "VSS":
-        rail_stubs.append((x, "array", head_top.top - 0.1, "mos_vss"))
-    else:
-        channels["array_top"].pin(top_net, x, ("array", head_top.top - 0.1))
-    if bottom_net == "VSS":
-        rail_stubs.append((x, "array", head_bottom.bottom + 0.1, "array_vss"))
-    else:
-        channels["array_bottom"].pin(bottom_net, x, ("array", head_bottom.bottom + 0.1))
+def resistor_row(kind, chain_list, dummies, left, pitch):
+    """(cell, x, name, unit) of every column, dummies at both ends taking the unit beside them."""
+    units = {name: device(kind, params) for name, *_, params in chain_list}
+    order = spread([(name, count) for name, count, *_ in chain_list])
+    cells = [units[name] for name, _ in order]
+    order = [("dummy", 0)] * dummies + order + [("dummy", 0)] * dummies
+    cells = [cells[0]] * dummies + cells + [cells[-1]] * dummies
+    return [(cell, left + column * pitch, name, unit) for column, (cell, (name, unit)) in enumerate(zip(cells, order))]
 
-# ---------------------------------------------------------------- bias resistor Rb
-rhigh = device("rhigh", RHIGH_UNIT)
-rhigh_bottom, rhigh_top = sorted(boxes(rhigh, "Metal1"), key=lambda box: box.bottom)
+
+def head_boxes(cell):
+    return sorted(boxes(cell, "Metal1"), key=lambda box: box.bottom)
+
+
+rppd_columns = resistor_row("rppd", RPPD_CHAINS, RPPD_DUMMIES, 0.0, RPPD_PITCH)
+head_bottom, head_top = head_boxes(rppd_columns[0][0])
+array_right = len(rppd_columns) * RPPD_PITCH
 rhigh_left = array_right + 2.0
-rhigh_lift = head_top.top - rhigh_top.top
-rhigh_last = rhigh_left + (RB_UNITS - 1) * RHIGH_PITCH
-rb_ends_on_top = RB_UNITS % 2 == 0
-rb_jog = rhigh_last + rhigh_top.center().x + 0.8
-channels["array_top"].pin("IN", rhigh_left + rhigh_top.center().x, ("array", head_top.top - 0.1))
-if rb_ends_on_top:
-    channels["array_top"].pin("VMID", rhigh_last + rhigh_top.center().x, ("array", head_top.top - 0.1))
-else:
-    channels["array_top"].pin("VMID", rb_jog, ("array", rhigh_lift + rhigh_bottom.top))
+# The rhigh units do not abut: at a shorter pitch a short unit's head lies beside its longer
+# neighbour's salicide block, under the 0.2 um that Sal.d asks.
+rhigh_columns = resistor_row("rhigh", RHIGH_CHAINS, RHIGH_DUMMIES, rhigh_left, RHIGH_PITCH)
+rhigh_right = rhigh_columns[-1][1] + RHIGH_PITCH
+
+# Every unit's top head lies level with the rppd heads, so a shorter unit reaches the lower channel by a longer stub.
+resistors = []
+for cell, x, name, unit in rppd_columns + rhigh_columns:
+    bottom, top_head = head_boxes(cell)
+    lift = head_top.top - top_head.top
+    resistors.append((cell, x, lift))
+    top_net, bottom_net = heads(name, unit)
+    pin_x = x + top_head.center().x
+    ends = [(top_net, head_top.top - 0.1, "array_top", "mos_vss"),
+            (bottom_net, lift + bottom.bottom + 0.1, "array_bottom", "array_vss")]
+    for net, offset, channel, rail in ends:
+        if net == "VSS":
+            rail_stubs.append((pin_x, "array", offset, rail))
+        else:
+            channels[channel].pin(net, pin_x, ("array", offset))
 
 # ---------------------------------------------------------------- transistor rows
 GROUPS = [("integrator", INTEGRATOR_UNITS, "X", "INT"), ("replica", REPLICA_UNITS, "GATE", "BAL"),
@@ -250,17 +266,16 @@ GROUPS = [("integrator", INTEGRATOR_UNITS, "X", "INT"), ("replica", REPLICA_UNIT
 group_nets = {name: (gate, drain) for name, _, gate, drain in GROUPS}
 order = ["dummy"] * MOS_DUMMIES + [name for name, _ in spread([(name, count) for name, count, *_ in GROUPS])] + ["dummy"] * MOS_DUMMIES
 small_left = len(order) * MOS_PITCH + 1.0
-# The resistor array runs wider than the transistor rows, so the rails span both.
-block_right = max(small_left + len(SMALL_NMOS) * SMALL_PITCH + 1.0, rb_jog + 2.0)
+block_right = max(small_left + len(SMALL_NMOS) * SMALL_PITCH + 1.0, rhigh_right + 2.0)
 
 
-def row(kind, unit, small, shift):
-    """(cell, x, gate net, drain net) of each device in a row; a dummy has no nets."""
-    found = [(device(kind, unit), column * MOS_PITCH + 0.5, *group_nets.get(name, (None, None))) for column, name in enumerate(order)]
-    return found + [(device(kind, params), small_left + shift + k * SMALL_PITCH, gate, drain) for k, (params, gate, drain) in enumerate(small)]
+def row(kind, unit, small, rail):
+    """(cell, x, gate, drain, source) of each device in a row; a dummy has its gate and drain on the rail."""
+    found = [(device(kind, unit), column * MOS_PITCH + 0.5, *group_nets.get(name, (None, None)), rail) for column, name in enumerate(order)]
+    return found + [(device(kind, params), small_left + k * SMALL_PITCH, gate, drain, source) for k, (params, gate, drain, source) in enumerate(small)]
 
 
-rows = {"nmos": row("nmos", NMOS_UNIT, SMALL_NMOS, 0.0), "pmos": row("pmos", PMOS_UNIT, SMALL_PMOS, 0.0)}
+rows = {"nmos": row("nmos", NMOS_UNIT, SMALL_NMOS, "VSS"), "pmos": row("pmos", PMOS_UNIT, SMALL_PMOS, "VDD")}
 row_rail = {"nmos": "mos_vss", "pmos": "mos_vdd"}
 row_gates = {"nmos": "nmos_gates", "pmos": "pmos_gates"}
 
@@ -269,14 +284,19 @@ def outward(kind):
     return -1 if kind == "nmos" else 1
 
 
-# Every source jogs 0.5 um out of its device's end, clear of the pad of a short gate.
+# Every source jogs 0.5 um out of its device's end, clear of the pad of a short gate. A source on a
+# signal net takes a track of the gate channel from there.
 for kind, devices in rows.items():
     side = outward(kind)
-    for cell, x, gate, drain in devices:
+    for cell, x, gate, drain, source in devices:
         active, drain_strip = boxes(cell, "Activ")[0], boxes(cell, "Metal1")[-1]
         edge = active.bottom if side < 0 else active.top
         gate_x = x + boxes(cell, "GatPoly")[0].center().x
-        rail_stubs.append((x + active.left - 0.5, kind, edge - side * 0.13, row_rail[kind]))
+        source_end = (x + active.left - 0.5, kind, edge - side * 0.13)
+        if source in RAILS:
+            rail_stubs.append((*source_end, row_rail[kind]))
+        else:
+            channels[row_gates[kind]].pin(source, source_end[0], source_end[1:])
         if gate:
             channels[row_gates[kind]].pin(gate, gate_x, (kind, edge + side * 0.45))
             channels["drains"].pin(drain, x + drain_strip.center().x, (kind, (active.top if side < 0 else active.bottom) + side * 0.1))
@@ -304,13 +324,12 @@ riser("INT", ci_left + CI_SIDE / 2)
 
 # ---------------------------------------------------------------- riser columns
 vss_left, vss_right = -2.5, block_right + 0.5
-riser("VDD", block_right + 2.3, fixed=True)
 found_in = {}
 for channel in channels.values():
     for net in channel.nets():
         found_in.setdefault(net, set()).add(channel.name)
 for net, names in found_in.items():
-    if net not in ("VDD", "VSS") and net not in risers and len(names) > 1:
+    if net not in RAILS and net not in risers and len(names) > 1:
         xs = [x for channel in channels.values() for pin_net, x, _ in channel.pins if pin_net == net]
         riser(net, sum(xs) / len(xs))
 
@@ -346,20 +365,8 @@ y["caps"]         = y["flop"] + 4.72
 left_edge, right_edge = -4.0, block_right + 3.5
 
 # ---------------------------------------------------------------- devices
-for column, (name, _) in enumerate(columns):
-    cell, shift = unit_cell(name)
-    place(cell, column * RPPD_PITCH + shift, y["array"])
-
-# A narrow unit's implant and blocking layers are filled out to the wide unit's, which
-# merge with the neighbours' and leave no gap under the minimum space.
-wide_layers = {layer: boxes(rppd, layer)[0] for layer in ("pSD", "SalBlock", "EXTBlock")}
-for column, (name, _) in enumerate(columns):
-    if unit_cell(name)[0] is rppd_narrow:
-        for layer, box in wide_layers.items():
-            rect(layer, column * RPPD_PITCH + box.left, y["array"] + box.bottom,
-                 column * RPPD_PITCH + box.right, y["array"] + box.top)
-for unit in range(RB_UNITS):
-    place(rhigh, rhigh_left + unit * RHIGH_PITCH, y["array"] + rhigh_lift)
+for cell, x, lift in resistors:
+    place(cell, x, y["array"] + lift)
 for kind, devices in rows.items():
     for cell, x, *_ in devices:
         place(cell, x, y[kind])
@@ -379,15 +386,6 @@ for kind, devices in rows.items():
         square("Cont", gate_x, edge + side * 0.45, 0.16)
         rect("Metal1", gate_x - 0.13, edge + side * 0.32, gate_x + 0.13, edge + side * 0.58)
         rect("Metal1", x + active.left - 0.5 - STUB_WIDTH / 2, edge, x + source.right, edge - side * 0.26)
-
-# ---------------------------------------------------------------- Rb snake
-rhigh_base = y["array"] + rhigh_lift
-for unit in range(RB_UNITS - 1):
-    head = rhigh_bottom if unit % 2 == 0 else rhigh_top
-    left = rhigh_left + unit * RHIGH_PITCH
-    rect("Metal1", left + head.left, rhigh_base + head.bottom, left + RHIGH_PITCH + head.right, rhigh_base + head.top)
-if not rb_ends_on_top:
-    rect("Metal1", rhigh_last + rhigh_bottom.left, rhigh_base + rhigh_bottom.bottom, rb_jog + STUB_WIDTH / 2, rhigh_base + rhigh_bottom.top)
 
 # ---------------------------------------------------------------- supply rails and taps
 ptap, ntap = device("ptap1", {}), device("ntap1", {"w": "1u", "l": "1u"})
@@ -421,17 +419,14 @@ tab_y = y["caps"] - 3.3
 risers["BAL"]["ends"].append((tab_y, "plate"))
 risers["ZERO"]["ends"].append((tab_y, "plate"))
 risers["INT"]["ends"].append((y["caps"] + 4.0, "plate"))
-risers["VDD"]["ends"].append((y["mos_vdd"] + RAIL_HEIGHT / 2, "rail"))
 
 for net, spec in risers.items():
-    x, width = spec["x"], SUPPLY_WIDTH if net == "VDD" else RISER_WIDTH
+    x = spec["x"]
     low, high = min(end for end, _ in spec["ends"]), max(end for end, _ in spec["ends"])
-    rect("Metal3", x - width / 2, low - 0.25, x + width / 2, high + 0.25)
+    rect("Metal3", x - RISER_WIDTH / 2, low - 0.25, x + RISER_WIDTH / 2, high + 0.25)
     for end, kind in spec["ends"]:
         if kind == "pin":
             stack(x, end, 1, 3, bare=True)
-        elif kind == "rail":
-            stack(x, end, 1, 3)
         elif kind == "track":
             square("Via2", x, end, VIA)
         elif kind == "plate":
@@ -465,6 +460,9 @@ label("Metal3", risers["INT"]["x"], channels["drains"].y["INT"], "INT")
 label("Metal3", risers["VMID"]["x"], channels["nmos_gates"].y["VMID"], "VMID")
 label("Metal3", risers["BAL"]["x"], channels["drains"].y["BAL"], "BAL")
 label("Metal2", channels["array_top"].spans["IN"][0], channels["array_top"].y["IN"], "IN")
+label("Metal2", channels["array_top"].spans["VDDO"][0], channels["array_top"].y["VDDO"], "VDDO")
+label("Metal3", risers["RUN"]["x"], channels["nmos_gates"].y["RUN"], "RUN")
+label("Metal3", risers["FB"]["x"], channels["nmos_gates"].y["FB"], "FB")
 label("Metal3", risers["X"]["x"], channels["nmos_gates"].y["X"], "xint/x")
 
 # ---------------------------------------------------------------- output

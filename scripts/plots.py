@@ -16,7 +16,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from lulvox import blocks  # noqa: E402
+from lulvox import blocks, measure  # noqa: E402
 
 RUN = ROOT / "build/signoff/lulvox"
 OUT = ROOT / "doc/plots"
@@ -63,7 +63,7 @@ def density_error():
 def integrator_transfer():
     fig, axis = figure()
     for corner, color in CORNERS.items():
-        table = blocks.read_sweep(RUN / f"spec/integrator_gain/{corner}/integrator_gain.data", "v-sweep")
+        table = measure.read_table(RUN / f"spec/integrator_gain/{corner}/integrator_gain.data", "v-sweep")
         axis.plot(table[blocks.first_present(table, blocks.X_PROBES)], table["v(int)"], color=color, label=corner)
     axis.plot([0, 1.3], [0, 1.3], color="black", linestyle=":", linewidth=1, label="OUT = X")
     axis.set_xlim(0.3, 0.65)

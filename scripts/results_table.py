@@ -16,7 +16,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "slow", "fast", "sf", "fs")
-PROJECT_CELLS = ("lulvox_core", "lulvox_nog", "lulvox_bridge", "lulvox_clkdet")
+PROJECT_CELLS = ("lulvox_core", "lulvox_nog", "lulvox_bridge", "lulvox_clkdet", "lulvox_vddgood")
 
 
 def rows(config):
@@ -59,8 +59,8 @@ def netlists(cells):
 
 # Benches whose figure is not a transistor simulation of the cells they list
 FIXED = {"logic": "RTL and synthesised netlist, Icarus", "flow": "routed block, OpenROAD"}
-MODEL = {"model": "model, parameters from {}", "agreement": "model against {}",
-         "receiver": "model's bitstream into the output stage, {}"}
+MODEL = {"model": "model, parameters from {}", "silence": "model, parameters from {}",
+         "agreement": "model against {}", "receiver": "model's bitstream into the output stage, {}"}
 
 
 def provenance(spec, bench):

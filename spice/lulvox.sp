@@ -3,17 +3,27 @@
 * ----------------------------------------------------------------------------
 
 .subckt lulvox IN VMID CLK RESET_B EN HOLD1 HOLD0 TRIM3 TRIM2 TRIM1 TRIM0 BS OUTP OUTN
-+ VDD VDDO VDDD VSS
++ VDD VDDO VDDD VSS PGND
 
 * ---------------------------------------------------------------- modulator core
-XCORE IN VMID CLK RESET_B BS QB INT VDD VSS  lulvox_core
+* While RUN is high the loop closes through the bridge: OUTN is fed back in
+* place of the DAC inverter, so the dead time, the switches' drops and
+* VDDO's ripple are inside the loop. While RUN is low the DAC inverter
+* closes it, and the hold keeps the integrator settled.
+XCORE IN VMID CLK RESET_B RUN OUTN BS QB INT VDD VDDO VSS  lulvox_core
 
 * ---------------------------------------------------------------- clock-loss detector
 * CLKGOOD falls about 1 us after the last clock edge and clears the
 * sequencer with RESET_B, so RUN turns the bridge off and a restarted clock
 * waits out the whole hold. The core's flip-flop keeps RESET_B alone.
-XCLKDET  CLK CLKGOOD VDDD VSS                   lulvox_clkdet
-XSEQRST  SEQ_RESET_B RESET_B CLKGOOD VDDD VSS   sg13g2_and2_1
+XCLKDET  CLK CLKGOOD VDDD VSS                           lulvox_clkdet
+
+* ---------------------------------------------------------------- VDD good
+* VDDGOOD holds the sequencer in its clear until the filtered core supply
+* has caught up with the cell, so RUN never rises on a core that is still
+* powering up, and a restart waits out the whole hold.
+XVGOOD   VDD CLK VDDGOOD VDDD VSS                       lulvox_vddgood
+XSEQRST  SEQ_RESET_B RESET_B CLKGOOD VDDGOOD VDDD VSS   sg13g2_and3_1
 
 * ---------------------------------------------------------------- sequencer
 * lulvox_seq runs as its RTL in Icarus, compiled by make seq-vvp. The input
@@ -39,17 +49,22 @@ CSH0    HOLD0        VSS  2.3f
 XRUNBUF RUN run_rtl VDDD VSS  sg13g2_buf_1
 
 * ---------------------------------------------------------------- output stage
-XNOG  BS QB RUN TRIM3 TRIM2 TRIM1 TRIM0 GPA GNA GPB GNB VDDO VSS  lulvox_nog
-XBR   GPA GNA GPB GNB OUTP OUTN VDDO VSS                          lulvox_bridge
+* The latch, its drivers and the bridge return to PGND, which is joined to
+* VSS off the macro beside the source's reference, so the bridge's current
+* stays out of the core's ground.
+XNOG  BS QB RUN TRIM3 TRIM2 TRIM1 TRIM0 GPA GNA GPB GNB VDDO PGND  lulvox_nog
+XBR   GPA GNA GPB GNB OUTP OUTN VDDO PGND                          lulvox_bridge
 
 * ---------------------------------------------------------------- wire estimates
-* Routes outside the drawn core: BS and QB to the latch, EN, RUN and the
-* detector's outputs
+* Routes outside the drawn core: BS and QB to the latch, EN, RUN, the
+* detectors' outputs and OUTN back from the bridge to the core
 CWBS      BS           VSS 6f
 CWQB      QB           VSS 6f
 CWEN      EN           VSS 4f
 CWRUN     RUN          VSS 4f
 CWGOOD    CLKGOOD      VSS 4f
 CWSEQRST  SEQ_RESET_B  VSS 2f
+CWVGOOD   VDDGOOD      VSS 4f
+CWFB      OUTN         VSS 20f
 
 .ends lulvox

@@ -59,61 +59,27 @@ XRDAC9   RDAC8   RDAC9   VSS  rppd  w=1u  l=70.5u
 XRDAC10  RDAC9   RDAC10  VSS  rppd  w=1u  l=70.5u
 XRDAC11  RDAC10  X       VSS  rppd  w=1u  l=70.5u
 
-* ---------------------------------------------------------------- balance resistor, 20 narrow units
+* ---------------------------------------------------------------- balance resistor, 4 rhigh units
 * Brings the replica's balance current to X directly, so no DC flows in Rin
 * and a coupling capacitor at IN leaves the density where it is. It carries
-* only what Rx leaves of the DAC's imbalance, so it is made four times Rin,
-* which keeps the leak of the finite gain and the dead band of the idle
-* pattern near their values without it.
-XRBAL1   BAL     RBAL1   VSS  rppd  w=0.5u  l=70.5u  $ 36.4 kohm narrow unit, 727 kohm in all
-XRBAL2   RBAL1   RBAL2   VSS  rppd  w=0.5u  l=70.5u
-XRBAL3   RBAL2   RBAL3   VSS  rppd  w=0.5u  l=70.5u
-XRBAL4   RBAL3   RBAL4   VSS  rppd  w=0.5u  l=70.5u
-XRBAL5   RBAL4   RBAL5   VSS  rppd  w=0.5u  l=70.5u
-XRBAL6   RBAL5   RBAL6   VSS  rppd  w=0.5u  l=70.5u
-XRBAL7   RBAL6   RBAL7   VSS  rppd  w=0.5u  l=70.5u
-XRBAL8   RBAL7   RBAL8   VSS  rppd  w=0.5u  l=70.5u
-XRBAL9   RBAL8   RBAL9   VSS  rppd  w=0.5u  l=70.5u
-XRBAL10  RBAL9   RBAL10  VSS  rppd  w=0.5u  l=70.5u
-XRBAL11  RBAL10  RBAL11  VSS  rppd  w=0.5u  l=70.5u
-XRBAL12  RBAL11  RBAL12  VSS  rppd  w=0.5u  l=70.5u
-XRBAL13  RBAL12  RBAL13  VSS  rppd  w=0.5u  l=70.5u
-XRBAL14  RBAL13  RBAL14  VSS  rppd  w=0.5u  l=70.5u
-XRBAL15  RBAL14  RBAL15  VSS  rppd  w=0.5u  l=70.5u
-XRBAL16  RBAL15  RBAL16  VSS  rppd  w=0.5u  l=70.5u
-XRBAL17  RBAL16  RBAL17  VSS  rppd  w=0.5u  l=70.5u
-XRBAL18  RBAL17  RBAL18  VSS  rppd  w=0.5u  l=70.5u
-XRBAL19  RBAL18  RBAL19  VSS  rppd  w=0.5u  l=70.5u
-XRBAL20  RBAL19  X       VSS  rppd  w=0.5u  l=70.5u
+* only what Rx leaves of the feedback's imbalance, so it is made four times
+* Rin, which keeps the leak of the finite gain and the dead band of the idle
+* pattern near their values without it. Its copy in the replica is of the
+* same material, so rhigh serves despite its spread, in four units rather
+* than twenty rppd units, which halves the core's resistor count.
+XRBAL1     BAL     RBAL1   VSS  rhigh  w=0.5u  l=56u  $ 182 kohm unit, 727 kohm in all
+XRBAL2     RBAL1   RBAL2   VSS  rhigh  w=0.5u  l=56u
+XRBAL3     RBAL2   RBAL3   VSS  rhigh  w=0.5u  l=56u
+XRBAL4     RBAL3   X       VSS  rhigh  w=0.5u  l=56u
 
-* ---------------------------------------------------------------- imbalance resistor Rx
-* At the trip ratio of 0.406 the DAC alone would push (VDD - 2 Vt)/2 Rdac
+* ---------------------------------------------------------------- imbalance resistor Rx, 4 rhigh units
+* At the trip ratio of 0.406 the feedback alone would push (VDD - 2 Vt)/2 Rdac
 * into X at a density of one half. Rx takes most of it, so the replica
 * supplies only what the trip point's spread leaves.
-XRX1     X       RX1     VSS  rppd  w=0.5u  l=70.5u  $ 36.4 kohm narrow unit, 874 kohm in all
-XRX2     RX1     RX2     VSS  rppd  w=0.5u  l=70.5u
-XRX3     RX2     RX3     VSS  rppd  w=0.5u  l=70.5u
-XRX4     RX3     RX4     VSS  rppd  w=0.5u  l=70.5u
-XRX5     RX4     RX5     VSS  rppd  w=0.5u  l=70.5u
-XRX6     RX5     RX6     VSS  rppd  w=0.5u  l=70.5u
-XRX7     RX6     RX7     VSS  rppd  w=0.5u  l=70.5u
-XRX8     RX7     RX8     VSS  rppd  w=0.5u  l=70.5u
-XRX9     RX8     RX9     VSS  rppd  w=0.5u  l=70.5u
-XRX10    RX9     RX10    VSS  rppd  w=0.5u  l=70.5u
-XRX11    RX10    RX11    VSS  rppd  w=0.5u  l=70.5u
-XRX12    RX11    RX12    VSS  rppd  w=0.5u  l=70.5u
-XRX13    RX12    RX13    VSS  rppd  w=0.5u  l=70.5u
-XRX14    RX13    RX14    VSS  rppd  w=0.5u  l=70.5u
-XRX15    RX14    RX15    VSS  rppd  w=0.5u  l=70.5u
-XRX16    RX15    RX16    VSS  rppd  w=0.5u  l=70.5u
-XRX17    RX16    RX17    VSS  rppd  w=0.5u  l=70.5u
-XRX18    RX17    RX18    VSS  rppd  w=0.5u  l=70.5u
-XRX19    RX18    RX19    VSS  rppd  w=0.5u  l=70.5u
-XRX20    RX19    RX20    VSS  rppd  w=0.5u  l=70.5u
-XRX21    RX20    RX21    VSS  rppd  w=0.5u  l=70.5u
-XRX22    RX21    RX22    VSS  rppd  w=0.5u  l=70.5u
-XRX23    RX22    RX23    VSS  rppd  w=0.5u  l=70.5u
-XRX24    RX23    VSS     VSS  rppd  w=0.5u  l=70.5u
+XRX1     X       RX1     VSS  rhigh  w=0.5u  l=67.4u  $ 218 kohm unit, 874 kohm in all
+XRX2     RX1     RX2     VSS  rhigh  w=0.5u  l=67.4u
+XRX3     RX2     RX3     VSS  rhigh  w=0.5u  l=67.4u
+XRX4     RX3     VSS     VSS  rhigh  w=0.5u  l=67.4u
 
 * ---------------------------------------------------------------- zero-nulling resistor
 * Without it the feedforward through C moves OUT the wrong way by I/gm at

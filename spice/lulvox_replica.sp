@@ -2,9 +2,9 @@
 * lulvox_replica.sp    Self-biased replica, its network and the input bias
 * ----------------------------------------------------------------------------
 
-.subckt lulvox_replica VMID BAL VDD VSS
+.subckt lulvox_replica VMID BAL VDD VDDO VSS
 XAMP  GATE BAL VDD VSS          lulvox_replica_amp
-XNET  BAL GATE VDD VSS          lulvox_replica_net
+XNET  BAL GATE VDDO VSS         lulvox_replica_net
 XCD   BAL VSS  cap_cmim  w=36.5u  l=36.5u  $ 2 pF, dominant pole of the loop
 XREF  VMID VDD VSS              lulvox_replica_ref
 .ends lulvox_replica
@@ -15,10 +15,10 @@ XREF  VMID VDD VSS              lulvox_replica_ref
 * the balance loop, because a DC input's current through Rb would move BAL
 * and return to X through Rbal, as a gain error of Rin / Rb.
 .subckt lulvox_replica_ref VMID VDD VSS
+* One unit of each type: VMID only biases IN through 1 Mohm, so its output
+* resistance of some 60 kohm costs nothing.
 XMN1  VMID VMID VSS VSS  sg13_lv_nmos  w=0.8u  l=6u  ng=1  ad=0.272p  as=0.272p  pd=2.28u  ps=2.28u  $ integrator unit device
-XMN2  VMID VMID VSS VSS  sg13_lv_nmos  w=0.8u  l=6u  ng=1  ad=0.272p  as=0.272p  pd=2.28u  ps=2.28u
 XMP1  VMID VMID VDD VDD  sg13_lv_pmos  w=2.1u  l=7u  ng=1  ad=0.714p  as=0.714p  pd=4.88u  ps=4.88u  $ integrator unit device
-XMP2  VMID VMID VDD VDD  sg13_lv_pmos  w=2.1u  l=7u  ng=1  ad=0.714p  as=0.714p  pd=4.88u  ps=4.88u
 .ends lulvox_replica_ref
 
 * ---------------------------------------------------------------- replica inverter
@@ -42,32 +42,25 @@ XMP6  BAL GATE VDD VDD  sg13_lv_pmos  w=2.1u  l=7u  ng=1  ad=0.714p  as=0.714p  
 
 * ---------------------------------------------------------------- copy of the integrator's DC network
 * GATE, the inverter's input, rests at the trip point Vt and sees the DC
-* network of X: the balance resistor from BAL, the DAC at a density of one
-* half (22 units to each rail, as 11 units switched between them) and Rx to
-* VSS. BAL therefore settles where the same network at X draws no current,
-* so 0 FS is the DAC's balance point at any trip point and any sheet
-* resistance. Same unit as Rin and Rdac.
-.subckt lulvox_replica_net BAL GATE VDD VSS
-XRF1     BAL     RF1     VSS  rppd  w=0.5u  l=70.5u  $ 36.4 kohm narrow unit, as Rbal
-XRF2     RF1     RF2     VSS  rppd  w=0.5u  l=70.5u
-XRF3     RF2     RF3     VSS  rppd  w=0.5u  l=70.5u
-XRF4     RF3     RF4     VSS  rppd  w=0.5u  l=70.5u
-XRF5     RF4     RF5     VSS  rppd  w=0.5u  l=70.5u
-XRF6     RF5     RF6     VSS  rppd  w=0.5u  l=70.5u
-XRF7     RF6     RF7     VSS  rppd  w=0.5u  l=70.5u
-XRF8     RF7     RF8     VSS  rppd  w=0.5u  l=70.5u
-XRF9     RF8     RF9     VSS  rppd  w=0.5u  l=70.5u
-XRF10    RF9     RF10    VSS  rppd  w=0.5u  l=70.5u
-XRF11    RF10    RF11    VSS  rppd  w=0.5u  l=70.5u
-XRF12    RF11    RF12    VSS  rppd  w=0.5u  l=70.5u
-XRF13    RF12    RF13    VSS  rppd  w=0.5u  l=70.5u
-XRF14    RF13    RF14    VSS  rppd  w=0.5u  l=70.5u
-XRF15    RF14    RF15    VSS  rppd  w=0.5u  l=70.5u
-XRF16    RF15    RF16    VSS  rppd  w=0.5u  l=70.5u
-XRF17    RF16    RF17    VSS  rppd  w=0.5u  l=70.5u
-XRF18    RF17    RF18    VSS  rppd  w=0.5u  l=70.5u
-XRF19    RF18    RF19    VSS  rppd  w=0.5u  l=70.5u
-XRF20    RF19    GATE    VSS  rppd  w=0.5u  l=70.5u
+* network of X: the balance resistor from BAL, the feedback at a density of
+* one half (22 units to each rail, as 11 units switched between them) and
+* Rx to VSS. BAL therefore settles where the same network at X draws no
+* current, so 0 FS is the feedback's balance point at any trip point and any
+* sheet resistance. The upper half goes to VDDO, the supply of the bridge
+* output that closes the loop while it runs. Each branch is of the same
+* material as the branch at X that it copies.
+*
+* BAL and Rbal load the replica inverter to a gain of about 26, and GATE
+* sees a fifth of BAL's move, so the loop corrects only some 80 % of the
+* network's imbalance, also of the feedback's move with VDDO, which left the
+* cell's ripple at the receiver. RF is therefore 5/4 of Rbal: BAL then moves
+* 5/4 as far for the same correction at GATE, and X receives the whole of it.
+.subckt lulvox_replica_net BAL GATE VDDO VSS
+XRF1     BAL     RF1     VSS  rhigh  w=0.5u  l=56u  $ Rbal's unit, five of them against its four
+XRF2     RF1     RF2     VSS  rhigh  w=0.5u  l=56u
+XRF3     RF2     RF3     VSS  rhigh  w=0.5u  l=56u
+XRF4     RF3     RF4     VSS  rhigh  w=0.5u  l=56u
+XRF5     RF4     GATE    VSS  rhigh  w=0.5u  l=56u
 XRU1     GATE    RU1     VSS  rppd  w=1u  l=70.5u  $ 18.18 kohm unit, twice Rdac
 XRU2     RU1     RU2     VSS  rppd  w=1u  l=70.5u
 XRU3     RU2     RU3     VSS  rppd  w=1u  l=70.5u
@@ -89,7 +82,7 @@ XRU18    RU17    RU18    VSS  rppd  w=1u  l=70.5u
 XRU19    RU18    RU19    VSS  rppd  w=1u  l=70.5u
 XRU20    RU19    RU20    VSS  rppd  w=1u  l=70.5u
 XRU21    RU20    RU21    VSS  rppd  w=1u  l=70.5u
-XRU22    RU21    VDD     VSS  rppd  w=1u  l=70.5u
+XRU22    RU21    VDDO    VSS  rppd  w=1u  l=70.5u
 XRL1     GATE    RL1     VSS  rppd  w=1u  l=70.5u  $ 18.18 kohm unit, twice Rdac
 XRL2     RL1     RL2     VSS  rppd  w=1u  l=70.5u
 XRL3     RL2     RL3     VSS  rppd  w=1u  l=70.5u
@@ -112,28 +105,8 @@ XRL19    RL18    RL19    VSS  rppd  w=1u  l=70.5u
 XRL20    RL19    RL20    VSS  rppd  w=1u  l=70.5u
 XRL21    RL20    RL21    VSS  rppd  w=1u  l=70.5u
 XRL22    RL21    VSS     VSS  rppd  w=1u  l=70.5u
-XRX1     GATE    RX1     VSS  rppd  w=0.5u  l=70.5u  $ 36.4 kohm narrow unit, as Rx
-XRX2     RX1     RX2     VSS  rppd  w=0.5u  l=70.5u
-XRX3     RX2     RX3     VSS  rppd  w=0.5u  l=70.5u
-XRX4     RX3     RX4     VSS  rppd  w=0.5u  l=70.5u
-XRX5     RX4     RX5     VSS  rppd  w=0.5u  l=70.5u
-XRX6     RX5     RX6     VSS  rppd  w=0.5u  l=70.5u
-XRX7     RX6     RX7     VSS  rppd  w=0.5u  l=70.5u
-XRX8     RX7     RX8     VSS  rppd  w=0.5u  l=70.5u
-XRX9     RX8     RX9     VSS  rppd  w=0.5u  l=70.5u
-XRX10    RX9     RX10    VSS  rppd  w=0.5u  l=70.5u
-XRX11    RX10    RX11    VSS  rppd  w=0.5u  l=70.5u
-XRX12    RX11    RX12    VSS  rppd  w=0.5u  l=70.5u
-XRX13    RX12    RX13    VSS  rppd  w=0.5u  l=70.5u
-XRX14    RX13    RX14    VSS  rppd  w=0.5u  l=70.5u
-XRX15    RX14    RX15    VSS  rppd  w=0.5u  l=70.5u
-XRX16    RX15    RX16    VSS  rppd  w=0.5u  l=70.5u
-XRX17    RX16    RX17    VSS  rppd  w=0.5u  l=70.5u
-XRX18    RX17    RX18    VSS  rppd  w=0.5u  l=70.5u
-XRX19    RX18    RX19    VSS  rppd  w=0.5u  l=70.5u
-XRX20    RX19    RX20    VSS  rppd  w=0.5u  l=70.5u
-XRX21    RX20    RX21    VSS  rppd  w=0.5u  l=70.5u
-XRX22    RX21    RX22    VSS  rppd  w=0.5u  l=70.5u
-XRX23    RX22    RX23    VSS  rppd  w=0.5u  l=70.5u
-XRX24    RX23    VSS     VSS  rppd  w=0.5u  l=70.5u
+XRX1     GATE    RX1     VSS  rhigh  w=0.5u  l=67.4u  $ 218 kohm unit, as Rx
+XRX2     RX1     RX2     VSS  rhigh  w=0.5u  l=67.4u
+XRX3     RX2     RX3     VSS  rhigh  w=0.5u  l=67.4u
+XRX4     RX3     VSS     VSS  rhigh  w=0.5u  l=67.4u
 .ends lulvox_replica_net

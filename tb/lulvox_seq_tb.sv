@@ -35,19 +35,22 @@ module lulvox_seq_tb;
     .RUN     (run)
   );
 
-  // The supply is ideal, at the settings' own VDD once they are read
-  real supply = 0.0;
-
-  initial #1 supply = loop.vdd;
+  // The loop closes around the bridge while the sequencer's RUN is high.
+  // The supplies and the ground are ideal.
+  real no_ohm = 0.0;
+  real load_a;
 
   lulvox_loop loop (
-    .clk         (clk),
-    .reset_b     (reset_b),
-    .vin         (vin),
-    .supply_high (supply),
-    .supply_low  (supply),
-    .bs          (bs),
-    .out_v       (out_v)
+    .clk        (clk),
+    .reset_b    (reset_b),
+    .run        (run),
+    .vin        (vin),
+    .cell_ohm   (no_ohm),
+    .filter_s   (no_ohm),
+    .ground_ohm (no_ohm),
+    .bs         (bs),
+    .out_v      (out_v),
+    .load_a     (load_a)
   );
 
   // ---------------------------------------------------------------- reference

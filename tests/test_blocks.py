@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lulvox import blocks
+from lulvox import blocks, measure
 
 CASES = Path(__file__).parent / "cases"
 FREQUENCY = np.logspace(1, 10, 361)   # 40 points a decade, as in stability.sp
@@ -30,46 +30,46 @@ def write_sweep(path, table):
 
 
 # ---------------------------------------------------------------- reading
-def test_read_sweep_joins_real_and_imaginary_columns(tmp_path):
+def test_read_table_joins_real_and_imaginary_columns(tmp_path):
     gain = 3.0 - 4.0j * FREQUENCY / 1e5
     write_sweep(tmp_path / "a.data", {"frequency": FREQUENCY, "v(x_copy)": gain, "v(dc)": np.ones(361)})
-    table = blocks.read_sweep(tmp_path / "a.data", "frequency")
+    table = measure.read_table(tmp_path / "a.data", "frequency")
     assert list(table) == ["frequency", "v(x_copy)", "v(dc)"]
     assert np.allclose(table["v(x_copy)"], gain, rtol=1e-9)
     assert not np.iscomplexobj(table["v(dc)"])
 
 
-def test_read_sweep_refuses_another_scale(tmp_path):
+def test_read_table_refuses_another_scale(tmp_path):
     write_sweep(tmp_path / "a.data", {"time": FREQUENCY, "v(out)": FREQUENCY})
     with pytest.raises(blocks.MeasureError, match="naming v-sweep"):
-        blocks.read_sweep(tmp_path / "a.data", "v-sweep")
+        measure.read_table(tmp_path / "a.data", "v-sweep")
 
 
-def test_read_sweep_refuses_a_name_used_twice_apart(tmp_path):
+def test_read_table_refuses_a_name_used_twice_apart(tmp_path):
     path = tmp_path / "a.data"
     path.write_text("frequency v(a) v(b) v(a)\n1 2 3 4\n2 2 3 4\n3 2 3 4\n")
     with pytest.raises(blocks.MeasureError, match="appears twice"):
-        blocks.read_sweep(path, "frequency")
+        measure.read_table(path, "frequency")
 
 
-def test_read_sweep_refuses_a_falling_scale(tmp_path):
+def test_read_table_refuses_a_falling_scale(tmp_path):
     write_sweep(tmp_path / "a.data", {"frequency": FREQUENCY[::-1], "v(a)": FREQUENCY})
     with pytest.raises(blocks.MeasureError, match="does not rise"):
-        blocks.read_sweep(tmp_path / "a.data", "frequency")
+        measure.read_table(tmp_path / "a.data", "frequency")
 
 
 @pytest.mark.parametrize("case, scale, message", [
     ("blocks_garbled_ac.data", "frequency", "unreadable"),
     ("blocks_garbled_sweep.data", "v-sweep", "finite numbers"),
 ])
-def test_read_sweep_refuses_a_garbled_file(case, scale, message):
+def test_read_table_refuses_a_garbled_file(case, scale, message):
     with pytest.raises(blocks.MeasureError, match=message):
-        blocks.read_sweep(CASES / case, scale)
+        measure.read_table(CASES / case, scale)
 
 
-def test_read_sweep_refuses_a_missing_file(tmp_path):
+def test_read_table_refuses_a_missing_file(tmp_path):
     with pytest.raises(blocks.MeasureError, match="no such data file"):
-        blocks.read_sweep(tmp_path / "absent.data", "frequency")
+        measure.read_table(tmp_path / "absent.data", "frequency")
 
 
 # ---------------------------------------------------------------- crossings
@@ -233,7 +233,7 @@ def test_stability_keeps_the_loops_apart(tmp_path, capsys):
 
 def test_stability_refuses_a_real_only_injection(tmp_path):
     write_stability(tmp_path, two_poles(1e6), np.full(361, 2.0 + 0j))
-    table = blocks.read_sweep(tmp_path / "stability_rep_i.data", "frequency")
+    table = measure.read_table(tmp_path / "stability_rep_i.data", "frequency")
     write_sweep(tmp_path / "stability_rep_i.data", {"frequency": FREQUENCY, "vzrep#branch": table["vzrep#branch"].real})
     with pytest.raises(blocks.MeasureError, match="replica loop: vector vzrep#branch has no imaginary"):
         blocks.stability(tmp_path)

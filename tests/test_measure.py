@@ -26,6 +26,7 @@ def bitstream_record(bits, xfs, step=1e-9, edge_delay=1e-9):
         "time": time,
         "v(bs)": q,
         "v(xdut.int)": np.full_like(time, 0.45),
+        "v(xdut.run)": np.full_like(time, VDD),
         "v(vmid)": np.full_like(time, 0.44),
         "v(vdd)": np.full_like(time, VDD),
         "v(xfsn)": np.full_like(time, xfs),
@@ -43,8 +44,11 @@ def write_table(path, table):
 
 
 # ---------------------------------------------------------------- density
+SKIP = measure.DENSITY_FIRST
+
+
 def test_density_counts_three_quarters():
-    bits = [0] * 32 + [0, 1, 1, 1] * 64
+    bits = SKIP * [0] + [0, 1, 1, 1] * 64
     figures = measure.density(bitstream_record(bits, 0.5))
     assert figures["ones"] == 192
     assert figures["density"] == pytest.approx(0.75)
@@ -52,39 +56,39 @@ def test_density_counts_three_quarters():
 
 
 def test_density_counts_rising_edges():
-    alternate = [0] * 32 + [0, 1] * 128
-    paired = [0] * 32 + [0, 0, 1, 1] * 64
+    alternate = SKIP * [0] + [0, 1] * 128
+    paired = SKIP * [0] + [0, 0, 1, 1] * 64
     assert measure.density(bitstream_record(alternate, 0.0))["edges"] == 128
     assert measure.density(bitstream_record(paired, 0.0))["edges"] == 64
 
 
 def test_density_edges_ignore_falling_steps():
     # One rising step inside the window, the fall comes first
-    bits = [1] * 32 + [1] * 100 + [0] * 100 + [1] * 56
+    bits = SKIP * [1] + [1] * 100 + [0] * 100 + [1] * 56
     assert measure.density(bitstream_record(bits, 0.0))["edges"] == 1
 
 
 def test_density_error_keeps_its_sign():
-    bits = [1] * 32 + [0, 1, 1, 1] * 64
+    bits = SKIP * [1] + [0, 1, 1, 1] * 64
     assert measure.density(bitstream_record(bits, 0.0))["error"] == pytest.approx(0.25)
     assert measure.density(bitstream_record(bits, 1.0))["error"] == pytest.approx(-0.25)
 
 
-def test_density_skips_the_first_32_clocks():
-    bits = [1] * 32 + [0] * 256
+def test_density_skips_the_clocks_before_its_window():
+    bits = SKIP * [1] + [0] * 256
     assert measure.density(bitstream_record(bits, 0.0))["density"] == 0.0
 
 
 def test_density_reads_after_the_edge_not_before():
     # One-clock bursts: read before the edge, every bit would shift by one.
-    bits = [0] * 32 + [1] + [0] * 254 + [1]
+    bits = SKIP * [0] + [1] + [0] * 254 + [1]
     assert measure.density(bitstream_record(bits, 0.0))["ones"] == 2
     late = bitstream_record(bits, 0.0, edge_delay=60e-9)
     assert measure.density(late)["ones"] == 1
 
 
 def test_coupled_error_is_the_error_when_no_source_current_flows():
-    bits = [0] * 32 + [0, 1] * 128
+    bits = SKIP * [0] + [0, 1] * 128
     figures = measure.density(bitstream_record(bits, 0.0))
     assert figures["source_na"] == pytest.approx(0.0, abs=1e-9)
     assert figures["coupled_error"] == pytest.approx(figures["error"])
@@ -92,7 +96,7 @@ def test_coupled_error_is_the_error_when_no_source_current_flows():
 
 def test_coupled_error_takes_the_source_current_off_with_its_sign():
     # 100 nA into IN through 1 kohm, Rin 181.8 k, Rb 1005 k: 154 k in parallel
-    bits = [0] * 32 + [0, 1] * 128
+    bits = SKIP * [0] + [0, 1] * 128
     parallel = 1 / (1 / (10 * RPPD_UNIT_OHM) + 1 / (5 * RHIGH_UNIT_OHM))
     shift = 100e-9 * parallel / (2 * measure.FULL_SCALE * VDD)
     for sign in (1, -1):
@@ -105,16 +109,24 @@ def test_coupled_error_takes_the_source_current_off_with_its_sign():
 
 
 def test_coupled_error_refuses_a_missing_resistor_probe():
-    table = bitstream_record([0] * 32 + [0, 1] * 128, 0.0)
+    table = bitstream_record(SKIP * [0] + [0, 1] * 128, 0.0)
     del table["v(rchk_high)"]
     with pytest.raises(measure.MeasureError):
         measure.density(table)
 
 
 def test_density_refuses_q_between_rails():
-    table = bitstream_record([0, 1] * 144, 0.0)
+    table = bitstream_record([0, 1] * 148, 0.0)
     table["v(bs)"] = np.full_like(table["time"], VDD / 2)
     with pytest.raises(measure.MeasureError, match="between the rails"):
+        measure.density(table)
+
+
+def test_density_refuses_run_low_inside_the_window():
+    table = bitstream_record(SKIP * [0] + [0, 1] * 128, 0.0)
+    inside = table["time"] > measure.CLOCK_EDGE_S + measure.PERIOD_S * (SKIP + 100)
+    table["v(xdut.run)"] = np.where(inside, 0.0, VDD)
+    with pytest.raises(measure.MeasureError, match="RUN is not high"):
         measure.density(table)
 
 
@@ -125,7 +137,7 @@ def test_density_refuses_a_short_record():
 
 # ---------------------------------------------------------------- reading
 def test_read_table_round_trip(tmp_path):
-    table = bitstream_record([0, 1, 1, 0] * 72, 0.0)
+    table = bitstream_record([0, 1, 1, 0] * 74, 0.0)
     write_table(tmp_path / "density.data", table)
     back = measure.read_table(tmp_path / "density.data")
     assert list(back) == list(table)

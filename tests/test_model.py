@@ -155,57 +155,7 @@ def test_density_refuses_a_step_that_is_not_positive():
         model.density_with_state(130, 256, 0.4, 0.5, 0.0)
 
 
-# ---------------------------------------------------------------- characterisation helpers
-def test_step_time_of_a_delayed_step():
-    time = np.linspace(0, 200e-9, 2001)
-    before, after = np.full_like(time, -2e-6), np.full_like(time, 3e-6)
-    current = np.where(time < 103e-9, -2e-6, 3e-6)
-    assert model.step_time(time, current, before, after, 100e-9, 80e-9) == pytest.approx(3e-9, abs=0.1e-9)
-
-
-def q_wave(edges_ns, stop_ns=600, vdd=1.2):
-    """Q toggling 2 ns after each listed clock edge, from low."""
-    time = np.linspace(0, stop_ns * 1e-9, 6001)
-    level = np.zeros_like(time)
-    for count, edge in enumerate(edges_ns):
-        level = np.where(time >= (edge + 2) * 1e-9, vdd * ((count + 1) % 2), level)
-    return time, level
-
-
-def test_q_edges_of_the_expected_run():
-    time, q = q_wave([50, 250, 450])
-    assert model.q_edges(time, q, 1.2) == pytest.approx((250e-9, 450e-9))
-
-
-def test_q_edges_follow_a_late_comparator():
-    time, q = q_wave([50, 150, 550], stop_ns=700)
-    assert model.q_edges(time, q, 1.2) == pytest.approx((150e-9, 550e-9))
-
-
-def test_q_edges_refuse_a_missed_ramp():
-    for edges in ([50, 250], [50, 350, 450], [50, 250, 300], [150, 250, 450], [50, 250, 450, 550]):
-        time, q = q_wave(edges)
-        with pytest.raises(model.ModelError):
-            model.q_edges(time, q, 1.2)
-
-
-def test_q_edges_refuse_a_short_run():
-    time, q = q_wave([50, 250, 450], stop_ns=480)
-    with pytest.raises(model.ModelError):
-        model.q_edges(time, q, 1.2)
-
-
-def test_held_noise_of_a_known_band_power():
-    deviation = model.held_noise_v(11.5e-6)
-    assert deviation == pytest.approx(11.5e-6 / math.sqrt(2 * 100e-9 * 9900))
-    count = 2 ** 20
-    samples = np.random.default_rng(5).normal(0, deviation, count)
-    power = 2 * np.abs(np.fft.rfft(samples)) ** 2 / count ** 2
-    frequency = np.arange(len(power)) / (count * 100e-9)
-    band = (frequency >= 100) & (frequency <= 10e3)
-    assert math.sqrt(power[band].sum()) == pytest.approx(11.5e-6, rel=0.05)
-
-
+# ---------------------------------------------------------------- source drive
 def test_sine_drive_without_and_with_the_coupling_capacitor():
     parameters = model.read_parameters(CASES / "model_tt.params")
     level = 10 ** (-6 / 20) * FULL_SCALE * parameters["vdd"]
@@ -217,14 +167,81 @@ def test_sine_drive_without_and_with_the_coupling_capacitor():
 
 
 # ---------------------------------------------------------------- Icarus runs of the model
-def test_model_density_at_half_scale(tmp_path):
+def held_density(folder, parameters, xfs, first=100, count=2048, **network):
+    """Density and mean receiver current over a window at a DC input, with
+    the integrator state taken off the count."""
+    level = parameters["vmid"] + xfs * FULL_SCALE * parameters["vdd"]
+    bits, out, current = model.run_loop(folder, parameters, first + count + 1, level, **network)
+    window, edges = bits[first:first + count], out[first:first + count + 1]
+    step = model.measured_step(window, edges)
+    density = model.density_with_state(int(window.sum()), count, edges[0], edges[-1], step)
+    return density, float(np.mean(current[first:first + count])), window
+
+
+@pytest.mark.parametrize("hold", [0, model.HOLD_CLOCKS])
+def test_model_density_at_half_scale_in_both_modes(tmp_path, hold):
     parameters = dict(model.read_parameters(CASES / "model_tt.params"), cc=0.0, noise_v=0.0)
     for xfs in (-0.5, 0.5):
-        level = parameters["vmid"] + xfs * FULL_SCALE * parameters["vdd"]
-        bits, out = model.run_model(tmp_path, parameters, 289, level)
-        measured = model.measured_step(bits[32:288], out[32:289])
-        density = model.density_with_state(int(bits[32:288].sum()), 256, out[32], out[288], measured)
+        density, _, _ = held_density(tmp_path, parameters, xfs, count=256, hold=hold)
         assert density == pytest.approx(0.5 + 0.5 * xfs, abs=0.01)
+
+
+def test_receiver_current_follows_the_feedback_duty(tmp_path):
+    # The ideal stage has one delay for every edge, so the receiver's duty
+    # is the bits' density, into 470 ohm and both switches
+    parameters = model.ideal_stage(dict(model.read_parameters(CASES / "model_tt.params"), cc=0.0, noise_v=0.0))
+    parameters.update(ron_p=7.5, ron_n=8.5)
+    for xfs in (0.5, -0.3):
+        _, current, window = held_density(tmp_path, parameters, xfs)
+        expected = (2 * window.mean() - 1) * parameters["vdd"] / (470 + 16)
+        assert current == pytest.approx(expected, rel=0.003)
+
+
+def test_receiver_is_idle_while_run_is_low(tmp_path):
+    parameters = dict(model.read_parameters(CASES / "model_tt.params"), cc=0.0, noise_v=0.0)
+    _, current, _ = held_density(tmp_path, parameters, 0.5, count=256, hold=0)
+    assert current == 0.0
+
+
+def test_cell_drops_the_bridge_supply_by_its_current(tmp_path):
+    # With VDD on the cell the drive is vdd less the core's and the logic's
+    # drop, and the cell adds its resistance to the receiver's
+    parameters = model.ideal_stage(dict(model.read_parameters(CASES / "model_tt.params"), cc=0.0, noise_v=0.0))
+    _, current, window = held_density(tmp_path, parameters, 0.5, cell_ohm=20.0)
+    drive = parameters["vdd"] - 20.0 * (parameters["core_a"] + 1e-6)
+    assert current == pytest.approx((2 * window.mean() - 1) * drive / (470 + 20), rel=0.003)
+
+
+def test_shared_ground_moves_the_input_against_the_core(tmp_path):
+    # A ground of R in place of a cell of R changes only where the source
+    # sits: it moves by R times the cell's current, which the density
+    # follows as an input of the opposite sign
+    parameters = dict(model.read_parameters(CASES / "model_tt.params"), cc=0.0, noise_v=0.0)
+    cell, current, window = held_density(tmp_path, parameters, 0.4, count=4096, cell_ohm=10.0)
+    ground, _, _ = held_density(tmp_path, parameters, 0.4, count=4096, ground_ohm=10.0)
+    supply = np.mean(current * (2 * window - 1)) + parameters["core_a"] + 1e-6
+    expected = -10.0 * supply / (2 * FULL_SCALE * parameters["vdd"])
+    assert expected < -0.003
+    assert ground - cell == pytest.approx(expected, rel=0.1)
+
+
+@pytest.mark.parametrize("table, sign", [("outn_fall_s", 1), ("outn_rise_s", -1)])
+def test_loop_takes_a_late_outn_edge_out_of_the_receiver(tmp_path, table, sign):
+    # OUTN 5 ns late at every positive coil current on one kind of edge
+    # only: the delay differs from the cached one, so it enters as charge.
+    # A late fall (Q rising) keeps OUTN high longer, and the loop answers
+    # with more ones, each edge worth the delay over the period, while the
+    # receiver, which sees the same edges, keeps its current.
+    parameters = model.ideal_stage(dict(model.read_parameters(CASES / "model_tt.params"), cc=0.0, noise_v=0.0))
+    density, current, window = held_density(tmp_path, parameters, 0.5, count=4096)
+    late = dict(parameters)
+    for index in range(len(model.stage_names()) // 3):
+        if parameters[f"stage_amps_{index}"] > 0:
+            late[f"{table}_{index}"] += 5e-9
+    density_late, current_late, _ = held_density(tmp_path, late, 0.5, count=4096)
+    rising = np.count_nonzero((window[1:] == 1) & (window[:-1] == 0)) / len(window)
+    assert density_late - density == pytest.approx(sign * rising * 5e-9 / 100e-9, rel=0.15)
+    assert current_late == pytest.approx(current, rel=0.003)
 
 
 def icarus_run(folder, parameter_file):
@@ -250,6 +267,42 @@ def test_model_run_reports_a_garbled_parameter_file(tmp_path):
     parameters["gm"] = float("nan")
     with pytest.raises(model.ModelError):
         model.run_model(tmp_path, parameters, 10, 0.44)
+
+
+def test_model_refuses_an_edge_table_that_does_not_rise(tmp_path):
+    text = (CASES / "model_tt.params").read_text().replace("stage_amps_3   -0.00025", "stage_amps_3   -0.0009")
+    (tmp_path / "table.params").write_text(text)
+    done = icarus_run(tmp_path, tmp_path / "table.params")
+    assert done.returncode != 0
+    assert "currents do not rise" in done.stdout
+
+
+def test_model_refuses_a_negative_ground(tmp_path):
+    program = model.compile_model(tmp_path)
+    done = subprocess.run(["vvp", "-n", str(program), f"+params={CASES / 'model_tt.params'}", "+clocks=10",
+                           "+ground=-1", f"+record={tmp_path / 'loop.record'}"], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "must not be negative" in done.stdout
+
+
+def test_record_reader_refuses_a_missing_column(tmp_path):
+    (tmp_path / "short.record").write_text("1 0.4\n0 0.41\n")
+    with pytest.raises(model.ModelError, match="receiver current"):
+        model.read_record(tmp_path / "short.record", 2)
+    (tmp_path / "good.record").write_text("1 0.4 1e-4\n0 0.41 -2e-4\n")
+    bits, out, current = model.read_record(tmp_path / "good.record", 2)
+    assert list(bits) == [1, 0] and list(current) == [1e-4, -2e-4]
+
+
+def test_ideal_stage_takes_one_delay_and_no_drop():
+    parameters = model.read_parameters(CASES / "model_tt.params")
+    ideal = model.ideal_stage(parameters)
+    delays = [name for name in model.stage_names() if name.startswith("outn_")]
+    mean = np.mean([parameters[name] for name in delays])
+    assert all(ideal[name] == pytest.approx(mean) for name in delays)
+    assert (ideal["ron_p"], ideal["ron_n"], ideal["edge_charge"]) == (0.0, 0.0, 0.0)
+    assert parameters["ron_p"] > 0 and parameters["outn_rise_s_0"] != parameters["outn_fall_s_0"]
+    assert ideal["stage_amps_0"] == parameters["stage_amps_0"] and ideal["q_rise_s"] == parameters["q_rise_s"]
 
 
 def test_icarus_is_installed():
@@ -279,29 +332,6 @@ def test_silence_refuses_a_dc_coupled_input(tmp_path):
         model.silence_error(tmp_path, parameters)
 
 
-def held_density(folder, parameters, level, **supply):
-    bits, out = model.run_model(folder, parameters, 4129, level, **supply)
-    window = bits[32:4128]
-    step = model.measured_step(window, out[32:4129])
-    return model.density_with_state(int(window.sum()), len(window), out[32], out[4128], step)
-
-
-def test_filtered_cell_moves_the_density_as_its_mean_supply(tmp_path):
-    # At +0.5 FS the receiver takes about 1.16 mA, so a 10 ohm cell sits
-    # 5.8 mV low on average. Every core level follows the filtered supply
-    # while the source holds, which raises the density.
-    parameters = dict(model.read_parameters(CASES / "model_tt.params"), cc=0.0, noise_v=0.0)
-    vdd, full = parameters["vdd"], FULL_SCALE * parameters["vdd"]
-    level = parameters["vmid"] + 0.5 * full
-    ideal = held_density(tmp_path, parameters, level)
-    held = held_density(tmp_path, parameters, level, cell_ohm=10.0, filter_s=20e-6)
-    load = vdd * (2 * ideal - 1) / 470
-    ratio = 1 - 10.0 * load * (2 * ideal - 1) / vdd
-    expected = 0.5 + (level - parameters["vmid"] * ratio) / (2 * full * ratio)
-    assert held - ideal == pytest.approx(expected - (0.5 + (level - parameters["vmid"]) / (2 * full)), abs=0.001)
-    assert held > ideal + 0.002
-
-
 def test_sweeps_refuse_a_parameter_file_without_its_corner(tmp_path):
     with pytest.raises(model.ModelError, match="CORNER=FILE"):
         model.sweep([str(CASES / "model_tt.params")], [-6.0], tmp_path / "sweep.csv", None)
@@ -316,12 +346,69 @@ def test_window_step_measures_a_mixed_window():
     assert measured and step == pytest.approx(0.11, rel=1e-9)
 
 
-def test_window_step_of_alternating_bits_comes_from_the_dac_currents():
+def test_window_step_of_alternating_bits_comes_from_the_feedback_currents():
     bits = np.array([k % 2 for k in range(256)])
     out = 0.45 + 0.05 * np.concatenate([[0], bits])
-    parameters = {"vt": 0.45, "dac_high_v": 1.1, "dac_high_r": 200e3, "dac_low_v": 0.0, "dac_low_r": 200e3,
-                  "period": 100e-9, "c_int": 5e-12}
+    parameters = {"vt": 0.45, "vdd": 1.1, "fb_high_r": 200e3, "fb_low_r": 250e3, "period": 100e-9, "c_int": 5e-12}
     step, measured = model.window_step(bits, out, parameters)
     assert not measured
-    assert step == pytest.approx((0.65 / 200e3 + 0.45 / 200e3) * 100e-9 / 5e-12)
+    assert step == pytest.approx((0.65 / 200e3 + 0.45 / 250e3) * 100e-9 / 5e-12)
+    swapped = dict(parameters, fb_high_r=250e3, fb_low_r=200e3)
+    assert model.window_step(bits, out, swapped)[0] == pytest.approx((0.65 / 250e3 + 0.45 / 200e3) * 100e-9 / 5e-12)
     assert model.window_step(bits, out, dict(parameters, c_int=10e-12))[0] == pytest.approx(step / 2)
+
+
+# ---------------------------------------------------------------- receiver figures
+def test_receiver_loss_is_against_the_ideal_stage_on_ideal_supplies(monkeypatch):
+    calls = []
+
+    def fake(folder, parameters, name="receiver", **network):
+        calls.append((parameters["ron_p"], network))
+        return (55.0, 61.0) if network else (70.0, 64.5)
+
+    monkeypatch.setattr(model, "receiver_sndr", fake)
+    parameters = model.read_parameters(CASES / "model_tt.params")
+    receiver, loss, bitstream, ideal = model.receiver_loss(None, parameters, ground_ohm=0.3)
+    assert (receiver, loss, bitstream, ideal) == (61.0, -3.5, 55.0, 64.5)
+    assert calls[0] == (parameters["ron_p"], {"cell_ohm": 10.0, "filter_s": 1e-3, "ground_ohm": 0.3})
+    assert calls[1] == (0.0, {})
+
+
+def fake_receiver(sndr_by_corner):
+    def fake(folder, parameters, name="receiver", cell_ohm=0.0, filter_s=0.0, ground_ohm=0.0):
+        corner = name.split("_")[1]
+        if name.endswith("_ideal"):
+            return 0.0, 66.0
+        return 0.0, sndr_by_corner[corner] - 20.0 * ground_ohm
+    return fake
+
+
+@pytest.mark.parametrize("ohms", ["0,0.1,0.2,0.5", "0.5,0.2,0.1,0"])
+def test_ground_sweep_finds_the_largest_ground_in_either_order(tmp_path, monkeypatch, ohms):
+    # 2 dB lost every 0.1 ohm, against an ideal stage of 66 dB
+    monkeypatch.setattr(model, "receiver_sndr", fake_receiver({"tt": 66.0, "slow": 66.0}))
+    monkeypatch.setattr(model, "build_folder", lambda: tmp_path)
+    files = [f"tt={CASES / 'model_tt.params'}", f"slow={CASES / 'model_tt.params'}"]
+    figures = model.ground_sweep(files, [float(word) for word in ohms.split(",")], tmp_path / "ground.csv")
+    assert figures["ground_limit_ohm"] == 0.0
+    monkeypatch.setattr(model, "receiver_sndr", fake_receiver({"tt": 67.2, "slow": 67.1}))
+    figures = model.ground_sweep(files, [float(word) for word in ohms.split(",")], tmp_path / "ground.csv")
+    assert figures["ground_limit_ohm"] == 0.1
+    lines = (tmp_path / "ground.csv").read_text().split("\n")
+    assert lines[5] == "ground_ohm,tt_sndr_db,tt_loss_db,slow_sndr_db,slow_loss_db"
+    assert lines[6] == "0,67.20,1.20,67.10,1.10"
+    assert lines[8] == "0.2,63.20,-2.80,63.10,-2.90"
+
+
+def test_ground_sweep_refuses_a_negative_ground_and_a_file_without_its_corner(tmp_path):
+    with pytest.raises(model.ModelError, match="0 ohm or more"):
+        model.ground_sweep([f"tt={CASES / 'model_tt.params'}"], [-0.1, 0.0], tmp_path / "ground.csv")
+    with pytest.raises(model.ModelError, match="CORNER=FILE"):
+        model.ground_sweep([str(CASES / "model_tt.params")], [0.0], tmp_path / "ground.csv")
+
+
+def test_ground_sweep_with_no_ground_that_holds(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "receiver_sndr", fake_receiver({"tt": 58.0}))
+    monkeypatch.setattr(model, "build_folder", lambda: tmp_path)
+    figures = model.ground_sweep([f"tt={CASES / 'model_tt.params'}"], [0.0, 0.5], tmp_path / "ground.csv")
+    assert figures["ground_limit_ohm"] == -1.0

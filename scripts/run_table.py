@@ -1,0 +1,140 @@
+# ----------------------------------------------------------------------------
+# run_table.py    CPU time of every transistor run of a sign-off
+# ----------------------------------------------------------------------------
+"""Reads the run folders that ``signoff run`` leaves (build/signoff/NAME by
+default) and tables every transistor run: bench, corners, runs, clocks
+simulated in each and the CPU minutes that ngspice's own ``rusage all``
+reports in the run's logs. Writes reStructuredText for the datasheet with
+--rst. A run folder whose decks ran a transient but whose logs give no
+analysis time fails the script, because its cost would be missing."""
+
+import argparse
+import collections
+import re
+import sys
+from pathlib import Path
+
+PERIOD_S = 100e-9
+
+ANALYSIS = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
+TRAN     = re.compile(r"(?im)^\s*\.?tran\s+(\S+)\s+(\S+)")
+SUFFIX   = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+class TableError(Exception):
+    """A run folder cannot give its cost."""
+
+
+def seconds(text):
+    """A SPICE time such as 28.9u or 1.6e-3, in seconds; None for an
+    expression that the deck computes."""
+    match = re.fullmatch(r"([0-9.]+(?:[eE][-+]?\d+)?)([fpnum]?)s?", text.strip().lower())
+    if not match:
+        return None
+    return float(match[1]) * SUFFIX.get(match[2], 1.0)
+
+
+def folder_cost(folder):
+    """CPU seconds of every ngspice log in a run folder and the clocks of its
+    transients, or None where no ngspice deck ran there."""
+    logs = [path for path in folder.rglob("*.log") if path.is_file()]
+    decks = [path for path in folder.rglob("*.sp") if path.is_file()]
+    times = [float(value) for path in logs for value in ANALYSIS.findall(path.read_text(errors="replace"))]
+    stops = [seconds(stop) for path in decks for _, stop in TRAN.findall(path.read_text(errors="replace"))]
+    ran_spice = any("ngspice" in path.read_text(errors="replace")[:4000].lower() or "Circuit:" in path.read_text(errors="replace")[:4000]
+                    for path in logs)
+    if not ran_spice and not times:
+        return None
+    if not times:
+        raise TableError(f"{folder}: ngspice ran, but no log gives its analysis time (rusage all)")
+    clocks = sum(stop for stop in stops if stop) / PERIOD_S
+    return sum(times), clocks
+
+
+def run_folders(top):
+    """(group, bench, point, folder) of every run: spec runs, and those of
+    each planted fault."""
+    found = []
+    for log in sorted(top.rglob("run.log")) + sorted(top.rglob("command.log")):
+        folder = log.parent
+        parts = folder.relative_to(top).parts
+        if "spec" not in parts:
+            continue
+        where = parts.index("spec")
+        group = "faults/" + parts[where - 1] if where >= 2 and parts[where - 2] == "faults" else "spec"
+        if len(parts) < where + 3:
+            continue
+        found.append((group, parts[where + 1], parts[where + 2], folder))
+    unique = {}
+    for entry in found:
+        unique.setdefault(entry[3], entry)
+    return list(unique.values())
+
+
+def corner_of(point):
+    return point.split("_")[0]
+
+
+def table(top):
+    rows = collections.OrderedDict()
+    for group, bench, point, folder in run_folders(top):
+        cost = folder_cost(folder)
+        if cost is None:
+            continue
+        cpu, clocks = cost
+        row = rows.setdefault((group, bench), {"corners": set(), "runs": 0, "clocks": [], "cpu": 0.0})
+        row["corners"].add(corner_of(point))
+        row["runs"] += 1
+        row["clocks"].append(clocks)
+        row["cpu"] += cpu
+    if not rows:
+        raise TableError(f"{top}: no transistor run found")
+    return rows
+
+
+def lines(rows):
+    order = ["tt", "slow", "fast", "sf", "fs"]
+    out = []
+    for (group, bench), row in sorted(rows.items(), key=lambda item: (item[0][0] != "spec", -item[1]["cpu"])):
+        corners = " ".join(sorted(row["corners"], key=lambda name: order.index(name) if name in order else 9))
+        clocks = f"{min(row['clocks']):.0f}" if min(row["clocks"]) == max(row["clocks"]) else \
+            f"{min(row['clocks']):.0f} to {max(row['clocks']):.0f}"
+        name = bench if group == "spec" else f"{bench} ({group.split('/')[1]})"
+        out.append((name, corners, str(row["runs"]), clocks, f"{row['cpu'] / 60:.1f}"))
+    return out
+
+
+def rst(rows, source):
+    body = lines(rows)
+    total_runs = sum(row["runs"] for row in rows.values())
+    total_cpu = sum(row["cpu"] for row in rows.values()) / 60
+    body.append(("Total", "", str(total_runs), "", f"{total_cpu:.1f}"))
+    heads = ("Bench", "Corners", "Runs", "Clocks a run", "CPU minutes")
+    widths = [max(len(text) for text in column) for column in zip(heads, *body)]
+    rule = "  ".join("=" * width for width in widths)
+    text = [f".. Written by scripts/run_table.py from {source}", "", rule,
+            "  ".join(head.ljust(width) for head, width in zip(heads, widths)), rule]
+    text += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in body[:-1]]
+    text += [rule, "  ".join(cell.ljust(width) for cell, width in zip(body[-1], widths)).rstrip(), rule]
+    return "\n".join(text) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 scripts/run_table.py")
+    parser.add_argument("folder", nargs="?", default="build/signoff/lulvox")
+    parser.add_argument("--rst", help="write the table here")
+    args = parser.parse_args(argv)
+    try:
+        rows = table(Path(args.folder))
+    except TableError as error:
+        print(f"error: {error}")
+        return 1
+    text = rst(rows, args.folder)
+    if args.rst:
+        Path(args.rst).write_text(text)
+    print(text, end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,65 @@
+# ----------------------------------------------------------------------------
+# test_run_table.py    Known-answer tests of the run table
+# ----------------------------------------------------------------------------
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+SCRIPT = Path(__file__).resolve().parent.parent / "scripts/run_table.py"
+spec = importlib.util.spec_from_file_location("run_table", SCRIPT)
+run_table = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(run_table)
+
+
+def run(folder, seconds, stop="29.7u", log="run.log"):
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text(f"title\n.control\ntran 1n {stop} 0 1n\n.endc\n")
+    text = "Circuit: * run\n"
+    if seconds is not None:
+        text += f"Total analysis time (seconds) = {seconds}\n"
+    (folder / log).write_text(text)
+
+
+def test_minutes_and_clocks_of_each_bench(tmp_path):
+    run(tmp_path / "spec/density/tt_xfs_0.0", 120)
+    run(tmp_path / "spec/density/slow_xfs_0.0", 240)
+    run(tmp_path / "spec/reset/tt", 30, stop="15.6u")
+    rows = run_table.table(tmp_path)
+    density = rows[("spec", "density")]
+    assert density["runs"] == 2
+    assert density["cpu"] == pytest.approx(360)
+    assert density["corners"] == {"tt", "slow"}
+    assert density["clocks"] == [pytest.approx(297)] * 2
+    assert rows[("spec", "reset")]["clocks"] == [pytest.approx(156)]
+
+
+def test_fault_runs_are_their_own_rows(tmp_path):
+    run(tmp_path / "spec/silence/tt", 60)
+    run(tmp_path / "faults/rin/spec/silence/tt", 90)
+    rows = run_table.table(tmp_path)
+    assert rows[("faults/rin", "silence")]["cpu"] == pytest.approx(90)
+    assert rows[("spec", "silence")]["cpu"] == pytest.approx(60)
+
+
+def test_table_orders_by_cost_and_sums(tmp_path):
+    run(tmp_path / "spec/cheap/tt", 60)
+    run(tmp_path / "spec/dear/tt", 600)
+    text = run_table.rst(run_table.table(tmp_path), "here")
+    body = [line for line in text.splitlines() if line.startswith(("cheap", "dear", "Total"))]
+    assert [line.split()[0] for line in body] == ["dear", "cheap", "Total"]
+    assert body[-1].split()[-1] == "11.0"
+
+
+def test_a_run_without_its_analysis_time_fails(tmp_path):
+    run(tmp_path / "spec/density/tt_xfs_0.0", None)
+    with pytest.raises(run_table.TableError, match="analysis time"):
+        run_table.table(tmp_path)
+
+
+def test_a_folder_without_runs_fails(tmp_path):
+    (tmp_path / "spec").mkdir()
+    with pytest.raises(run_table.TableError, match="no transistor run"):
+        run_table.table(tmp_path)
+    assert run_table.main([str(tmp_path)]) == 1

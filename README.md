@@ -7,17 +7,21 @@
 Lulvox is a first-order continuous-time sigma-delta class-D driver for a
 hearing-aid receiver, a hard macro on IHP SG13G2. Every amplifier of the loop
 is a CMOS inverter on sg13_lv devices held in its linear region. A Miller
-integrator sums the input current and the 1-bit DAC current on its virtual
+integrator sums the input current and the feedback current on its virtual
 ground, three inverters slice the integrator output, and a kit flip-flop
 clocked at 10 MHz samples it. The flip-flop output is the PDM bitstream. It
-feeds the DAC and a non-overlap generator that switches a full H-bridge into
-the receiver with no LC filter. The DAC drives X from both rails through one
-resistor, so its charge in a clock does not depend on the bits before it. A
-replica of the integrator inverter with a copy of X's DC network sends the
-current that balances the DAC at the trip point to X through its own
-resistor, and a trip-point reference biases the input, so no DC flows in Rin
-at rest and a coupling capacitor leaves the density at one half. A clock-loss
-detector turns the bridge off within 5 us when the clock stops.
+drives a non-overlap generator that switches a full H-bridge into the
+receiver with no LC filter. While the bridge runs, its output OUTN is the
+feedback into the integrator through Rdac, so the dead time, the switches'
+drops and the ripple of the output supply are inside the loop. While it is
+off, a DAC inverter on the bitstream closes the loop and keeps the integrator
+settled. A replica of the integrator inverter with a copy of X's DC network
+sends the balance current to X through its own resistor, and a trip-point
+reference biases the input, so no DC flows in Rin at rest and a coupling
+capacitor leaves the density at one half. The latch, drivers and bridge
+return to their own ground pin, PGND. A clock-loss detector turns the bridge
+off within 5 us when the clock stops, and a VDD-good detector holds it off
+until the filtered core supply has caught up with the cell.
 
 ```
                 VMID <---[trip-point reference]
@@ -26,12 +30,14 @@ detector turns the bridge off within 5 us when the clock stops.
                   |           +---/\/\---||---+
  IN --Rs--||--+---+---Rin-----+---[inv]------+--[inv]-[inv]-[inv]--D  Q---+---> BS
    (source, Cc)              X|  integrator        comparator       FF    |
-                              +---Rdac---[DAC inv]<------------------------+
+                              +---Rdac---[select]<--[DAC inv]<-------------+
+                              |             ^ RUN high: OUTN
                               +---Rbal---BAL<---[replica + copy of X's network]
                               +---Rx---VSS
                                                                           |
  TRIM[3:0] --> [NOR latch + cap banks + drivers] ==GPA GNA GPB GNB==> H-bridge --> OUTP, OUTN
  EN, RESET_B, HOLD --[lulvox_seq]--RUN--> ^      <== four gates sensed back     (470 ohm + 1 mH)
+ clear: RESET_B and CLKGOOD and VDDGOOD          latch, drivers, bridge on PGND
 ```
 
 The modulator core (replica, integrator, comparator with its flip-flop, DAC)
