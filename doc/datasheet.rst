@@ -278,16 +278,17 @@ third input of the clear gate, so RUN stays low while VDD is low and a hold
 runs in full once it is good. It is a schematic block on VDDD and adds no
 pin.
 
-A ladder of 40 rhigh units of 0.5/100 um across VDDD (11.8 Mohm) gives two
-taps, at 38/40 and 37/40 of VDDD. A StrongARM latch, reset while CLK is low,
-compares VDD, through one ladder unit and 0.5 pF, with the tap that the
-present decision selects, and a NOR latch keeps the decision while the clock
-is stopped. VDDGOOD rises when VDD passes 0.95 of VDDD and falls when it drops
-under 0.925, at every cell voltage, because both taps are counts of one unit.
-Behind the filter VDD rests about 1.4 mV under the cell, and every row of this
-datasheet is signed with VDD equal to the cell, so the release point lies
-between the two. VDD reaches only a gate, so the detector draws no DC current
-from VDD.
+A ladder of rhigh strips 0.5 um wide across VDDD (4000 um in all, 11.8 Mohm)
+gives two taps, at 38/40 and 37/40 of VDDD: a strip of 3700 um, one of 100 um
+and one of 200 um, each a whole count of the 100 um unit. A StrongARM latch,
+reset while CLK is low, compares VDD, through one ladder unit and 0.5 pF, with
+the tap that the present decision selects, and a NOR latch keeps the decision
+while the clock is stopped. VDDGOOD rises when VDD passes 0.95 of VDDD and
+falls when it drops under 0.925, at every cell voltage, because both taps are
+ratios of lengths of one strip width. Behind the filter VDD rests about 1.4 mV
+under the cell, and every row of this datasheet is signed with VDD equal to
+the cell, so the release point lies between the two. VDD reaches only a gate,
+so the detector draws no DC current from VDD.
 
 The vdd_good bench ramps VDD by 1 % of VDDD a microsecond with the clock
 running and EN high, and gives the figures below on the schematic.
@@ -295,17 +296,17 @@ running and EN high, and gives the figures below on the schematic.
 =======================================  ==========  ==========  ==========
 Figure                                   tt          slow        fast
 =======================================  ==========  ==========  ==========
-VDD/VDDD at which VDDGOOD rises          0.9515      0.9526      0.9515
-VDD/VDDD at which VDDGOOD falls          0.9215      0.9214      0.9235
+VDD/VDDD at which VDDGOOD rises          0.9515      0.9526      0.9505
+VDD/VDDD at which VDDGOOD falls          0.9215      0.9205      0.9225
 Clocks of RUN high with VDD under it     0           0           0
 Clocks from VDDGOOD to RUN, HOLD 00      34          34          34
 VDDD current of the detector (uA)        0.38        0.28        0.58
 =======================================  ==========  ==========  ==========
 
-The slow and fast figures were taken with the ladder drawn as 40 separate
-units, the tt figures with the three strips of the present schematic (37,
-one and two units in series, equal to 0.1 %). The CI run gives every corner
-on the present schematic (section 8).
+These figures come from ``signoff sim signoff/lulvox.toml vdd_good`` at each
+of the three corners on the present schematic, whose ladder is three strips
+of rhigh (3700, 100 and 200 um long, in place of 37, one and two units in
+series). The CI run gives every corner (section 8).
 
 3.6 Application rules
 ---------------------

@@ -447,7 +447,8 @@ The balance branch carries only the residual of the DAC's balance, and the
 copy principle holds for any resistor kind, so Rbal, Rx and their replica
 copies can be rhigh units (four of about 200 kohm each in place of 20 and 24
 narrow rppd units), which would bring the device count back to that of the
-earlier core. That change was not made in this work.
+earlier core. The change was made with the loop around the bridge (note 9.4
+and section 3.1 of the datasheet).
 
 3.6 Planted faults against a redrawn core
 -----------------------------------------
@@ -934,3 +935,121 @@ run. A long strip equals its units in series to 0.1 % (one unit of 100 um,
 37 units as one strip of 3700 um: 324.1 against 323.8 kohm a unit at tt), so
 the ladder is three strips, and the thresholds moved by 0.001 of VDDD or less
 (0.9515 and 0.9215 against 0.9515 and 0.9225 at tt).
+
+9.7 One density run stopped at a comparator decision
+----------------------------------------------------
+
+The first sign-off run with the loop around the bridge (``signoff run
+signoff/lulvox.toml``, 2026-12-24) lost the density run at sf and -0.5 FS:
+ngspice stopped with "timestep too small" at 24.4072 us, while S1 crossed the
+comparator's trip point just after a falling clock edge. A rerun of the same
+deck stopped at the same instant, so it is the solver's, not the machine's.
+Five option sets were run on the same deck to 24.5 us, one ngspice thread
+each:
+
+=============================================  ==========================
+Options added to gear, reltol 1e-4, trtol 1    Result
+=============================================  ==========================
+gmin 1e-11                                     stopped earlier (120 s)
+maxord 2                                       stopped at 24.4072 us
+itl4 100                                       stopped at 24.4072 us
+chgtol 1e-15                                   through, 654 s
+abstol 1e-11 and vntol 1e-5                    through, 407 s
+=============================================  ==========================
+
+Fix: abstol 10 pA and vntol 10 uV for every deck of both configurations. The
+smallest current of interest is the VDD-good ladder's 93 nA and the smallest
+voltage the integrator's step of some 50 mV a clock, so neither tolerance
+reaches a figure, and the deck ran 7 % faster than at the defaults.
+
+9.8 The VDD-good comparator's offset held RUN low
+-------------------------------------------------
+
+The same run lost one of the eight mismatch samples at tt (sample 8): RUN
+never rose. With VDD equal to VDDD the StrongARM decided "below" at every
+clock with 55 mV of overdrive. A Monte Carlo of the detector alone (24
+samples, VDD ramped by 0.1 % of VDDD a clock) put the rising threshold of
+the first sizes (pair 1/1 um, latch 0.3/0.13 um) anywhere from under 0.90
+to over 1.0 of VDDD. The inputs sit near VDDD, where the pair has little
+gain, so the latch's own mismatch reaches the input nearly whole.
+
+=========================  ============  =============================  ======
+Pair, latch (um)           Samples       Rising threshold (VDD/VDDD)    I (uA)
+=========================  ============  =============================  ======
+1/1, 0.3/0.13              24            < 0.90 to > 1.0                0.38
+4/1, 1/0.5                 24            0.934 to 0.980, sd 0.011       1.10
+4/2, 1/0.5                 24            0.936 to 0.971, sd 0.009       1.77
+4/2, 2/0.5                 56            0.936 to 0.968, sd 0.008       1.92
+8/2, 2/1                   24            chattered                      -
+4/1, 2/1                   24            chattered                      -
+=========================  ============  =============================  ======
+
+Fix: pair 4/2 um and latch 2/0.5 um, which keeps the worst of 56 samples 3 %
+of VDDD under the level at which VDD rests. The current (tt, from the
+vdd_good bench, ``signoff sim signoff/lulvox.toml vdd_good --corner tt``)
+grows with the pair's gate area, because each decision moves the pair's
+channel charge through the ladder, and it now misses the detector's 0.5 uA
+budget. A comparator that decides once in 16 clocks would draw a sixteenth of
+the decisions' charge; that was not built, and the row stands in
+``signoff/pending``.
+
+9.9 Where the receiver loses against the ideal stage
+----------------------------------------------------
+
+The loop model with the parameters of the sign-off run of note 9.7 was run
+with one term at a time (131072 clocks, -6 dBFS, receiver current, model
+only):
+
+=====================================================  ========  ========
+Case                                                   tt (dB)   fast (dB)
+=====================================================  ========  ========
+Ideal output stage, ideal supplies                     64.54     65.87
+Output stage as built, ideal supplies                  63.84     58.84
+Ideal output stage, 10 ohm cell, 1 ms filter           62.34     63.38
+Output stage as built, 10 ohm cell, 1 ms filter        62.34     57.51
+=====================================================  ========  ========
+
+Two terms remain. The supply term is the whole loss at tt: the ideal stage on
+the application's supplies loses the same 2.2 dB, a 1 ohm cell loses none,
+and a 10 ms filter leaves 1.2 dB. The second term grows with the difference
+of the bridge's switches (ron_p against ron_n: 0.3 ohm at tt, 2.0 ohm at
+fast). Only OUTN is fed back, and OUTP + OUTN equals VDDO only when the two
+switches are equal; otherwise it carries the supply current times their
+difference, a term in the square of the signal that the loop does not see
+and the receiver does. In the model, a balance that follows the bridge's
+common mode, (OUTP + OUTN)/2, in place of VDDO feeds the loop the
+differential output: the receiver at fast rose from 57.51 to 63.22 dB (loss
+-2.66 dB) and at tt from 62.34 to 62.39 dB. That change to the replica's
+copy network was not built; it and the supply term stand in
+``signoff/pending``.
+
+9.10 The speech-level floor at fast with the bridge in the loop
+---------------------------------------------------------------
+
+With the loop closed around the bridge, the floor at fast rose from -63.1 to
+-58.9 dBFS, set by the tone at -50 dBFS (model, ideal supplies). The ideal
+output stage gives -60.4 dBFS at the same level and -62.3 and -66.6 dBFS at
+-45 and -55 dBFS, so the -50 dBFS tone meets an idle pattern of the loop that the
+nearby levels miss, and the bridge's delay and drops make it worse. No fix was tried; the row stands in ``signoff/pending``.
+
+9.11 CI time
+------------
+
+The fresh-clone CI run of a35a63e took 106 minutes on 8 cores. Three changes
+were made for the time, each kept:
+
+1. solver options (note 9.2): KLU, a longer largest step and itl4 saved
+   under 7 % and were not kept; abstol and vntol (note 9.7) save 7 %;
+2. fewer devices in each time point: the balance branches as 16 rhigh units
+   in place of 88 narrow rppd units, and the VDD-good ladder as three strips
+   (note 9.6);
+3. fewer and shorter runs: the network faults judged by the short silence
+   bench in place of density runs, the agreement window cut to 128 clocks,
+   and shorter settling in the efficiency and reset runs.
+
+The bridge in the loop doubles the cost of each clock that it switches (note
+9.3), and the sign-off run of signoff/lulvox.toml alone took 68 minutes on 8
+cores (note 9.7's run). The next lever is the count of runs: the agreement
+bench repeats the density bench's 15 transistor runs at shorter length, and
+one run at each corner and level could print both figures. That was not
+built.

@@ -39,14 +39,18 @@ xsen_c     sense  VSS    cap_cmim  w=18.2u l=18.2u
 * ---------------------------------------------------------------- clocked comparator
 * A StrongARM latch, reset while CLK is low and deciding on each rising
 * edge, so it draws no static current. This is why the block takes CLK.
+* With mismatch (56 samples at tt) the rising threshold spreads by 0.8 % of
+* VDDD at one sigma, 0.936 to 0.968 in all, below the 0.9987 at which VDD
+* rests behind the filter. The first sizes (1/1 um pair, 0.3/0.13 um
+* latch) spread by 3 %, and one sample in eight never released RUN.
 * OUTA falls when VDD is above the selected tap, OUTB when it is below.
 xcmp_tail  tail   CLK    VSS    VSS    sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xcmp_ina   dia    sense  tail   VSS    sg13_lv_nmos  w=1u    l=1u     ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u    $ 1 um2 a side, 5.5 mV of pair offset at one sigma
-xcmp_inb   dib    ref    tail   VSS    sg13_lv_nmos  w=1u    l=1u     ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xcmp_lna   outa   outb   dia    VSS    sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xcmp_lnb   outb   outa   dib    VSS    sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xcmp_lpa   outa   outb   VDDD   VDDD   sg13_lv_pmos  w=0.3u  l=0.13u  ng=1  ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xcmp_lpb   outb   outa   VDDD   VDDD   sg13_lv_pmos  w=0.3u  l=0.13u  ng=1  ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xcmp_ina   dia    sense  tail   VSS    sg13_lv_nmos  w=4u    l=2u     ng=1  ad=1.36p as=1.36p pd=8.68u ps=8.68u    $ 8 um2 a side: the inputs sit near VDDD, where the pair's gain is low
+xcmp_inb   dib    ref    tail   VSS    sg13_lv_nmos  w=4u    l=2u     ng=1  ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xcmp_lna   outa   outb   dia    VSS    sg13_lv_nmos  w=2u    l=0.5u   ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u    $ 1 um2: the latch's mismatch sets most of the offset; longer latches chattered
+xcmp_lnb   outb   outa   dib    VSS    sg13_lv_nmos  w=2u    l=0.5u   ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xcmp_lpa   outa   outb   VDDD   VDDD   sg13_lv_pmos  w=2u    l=0.5u   ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xcmp_lpb   outb   outa   VDDD   VDDD   sg13_lv_pmos  w=2u    l=0.5u   ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xcmp_pra   outa   CLK    VDDD   VDDD   sg13_lv_pmos  w=0.3u  l=0.13u  ng=1  ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xcmp_prb   outb   CLK    VDDD   VDDD   sg13_lv_pmos  w=0.3u  l=0.13u  ng=1  ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xcmp_pda   dia    CLK    VDDD   VDDD   sg13_lv_pmos  w=0.3u  l=0.13u  ng=1  ad=0.102p as=0.102p pd=1.28u ps=1.28u
