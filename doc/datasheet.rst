@@ -296,17 +296,28 @@ running and EN high, and gives the figures below on the schematic.
 =======================================  ==========  ==========  ==========
 Figure                                   tt          slow        fast
 =======================================  ==========  ==========  ==========
-VDD/VDDD at which VDDGOOD rises          0.9515      0.9526      0.9505
-VDD/VDDD at which VDDGOOD falls          0.9215      0.9205      0.9225
+VDD/VDDD at which VDDGOOD rises          0.9485      0.9515      0.9465
+VDD/VDDD at which VDDGOOD falls          0.9155      0.9155      0.9165
 Clocks of RUN high with VDD under it     0           0           0
 Clocks from VDDGOOD to RUN, HOLD 00      34          34          34
-VDDD current of the detector (uA)        0.38        0.28        0.58
+VDDD current of the detector (uA)        1.92        1.40        2.70
 =======================================  ==========  ==========  ==========
 
-These figures come from ``signoff sim signoff/lulvox.toml vdd_good`` at each
-of the three corners on the present schematic, whose ladder is three strips
-of rhigh (3700, 100 and 200 um long, in place of 37, one and two units in
+These figures come from ``signoff sim signoff/lulvox.toml vdd_good --corner
+tt,slow,fast`` on the present schematic, whose ladder is three strips of
+rhigh (3700, 100 and 200 um long, in place of 37, one and two units in
 series). The CI run gives every corner (section 8).
+
+The comparator's pair is 4/2 um and its latch 2/0.5 um, because the inputs
+sit near VDDD, where the pair has little gain, and the latch's mismatch
+reaches the input nearly whole. A Monte Carlo of the detector alone at tt
+(56 samples) put the rising threshold between 0.936 and 0.968 of VDDD, 0.8 %
+at one sigma, so RUN is released in every sample with VDD resting 1.4 mV
+under VDDD. The first sizes (1/1 and 0.3/0.13 um) spread it by 3 % and held
+RUN low in one density mismatch sample of eight (design notes 9.8). Each
+decision moves the pair's channel charge through the ladder, so the
+detector draws 1.9 uA from VDDD at tt, over the 0.5 uA budgeted for it
+(``signoff/pending``).
 
 3.6 Application rules
 ---------------------

@@ -441,7 +441,9 @@ def agreement():
 
     # Model: the same source level from the same reset, RUN at the same clock
     clocks = WINDOW_FIRST + WINDOW_COUNT + 1
-    bits, out, current = run_loop(folder, parameters, clocks, transistors["vin"], name="agreement")
+    # The model run takes its own name, so that its log does not overwrite
+    # agreement.log, the transistor run's
+    bits, out, current = run_loop(folder, parameters, clocks, transistors["vin"], name="agreement_model")
     window, window_out = bits[WINDOW_FIRST:WINDOW_FIRST + WINDOW_COUNT], out[WINDOW_FIRST:]
     load = float(np.mean(current[WINDOW_FIRST:WINDOW_FIRST + WINDOW_COUNT]))
     if transistors["edges"] == 0:

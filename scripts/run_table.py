@@ -18,6 +18,9 @@ PERIOD_S = 100e-9
 
 ANALYSIS = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
 TRAN     = re.compile(r"(?im)^\s*\.?tran\s+(\S+)\s+(\S+)")
+# A deck whose stop time is a variable takes it from a line of its own or of
+# a point file that its command writes: "set stop = T" or ".param stop = T"
+STOP     = re.compile(r"(?im)^\s*(?:set|\.param)\s+stop\s*=\s*(\S+)")
 SUFFIX   = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -40,7 +43,10 @@ def folder_cost(folder):
     logs = [path for path in folder.rglob("*.log") if path.is_file()]
     decks = [path for path in folder.rglob("*.sp") if path.is_file()]
     times = [float(value) for path in logs for value in ANALYSIS.findall(path.read_text(errors="replace"))]
+    given = [seconds(stop) for path in list(folder.rglob("*.inc")) + decks if path.is_file()
+             for stop in STOP.findall(path.read_text(errors="replace"))]
     stops = [seconds(stop) for path in decks for _, stop in TRAN.findall(path.read_text(errors="replace"))]
+    stops += [stop for stop in given if stop]
     ran_spice = any("ngspice" in path.read_text(errors="replace")[:4000].lower() or "Circuit:" in path.read_text(errors="replace")[:4000]
                     for path in logs)
     if not ran_spice and not times:
