@@ -962,6 +962,12 @@ smallest current of interest is the VDD-good ladder's 93 nA and the smallest
 voltage the integrator's step of some 50 mV a clock, so neither tolerance
 reaches a figure, and the deck ran 7 % faster than at the defaults.
 
+The sign-off run of 7129075, with these options, carried the sf -0.5 FS run
+through, but mismatch sample 1 at tt stopped with "timestep too small" at
+3.628 us, with trouble at node IN, just after RUN rose. That run gives no
+density value, and the density_mismatch rows stand in ``signoff/pending``
+with the other seven samples' figures. No further option set was tried.
+
 9.8 The VDD-good comparator's offset held RUN low
 -------------------------------------------------
 
