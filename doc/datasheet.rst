@@ -872,7 +872,7 @@ tests/test_trim.py``).
 -----------------
 
 The table below gives the worst value of each row at each corner, from
-``signoff run signoff/lulvox.toml`` in the final CI run of 2026-12-23 on a
+``signoff run signoff/lulvox.toml`` in the final CI run of 2026-12-24 on a
 fresh clone. The corners are tt (1.1 V, 27 C), slow (ss, 0.95 V, -20 C, wcs
 passives), fast (ff, 1.3 V, 85 C, bcs passives), and sf and fs (1.1 V, 27 C,
 typical passives). The last column gives the netlists that each row's runs
@@ -881,14 +881,16 @@ of 1/256. Rows with no value stand in ``signoff/pending``.
 
 .. include:: results.rst
 
-The table and plots come from the fresh-clone CI run of commit a35a63e,
-which took 106 minutes on 8 cores. The density error lay between -0.0039 and
-+0.0078 at every corner and input, the coupled density at 0 FS between
--0.0011 and +0.0073, and the 8 mismatch samples at 0 FS read 0 to +0.0039
-(coupled at most +0.0034). The density_running row counts the bitstream over
-the efficiency window with the bridge switching (200 clocks, steps of 0.005).
-The planted Rin fault moved density_typical past its limit, the replica fault
-density_silence, and the hold-counter fault logic_bench.
+The table and plots come from the fresh-clone CI run of commit 6319dcd (section
+9). The density error lay between -0.0078 and +0.0156 at every corner and
+input, the coupled density at 0 FS between -0.0006 and +0.0033, and seven of
+the 8 mismatch samples at 0 FS read 0 to +-0.0039 (coupled -0.0036 to
++0.0023); sample 1 stopped in ngspice with "timestep too small" and gave no
+value, so both mismatch rows stand in ``signoff/pending``. Every density run
+has the bridge switching in the loop from clock 34. The density_running row
+counts the bitstream over the efficiency window (200 clocks, steps of 0.005).
+The planted Rin fault moved the full_scale row past its limit, the replica
+fault density_silence, and the hold-counter fault logic_bench.
 
 .. image:: plots/density_error.png
 
@@ -1588,19 +1590,29 @@ current would cause through Rb parallel to Rin (the lone rppd and rhigh units
 of the deck give both at the corner). The model bench runs the source at rest
 with the 10 nF capacitor fitted over five of its time constants after 4000
 clocks, so that where the run starts cannot set the figure. The table below
-gives both figures and the in-band noise and distortion at speech levels,
-from the fresh-clone CI run of commit a35a63e.
+gives both figures, the in-band noise and distortion at speech levels and the
+receiver's figures at -6 dBFS, from the sign-off run of commit 7129075 (``signoff run
+signoff/lulvox.toml``, on 8 cores with signoff/lulvox_core.toml beside it, as
+CI runs them).
 
-======  ========  =======  ========  =======  ======  ======  ======  =========
-Corner  Coupled   Source   Silence   Floor    At      SNDR    SNDR    SNDR
-        density   (nA)     model     (dBFS)   (dBFS)  (dB)    cell    filtered
-======  ========  =======  ========  =======  ======  ======  ======  =========
-tt      -0.0003   2.0      +0.0000   -62.8    -60     64.7    46.2    62.3
-slow    -0.0011   5.6      -0.0012   -68.5    -50     64.4    46.2    62.3
-fast    -0.0002   1.7      -0.0012   -63.1    -50     65.6    46.0    63.5
-sf      -0.0006   3.6      -0.0048   -72.3    -40     64.4    45.5    62.3
-fs      +0.0073   3.5      +0.0044   -72.2    -40     63.3    47.0    61.6
-======  ========  =======  ========  =======  ======  ======  ======  =========
+======  ========  ======  ========  ======  =====  =====  =====  ========  ========  ========
+Corner  Coupled   Source  Silence   Floor   At     SNDR   SNDR   SNDR      Receiver  Receiver
+        density   (nA)    model     (dBFS)  (dBFS) (dB)   cell   filtered  (dB)      ideal (dB)
+======  ========  ======  ========  ======  =====  =====  =====  ========  ========  ========
+tt      -0.0006   3.6     -0.0004   -70.2   -50    57.7   45.4   57.2      62.32     64.54
+slow    +0.0021   8.7     +0.0005   -69.7   -60    53.4   45.4   52.9      60.21     63.24
+fast    -0.0000   0.0     +0.0005   -58.9   -50    57.4   44.2   56.3      57.51     65.87
+sf      +0.0033   3.9     +0.0000   -61.8   -60    56.5   44.2   55.9      59.35     65.20
+fs      -0.0005   3.5     -0.0004   -70.3   -50    57.4   46.7   56.8      60.88     64.36
+======  ========  ======  ========  ======  =====  =====  =====  ========  ========  ========
+
+The SNDR columns judge the bitstream, which with the loop around the bridge
+carries the correction of the output stage's errors, so it is no longer what
+the listener hears. The receiver columns give the receiver current with
+every supply on the 10 ohm cell and VDD through the filter, and with an
+ideal output stage on ideal supplies; their difference is the
+receiver_loop_loss row, missed at every corner (design notes 9.9). The floor
+at fast misses its -60 dBFS (design notes 9.10).
 
 The floor is the worst of the five tones at -60, -50, -40, -30 and -20 dBFS,
 each 131072 clocks with the measurement of section 8.3, given as the level
@@ -1615,21 +1627,20 @@ alone with the source held at its rest level and steps VDD by 100 mV toward
 1.1 V at clock 300. It counts the bitstream over clocks 32 to 287 and 332 to
 587 and gives the input change that would move the density as much, per volt
 of supply. The model takes every level of the core in proportion to its
-supply, which gives about -0.41 V/V, and the transistors give -0.43 to -0.47
-V/V in the CI run below.
+supply, which gives about -0.41 V/V, and the transistors give -0.40 to -0.47
+V/V in the run below.
 
-The next table gives the supply_step bench in the fresh-clone CI run of
-commit a35a63e, where the project row supply_rejection holds it at 5 dB or
-more.
+The next table gives the supply_step bench in the sign-off run of commit 7129075, where the
+project row supply_rejection holds it at 5 dB or more.
 
 ======  =========  ======  ======  ===========  ==============
 Corner  Step (mV)  Before  After   Input (V/V)  Rejection (dB)
 ======  =========  ======  ======  ===========  ==============
-tt      -100       0.5039  0.5469  -0.430       7.3
+tt      -100       0.5000  0.5469  -0.469       6.6
 slow    +100       0.5039  0.4570  -0.405       7.9
 fast    -100       0.5000  0.5391  -0.462       6.7
-sf      -100       0.4961  0.5430  -0.469       6.6
-fs      -100       0.5078  0.5547  -0.469       6.6
+sf      -100       0.5039  0.5508  -0.469       6.6
+fs      -100       0.5000  0.5469  -0.469       6.6
 ======  =========  ======  ======  ===========  ==============
 
 With all three supplies on one zinc-air cell of 10 ohm, the bridge's supply
@@ -1644,74 +1655,124 @@ and X to VDD, so the application filters the core supply:
 * VDD connects to the cell through 47 ohm, with 22 uF from the VDD pin to
   VSS (a 1 ms time constant). The core's 25 uA drops 1.2 mV across the
   resistor.
-* The ripple on the VDD pin must stay below 1.4 mV peak at audio
+* The ripple on the VDD pin must stay below 0.8 mV peak at audio
   frequencies. The filter brings the 2.8 mV of the cell's second harmonic
   at 2 kHz to 0.22 mV.
 
 The limit comes from ``make cell-sweep``, which runs the -6 dBFS tone with
 every supply on a cell of 0 to 10 ohm and the core supply taken from the cell
-directly, with the parameters of the CI run (``doc/cell_sweep.csv``, written
-by that target). The sndr row's 50 dB holds at every corner up to 5 ohm,
-whose second harmonic on VDD is about 1.4 mV peak by the estimate above. The
-SNDR in the next table is in dB.
+directly, with the model parameters of the sign-off run of commit 7129075 (``doc/cell_sweep.csv``, written
+by that target). The sndr row's 50 dB holds at every corner up to 3 ohm
+(earlier core: 5 ohm), whose second harmonic on VDD is about 0.8 mV peak by
+the estimate above. The SNDR in the next table is in dB.
 
 ==========  ======  ======  ======  ======  ======
 Cell (ohm)  tt      slow    fast    sf      fs
 ==========  ======  ======  ======  ======  ======
-0           64.73   64.37   65.57   64.37   63.32
-1           63.95   63.20   64.18   62.06   63.45
-2           59.62   59.38   59.74   58.44   60.41
-3           56.51   56.57   56.07   55.59   57.51
-5           52.30   52.36   52.09   51.51   53.18
-10          46.23   46.20   45.95   45.53   46.96
+0           57.68   53.44   57.39   56.45   57.44
+1           56.85   53.21   54.95   54.70   57.52
+2           55.11   52.84   53.03   53.00   56.77
+3           53.59   51.92   51.40   51.40   55.57
+5           50.61   49.97   48.76   48.72   52.42
+10          45.44   45.39   44.24   44.16   46.74
 ==========  ======  ======  ======  ======  ======
 
 The model runs the same -6 dBFS tone with the core supply through that
 filter (sndr_filtered_db above), and the project row sndr_filtered holds it
 at 50 dB at every corner.
 
+PGND, the return of the latch, drivers and bridge, joins VSS off the macro
+beside the source's reference. A resistance shared by the two grounds and
+the source's reference lifts the core by the cell's current and enters as an
+input. ``make ground-sweep`` runs the receiver figure of the table above at
+shared resistances of 0 to 1 ohm with the model parameters of the sign-off run of commit 7129075
+(``doc/ground_sweep.csv``, receiver SNDR in dB):
+
+==============  ======  ======  ======  ======  ======
+Shared (ohm)    tt      slow    fast    sf      fs
+==============  ======  ======  ======  ======  ======
+0               62.32   60.21   57.51   59.35   60.88
+0.1             62.42   59.89   58.14   59.71   60.25
+0.2             62.29   59.31   58.74   60.37   59.48
+0.3             62.01   58.83   59.35   60.86   59.20
+0.5             61.22   57.69   60.10   62.11   58.17
+0.7             60.43   56.56   61.48   62.26   56.90
+1               58.59   55.14   62.36   62.02   55.41
+==============  ======  ======  ======  ======  ======
+
+The receiver row's 60 dB holds at tt up to 0.7 ohm, at fs up to 0.1 ohm and
+at slow only with no shared resistance; at fast and sf it is missed even at
+0 ohm, and the loss row is missed at every corner and resistance, so the
+largest shared resistance for which the receiver row holds is 0 ohm, at the
+corners where it holds at all. At fast and sf a shared resistance improves
+the figure, because its term happens to oppose that of the bridge's unequal
+switches (design notes 9.9); that is not a property to design on. The
+application therefore joins PGND and VSS at the source's reference with no
+common path.
+
 9. Verification status
 ======================
 
 The following was run for this datasheet:
 
-* ``bash .ci/run`` in a fresh clone of commit a35a63e with an empty HOME,
+* ``bash .ci/run`` in a fresh clone of commit 6319dcd with an empty HOME,
   once: ``signoff run`` on signoff/lulvox.toml (tt, slow, fast, sf and fs, 8
   mismatch samples of the density at tt, and the planted Rin, replica and
   hold-counter faults) and on signoff/lulvox_core.toml (drc, lvs, pex, the
   quiescent row and the planted layout slip), and ``make test``. It exited
-  0. signoff/lulvox.toml ended in SIGNOFF OPEN with every row met but the
-  two of ``signoff/pending`` and every fault caught, signoff/lulvox_core.toml
-  in SIGNOFF PASS, and ``make test`` passed 323 tests. The run took 106
-  minutes on 8 cores, over the 40 minutes aimed at (design notes 3.5);
-* ``make sndr-sweep``, ``make spectrum`` and ``make cell-sweep``, with the
-  model parameters of an earlier fresh-clone run of b39d73e, which equal
-  those of the run of a35a63e in every digit;
+  0 in 68 minutes on 8 cores (4085 s from the start of .ci/run to its end),
+  over the 60 minutes aimed at. signoff/lulvox.toml ended in SIGNOFF OPEN,
+  with every failure on ``signoff/pending`` and every fault caught,
+  signoff/lulvox_core.toml in SIGNOFF PASS, and ``make test`` passed 394
+  tests. Every figure of this run equals that of the sign-off run of
+  7129075 below in every printed digit;
+* ``signoff run`` of both configurations side by side on commit 7129075
+  (the sign-off run of 7129075), which differs from 6319dcd only in
+  documents, ``signoff/pending``, the run table's reader and the name of the
+  agreement's model record; its model parameters gave ``make ground-sweep``
+  and ``make cell-sweep`` (section 8.11) and the loss analysis of design
+  notes 9.9;
+* an earlier ``signoff run`` of signoff/lulvox.toml the same day, before the
+  VDD-good comparator was resized and the solver options changed, which
+  found the two stops of design notes 9.7 and 9.8;
 * while designing, one bench at one corner at a time, as named where each
-  figure is given (design notes 1.16 to 1.22).
+  figure is given (design notes 9).
 
-The commits after a35a63e change documents, plots, the results table and the
-wording of the reasons in ``signoff/pending``, whose keys are unchanged.
+The run table below lists every transistor run of the CI run: bench, corners,
+runs, clocks simulated in each run and the CPU minutes that ngspice's own
+``rusage all`` reports in the run's logs (``python3 scripts/run_table.py``,
+which writes ``doc/run_table.rst``). Command benches count every deck that
+their command ran; the model's own runs in Icarus are not counted.
 
-The following was not repeated on the core as now drawn and stands as made
-on the earlier core, with its run named where its figures are given:
+.. include:: run_table.rst
 
-* ``make trim-sweep`` at every corner (section 8.5), which the smaller
-  dead-time bank also changes; the trim search bench of the CI run covers tt;
+The following was not run on the core as now drawn and stands as made on an
+earlier core, with its run named where its figures are given:
+
+* ``make trim-sweep`` at every corner (section 8.5); the trim search bench of
+  the CI run covers tt;
 * the crossings of section 8.10;
-* ``make powerup`` (section 8.9).
+* ``make spectrum`` and ``make sndr-sweep`` (section 8.4);
+* ``make powerup`` with the application filter (section 8.9), about ten
+  hours on one core; it stands in ``signoff/pending``.
 
 The cases below are not covered by any run:
 
 * supply and ground impedance shared by the core and the bridge within one
   run of the transistors, since the benches feed each supply from its own
-  source; the loop model's cell runs stand in for it (section 8.11);
+  source; the loop model's cell and ground runs stand in for it (section
+  8.11);
 * the sequencer's netlist at 0.95 V, below the kit's slow Liberty corner
-  (row 30 of the review).
+  (row 30 of the review);
+* the VDD-good detector with mismatch inside a whole-circuit run other than
+  the density mismatch samples; its own Monte Carlo (design notes 9.8) ran
+  the detector alone.
 
-Two rows stand in ``signoff/pending``. The model_edges row is missed at tt
-and 0 FS and at slow (section 8.3), with four earlier attempts recorded in
-the design notes. The receiver_sndr row is missed at slow, where the receiver
-current gave 56.3 dB against the bitstream's 64.0 dB, because the output
-stage's own distortion now sets it behind the better bitstream (design notes
-8.3). One attempt is recorded for it, fewer than three.
+``signoff/pending`` holds these rows: receiver_loop_loss (every corner) and
+receiver_loop_sndr (fast and sf), with two attempts recorded; noise_floor at
+fast, which closing the loop around the bridge moved from -63.1 to -58.9
+dBFS; density_mismatch and density_coupled_mismatch, where one sample's run
+stopped in the solver; model_edges, with four earlier attempts; and
+vdd_good_current, which the resized comparator misses. It also holds three
+parts not built: CI within 60 minutes, the filtered power-up run and the
+second-order mode.

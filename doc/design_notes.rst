@@ -1002,9 +1002,10 @@ the decisions' charge; that was not built, and the row stands in
 9.9 Where the receiver loses against the ideal stage
 ----------------------------------------------------
 
-The loop model with the parameters of the sign-off run of note 9.7 was run
-with one term at a time (131072 clocks, -6 dBFS, receiver current, model
-only):
+The loop model with the parameters of the first sign-off run of note 9.7 (its
+model bench, before the VDD-good and option changes, which moved the receiver
+figures by 0.15 dB or less) was run with one term at a time (131072 clocks, -6
+dBFS, receiver current, model only):
 
 =====================================================  ========  ========
 Case                                                   tt (dB)   fast (dB)
@@ -1054,8 +1055,9 @@ were made for the time, each kept:
    and shorter settling in the efficiency and reset runs.
 
 The bridge in the loop doubles the cost of each clock that it switches (note
-9.3), and the sign-off run of signoff/lulvox.toml alone took 68 minutes on 8
-cores (note 9.7's run). The next lever is the count of runs: the agreement
+9.3). The fresh-clone CI run of 6319dcd took 68 minutes on 8 cores (4085 s,
+481 CPU minutes of ngspice by the run table of the datasheet's section 9),
+against 106 before the loop was closed around the bridge. The next lever is the count of runs: the agreement
 bench repeats the density bench's 15 transistor runs at shorter length, and
 one run at each corner and level could print both figures. That was not
 built.

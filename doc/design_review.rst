@@ -459,8 +459,10 @@ the run that covers it.
      - High
      - lulvox_vddgood, a clocked comparator of VDD against 38/40 and 37/40
        of VDDD, is the third input of the sequencer's clear.
-     - vdd_good bench and its seven rows at every corner; the power-up run
-       with the filter (datasheet section 8.9)
+     - vdd_good bench and its seven rows at every corner; the density
+       mismatch samples, which found the comparator's offset (design notes
+       9.8). The power-up run with the filter was not made (about ten hours
+       on one core) and stands in ``signoff/pending``
    * - 43
      - The core drew 25.0 uA of the 30 uA, leaving no room for a second
        integrator.
@@ -478,7 +480,7 @@ the run that covers it.
        network faults rerun the short silence bench; every long bench sets
        its minutes to twice its time under load.
      - The fresh-clone CI run and the run table (datasheet section 9). The
-       hour is not met (design notes 9.3 and 9.4).
+       hour is not met (design notes 9.3 and 9.11).
 
 5. Cases of the model, sequencer and trim
 =========================================
@@ -523,9 +525,9 @@ datasheet records.
    * - Sequencer in the whole circuit
      - efficiency, reset and core_current benches through d_cosim
      - efficiency, density_running, reset_off_clocks, reset_load_ua rows
-   * - Power-up with the coupling capacitor fitted
-     - make powerup at tt
-     - datasheet section 8.8
+   * - Power-up with the coupling capacitor and the filter fitted
+     - make powerup at tt, not run for the present core
+     - datasheet section 8.9, ``signoff/pending``
    * - Trim procedure against known curves, ties, refusals
      - tests/test_trim.py
      - make test
@@ -546,7 +548,8 @@ datasheet records.
      - vdd_good bench at every corner
      - vdd_good rows, datasheet section 3.5
    * - Shared ground of PGND and VSS
-     - make ground-sweep
+     - make ground-sweep, with the model parameters of the sign-off run of
+       7129075
      - datasheet section 8.11
    * - Core current by block
      - make core-parts at tt
