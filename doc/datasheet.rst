@@ -485,17 +485,17 @@ edge.
 
 The module has the ports below. Icarus 13 carries the real ports as declared.
 
-=========  =========  ========================================================
-Port       Direction  Function
-=========  =========  ========================================================
-clk        input      10 MHz sampling clock
-reset_b    input      Flip-flop reset, active low
-vin        input      Source voltage (V) ahead of Rs and the coupling capacitor
-supply_high input     Core supply (V) over the coming period if Q goes high
-supply_low input      Core supply (V) over the coming period if Q goes low
-bs         output     Bitstream, flip-flop Q
-out_v      output     Integrator output (V), updated at each rising edge
-=========  =========  ========================================================
+===========  =========  ========================================================
+Port         Direction  Function
+===========  =========  ========================================================
+clk          input      10 MHz sampling clock
+reset_b      input      Flip-flop reset, active low
+vin          input      Source voltage (V) ahead of Rs and the coupling capacitor
+supply_high  input      Core supply (V) over the coming period if Q goes high
+supply_low   input      Core supply (V) over the coming period if Q goes low
+bs           output     Bitstream, flip-flop Q
+out_v        output     Integrator output (V), updated at each rising edge
+===========  =========  ========================================================
 
 The parameters are read at time 0 from the file named by ``+params=FILE``,
 one "name value" line each in SI units. A missing, repeated, unknown or
@@ -559,34 +559,34 @@ it comes from, and its value at tt from ``signoff sim signoff/lulvox.toml model
 --corner tt`` on the extracted core, run while designing on the core as it
 is now drawn.
 
-=============  ==================================================  ============
-Parameter      Source                                              tt
-=============  ==================================================  ============
-vt, gain       DC sweep of IN, OUT free: OUT equals X, slope       446.4 mV, 75.9
-gm             DC sweep of IN, OUT held at vt through 1 kohm       107.4 uS
-rin, rb        Source current against IN-X and IN-VMID             181.8 k, 1.005 M
-dac_high_v/r   X against the DAC current, Q held low               1.100 V, 201.2 k
-dac_low_v/r    X against the DAC current, Q held high              0.0 V, 200.8 k
-fb_high/low_r  Rdac and the gate from FB, RUN high, FB held        200.6 k, 200.4 k
-bias_v/r       Balance branch against X, both sweeps, Rb apart     233.6 mV, 411.1 k
-bias_vddo      Balance level against VDDO, a sweep of VDDO         -1.009 V/V
-vmid, r_vmid   VMID against the currents of Rb and BAL, at rest    446.2 mV, 55.8 k
-vth            DC sweep of OUT: D crosses half the supply          446.1 mV
-cmp_trip/gain  S1 at vth, slope of S1 against OUT                  469.4 mV, 77.8
-cmp_low/high   S1 range over the sweep                             51, 1038 mV
-c_x, rz, c_int Node currents at X and ZERO in the AC run           1.43 pF, 18.5 k, 4.93 pF
-c_out          OUT node in the AC run, gm from DC                  0.67 pF
-cmp_tau_s      S1 against OUT at 1 MHz                             100.5 ns
-dac_fall_s     Charge-equivalent step of the falling edge          0.86 ns
-dac_rise_s     Charge-equivalent step of the rising edge           0.83 ns
-cmp_delay_s    S1 crossing cmp_trip to D crossing, less CLK pin    2.77 ns
-q_rise/fall_s  Clock edge to Q, timing transient                   0.65, 0.64 ns
-core_a         VDD current at the operating point                  26.3 uA
-noise_v        .noise, see section 8.3                             389 uV
-ron_p, ron_n   Output-stage deck, OUTN level against the current   7.81, 8.14 ohm
-outn tables    Output-stage deck, OUTN edge after Q at 11 currents 0.89 to 1.30 ns
-edge_charge    Output-stage deck, VDDO charge of the drivers       1.99 pC
-=============  ==================================================  ============
+===============  ==================================================  ====================
+Parameter        Source                                              tt
+===============  ==================================================  ====================
+vt, gain         DC sweep of IN, OUT free: OUT equals X, slope       446.4 mV, 75.9
+gm               DC sweep of IN, OUT held at vt through 1 kohm       107.4 uS
+rin, rb          Source current against IN-X and IN-VMID             181.8 k, 1.005 M
+dac_high_v/r     X against the DAC current, Q held low               1.100 V, 201.2 k
+dac_low_v/r      X against the DAC current, Q held high              0.0 V, 200.8 k
+fb_high/low_r    Rdac and the gate from FB, RUN high, FB held        200.6 k, 200.4 k
+bias_v/r         Balance branch against X, both sweeps, Rb apart     233.6 mV, 411.1 k
+bias_vddo        Balance level against VDDO, a sweep of VDDO         -1.009 V/V
+vmid, r_vmid     VMID against the currents of Rb and BAL, at rest    446.2 mV, 55.8 k
+vth              DC sweep of OUT: D crosses half the supply          446.1 mV
+cmp_trip/gain    S1 at vth, slope of S1 against OUT                  469.4 mV, 77.8
+cmp_low/high     S1 range over the sweep                             51, 1038 mV
+c_x, rz, c_int   Node currents at X and ZERO in the AC run           1.43 pF, 18.5 k, 4.93 pF
+c_out            OUT node in the AC run, gm from DC                  0.67 pF
+cmp_tau_s        S1 against OUT at 1 MHz                             100.5 ns
+dac_fall_s       Charge-equivalent step of the falling edge          0.86 ns
+dac_rise_s       Charge-equivalent step of the rising edge           0.83 ns
+cmp_delay_s      S1 crossing cmp_trip to D crossing, less CLK pin    2.77 ns
+q_rise/fall_s    Clock edge to Q, timing transient                   0.65, 0.64 ns
+core_a           VDD current at the operating point                  26.3 uA
+noise_v          .noise, see section 8.3                             389 uV
+ron_p, ron_n     Output-stage deck, OUTN level against the current   7.81, 8.14 ohm
+outn tables      Output-stage deck, OUTN edge after Q, 11 currents   0.89 to 1.30 ns
+edge_charge      Output-stage deck, VDDO charge of the drivers       1.99 pC
+===============  ==================================================  ====================
 
 The network at X is read from two DC sweeps of IN with OUT free, one with Q
 held low by reset and one with Q held high by a 10 ohm override of the
@@ -1528,23 +1528,23 @@ figure. Passives are bcs with ff and with ss at -20 C, wcs with ss at 85 C,
 and typical with sf and fs. The block figures are given in the next table,
 with the efficiency of the block-level output_stage bench at code 15.
 
-============  =====  ====  ======  =========  ========  ======  =============  =============  ======
-Crossing      V      C     Gain    PM int /   Settle    Dead    Gap A / B      Gap A / B      Eff.
-                           (dB)    rep (deg)  (us)      ns,     code 0 (ps)    code 15 (ps)   (%)
+============  =====  ====  ======  =========  ========  =======  =============  =============  ======
+Crossing      V      C     Gain    PM int /   Settle    Dead     Gap A / B      Gap A / B      Eff.
+                           (dB)    rep (deg)  (us)      ns,      code 0 (ps)    code 15 (ps)   (%)
                                                         code 15
-============  =====  ====  ======  =========  ========  ======  =============  =============  ======
-ss, bcs       0.95   -20   38.29   92.7/86.9  0.044     1.26    713/730        1187/1209      92.50
-ff            0.95   85    36.46   83.2/75.8  0         0.60    376/380        585/589        93.88
-ss, wcs       0.95   85    37.22   87.4/85.5  0.321     1.22    660/673        1163/1182      92.25
-sf            0.95   -20   38.06   81.9/73.9  0.033     0.90    536/545        864/875        93.68
-sf            0.95   85    37.12   85.3/79.5  0.079     0.82    498/505        792/794        93.39
-sf            1.3    -20   38.17   65.3/54.3  0         0.38    231/231        370/368        95.62
-sf            1.3    85    37.48   74.3/63.1  0         0.40    240/240        378/376        95.15
-fs            0.95   -20   37.74   81.0/74.5  0.015     0.99    527/537        932/947        93.43
-fs            0.95   85    36.72   84.2/80.3  0.064     0.90    495/503        851/863        93.17
-fs            1.3    -20   37.83   64.3/54.5  0         0.40    228/230        392/396        95.43
-fs            1.3    85    37.09   73.5/63.5  0         0.42    241/243        407/408        94.97
-============  =====  ====  ======  =========  ========  ======  =============  =============  ======
+============  =====  ====  ======  =========  ========  =======  =============  =============  ======
+ss, bcs       0.95   -20   38.29   92.7/86.9  0.044     1.26     713/730        1187/1209      92.50
+ff            0.95   85    36.46   83.2/75.8  0         0.60     376/380        585/589        93.88
+ss, wcs       0.95   85    37.22   87.4/85.5  0.321     1.22     660/673        1163/1182      92.25
+sf            0.95   -20   38.06   81.9/73.9  0.033     0.90     536/545        864/875        93.68
+sf            0.95   85    37.12   85.3/79.5  0.079     0.82     498/505        792/794        93.39
+sf            1.3    -20   38.17   65.3/54.3  0         0.38     231/231        370/368        95.62
+sf            1.3    85    37.48   74.3/63.1  0         0.40     240/240        378/376        95.15
+fs            0.95   -20   37.74   81.0/74.5  0.015     0.99     527/537        932/947        93.43
+fs            0.95   85    36.72   84.2/80.3  0.064     0.90     495/503        851/863        93.17
+fs            1.3    -20   37.83   64.3/54.5  0         0.40     228/230        392/396        95.43
+fs            1.3    85    37.09   73.5/63.5  0         0.42     241/243        407/408        94.97
+============  =====  ====  ======  =========  ========  =======  =============  =============  ======
 
 Every figure meets its row. The replica's phase margin is lowest at 1.3 V and
 -20 C (54 deg), where its gm is highest. The stability figures were taken
@@ -1595,16 +1595,16 @@ receiver's figures at -6 dBFS, from the sign-off run of commit 7129075 (``signof
 signoff/lulvox.toml``, on 8 cores with signoff/lulvox_core.toml beside it, as
 CI runs them).
 
-======  ========  ======  ========  ======  =====  =====  =====  ========  ========  ========
-Corner  Coupled   Source  Silence   Floor   At     SNDR   SNDR   SNDR      Receiver  Receiver
-        density   (nA)    model     (dBFS)  (dBFS) (dB)   cell   filtered  (dB)      ideal (dB)
-======  ========  ======  ========  ======  =====  =====  =====  ========  ========  ========
-tt      -0.0006   3.6     -0.0004   -70.2   -50    57.7   45.4   57.2      62.32     64.54
-slow    +0.0021   8.7     +0.0005   -69.7   -60    53.4   45.4   52.9      60.21     63.24
-fast    -0.0000   0.0     +0.0005   -58.9   -50    57.4   44.2   56.3      57.51     65.87
-sf      +0.0033   3.9     +0.0000   -61.8   -60    56.5   44.2   55.9      59.35     65.20
-fs      -0.0005   3.5     -0.0004   -70.3   -50    57.4   46.7   56.8      60.88     64.36
-======  ========  ======  ========  ======  =====  =====  =====  ========  ========  ========
+======  =======  ======  =======  ======  ======  ====  ====  ========  ========  ==========
+Corner  Coupled  Source  Silence  Floor   At      SNDR  SNDR  SNDR      Receiver  Receiver
+        density  (nA)    model    (dBFS)  (dBFS)  (dB)  cell  filtered  (dB)      ideal (dB)
+======  =======  ======  =======  ======  ======  ====  ====  ========  ========  ==========
+tt      -0.0006  3.6     -0.0004  -70.2   -50     57.7  45.4  57.2      62.32     64.54
+slow    +0.0021  8.7     +0.0005  -69.7   -60     53.4  45.4  52.9      60.21     63.24
+fast    -0.0000  0.0     +0.0005  -58.9   -50     57.4  44.2  56.3      57.51     65.87
+sf      +0.0033  3.9     +0.0000  -61.8   -60     56.5  44.2  55.9      59.35     65.20
+fs      -0.0005  3.5     -0.0004  -70.3   -50     57.4  46.7  56.8      60.88     64.36
+======  =======  ======  =======  ======  ======  ====  ====  ========  ========  ==========
 
 The SNDR columns judge the bitstream, which with the loop around the bridge
 carries the correction of the output stage's errors, so it is no longer what

@@ -403,7 +403,7 @@ repaired. The rows below give the case, the fix and the run that covers it.
        nog_gap and trim_code rows.
 
 4. The receiver inside the loop
-==============================
+===============================
 
 The landing of the macro in the hearing aid was reviewed once more from its
 netlists, benches, rows and documents, with arithmetic and short runs. It

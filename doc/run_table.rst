@@ -20,6 +20,5 @@ logic            tt                  2     51            1.2
 startup          tt slow fast sf fs  5     300           0.3
 nog_gap          fast                1     56            0.3
 stability        tt slow fast sf fs  5     0             0.1
-===============  ==================  ====  ============  ===========
 Total                                124                 481.5
 ===============  ==================  ====  ============  ===========

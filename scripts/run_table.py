@@ -120,8 +120,9 @@ def rst(rows, source):
     rule = "  ".join("=" * width for width in widths)
     text = [f".. Written by scripts/run_table.py from {source}", "", rule,
             "  ".join(head.ljust(width) for head, width in zip(heads, widths)), rule]
-    text += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in body[:-1]]
-    text += [rule, "  ".join(cell.ljust(width) for cell, width in zip(body[-1], widths)).rstrip(), rule]
+    # A simple table has one rule below its body, so the total is its last row
+    text += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in body]
+    text += [rule]
     return "\n".join(text) + "\n"
 
 
