@@ -1738,6 +1738,10 @@ The following was run for this datasheet:
 * while designing, one bench at one corner at a time, as named where each
   figure is given (design notes 9).
 
+The commits after 6319dcd change documents, plots, the results and run
+tables, and the layout of the run table's total row in
+``scripts/run_table.py``; CI was not run on them.
+
 The run table below lists every transistor run of the CI run: bench, corners,
 runs, clocks simulated in each run and the CPU minutes that ngspice's own
 ``rusage all`` reports in the run's logs (``python3 scripts/run_table.py``,
