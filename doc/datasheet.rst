@@ -1724,8 +1724,8 @@ The following was run for this datasheet:
   over the 60 minutes aimed at. signoff/lulvox.toml ended in SIGNOFF OPEN,
   with every failure on ``signoff/pending`` and every fault caught,
   signoff/lulvox_core.toml in SIGNOFF PASS, and ``make test`` passed 394
-  tests. Every figure of this run equals that of the sign-off run of
-  7129075 below in every printed digit;
+  tests. Every figure of its results table equals that of the sign-off run
+  of 7129075 below;
 * ``signoff run`` of both configurations side by side on commit 7129075
   (the sign-off run of 7129075), which differs from 6319dcd only in
   documents, ``signoff/pending``, the run table's reader and the name of the

@@ -958,9 +958,12 @@ abstol 1e-11 and vntol 1e-5                    through, 407 s
 =============================================  ==========================
 
 Fix: abstol 10 pA and vntol 10 uV for every deck of both configurations. The
-smallest current of interest is the VDD-good ladder's 93 nA and the smallest
-voltage the integrator's step of some 50 mV a clock, so neither tolerance
-reaches a figure, and the deck ran 7 % faster than at the defaults.
+deck ran 7 % faster than at the defaults. The integrator's step is some 50 mV
+a clock, far above vntol. The receiver currents after reset and after a clock
+stop read 0.7 to 7.8 nA and 12 pA to 4.4 nA in the CI run, the smallest
+near abstol, so those figures say only that the current is some nA or less;
+their rows' limit is 10 uA. The options are a workaround found by trial on one deck, not
+a cure of the cause, which was not found (see the next paragraph).
 
 The sign-off run of 7129075, with these options, carried the sf -0.5 FS run
 through, but mismatch sample 1 at tt stopped with "timestep too small" at
@@ -986,16 +989,17 @@ Pair, latch (um)           Samples       Rising threshold (VDD/VDDD)    I (uA)
 4/1, 1/0.5                 24            0.934 to 0.980, sd 0.011       1.10
 4/2, 1/0.5                 24            0.936 to 0.971, sd 0.009       1.77
 4/2, 2/0.5                 56            0.936 to 0.968, sd 0.008       1.92
-8/2, 2/1                   24            chattered                      -
+8/2, 2/1 (tail 2/0.13)     24            chattered                      -
 4/1, 2/1                   24            chattered                      -
+4/2, 1/1                   24            no clean rise and fall in any  -
 =========================  ============  =============================  ======
 
 Fix: pair 4/2 um and latch 2/0.5 um, which keeps the worst of 56 samples 3 %
 of VDDD under the level at which VDD rests. The current (tt, from the
 vdd_good bench, ``signoff sim signoff/lulvox.toml vdd_good --corner tt``)
-grows with the pair's gate area, because each decision moves the pair's
-channel charge through the ladder, and it now misses the detector's 0.5 uA
-budget. A comparator that decides once in 16 clocks would draw a sixteenth of
+grows with the pair's gate area (most likely the channel charge that each
+decision moves through the ladder; no run separated it), and it now misses
+the detector's 0.5 uA budget. A comparator that decides once in 16 clocks would draw a sixteenth of
 the decisions' charge; that was not built, and the row stands in
 ``signoff/pending``.
 
