@@ -22,15 +22,20 @@ XCHKH  rchk_high  0  0  rhigh  w=0.5u  l=62u
 .control
 set num_threads=1
 save v(bs) v(xdut.int) v(xdut.run) v(vmid) v(vdd) v(xfsn) v(inp) v(in) v(rchk_ppd) v(rchk_high)
++ v(outp) v(coil) v(vddo) i(vddo)
 
 * ---------------------------------------------------------------- transient
-* Clocks 40 to 295 are counted by the post script
-tran 1n 29.7u 0 1n
+* Clocks 40 to 295 are counted by the post script. The agreement bench reads
+* this record at every level and the efficiency bench at +0.5 FS, whose
+* window holds clocks 100 to 299 after RUN, so that run goes on to 33.6 us.
+let xfs_now = @vxfs[dc]
+let stop_s = 29.7e-6 + 3.9e-6 * (xfs_now gt 0.25)
+tran 1n $&stop_s 0 1n
 set wr_singlescale
 set wr_vecnames
 option numdgt=15
 wrdata density.data v(bs) v(xdut.int) v(xdut.run) v(vmid) v(vdd) v(xfsn) v(inp) v(in)
-+ v(rchk_ppd) v(rchk_high)
++ v(rchk_ppd) v(rchk_high) v(outp) v(coil) v(vddo) i(vddo)
 
 * ---------------------------------------------------------------- run cost
 rusage all

@@ -1061,7 +1061,32 @@ were made for the time, each kept:
 The bridge in the loop doubles the cost of each clock that it switches (note
 9.3). The fresh-clone CI run of 6319dcd took 68 minutes on 8 cores (4085 s,
 481 CPU minutes of ngspice by the run table of the datasheet's section 9),
-against 106 before the loop was closed around the bridge. The next lever is the count of runs: the agreement
-bench repeats the density bench's 15 transistor runs at shorter length, and
-one run at each corner and level could print both figures. That was not
-built.
+against 106 before the loop was closed around the bridge.
+
+The count of runs was then cut, with every row still run at every corner
+and sample count:
+
+4. one transistor run for three benches: the agreement bench reads the
+   density bench's run of the macro at its corner and level, and the
+   efficiency bench the density run at +0.5 FS, which goes on to 33.6 us so
+   that it holds the efficiency window (clocks 100 to 299 after RUN). In the
+   CI run of 6319dcd the agreement's own runs of the core, latch and bridge
+   took 50 CPU minutes and the efficiency runs 49;
+5. one characterisation a corner: the agreement, silence and receiver
+   benches read the model bench's characterisation of their corner where
+   its header and cells are theirs, and characterise for themselves
+   otherwise, as under a planted fault;
+6. the receiver runs, the longest of the configuration, start first among
+   the project's rows, since signoff starts runs in the order of the rows.
+
+A bench that reads a density run waits for it while it is still going, and
+fails where none of this sign-off run serves (another header or core, a
+deck changed after the run was prepared, a run that ended without a
+record). The density records of the CI run of 6319dcd gave the agreement
+the same edge counts in all 15 cases and density differences within 0.0015
+of that run's own (the agreement's parameter files of that run, model only).
+At tt and +0.5 FS (``signoff sim signoff/lulvox.toml density efficiency
+agreement --corner tt --at xfs=0.5 --samples 0``) the efficiency read
+95.285 % against 95.266 % from its own run in the CI run, since the two
+decks raise EN at different instants, and the agreement 0.0014 against
+0.0015 with no difference of edges.

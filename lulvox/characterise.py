@@ -6,16 +6,19 @@ gives, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, for the loop model:
 four decks of benches/ run in the bench's folder, and their data become the
 model's parameters."""
 
+import json
 import math
 import os
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 
 from lulvox.blocks import crossings
 from lulvox.measure import CLOCK_EDGE_S, PERIOD_S, MeasureError, read_table, window_mean
+from lulvox.shared_run import cells, header_lines
 from lulvox.trim_search import SearchError, committed_code
 
 ROOT    = Path(__file__).resolve().parent.parent
@@ -586,4 +589,57 @@ def characterise(folder):
                        "noise_v": held_noise_v(points["noise_rms"]), "seed": int(os.environ.get("SIGNOFF_SEED", "1") or 1)})
     return parameters, points
 
+
+# ---------------------------------------------------------------- characterisation of the model bench
+# The model bench characterises each corner, and the agreement and silence
+# benches of the same sign-off run read its result where its header and
+# cells are theirs. Where it is missing or not theirs, as in a planted
+# fault's run, they characterise for themselves.
+SHARED = "characterised.json"
+SHARED_SOURCES = ("lulvox/characterise.py", "benches/model_dc.sp", "benches/model_ac.sp",
+                  "benches/model_tran.sp", "benches/model_output.sp")
+
+
+def save_characterisation(folder, parameters, points):
+    path = Path(folder) / SHARED
+    draft = path.with_suffix(".draft")
+    draft.write_text(json.dumps({"parameters": parameters, "points": points}, default=float))
+    draft.replace(path)
+
+
+def model_characterisation():
+    """Parameters and points of the model bench at this corner, or None."""
+    here, corner = os.environ.get("SIGNOFF_DIR"), os.environ.get("SIGNOFF_CORNER")
+    header, netlist = Path(os.environ.get("SIGNOFF_HEADER", "")), Path(os.environ.get("SIGNOFF_NETLIST", ""))
+    if not here or not corner or not header.is_file() or not netlist.is_file():
+        return None
+    # The model bench's folder is named by the corner, or in a signoff sim
+    # with --at by the same point as this one
+    here = Path(here).resolve()
+    found = [folder for folder in (here.parent.parent / "model" / here.name, here.parent.parent / "model" / corner)
+             if folder != here and (folder / SHARED).is_file()]
+    if not found:
+        return None
+    other = found[0]
+    path = other / SHARED
+    made = path.stat().st_mtime
+    if any((ROOT / source).stat().st_mtime > made for source in SHARED_SOURCES):
+        return None
+    try:
+        theirs = (other / "header.spice").read_text(errors="replace"), (other / "cells.spice").read_text(errors="replace")
+    except OSError:
+        return None
+    if header_lines(theirs[0]) != header_lines(header.read_text(errors="replace")):
+        return None
+    if cells(theirs[1]) != cells(netlist.read_text(errors="replace")):
+        return None
+    data = json.loads(path.read_text())
+    print(f"characterisation: read from {path}", file=sys.stderr)
+    return data["parameters"], data["points"]
+
+
+def shared_characterise(folder):
+    """The model bench's characterisation of this corner where it serves,
+    else a characterisation here."""
+    return model_characterisation() or characterise(folder)
 

@@ -5,8 +5,9 @@
 that signoff gives it, writes the parameters of the real-number loop model
 into its run folder, runs the model in Icarus with the loop closed around the
 bridge and prints the SNDR of the bitstream and of the receiver current. The
-agreement bench characterises the same way, runs the loop as built on
-transistors and the model from the same reset, and compares both densities.
+agreement bench characterises the same way, reads the density bench's run
+of the macro at the same corner and level, runs the model from the same reset
+and compares both densities.
 Run as ``python3 -m lulvox.model bench`` or ``agreement``; ``spectrum``,
 ``sweep``, ``cells`` and ``grounds`` make the long records of the datasheet."""
 
@@ -21,10 +22,11 @@ from pathlib import Path
 
 import numpy as np
 
-from lulvox.characterise import (BAND_HZ, BENCHES, ModelError, characterise, column_of, spice, stage_code,
-                                 stage_names)
-from lulvox.measure import (CLOCK_EDGE_S, FULL_SCALE, PERIOD_S, MeasureError, read_table,
+from lulvox.characterise import (BAND_HZ, ModelError, characterise, column_of, save_characterisation,
+                                 shared_characterise, stage_names)
+from lulvox.measure import (CLOCK_EDGE_S, FULL_SCALE, LOAD_OHM, PERIOD_S, MeasureError, read_table,
                             rising_bits, running_over, sample_bits, window_mean)
+from lulvox.shared_run import density_record
 
 ROOT  = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
@@ -51,7 +53,6 @@ RIN_OVER_RDAC = 10 / 11     # unit counts of Rin and Rdac
 # resolve it far inside the row's 0.01 at half the cost of 256.
 WINDOW_FIRST  = HOLD_CLOCKS + 8
 WINDOW_COUNT  = 128
-RUN_DELAY_S   = 5e-9         # RUN after its clock edge, in the deck and in the model's testbench
 
 NAMES = ("vdd", "vmid", "r_vmid", "period", "rs", "cc", "rb", "rin", "vt", "gm", "gain", "rz",
          "c_int", "c_x", "c_out", "dac_high_v", "dac_high_r", "dac_low_v", "dac_low_r",
@@ -337,6 +338,7 @@ def bench():
     folder = run_folder()
     parameters, points = characterise(folder)
     write_parameters(folder / "model.params", parameters)
+    save_characterisation(folder, parameters, points)
     characterised = cpu_seconds()
 
     sndr, _ = model_sndr(folder, parameters)
@@ -382,7 +384,7 @@ def silence():
     coupling capacitor and the full scale that Rin and Rdac set, against
     its design value Rin VDD / (2 Rdac) = 10/22 VDD."""
     folder = run_folder()
-    parameters, points = characterise(folder)
+    parameters, points = shared_characterise(folder)
     write_parameters(folder / "silence.params", parameters)
     error, clocks = silence_error(folder, parameters)
     ratio = parameters["rin"] / points["rdac"]
@@ -395,19 +397,20 @@ def silence():
     }
 
 
-def transistor_window(folder, vdd):
-    table = read_table(Path(folder) / "agreement.data")
+def transistor_window(path, vdd):
+    table = read_table(path)
     time = table["time"]
     bits = sample_bits(time, column_of(table, "v(bs)"), vdd, WINDOW_FIRST, WINDOW_COUNT)
     edges = CLOCK_EDGE_S + PERIOD_S * np.arange(WINDOW_FIRST, WINDOW_FIRST + WINDOW_COUNT + 1)
     if edges[-1] > time[-1]:
         raise ModelError("the transistor record ends before the window")
-    running_over(time, column_of(table, "v(run)"), vdd, edges[0], edges[-1])
+    running_over(time, column_of(table, "v(xdut.run)"), vdd, edges[0], edges[-1])
+    load = (column_of(table, "v(outp)") - column_of(table, "v(coil)")) / LOAD_OHM
     return {
         "bits": bits,
-        "out": np.interp(edges, time, column_of(table, "v(int)")),
+        "out": np.interp(edges, time, column_of(table, "v(xdut.int)")),
         "edges": rising_bits(bits),
-        "load": window_mean(time, column_of(table, "i(vsense)"), edges[0], edges[-1]),
+        "load": window_mean(time, load, edges[0], edges[-1]),
         "vin": float(np.median(column_of(table, "v(inp)"))),
     }
 
@@ -417,32 +420,24 @@ def agreement():
     xfs = float(os.environ.get("SIGNOFF_XFS", "nan"))
     if not math.isfinite(xfs):
         raise ModelError("SIGNOFF_XFS gives no input level")
-    parameters, _ = characterise(folder)
+
+    # Transistors: the density bench's run of the macro at this corner and
+    # level, whose sequencer raises RUN as the model's testbench does. The
+    # wait for it comes first, so that the model bench has characterised
+    # this corner by the end of it.
+    try:
+        record = density_record(xfs)
+    except MeasureError as error:
+        raise ModelError(str(error)) from None
+    print(f"record: {record}", file=sys.stderr)
+
+    parameters, _ = shared_characterise(folder)
     parameters.update({"cc": 0.0, "noise_v": 0.0})
     write_parameters(folder / "agreement.params", parameters)
-
-    # Transistors: the loop as built, at the density bench's input, with RUN
-    # rising as the model's testbench raises it. A run that stops with
-    # "timestep too small" is run once more with half the largest step.
-    shutil.copy(BENCHES / "input_level.inc", folder / "input_level.inc")
-    run_at = CLOCK_EDGE_S + PERIOD_S * (HOLD_CLOCKS - 1) + RUN_DELAY_S
-    stop = CLOCK_EDGE_S + PERIOD_S * (WINDOW_FIRST + WINDOW_COUNT) + 50e-9
-    for max_step in ("1n", "0.5n"):
-        (folder / "agreement_point.inc").write_text(
-            f".param xfs={xfs:.9g} run_at={run_at:.9e} code={stage_code()}\n"
-            f".control\nset max_step = {max_step}\nset stop = {stop:.9e}\n.endc\n")
-        try:
-            spice(folder, "agreement.sp")
-            break
-        except ModelError:
-            if max_step != "1n" or "timestep too small" not in (folder / "agreement.log").read_text().lower():
-                raise
-    transistors = transistor_window(folder, parameters["vdd"])
+    transistors = transistor_window(record, parameters["vdd"])
 
     # Model: the same source level from the same reset, RUN at the same clock
     clocks = WINDOW_FIRST + WINDOW_COUNT + 1
-    # The model run takes its own name, so that its log does not overwrite
-    # agreement.log, the transistor run's
     bits, out, current = run_loop(folder, parameters, clocks, transistors["vin"], name="agreement_model")
     window, window_out = bits[WINDOW_FIRST:WINDOW_FIRST + WINDOW_COUNT], out[WINDOW_FIRST:]
     load = float(np.mean(current[WINDOW_FIRST:WINDOW_FIRST + WINDOW_COUNT]))

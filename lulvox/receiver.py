@@ -21,7 +21,7 @@ from pathlib import Path
 import numpy as np
 
 from lulvox import model
-from lulvox.characterise import characterise
+from lulvox.characterise import shared_characterise
 from lulvox.measure import PERIOD_S, MeasureError, column, logic_levels, read_table, report
 from lulvox.trim_search import SearchError, committed_code
 
@@ -197,7 +197,7 @@ def bench(clocks=CLOCKS):
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     started = clock.monotonic()
-    parameters, _ = characterise(folder)
+    parameters, _ = shared_characterise(folder)
     total = SETTLE_CLOCKS + clocks
     frequency = TONE_BIN / (clocks * parameters["period"])
     amplitude, phase = model.sine_drive(parameters, LEVEL_DBFS, frequency)

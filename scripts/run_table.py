@@ -37,6 +37,24 @@ def seconds(text):
     return float(match[1]) * SUFFIX.get(match[2], 1.0)
 
 
+def record_end(folder):
+    """Last time of the run's wrdata records, for a deck that computes its
+    stop time. Their first column is time."""
+    ends = []
+    for path in folder.glob("*.data"):
+        with open(path, "rb") as handle:
+            handle.seek(0, 2)
+            handle.seek(max(0, handle.tell() - 4096))
+            last = handle.read().decode(errors="replace").strip().split("\n")[-1].split()
+        try:
+            ends.append(float(last[0]))
+        except (IndexError, ValueError):
+            raise TableError(f"{path}: no time on its last line") from None
+    if not ends:
+        raise TableError(f"{folder}: the deck computes its stop time and wrote no record to read it from")
+    return max(ends)
+
+
 def folder_cost(folder):
     """CPU seconds of every ngspice log in a run folder and the clocks of its
     transients, or None where no ngspice deck ran there."""
@@ -47,6 +65,8 @@ def folder_cost(folder):
              for stop in STOP.findall(path.read_text(errors="replace"))]
     stops = [seconds(stop) for path in decks for _, stop in TRAN.findall(path.read_text(errors="replace"))]
     stops += [stop for stop in given if stop]
+    if None in stops:
+        stops.append(record_end(folder))
     ran_spice = any("ngspice" in path.read_text(errors="replace")[:4000].lower() or "Circuit:" in path.read_text(errors="replace")[:4000]
                     for path in logs)
     if not ran_spice and not times:

@@ -273,3 +273,46 @@ def test_stage_names_cover_each_table():
 def test_read_table_takes_the_record_back(stage_folder):
     table = read_table(stage_folder / "model_output.data")
     assert set(table) == {"time", "v(q)", "v(outn)", "v(outp)", "i(vddo)"}
+
+
+# ---------------------------------------------------------------- the model bench's characterisation
+SHARED_HEADER = "* tt\n.lib /kit/cornerMOSlv.lib mos_tt\n.option seed=1\n.param vdd=1.1\n"
+SHARED_CELLS = ".subckt lulvox_core IN OUT VDD VSS\nR1 IN OUT 1k\n.ends lulvox_core\n"
+
+
+def shared_folders(tmp_path, monkeypatch, header=SHARED_HEADER, netlist=SHARED_CELLS):
+    model_folder = tmp_path / "spec/model/tt"
+    here = tmp_path / "spec/silence/tt"
+    for folder in (model_folder, here):
+        folder.mkdir(parents=True)
+    (model_folder / "header.spice").write_text(SHARED_HEADER)
+    (model_folder / "cells.spice").write_text(SHARED_CELLS)
+    (here / "header.spice").write_text(header)
+    (here / "cells.spice").write_text(netlist)
+    for name, value in (("SIGNOFF_DIR", here), ("SIGNOFF_CORNER", "tt"), ("SIGNOFF_HEADER", here / "header.spice"),
+                        ("SIGNOFF_NETLIST", here / "cells.spice")):
+        monkeypatch.setenv(name, str(value))
+    return model_folder
+
+
+def test_the_model_bench_characterisation_serves_the_same_corner(tmp_path, monkeypatch):
+    model_folder = shared_folders(tmp_path, monkeypatch, header=SHARED_HEADER + ".param xfs=0.5\n")
+    characterise.save_characterisation(model_folder, {"gm": 1e-5}, {"rdac": 2e5})
+    assert characterise.model_characterisation() == ({"gm": 1e-5}, {"rdac": 2e5})
+
+
+def test_another_corner_characterises_for_itself(tmp_path, monkeypatch):
+    model_folder = shared_folders(tmp_path, monkeypatch, header=SHARED_HEADER.replace("mos_tt", "mos_ff"))
+    characterise.save_characterisation(model_folder, {"gm": 1e-5}, {"rdac": 2e5})
+    assert characterise.model_characterisation() is None
+
+
+def test_another_core_characterises_for_itself(tmp_path, monkeypatch):
+    model_folder = shared_folders(tmp_path, monkeypatch, netlist=SHARED_CELLS.replace("1k", "2k"))
+    characterise.save_characterisation(model_folder, {"gm": 1e-5}, {"rdac": 2e5})
+    assert characterise.model_characterisation() is None
+
+
+def test_no_model_bench_characterises_for_itself(tmp_path, monkeypatch):
+    shared_folders(tmp_path, monkeypatch)
+    assert characterise.model_characterisation() is None

@@ -63,3 +63,16 @@ def test_a_folder_without_runs_fails(tmp_path):
     with pytest.raises(run_table.TableError, match="no transistor run"):
         run_table.table(tmp_path)
     assert run_table.main([str(tmp_path)]) == 1
+
+
+def test_computed_stop_is_read_from_the_record(tmp_path):
+    folder = tmp_path / "spec/density/tt_xfs_0.5"
+    run(folder, 120, stop="$&stop_s")
+    (folder / "density.data").write_text("time v(bs)\n0 0\n1.6e-05 1\n3.36e-05 0\n")
+    assert run_table.table(tmp_path)[("spec", "density")]["clocks"] == [pytest.approx(336)]
+
+
+def test_computed_stop_without_a_record_fails(tmp_path):
+    run(tmp_path / "spec/density/tt_xfs_0.5", 120, stop="$&stop_s")
+    with pytest.raises(run_table.TableError):
+        run_table.table(tmp_path)
