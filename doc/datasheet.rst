@@ -967,31 +967,31 @@ then equal to the level after the network) by ``python3 -m lulvox.model sweep
 --params P --levels -6 --table T``, with P a copy of the tt parameter file
 with cc 0. It gave 60.6 dB against 60.8 dB with Cc, on the earlier core.
 
-The agreement bench characterises the core as the model bench does, runs the
-extracted core with the density bench's input network and its real next stage
-(lulvox_nog loading BS and QB, RUN low, TRIM at 0) for 289 clocks, and runs the
-model from the same reset at the same source level. A transistor run takes
-about 4 minutes on one core. If it stops with "timestep too small", the bench
-runs it once more with a largest step of 0.5 ns in place of 1 ns.
+The agreement bench compares the model with the density bench's run of the
+macro (extracted core, latch, bridge, receiver and the sequencer through
+d_cosim) at the same corner and input level, so the transistor run of each
+case serves both rows. It reads the model bench's characterisation of the
+corner, runs the model from the same reset at the source level of the run,
+with RUN 5 ns after clock edge 33 as the sequencer raises it, and compares
+the 128 clocks from 8 to 135 after RUN.
 
 The integrator state is OUT, the integrator output (port INT), read at the
-rising clock edges 32 to 288. On transistors it is interpolated at the edge
+rising clock edges 42 to 170. On transistors it is interpolated at the edge
 instants (50 ns + k 100 ns), and the model records it at each edge before the
 DAC moves. Q of clock k is Q read 40 ns after edge k. Both densities over
-clocks 32 to 287 are taken as
+clocks 42 to 169 are taken as
 
-    d = (ones - (OUT(288) - OUT(32)) / step) / 256
+    d = (ones - (OUT(170) - OUT(42)) / step) / 128
 
-A one pulls the DAC's low current out of X and raises OUT, so a rise of OUT
-over the window stands for ones that the input did not call for. The step is
-the change of OUT per count measured on the transistor window. OUT at an edge
-also holds a feedthrough of the DAC level of the clock before it, so the
-change over clock k is fitted by least squares as b + step Q(k) + f (Q(k) -
-Q(k-1)), and both densities use the transistors' step. Strictly alternating
-bits cannot separate step from f, and the bench then fails. The measured step
-at tt is about 95 mV (65 mV at slow), below the 112 mV of (I_high + I_low) T /
-C from the tt parameters, and the model's own fit is printed beside it
-(step_model_mv).
+A one pulls the feedback's low current out of X and raises OUT, so a rise of
+OUT over the window stands for ones that the input did not call for. The
+step is the change of OUT per count measured on the transistor window. OUT
+at an edge also holds a feedthrough of the feedback level of the clock
+before it, so the change over clock k is fitted by least squares as b + step
+Q(k) + f (Q(k) - Q(k-1)), and both densities use the transistors' step. Where
+the bits strictly alternate, step and f cannot be told apart, and the bench
+takes the step of OUTN's two currents at the trip point over C
+(step_measured 0). The model's own fit is printed beside it (step_model_mv).
 
 The table below gives the density difference (model less transistors) and the
 rising edges of both in the window, from the agreement bench in the

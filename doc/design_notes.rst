@@ -1090,3 +1090,152 @@ agreement --corner tt --at xfs=0.5 --samples 0``) the efficiency read
 95.285 % against 95.266 % from its own run in the CI run, since the two
 decks raise EN at different instants, and the agreement 0.0014 against
 0.0015 with no difference of edges.
+
+9.12 The VDD-good detector's current
+------------------------------------
+
+With the comparator of note 9.8 the detector drew 1.92 uA from VDDD at tt
+against its budget of 0.5 uA. The ladder takes 93 nA of that. The rest is
+drawn by the decisions, 183 fC each, since it grew with the pair's gate
+area in note 9.8 and fell with the decision rate here. Most of it is the
+input pair's channel charge. At each decision both comparator inputs dip by
+about 0.11 V on their 0.5 pF, some 110 fC of the 183, and they return when
+the comparator resets.
+
+Attempt, not kept: the comparator decided on one rising CLK edge in eight. A ripple
+counter of three static flip-flops of minimum devices steps on the falling
+CLK edge, and the comparator's strobe is CLK while the count is seven
+(sg13g2_and4_1), so the strobe has no glitch and lasts one high phase. The
+comparator's sizes are those of note 9.8. Three sg13g2_dfrbp_1 with the same
+gate drew 0.79 uA at tt against 0.14 uA for the transistor counter (an ngspice
+deck of the two counters alone, 32 clocks), so the kit flip-flop would have
+spent most of the saving on its clock buffers.
+
+The strobe's length sets how far the tap has recovered from the kickback
+at the next decision. The sense node recovers through one ladder unit, the
+tap through 1.9 units (rising) or 2.8 units (falling). While the comparator
+decided at every clock both inputs carried residues of a similar size, but
+after a reset of several clocks the sense node has settled and the tap has
+not.
+Each variant below ran the vdd_good bench at tt (``signoff sim
+signoff/lulvox.toml vdd_good --corner tt``, schematic), and the tap's excess
+over its ratio at the decision comes from the same deck with the
+comparator's inputs saved, for the rising and the falling tap.
+
+==========================================  ======  ======  ==============  ======
+Strobe                                      Rise    Fall    Tap excess (%)  I (uA)
+==========================================  ======  ======  ==============  ======
+every rising edge (note 9.8)                0.9485  0.9155  -               1.92
+one edge in eight, four clocks high         0.9675  0.9335  2.3 and 2.8     0.456
+one edge in eight, one clock high           0.9625  0.9225  0.39 and 0.53   0.448
+one edge in eight, one high phase           0.9595  0.9175  0.19 and 0.26   0.445
+==========================================  ======  ======  ==============  ======
+
+The second row's current was read before the bench's windows were made
+whole decision periods (below), so it is good only to 0.1 uA.
+
+The last variant gave the figures below at each corner, one ``signoff sim``
+run of the vdd_good bench a corner on the schematic.
+
+=====================================  ======  ======  ======  ======  ======
+Figure                                 tt      slow    fast    sf      fs
+=====================================  ======  ======  ======  ======  ======
+VDD/VDDD at which GOOD rises           0.9595  0.9605  0.9565  0.9565  0.9535
+VDD/VDDD at which GOOD falls           0.9175  0.9165  0.9205  0.9205  0.9235
+Hysteresis                             0.0420  0.0441  0.0360  0.0360  0.0300
+Clocks of RUN high under the ratio     0       0       0       0       0
+Clocks from GOOD to RUN, HOLD 00       34      34      34      34      34
+VDDD current (uA)                      0.445   0.327   0.715   0.439   0.451
+VDD current (nA)                       0.14    0.06    1.02    0.10    0.20
+=====================================  ======  ======  ======  ======  ======
+
+The VDDD current was 1.92, 1.40 and 2.70 uA at tt, slow and fast before the
+change. Its row is budgeted at tt only.
+
+Deciding once in eight clocks costs the following.
+
+* GOOD follows VDD up to eight clocks (0.8 us) late. On the bench's ramp of
+  1 % of VDDD a microsecond this adds up to 0.8 % of VDDD to the rising
+  ratio and takes up to 0.8 % from the falling one, by where the ramp meets
+  the count. Near the release VDD rises by about 25 mV/ms behind the
+  application filter, so the delay moves the release by under 0.1 mV.
+* RUN high under the threshold stays at 0 clocks at every corner, because
+  the clear follows GOOD at once. A collapse of VDD faster than 1 % of VDDD
+  in 0.8 us would reach further under the falling ratio before RUN falls.
+* The count starts anywhere at power-up, so GOOD is undefined for up to
+  eight clocks, well inside the hold of 34 clocks that follows every clear.
+  For this variant the bench read its figures from the tenth clock, and its
+  currents over whole decision periods.
+* The cell has 60 more devices (the counter's 48, the clock inverter and
+  the gate), all evaluated at every time point of every whole-circuit run.
+  The vdd_good bench at tt took 116 to 120 s of analysis against 71 to
+  75 s before.
+  One density run at tt and 0 FS on the extracted core
+  (``signoff sim signoff/lulvox.toml density --corner tt --at xfs=0``)
+  took 891 s of analysis with 196353 time points, against 717 s and 205799
+  for the cell before the change, the two run side by side. Each time
+  point cost about 30 % more, and CI would grow by up to a quarter if
+  every whole-circuit run grew alike, which was not measured.
+
+A Monte Carlo of the detector alone at tt (an ngspice deck with the kit's
+mismatch libraries, seeds 1 to 24, VDD ramped by 0.1 % of VDDD a clock) gave a rising ratio of 0.9465 to
+0.9735, mean 0.9559 and standard deviation 0.0061, against 0.9395 to 0.9645,
+mean 0.9497 and 0.0067 for the comparator deciding at every clock with the
+same seeds. Each sample draws its own mismatch, since the added devices take
+draws in between, so the samples do not pair. The spread is unchanged and
+the mean has moved by the wait for the next decision and the tap's excess.
+One sample (seed 15) rose at 0.9735, with its last decision below at
+0.9655. On a ramp eight times slower (the same deck and seed, VDD from 0.955
+to 0.975 of VDDD) it rose between 0.9639 and 0.9649, so its threshold is
+under 0.97, and every sample rose at least 2.5 % of VDDD under the 0.9987
+at which VDD rests behind the filter.
+
+The divider was not kept. Its 60 devices raise the cost of every time point
+of every whole-circuit run by about 30 %, and those runs make up most of the
+CI hour (note 9.11). The detector keeps the comparator of note 9.8, deciding
+at every clock, and vdd_good_current stands in ``signoff/pending`` at
+1.92 uA. A strobe of one clock in eight taken from the sequencer's RTL, which
+the benches run in Icarus at no transistor cost, would keep the saving
+without the devices. It needs a count that the detector's own clear does not
+stop, since the sequencer is held in reset until GOOD rises, and it was not
+built.
+
+9.15 The speech-level floor against offset and dither, on the model
+-------------------------------------------------------------------
+
+The floor at fast (-58.9 dBFS at the -50 dBFS tone, note 9.10) is the idle
+pattern of a first-order loop. Near 0 FS the loop runs 1010 with slow
+slips, whose tones fall in the band for small inputs. Two cures were run on
+the loop model with the model bench's parameter files of the CI run of
+6319dcd (``python3 -m lulvox.model`` functions, 131072 clocks a level, the
+floor levels of the row). Neither is built.
+
+The first moves the balance level (bias_v) by a fixed amount, which gives
+the loop a DC offset and moves the idle tones above the band for inputs
+smaller than the offset. The second adds a Gaussian dither at the
+comparator's decision, given in volts at OUT, drawn afresh each clock. The
+loop shapes a dither at the quantiser like its own error, so it costs little
+in the band. The next table gives the worst floor of the row's five levels
+(dBFS) and the SNDR at -6 dBFS (dB).
+
+=================================  ======  ======  ======  ======  ======
+Case                               tt      slow    fast    sf      fs
+=================================  ======  ======  ======  ======  ======
+As built, floor                    -70.2   -69.7   -58.9   -61.8   -70.3
+bias_v -5 mV, floor                -70.9   -70.9   -68.9   -75.2   -73.6
+bias_v +5 mV, floor                -71.4   -73.1   -63.2   -70.4   -72.6
+Dither 2 mV rms, floor             -74.2   -71.2   -62.4   -70.5   -73.1
+As built, SNDR at -6 dBFS          57.7    53.4    57.4    56.5    57.4
+Dither 2 mV rms, SNDR at -6 dBFS   58.5    54.1    57.6    57.1    58.5
+=================================  ======  ======  ======  ======  ======
+
+The offset of -5 mV moves the density at 0 FS by -0.0017 to -0.0030 and
+meets the row at every corner, but a mismatch sample's own offset (up to
+0.004 at 0 FS, section 8.1) is as large, so the floor of a part would depend
+on its offset. The dither meets the row at every corner and raises the SNDR
+by up to 1.1 dB. At fast 0.3 mV left the floor at -58.7 dBFS and 1 mV gave
+-60.8 dBFS. The comparator's own noise, about 0.3 mV at OUT by the noise
+density of the integrator's unit devices over the first stage's bandwidth
+(an estimate, not a run), is too small to serve. A dither source (a
+pseudo-random bit from the sequencer's clock domain coupled into the
+comparator's first stage) is the fix that follows, and it was not built.
