@@ -28,8 +28,9 @@ RRUN  runs  run 1k
 
 * ---------------------------------------------------------------- loop
 * While RUN is high OUTN is fed back into the core in place of the DAC
-* inverter, as in the macro. PGND is joined to VSS.
-XDUT  in vmid clk rstb run outn bs qb int vdd vddo 0                     lulvox_core
+* inverter, and OUTP and OUTN end the replica's copy, as in the macro.
+* PGND is joined to VSS.
+XDUT  in vmid clk rstb run outp outn bs qb int vdd vddo 0                lulvox_core
 XNOG  bs qb run trim3 trim2 trim1 trim0 gpa gna gpb gnb vddo 0            lulvox_nog
 XBR   gpa gna gpb gnb outp outn vddo 0                                    lulvox_bridge
 VT3   trim3 0 {vdd*floor(code/8)}
@@ -42,6 +43,7 @@ CWBS  bs    0 6f
 CWQB  qb    0 6f
 CWRUN run   0 4f
 CWFB  outn  0 20f
+CWFBP outp  0 20f
 CBS   bs    0 20f
 
 * ---------------------------------------------------------------- receiver

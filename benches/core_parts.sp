@@ -33,9 +33,10 @@ RRST  rsts  rstb 1k
 * ---------------------------------------------------------------- core, block by block
 * As lulvox_core wires them, with RUN low, so the DAC inverter closes the
 * loop. With RUN high it only switches its inner node and the feedback
-* comes from VDDO.
+* comes from VDDO. The copy's end switches pass its current to VDD and
+* ground and draw none of their own, so the network ends on them directly.
 XAMP   gate bal vdd_amp 0               lulvox_replica_amp
-XNET   bal gate vdd_net 0               lulvox_replica_net
+XNET   bal gate vdd_net 0 0             lulvox_replica_net
 XCD    bal  0   cap_cmim  w=36.5u  l=36.5u
 XREF   vmid vdd_ref 0                   lulvox_replica_ref
 XINT   in dac vmid bal int vdd_int 0    lulvox_integrator

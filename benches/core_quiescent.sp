@@ -14,7 +14,7 @@ VRST  rsts  0     pwl(0 0 30n 0 31n {vdd})
 RRST  rsts  rstb  1k
 
 * ---------------------------------------------------------------- core and loads
-XDUT  in vmid clk rstb 0 0 bs qb int vdd vdd 0  lulvox_core
+XDUT  in vmid clk rstb 0 0 0 bs qb int vdd vdd 0  lulvox_core
 CBS   bs    0     20f
 CQB   qb    0     20f
 

@@ -28,7 +28,7 @@ RRST  rsts  rstb  1k
 VOUT  outs  0  {vt_point}
 LHOLD outs  int   1G
 
-XDUT  in vmid clk rstb 0 0 bs qb int vdd vdd 0  lulvox_core
+XDUT  in vmid clk rstb 0 0 0 bs qb int vdd vdd 0  lulvox_core
 CBS   bs    0  20f
 CQB   qb    0  20f
 

@@ -34,12 +34,13 @@ RBSF  bsf   bs    1e12
 
 * ---------------------------------------------------------------- feedback select
 * RUN low selects the DAC inverter. The last sweeps raise it and hold FB,
-* which is OUTN in the macro, at each rail.
+* which is OUTN in the macro, at each rail. FBP is OUTP.
 VRUN  run   0  0
+VFBP  fbp   0  0
 VFB   fb    0  0
 
 * ---------------------------------------------------------------- core and its load
-XDUT  in vmid clk rstb run fb bs qb int vdd vddo 0  lulvox_core
+XDUT  in vmid clk rstb run fbp fb bs qb int vdd vddo 0  lulvox_core
 CBS   bs    0  20f
 CQB   qb    0  20f
 
@@ -107,6 +108,16 @@ let low = $vdd_value - 0.05
 let high = $vdd_value + 0.05
 dc VDDO $&low $&high 5m
 wrdata model_vddo.data v(vddo) v($node_bal) v($node_x)
+
+* ---------------------------------------------------------------- replica copy against OUTP, RUN high
+* OUTP near VDDO with OUTN at ground, as in one phase of the bridge
+alter VDDO dc = $vdd_value
+alter VRUN dc = $vdd_value
+alter VFB dc = 0
+let low = $vdd_value - 0.05
+let high = $vdd_value + 0.05
+dc VFBP $&low $&high 5m
+wrdata model_bridge.data v(fbp) v($node_bal) v($node_x)
 
 * ---------------------------------------------------------------- run cost
 rusage all

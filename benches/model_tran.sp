@@ -29,7 +29,7 @@ VOUT  outs  0  pwl(0 {vth_point-0.1} 70n {vth_point-0.1} 90n {vth_point-0.04}
 +                  235n {vth_point+0.04} 280n {vth_point+0.04} 425n {vth_point-0.04})
 ROUT  outs  int   1k
 
-XDUT  in vmid clk rstb 0 0 bs qb int vdd vdd 0  lulvox_core
+XDUT  in vmid clk rstb 0 0 0 bs qb int vdd vdd 0  lulvox_core
 CBS   bs    0  20f
 CQB   qb    0  20f
 

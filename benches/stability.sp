@@ -15,8 +15,9 @@ Lulvox integrator and replica loop phase margins
 * differ, which catches a part left out of the copy.
 
 .subckt replica_copy GATE NET BAL VDD VSS
-XAMP  GATE BAL VDD VSS   lulvox_replica_amp
-XNET  BAL NET VDD VSS    lulvox_replica_net
+XAMP  GATE BAL VDD VSS                       lulvox_replica_amp
+XNET  BAL NET UPPER LOWER VSS                lulvox_replica_net
+XEND  UPPER LOWER VSS VSS VSS VDD VDD VSS     lulvox_replica_ends
 XCD   BAL VSS  cap_cmim  w=36.5u  l=36.5u
 .ends replica_copy
 
@@ -50,7 +51,7 @@ RCLK  clk_source  clk  200
 VRST  rst_source  0  0
 RRST  rst_source  rstb  1k
 
-XREP   vmid bal vdd_real vdd_real 0          lulvox_replica
+XREP   vmid bal 0 0 0 vdd_real vdd_real 0    lulvox_replica
 XINT   in dac vmid bal out vdd_real 0        lulvox_integrator
 XDAC   q 0 0 dac vdd_real 0                  lulvox_dac
 XCMP   out clk rstb bs qb vdd_real 0         lulvox_comparator

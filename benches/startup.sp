@@ -17,7 +17,7 @@ VCLK  clks  0    0
 RCLK  clks  clk  200
 VRST  rsts  0    0
 RRST  rsts  rstb 1k
-XDUT  in vmid clk rstb 0 0 bs qb int vdd vdd 0  lulvox_core
+XDUT  in vmid clk rstb 0 0 0 bs qb int vdd vdd 0  lulvox_core
 CBS   bs    0  20f
 CQB   qb    0  20f
 

@@ -21,7 +21,7 @@ RRST  rsts  rstb  1k
 
 * ---------------------------------------------------------------- core and loads
 * The latch's inputs and the top level's wires, as in the macro
-XDUT  in vmid clk rstb 0 0 bs qb int vdd vdd 0  lulvox_core
+XDUT  in vmid clk rstb 0 0 0 bs qb int vdd vdd 0  lulvox_core
 CBS   bs    0     26f
 CQB   qb    0     26f
 

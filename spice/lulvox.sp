@@ -8,9 +8,11 @@
 * ---------------------------------------------------------------- modulator core
 * While RUN is high the loop closes through the bridge: OUTN is fed back in
 * place of the DAC inverter, so the dead time, the switches' drops and
-* VDDO's ripple are inside the loop. While RUN is low the DAC inverter
-* closes it, and the hold keeps the integrator settled.
-XCORE IN VMID CLK RESET_B RUN OUTN BS QB INT VDD VDDO VSS  lulvox_core
+* VDDO's ripple are inside the loop. OUTP and OUTN end the replica's copy
+* of the feedback, so the balance follows the bridge's common mode. While
+* RUN is low the DAC inverter closes the loop, and the hold keeps the
+* integrator settled.
+XCORE IN VMID CLK RESET_B RUN OUTP OUTN BS QB INT VDD VDDO VSS  lulvox_core
 
 * ---------------------------------------------------------------- clock-loss detector
 * CLKGOOD falls about 1 us after the last clock edge and clears the
@@ -57,7 +59,7 @@ XBR   GPA GNA GPB GNB OUTP OUTN VDDO PGND                          lulvox_bridge
 
 * ---------------------------------------------------------------- wire estimates
 * Routes outside the drawn core: BS and QB to the latch, EN, RUN, the
-* detectors' outputs and OUTN back from the bridge to the core
+* detectors' outputs and OUTN and OUTP back from the bridge to the core
 CWBS      BS           VSS 6f
 CWQB      QB           VSS 6f
 CWEN      EN           VSS 4f
@@ -66,5 +68,6 @@ CWGOOD    CLKGOOD      VSS 4f
 CWSEQRST  SEQ_RESET_B  VSS 2f
 CWVGOOD   VDDGOOD      VSS 4f
 CWFB      OUTN         VSS 20f
+CWFBP     OUTP         VSS 20f
 
 .ends lulvox
