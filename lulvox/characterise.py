@@ -161,9 +161,12 @@ def dc_points(folder, nodes, vdd):
         fb_r[name] = feedback_resistance(column_of(held, nodes["node_x"]), column_of(held, nodes["node_dac"]),
                                          rdac, level)
 
-    # The replica's copy of the feedback network ends on VDDO
+    # The replica's copy of the feedback network ends on VDDO while RUN is
+    # low, and on OUTP and OUTN while it is high
     copy = read_table(folder / "model_vddo.data", "v-sweep")
-    bias_vddo = balance_per_vddo(column_of(copy, "v(vddo)"), column_of(copy, nodes["node_bal"]), g_bal, g_x)
+    bias_vddo = balance_per_volt(column_of(copy, "v(vddo)"), column_of(copy, nodes["node_bal"]), g_bal, g_x, "VDDO")
+    copy = read_table(folder / "model_bridge.data", "v-sweep")
+    bias_bridge = balance_per_volt(column_of(copy, "v(fbp)"), column_of(copy, nodes["node_bal"]), g_bal, g_x, "OUTP")
 
     # Balance branch: BAL through its resistor and Rx, as one Thevenin source.
     # The sweeps pull VMID through Rb, which the replica answers by moving
@@ -216,6 +219,7 @@ def dc_points(folder, nodes, vdd):
         "vin_trip": float(trips[0]), "vt": vt, "gain": gain, "gm": gm, "rin": rin, "rb": rb,
         "rdac": rdac, "dac_high_v": dac_high_v, "dac_high_r": dac_high_r, "dac_low_v": dac_low_v,
         "dac_low_r": dac_low_r, "fb_high_r": fb_r["high"], "fb_low_r": fb_r["low"], "bias_vddo": float(bias_vddo),
+        "bias_bridge": float(bias_bridge),
         "g_bal": float(g_bal), "g_x": float(g_x), "bias_v": bias_v, "bias_r": bias_r,
         "v_bal": float(np.median(v_bal)), "vmid": vmid,
         "r_vmid": max(r_vmid, 0.0), "vth": float(falls[0]),
@@ -237,13 +241,13 @@ def feedback_resistance(v_x, v_dac, rdac, level):
     return -slope
 
 
-def balance_per_vddo(vddo, bal, g_bal, g_x):
-    """Change of the balance branch's Thevenin level at X per volt of VDDO.
-    BAL must fall as VDDO rises, since the replica's copy of the upper
-    feedback branch ends on VDDO."""
-    bal_slope, _ = fit_line(vddo, bal)
+def balance_per_volt(level, bal, g_bal, g_x, name):
+    """Change of the balance branch's Thevenin level at X per volt of the
+    level that ends the replica's copy of the upper feedback branch. BAL must
+    fall as that level rises."""
+    bal_slope, _ = fit_line(level, bal)
     if not bal_slope < 0:
-        raise ModelError(f"BAL does not fall as VDDO rises ({bal_slope:.3g} V/V)")
+        raise ModelError(f"BAL does not fall as {name} rises ({bal_slope:.3g} V/V)")
     return bal_slope * g_bal / (g_bal + g_x)
 
 

@@ -57,7 +57,7 @@ NAMES = ("vdd", "vmid", "r_vmid", "period", "rs", "cc", "rb", "rin", "vt", "gm",
          "c_int", "c_x", "c_out", "dac_high_v", "dac_high_r", "dac_low_v", "dac_low_r",
          "dac_rise_s", "dac_fall_s", "bias_v", "bias_r", "vth", "cmp_trip", "cmp_gain", "cmp_low", "cmp_high",
          "cmp_tau_s", "cmp_delay_s", "noise_v", "seed", "fb_high_r", "fb_low_r", "bias_vddo", "q_rise_s",
-         "q_fall_s", "core_a", "ron_p", "ron_n", "edge_charge") + stage_names()
+         "q_fall_s", "core_a", "ron_p", "ron_n", "edge_charge", "bias_bridge") + stage_names()
 
 
 # ---------------------------------------------------------------- parameter files

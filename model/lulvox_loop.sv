@@ -74,6 +74,7 @@ module lulvox_loop (
     real ron_p;          // bridge P switch
     real ron_n;          // bridge N switch
     real edge_charge;    // VDDO charge of the latch and drivers at each edge
+    real bias_bridge;    // balance level per volt of OUTP + OUTN while the bridge runs
 
     // Edge table: the charge-equivalent delay of OUTN after the Q edge at
     // each coil current, current counted from OUTP to OUTN
@@ -84,7 +85,7 @@ module lulvox_loop (
     real nominal_rise;               // clock edge to the OUTN step of the cached intervals
     real nominal_fall;
 
-    localparam integer SCALARS = 41;
+    localparam integer SCALARS = 42;
     localparam integer NAMES   = SCALARS + 3 * POINTS;
     integer found [0:NAMES-1];
     real    given [0:NAMES-1];
@@ -104,7 +105,7 @@ module lulvox_loop (
             30: name_of = "cmp_tau_s";   31: name_of = "cmp_delay_s"; 32: name_of = "fb_high_r";
             33: name_of = "fb_low_r";    34: name_of = "bias_vddo";   35: name_of = "q_rise_s";
             36: name_of = "q_fall_s";    37: name_of = "core_a";      38: name_of = "ron_p";
-            39: name_of = "ron_n";       40: name_of = "edge_charge";
+            39: name_of = "ron_n";       40: name_of = "edge_charge"; 41: name_of = "bias_bridge";
             default:
                 if (index < SCALARS + POINTS)
                     name_of = $sformatf("stage_amps_%0d", index - SCALARS);
@@ -198,6 +199,7 @@ module lulvox_loop (
             ron_p       = given[38];
             ron_n       = given[39];
             edge_charge = given[40];
+            bias_bridge = given[41];
             for (index = 0; index < POINTS; index = index + 1) begin
                 stage_amps[index]  = given[SCALARS + index];
                 outn_rise_s[index] = given[SCALARS + POINTS + index];
@@ -260,8 +262,8 @@ module lulvox_loop (
     // State: coupling capacitor, X, integrating capacitor (ZERO less OUT) and
     // OUT. Inputs: the source voltage, a constant one that carries the core's
     // supply, and a current into X. That current carries the OUTN level
-    // through its resistance and the balance branch's shift with VDDO, so
-    // that the intervals need one input column for both.
+    // through its resistance and the balance branch's shift with the ends of
+    // the replica's copy, so that the intervals need one input column for both.
     localparam integer STATES = 4;
     localparam integer SIZE   = 7;
     localparam integer CC = 0, X = 1, CI = 2, OUT = 3, VIN = 4, ONE = 5, INJECT = 6;
@@ -575,6 +577,7 @@ module lulvox_loop (
     //   I_vdd  = (VDDO - VDD) / FILTER_OHM              or core_a with VDD on the cell
     //   C_f dVDD/dt = I_vdd - core_a                    C_f = filter_s / FILTER_OHM
     //   OUTN   = VDDO + ron_p i   (Q low)               ron_n i   (Q high)
+    //   OUTP + OUTN = VDDO - s (ron_p - ron_n) i        where the replica's copy ends while the bridge runs
     //   s VDDO - (ron_p + ron_n) i = RECEIVER_OHM i + v_coil
     //   i = i_coil + v_coil / LOSS_OHM                  RECEIVER_H di_coil/dt = v_coil
     //   V_ground = ground_ohm I_cell                    the source is seen at vin - V_ground
@@ -636,7 +639,10 @@ module lulvox_loop (
             end
 
             fb_level = high ? ron_n * part_amps : part_vddo + ron_p * part_amps;
-            shift = bias_vddo * (part_vddo - vdd * ratio);
+            if (bridge)
+                shift = bias_bridge * (part_vddo - sign * (ron_p - ron_n) * part_amps - vdd * ratio);
+            else
+                shift = bias_vddo * (part_vddo - vdd * ratio);
             inject = shift / bias_r + (bridge ? fb_level / (high ? fb_low_r : fb_high_r) : 0.0);
         end
     endtask

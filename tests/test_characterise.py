@@ -108,20 +108,20 @@ def test_feedback_resistance_refuses_less_than_rdac():
         characterise.feedback_resistance(v_x, v_dac, 200e3, 1.1)
 
 
-def test_balance_per_vddo_of_a_known_copy():
+def test_balance_per_volt_of_a_known_copy():
     # RF over RU of 727 over 400 kohm, and the branch's divider into X
     vddo = np.linspace(1.05, 1.15, 21)
     bal = 0.4 - 1.8175 * (vddo - 1.1)
     g_bal, g_x = 1 / 727e3, 1 / 874e3
     expected = -1.8175 * g_bal / (g_bal + g_x)
-    assert characterise.balance_per_vddo(vddo, bal, g_bal, g_x) == pytest.approx(expected, rel=1e-9)
-    assert characterise.balance_per_vddo(vddo, bal, g_x, g_bal) == pytest.approx(-1.8175 - expected, rel=1e-9)
+    assert characterise.balance_per_volt(vddo, bal, g_bal, g_x, "VDDO") == pytest.approx(expected, rel=1e-9)
+    assert characterise.balance_per_volt(vddo, bal, g_x, g_bal, "VDDO") == pytest.approx(-1.8175 - expected, rel=1e-9)
 
 
-def test_balance_per_vddo_refuses_a_copy_on_the_wrong_supply():
+def test_balance_per_volt_refuses_a_copy_on_the_wrong_supply():
     vddo = np.linspace(1.05, 1.15, 21)
     with pytest.raises(ModelError, match="does not fall"):
-        characterise.balance_per_vddo(vddo, 0.4 + 0.0 * vddo, 1 / 727e3, 1 / 874e3)
+        characterise.balance_per_volt(vddo, 0.4 + 0.0 * vddo, 1 / 727e3, 1 / 874e3, "VDDO")
 
 
 def test_core_current_of_an_operating_point():
