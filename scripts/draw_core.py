@@ -41,19 +41,31 @@ MOS_DUMMIES      = 1
 NMOS_UNIT        = {"w": "0.8u", "l": "6u", "ng": 1}
 PMOS_UNIT        = {"w": "2.1u", "l": "7u", "ng": 1}
 
-# Comparator stages, RUN inverter, DAC inverter and its two transmission gates: (size, gate, drain, source)
-SMALL_NMOS       = [({"w": "0.3u", "l": "1u",    "ng": 1}, "S1",   "S2",   "VSS"),
-                    ({"w": "0.3u", "l": "0.13u", "ng": 1}, "S2",   "D",    "VSS"),
-                    ({"w": "0.3u", "l": "0.13u", "ng": 1}, "RUN",  "RUNB", "VSS"),
-                    ({"w": "2u",   "l": "0.13u", "ng": 1}, "BS",   "DACI", "VSS"),
-                    ({"w": "2u",   "l": "0.13u", "ng": 1}, "RUNB", "DAC",  "DACI"),
-                    ({"w": "2u",   "l": "0.13u", "ng": 1}, "RUN",  "DAC",  "FB")]
-SMALL_PMOS       = [({"w": "0.6u", "l": "1u",    "ng": 1}, "S1",   "S2",   "VDD"),
-                    ({"w": "0.6u", "l": "0.13u", "ng": 1}, "S2",   "D",    "VDD"),
-                    ({"w": "0.6u", "l": "0.13u", "ng": 1}, "RUN",  "RUNB", "VDD"),
-                    ({"w": "4u",   "l": "0.13u", "ng": 1}, "BS",   "DACI", "VDD"),
-                    ({"w": "4u",   "l": "0.13u", "ng": 1}, "RUN",  "DAC",  "DACI"),
-                    ({"w": "4u",   "l": "0.13u", "ng": 1}, "RUNB", "DAC",  "FB")]
+# Comparator stages, RUN inverter, DAC inverter and its two transmission gates, then the replica's
+# RUN inverter and the switches at the ends of its copy: (size, gate, drain, source)
+# The two switches to VDDO and VSS have drains on different nets, so each takes a column alone (None across).
+SMALL_NMOS       = [({"w": "0.3u", "l": "1u",    "ng": 1}, "S1",        "S2",        "VSS"),
+                    ({"w": "0.3u", "l": "0.13u", "ng": 1}, "S2",        "D",         "VSS"),
+                    ({"w": "0.3u", "l": "0.13u", "ng": 1}, "RUN",       "RUNB",      "VSS"),
+                    ({"w": "2u",   "l": "0.13u", "ng": 1}, "BS",        "DACI",      "VSS"),
+                    ({"w": "2u",   "l": "0.13u", "ng": 1}, "RUNB",      "DAC",       "DACI"),
+                    ({"w": "2u",   "l": "0.13u", "ng": 1}, "RUN",       "DAC",       "FB"),
+                    ({"w": "0.3u", "l": "0.13u", "ng": 1}, "RUN",       "RUNB_ENDS", "VSS"),
+                    ({"w": "0.5u", "l": "0.13u", "ng": 1}, "RUN",       "UPPER",     "FBP"),
+                    ({"w": "0.5u", "l": "0.13u", "ng": 1}, "RUN",       "LOWER",     "FB"),
+                    ({"w": "0.5u", "l": "0.13u", "ng": 1}, "RUNB_ENDS", "LOWER",     "VSS"),
+                    None]
+SMALL_PMOS       = [({"w": "0.6u", "l": "1u",    "ng": 1}, "S1",        "S2",        "VDD"),
+                    ({"w": "0.6u", "l": "0.13u", "ng": 1}, "S2",        "D",         "VDD"),
+                    ({"w": "0.6u", "l": "0.13u", "ng": 1}, "RUN",       "RUNB",      "VDD"),
+                    ({"w": "4u",   "l": "0.13u", "ng": 1}, "BS",        "DACI",      "VDD"),
+                    ({"w": "4u",   "l": "0.13u", "ng": 1}, "RUN",       "DAC",       "DACI"),
+                    ({"w": "4u",   "l": "0.13u", "ng": 1}, "RUNB",      "DAC",       "FB"),
+                    ({"w": "0.6u", "l": "0.13u", "ng": 1}, "RUN",       "RUNB_ENDS", "VDD"),
+                    ({"w": "1u",   "l": "0.13u", "ng": 1}, "RUNB_ENDS", "UPPER",     "FBP"),
+                    ({"w": "1u",   "l": "0.13u", "ng": 1}, "RUNB_ENDS", "LOWER",     "FB"),
+                    None,
+                    ({"w": "1u",   "l": "0.13u", "ng": 1}, "RUN",       "UPPER",     "VDDO")]
 RAILS            = ("VDD", "VSS")
 
 CI_SIDE          = 57.7
@@ -195,8 +207,8 @@ def riser(net, x, fixed=False):
 RPPD_CHAINS = [
     ("rin",  RIN_UNITS,  "IN",   "X",    "top",    RPPD_UNIT),
     ("rdac", RDAC_UNITS, "DAC",  "X",    "bottom", RPPD_UNIT),
-    ("ru",   RU_UNITS,   "GATE", "VDDO", "top",    RPPD_UNIT),
-    ("rl",   RL_UNITS,   "GATE", "VSS",  "top",    RPPD_UNIT),
+    ("ru",   RU_UNITS,   "GATE", "UPPER", "top",   RPPD_UNIT),
+    ("rl",   RL_UNITS,   "GATE", "LOWER", "top",   RPPD_UNIT),
 ]
 # Rz is RZ_PARALLEL single units side by side, each a chain of its own
 RPPD_CHAINS[2:2] = [(f"rz{index}", RZ_UNITS, "X", "ZERO", "top", RPPD_UNIT) for index in range(RZ_PARALLEL)]
@@ -272,7 +284,7 @@ block_right = max(small_left + len(SMALL_NMOS) * SMALL_PITCH + 1.0, rhigh_right 
 def row(kind, unit, small, rail):
     """(cell, x, gate, drain, source) of each device in a row; a dummy has its gate and drain on the rail."""
     found = [(device(kind, unit), column * MOS_PITCH + 0.5, *group_nets.get(name, (None, None)), rail) for column, name in enumerate(order)]
-    return found + [(device(kind, params), small_left + k * SMALL_PITCH, gate, drain, source) for k, (params, gate, drain, source) in enumerate(small)]
+    return found + [(device(kind, entry[0]), small_left + k * SMALL_PITCH, *entry[1:]) for k, entry in enumerate(small) if entry]
 
 
 rows = {"nmos": row("nmos", NMOS_UNIT, SMALL_NMOS, "VSS"), "pmos": row("pmos", PMOS_UNIT, SMALL_PMOS, "VDD")}
@@ -460,9 +472,10 @@ label("Metal3", risers["INT"]["x"], channels["drains"].y["INT"], "INT")
 label("Metal3", risers["VMID"]["x"], channels["nmos_gates"].y["VMID"], "VMID")
 label("Metal3", risers["BAL"]["x"], channels["drains"].y["BAL"], "BAL")
 label("Metal2", channels["array_top"].spans["IN"][0], channels["array_top"].y["IN"], "IN")
-label("Metal2", channels["array_top"].spans["VDDO"][0], channels["array_top"].y["VDDO"], "VDDO")
+label("Metal2", channels["pmos_gates"].spans["VDDO"][0], channels["pmos_gates"].y["VDDO"], "VDDO")
 label("Metal3", risers["RUN"]["x"], channels["nmos_gates"].y["RUN"], "RUN")
 label("Metal3", risers["FB"]["x"], channels["nmos_gates"].y["FB"], "FB")
+label("Metal3", risers["FBP"]["x"], channels["nmos_gates"].y["FBP"], "FBP")
 label("Metal3", risers["X"]["x"], channels["nmos_gates"].y["X"], "xint/x")
 
 # ---------------------------------------------------------------- output
