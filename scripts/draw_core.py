@@ -205,10 +205,10 @@ def riser(net, x, fixed=False):
 # ---------------------------------------------------------------- resistor rows
 # (chain, units, first net, last net, side of the first head, unit)
 RPPD_CHAINS = [
-    ("rin",  RIN_UNITS,  "IN",   "X",    "top",    RPPD_UNIT),
-    ("rdac", RDAC_UNITS, "DAC",  "X",    "bottom", RPPD_UNIT),
-    ("ru",   RU_UNITS,   "GATE", "UPPER", "top",   RPPD_UNIT),
-    ("rl",   RL_UNITS,   "GATE", "LOWER", "top",   RPPD_UNIT),
+    ("rin",  RIN_UNITS,  "IN",   "X",     "top",    RPPD_UNIT),
+    ("rdac", RDAC_UNITS, "DAC",  "X",     "bottom", RPPD_UNIT),
+    ("ru",   RU_UNITS,   "GATE", "UPPER", "top",    RPPD_UNIT),
+    ("rl",   RL_UNITS,   "GATE", "LOWER", "top",    RPPD_UNIT),
 ]
 # Rz is RZ_PARALLEL single units side by side, each a chain of its own
 RPPD_CHAINS[2:2] = [(f"rz{index}", RZ_UNITS, "X", "ZERO", "top", RPPD_UNIT) for index in range(RZ_PARALLEL)]
