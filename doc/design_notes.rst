@@ -1065,3 +1065,113 @@ against 106 before the loop was closed around the bridge. The next lever is the 
 bench repeats the density bench's 15 transistor runs at shorter length, and
 one run at each corner and level could print both figures. That was not
 built.
+
+9.14 The balance on the bridge's common mode
+--------------------------------------------
+
+While RUN is high, the upper half of the replica's copy of the feedback ends
+on OUTP (core pin FBP) and the lower half on OUTN, so GATE sees OUTP + OUTN
+where it saw VDDO, and the balance follows the bridge's common mode, the
+change that note 9.9 left unbuilt. While RUN is low the bridge is tristated, and the halves
+end on VDDO and VSS as before. A transmission gate at each end passes OUTP
+or OUTN, and one device passes VDDO or VSS. Each is a quarter of the
+feedback select's device, so that its share of a half (4 Rdac) is the
+select's share of Rdac, and the replica drives them from its own inverter of
+RUN. The drawn core grew from 173.7 x 172.3 um to 188.7 x 174.4 um.
+
+The replica loop carries the term to X well beyond the audio band, and the
+2 pF at BAL was kept. The figures below are from an ngspice AC run outside
+the benches, of the replica and Rbal alone (schematic, X held at the trip
+point), from FBP to the current into X, taken against its DC value.
+
+=======  ====================  ======================  ============
+Corner   Gain at 20 kHz        Phase at 20 kHz (deg)   -3 dB (MHz)
+=======  ====================  ======================  ============
+tt       1.0001                -1.1                    1.49
+slow     1.0001                -2.0                    0.88
+fast     1.0001                -0.8                    2.10
+=======  ====================  ======================  ============
+
+The model takes the balance level per volt of OUTP + OUTN (bias_bridge) from
+a sweep of FBP with RUN high and FB at ground, beside bias_vddo with RUN low.
+The two agree within 1.6 % at every corner (-1.007 against -1.009 V/V at
+tt). While the bridge runs, the balance follows VDDO less the supply current
+times ron_p - ron_n in the model, as it does in the circuit.
+
+The model bench at each corner (``signoff sim signoff/lulvox.toml model
+--corner C``, extracted core) gave the figures below. The figures before are
+those of the CI run of 6319dcd, and a rerun of the model bench at tt on that
+commit gave the same figures.
+
+=======  ===============  ===============  ===============  ===============
+Corner   Receiver (dB)    Loss (dB)        Bitstream (dB)   Floor (dBFS)
+=======  ===============  ===============  ===============  ===============
+tt       62.32 to 62.49   -2.22 to -2.15   57.68 to 57.84   -70.2 to -63.5
+slow     60.21 to 60.73   -3.03 to -2.62   53.44 to 53.26   -69.7 to -69.1
+fast     57.51 to 63.43   -8.36 to -1.93   57.39 to 61.96   -58.9 to -61.5
+sf       59.35 to 62.58   -5.85 to -2.55   56.45 to 57.85   -61.8 to -63.6
+fs       60.88 to 61.68   -3.48 to -2.41   57.44 to 57.70   -70.3 to -68.3
+=======  ===============  ===============  ===============  ===============
+
+The receiver_loop_sndr row is now met at every corner, the least margin at
+slow. The receiver_loop_loss row is still missed at every corner, by 0.9 to
+1.6 dB, which is the supply term of note 9.9. The bitstream at fast now meets
+the sndr_stretch row, and the floor at fast now meets the noise_floor row.
+The filtered bitstream rose by 0.1 to 4.7 dB at every corner (60.99 dB at
+fast).
+
+The floor at tt rose by 6.7 dB, set now by the tone at -60 dBFS. The model
+with the former balance on the new parameters gave -64.1 dBFS there, and the
+new balance with the former bias_v gave -70.1 dBFS, so the rise comes from
+the end devices, which lift the balance level bias_v by 0.7 % (1.7 mV), not
+from the common-mode term. Switches of the select's full size lift it by
+0.2 %, but gave the floors below (same bench), and were not kept.
+
+=======  ===============  ===============  ===============
+Corner   Receiver (dB)    Loss (dB)        Floor (dBFS)
+=======  ===============  ===============  ===============
+tt       62.52            -2.44            -66.2
+fast     63.20            -2.63            -59.9
+sf       62.30            -2.70            -58.5
+=======  ===============  ===============  ===============
+
+The floor at these small tones follows the 0 FS point through the loop's
+idle pattern (note 9.10), so it is no measure of the balance's accuracy. The
+density at silence (``signoff sim signoff/lulvox.toml silence --corner C``)
+moved by 0.0006 or less: 0.0000064 at tt, 0.0011 at fast and 0.000026 at sf,
+against -0.00043, 0.00051 and 0 in the CI run.
+
+The loop still works with the bridge in it. The density bench at tt and 0 FS
+(``signoff sim signoff/lulvox.toml density --corner tt --at xfs=0``,
+extracted core) gave 128 ones in 256 clocks, an error of 0, and -0.00046
+behind the coupling capacitor. Its first mismatch sample gave +0.0039, and
+the other seven were not run. The same bench with ``--samples 0`` gave the
+figures below, each the density row's figure at that corner in the CI run.
+The first run is where the bridge's term is largest, the second where note
+9.5 leaves the least margin, and the third the run that stopped in note 9.7,
+which went through.
+
+=======  ===========  ==========  ======
+Corner   Input (FS)   Error       Ones
+=======  ===========  ==========  ======
+fast     +0.5         +0.0078     194
+slow     +0.5         +0.0156     196
+sf       -0.5         -0.0078     62
+=======  ===========  ==========  ======
+
+The agreement bench at +0.5 FS
+(``signoff sim signoff/lulvox.toml agreement --corner C --at xfs=0.5``)
+gave a density difference of -0.00022 at tt and +0.00033 at fast, where
+the switches differ most, with one rising edge more in the model at both.
+The replica's phase margin (stability bench, every corner) moved by 0.3
+degrees or less, to 60.4 degrees at fast.
+
+The drawn core passes its own sign-off (``signoff run
+signoff/lulvox_core.toml``: DRC, LVS, PEX, core_quiescent at 23.6 uA and the
+planted layout slip).
+
+Not run: the whole sign-off run, the density bench at the other corners and
+levels and its mismatch samples, the agreement bench at the other corners and
+levels, the silence bench at slow and fs, and the efficiency, supply-step,
+receiver, trim and logic benches. The datasheet and ``signoff/pending``
+still give the figures from before this change.
