@@ -28,9 +28,9 @@ VH1   hold1 0 0
 VH0   hold0 0 0
 
 * ---------------------------------------------------------------- clear path
-XVGOOD   vdd strobe vddgood vddd_det 0           lulvox_vddgood
+XVGOOD   vdd clk vddgood vddd_det 0              lulvox_vddgood
 XCLKDET  clk clkgood vddd 0                      lulvox_clkdet
-XSEQRST  seq_reset_b rstb clkgood vddd 0         sg13g2_and2_1
+XSEQRST  seq_reset_b rstb clkgood vddgood vddd 0  sg13g2_and3_1
 
 * ---------------------------------------------------------------- sequencer
 * As in the top level: lulvox_seq's RTL in Icarus through d_cosim, built
@@ -39,13 +39,12 @@ XSEQRST  seq_reset_b rstb clkgood vddd 0         sg13g2_and2_1
 .model seq_out  dac_bridge  out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
 .model seq_rtl  d_cosim     simulation="ivlng" sim_args=["$ROOT/build/seq/lulvox_seq.vvp"] delay=1n
 
-ASEQIN  [clk seq_reset_b vddgood en hold1 hold0] [dclk dreset_b dgood den dhold1 dhold0]  seq_in
-ASEQ    [dclk dreset_b dgood den dhold1 dhold0] [drun dstrobe]                      seq_rtl
-ASEQOUT [drun dstrobe] [run_rtl strobe]                                             seq_out
+ASEQIN  [clk seq_reset_b en hold1 hold0] [dclk dreset_b den dhold1 dhold0]  seq_in
+ASEQ    [dclk dreset_b den dhold1 dhold0] [drun]                            seq_rtl
+ASEQOUT [drun] [run_rtl]                                                    seq_out
 
 CSCLK   clk          0  2.6f
 CSRSTB  seq_reset_b  0  2.3f
-CSGOOD  vddgood      0  2.3f
 CSEN    en           0  2.3f
 CSH1    hold1        0  2.3f
 CSH0    hold0        0  2.3f
@@ -58,7 +57,6 @@ CWRUN     run          0  4f
 CRUNLOAD  run          0  4f
 CWGOOD    clkgood      0  4f
 CWVGOOD   vddgood      0  4f
-CWSTROBE  strobe       0  4f
 CWSEQRST  seq_reset_b  0  2f
 
 .control

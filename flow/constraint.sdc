@@ -21,22 +21,13 @@ set_timing_derate -late  1.05
 # until its second stage rises, so no release has a timed capture.
 set_false_path -from [get_ports {EN RESET_B}]
 
-# VDD_GOOD joins EN and RESET_B in the hold's clear and is as asynchronous.
-set_false_path -from [get_ports VDD_GOOD]
-
 # HOLD1 and HOLD0 are straps that are changed only while EN is low.
 set_false_path -from [get_ports {HOLD1 HOLD0}]
 
-set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {EN RESET_B VDD_GOOD HOLD1 HOLD0}]
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {EN RESET_B HOLD1 HOLD0}]
 
 # ---------------------------------------------------------------- output
 # RUN drives one sg13g2_buf_1 input next to the macro. It gates the
 # non-overlap latch as a level, so a quarter period is ample.
 set_output_delay [expr {0.25 * $clock_period}] -clock clk [get_ports RUN]
 set_load 0.005 [get_ports RUN]
-
-# STROBE is CLK's high phase gated by an enable launched on the falling
-# edge. It clocks the VDD-good comparator through two minimum inverters, and
-# the enable must be in place a quarter period ahead of the rising edge.
-set_output_delay [expr {0.25 * $clock_period}] -clock clk [get_ports STROBE]
-set_load 0.005 [get_ports STROBE]

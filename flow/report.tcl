@@ -37,7 +37,7 @@ foreach corner {slow fast} {
 
 # ---------------------------------------------------------------- input loads
 # The pin loads of the SPICE top level come from here
-foreach port {CLK RESET_B VDD_GOOD EN HOLD1 HOLD0} {
+foreach port {CLK RESET_B EN HOLD1 HOLD0} {
   report_net -digits 5 $port
 }
 

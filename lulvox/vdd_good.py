@@ -14,12 +14,11 @@ from lulvox.blocks import crossings
 from lulvox.measure import PERIOD_S, MeasureError, column, command_line
 
 # ---------------------------------------------------------------- bench settings
-MIN_SUPPLY_V    = 0.5
-DECISION_CLOCKS = 8                     # the detector decides once in eight clocks
-SETTLE_CLOCKS   = DECISION_CLOCKS + 2   # its latch is undefined until the first decision
-RAMP_START_V    = 1e-3                  # VDD this far from its first value has started to ramp
-PLATEAU_V       = 0.5e-3                # VDD this close to its peak is on the plateau
-WINDOW_CLOCKS   = 2 * DECISION_CLOCKS   # fewest whole clocks in a current window
+MIN_SUPPLY_V   = 0.5
+SETTLE_CLOCKS  = 2        # the detector's latch is undefined until its first decision
+RAMP_START_V   = 1e-3     # VDD this far from its first value has started to ramp
+PLATEAU_V      = 0.5e-3   # VDD this close to its peak is on the plateau
+WINDOW_CLOCKS  = 10       # fewest whole clocks in a current window
 
 
 # ---------------------------------------------------------------- waveform helpers
@@ -35,12 +34,11 @@ def rising_after(time, values, start):
 
 
 def clock_mean(time, values, edges, start, stop, where):
-    """Mean over the whole decision periods between start and stop."""
+    """Mean over the whole clocks between start and stop."""
     inside = edges[(edges >= start) & (edges <= stop)]
     if len(inside) < WINDOW_CLOCKS + 1:
         raise MeasureError(f"fewer than {WINDOW_CLOCKS} whole clocks {where}")
-    clocks = (len(inside) - 1) // DECISION_CLOCKS * DECISION_CLOCKS
-    first, last = inside[0], inside[clocks]
+    first, last = inside[0], inside[-1]
     keep = (time > first) & (time < last)
     t = np.concatenate(([first], time[keep], [last]))
     y = np.concatenate(([level_at(time, values, first)], values[keep], [level_at(time, values, last)]))

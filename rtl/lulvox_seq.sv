@@ -1,19 +1,16 @@
 // ----------------------------------------------------------------------------
-// lulvox_seq.sv    Bridge run sequencer: EN synchroniser and hold, and the
-//                  VDD-good detector's decision strobe
+// lulvox_seq.sv    Bridge run sequencer: EN synchroniser and hold
 // ----------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
 
 module lulvox_seq (
   input  logic CLK,
-  input  logic RESET_B,    // the RESET_B pin with CLKGOOD
-  input  logic VDD_GOOD,   // VDDGOOD, which clears the hold but not the strobe
+  input  logic RESET_B,
   input  logic EN,
   input  logic HOLD1,
   input  logic HOLD0,
-  output logic RUN,
-  output logic STROBE      // clock of the VDD-good comparator
+  output logic RUN
 );
 
   // ---------------------------------------------------------------- hold lengths
@@ -25,10 +22,10 @@ module lulvox_seq (
   localparam int unsigned COUNT_BITS    = 16;
 
   // ---------------------------------------------------------------- clear
-  // EN, RESET_B or VDD_GOOD low clears the hold's registers at once, so RUN
-  // falls without waiting for a clock and a short EN pulse restarts the hold.
+  // EN low or RESET_B low clears every register at once, so RUN falls
+  // without waiting for a clock and a short EN pulse restarts the hold.
   logic clear_b;
-  assign clear_b = RESET_B & EN & VDD_GOOD;
+  assign clear_b = RESET_B & EN;
 
   // ---------------------------------------------------------------- EN synchroniser
   // Released by clear_b, its first stage can go metastable, and only the
@@ -66,42 +63,5 @@ module lulvox_seq (
       if (count >= last) RUN <= 1'b1;
     end
   end
-
-  // ---------------------------------------------------------------- decision strobe
-  // The VDD-good comparator decides on one rising CLK edge in eight, since
-  // each decision draws some 180 fC from VDDD. RESET_B alone clears the
-  // strobe: the hold's clear stays asserted while VDD_GOOD is low, and a
-  // strobe stopped by it would never let VDD_GOOD rise.
-  //
-  // While RESET_B is low, and on the first rising edge after it rises, the
-  // comparator decides on every edge, so VDD_GOOD is decided from the first
-  // clock, as the hold expects. Then it decides on every eighth edge. Every term
-  // that can end a strobe changes on the falling edge, so STROBE is whole
-  // high phases with no glitch: strobe_run and the count are cleared from
-  // the first rising edge with RESET_B low, and strobe_ran follows
-  // strobe_run on the falling edge.
-  localparam int unsigned STROBE_EVERY = 8;
-  logic       strobe_run;    // RESET_B seen high on a rising edge
-  logic       strobe_ran;    // strobe_run a falling edge later
-  logic [2:0] phase;
-  logic       strobe_en;
-
-  always_ff @(posedge CLK or negedge RESET_B) begin
-    if (!RESET_B) strobe_run <= 1'b0;
-    else          strobe_run <= 1'b1;
-  end
-
-  always_ff @(negedge CLK) begin
-    strobe_ran <= strobe_run;
-    if (!strobe_run) begin
-      phase     <= '0;
-      strobe_en <= 1'b0;
-    end else begin
-      phase     <= phase + 1'b1;
-      strobe_en <= (phase == 3'(STROBE_EVERY - 2));
-    end
-  end
-
-  assign STROBE = CLK & (strobe_en | ~(strobe_run & strobe_ran));
 
 endmodule

@@ -23,10 +23,9 @@ XCLKDET  CLK CLKGOOD VDDD VSS                           lulvox_clkdet
 * ---------------------------------------------------------------- VDD good
 * VDDGOOD holds the sequencer in its clear until the filtered core supply
 * has caught up with the cell, so RUN never rises on a core that is still
-* powering up, and a restart waits out the whole hold. It decides on the
-* sequencer's STROBE, one clock edge in eight, which VDDGOOD does not stop.
-XVGOOD   VDD STROBE VDDGOOD VDDD VSS                    lulvox_vddgood
-XSEQRST  SEQ_RESET_B RESET_B CLKGOOD VDDD VSS           sg13g2_and2_1
+* powering up, and a restart waits out the whole hold.
+XVGOOD   VDD CLK VDDGOOD VDDD VSS                       lulvox_vddgood
+XSEQRST  SEQ_RESET_B RESET_B CLKGOOD VDDGOOD VDDD VSS   sg13g2_and3_1
 
 * ---------------------------------------------------------------- sequencer
 * lulvox_seq runs as its RTL in Icarus, compiled by make seq-vvp. The input
@@ -37,14 +36,13 @@ XSEQRST  SEQ_RESET_B RESET_B CLKGOOD VDDD VSS           sg13g2_and2_1
 .model seq_out  dac_bridge  out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
 .model seq_rtl  d_cosim     simulation="ivlng" sim_args=["$ROOT/build/seq/lulvox_seq.vvp"] delay=1n
 
-ASEQIN  [CLK SEQ_RESET_B VDDGOOD EN HOLD1 HOLD0] [dclk dreset_b dgood den dhold1 dhold0]  seq_in
-ASEQ    [dclk dreset_b dgood den dhold1 dhold0] [drun dstrobe]                      seq_rtl
-ASEQOUT [drun dstrobe] [run_rtl STROBE]                                             seq_out
+ASEQIN  [CLK SEQ_RESET_B EN HOLD1 HOLD0] [dclk dreset_b den dhold1 dhold0]  seq_in
+ASEQ    [dclk dreset_b den dhold1 dhold0] [drun]                            seq_rtl
+ASEQOUT [drun] [run_rtl]                                                    seq_out
 
 * Input pin loads of the routed block, one port buffer each
 CSCLK   CLK          VSS  2.6f
 CSRSTB  SEQ_RESET_B  VSS  2.3f
-CSGOOD  VDDGOOD      VSS  2.3f
 CSEN    EN           VSS  2.3f
 CSH1    HOLD1        VSS  2.3f
 CSH0    HOLD0        VSS  2.3f
@@ -69,7 +67,6 @@ CWRUN     RUN          VSS 4f
 CWGOOD    CLKGOOD      VSS 4f
 CWSEQRST  SEQ_RESET_B  VSS 2f
 CWVGOOD   VDDGOOD      VSS 4f
-CWSTROBE  STROBE       VSS 4f
 CWFB      OUTN         VSS 20f
 CWFBP     OUTP         VSS 20f
 

@@ -2,7 +2,7 @@
 * lulvox_vddgood.sp    Core supply good detector, VDD against VDDD
 * ----------------------------------------------------------------------------
 
-.subckt lulvox_vddgood VDD STROBE GOOD VDDD VSS
+.subckt lulvox_vddgood VDD CLK GOOD VDDD VSS
 
 * ---------------------------------------------------------------- reference ladder
 * The threshold is a count of equal rhigh units on VDDD, so it is a fixed
@@ -36,45 +36,32 @@ xref_c     ref    VSS    cap_cmim  w=18.2u l=18.2u                              
 xsen_r     sense  VDD    VSS    rhigh  w=0.5u  l=100u
 xsen_c     sense  VSS    cap_cmim  w=18.2u l=18.2u
 
-* ---------------------------------------------------------------- decision strobe
-* The sequencer gives STROBE, CLK's high phase on one clock edge in eight,
-* because each decision draws some 180 fC from VDDD, 1.8 uA at every clock.
-* Its count runs from the RESET_B pin, not from the clear that GOOD holds.
-* Two minimum inverters give the comparator a sharp edge, from VDDD, so the
-* detector's current holds the charge of its own clock.
-xstb1_p    stb_b  STROBE VDDD   VDDD   sg13_lv_pmos  w=0.3u  l=0.13u  ng=1  ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ minimum, twice the NMOS for a trip near mid-rail
-xstb1_n    stb_b  STROBE VSS    VSS    sg13_lv_nmos  w=0.15u l=0.13u  ng=1  ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xstb2_p    stb    stb_b  VDDD   VDDD   sg13_lv_pmos  w=0.6u  l=0.13u  ng=1  ad=0.204p as=0.204p pd=2.28u ps=2.28u  $ drives the tail and four precharge gates, about 3 fF
-xstb2_n    stb    stb_b  VSS    VSS    sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  ad=0.102p as=0.102p pd=1.28u ps=1.28u
-
 * ---------------------------------------------------------------- clocked comparator
-* A StrongARM latch, reset while the strobe is low and deciding on its
-* rising edge, so it draws no static current.
+* A StrongARM latch, reset while CLK is low and deciding on each rising
+* edge, so it draws no static current. This is why the block takes CLK.
 * With mismatch (56 samples at tt) the rising threshold spreads by 0.8 % of
 * VDDD at one sigma, 0.936 to 0.968 in all, below the 0.9987 at which VDD
 * rests behind the filter. The first sizes (1/1 um pair, 0.3/0.13 um
 * latch) spread by 3 %, and one sample in eight never released RUN.
-* Deciding once in eight clocks leaves the spread alone and adds the wait
-* for the next decision on a fast ramp.
 * OUTA falls when VDD is above the selected tap, OUTB when it is below.
-xcmp_tail  tail   stb    VSS    VSS    sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xcmp_tail  tail   CLK    VSS    VSS    sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xcmp_ina   dia    sense  tail   VSS    sg13_lv_nmos  w=4u    l=2u     ng=1  ad=1.36p as=1.36p pd=8.68u ps=8.68u    $ 8 um2 a side: the inputs sit near VDDD, where the pair's gain is low
 xcmp_inb   dib    ref    tail   VSS    sg13_lv_nmos  w=4u    l=2u     ng=1  ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xcmp_lna   outa   outb   dia    VSS    sg13_lv_nmos  w=2u    l=0.5u   ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u    $ 1 um2: the latch's mismatch sets most of the offset; longer latches chattered
 xcmp_lnb   outb   outa   dib    VSS    sg13_lv_nmos  w=2u    l=0.5u   ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xcmp_lpa   outa   outb   VDDD   VDDD   sg13_lv_pmos  w=2u    l=0.5u   ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xcmp_lpb   outb   outa   VDDD   VDDD   sg13_lv_pmos  w=2u    l=0.5u   ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xcmp_pra   outa   stb    VDDD   VDDD   sg13_lv_pmos  w=0.3u  l=0.13u  ng=1  ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xcmp_prb   outb   stb    VDDD   VDDD   sg13_lv_pmos  w=0.3u  l=0.13u  ng=1  ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xcmp_pda   dia    stb    VDDD   VDDD   sg13_lv_pmos  w=0.3u  l=0.13u  ng=1  ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xcmp_pdb   dib    stb    VDDD   VDDD   sg13_lv_pmos  w=0.3u  l=0.13u  ng=1  ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xcmp_pra   outa   CLK    VDDD   VDDD   sg13_lv_pmos  w=0.3u  l=0.13u  ng=1  ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xcmp_prb   outb   CLK    VDDD   VDDD   sg13_lv_pmos  w=0.3u  l=0.13u  ng=1  ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xcmp_pda   dia    CLK    VDDD   VDDD   sg13_lv_pmos  w=0.3u  l=0.13u  ng=1  ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xcmp_pdb   dib    CLK    VDDD   VDDD   sg13_lv_pmos  w=0.3u  l=0.13u  ng=1  ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * ---------------------------------------------------------------- decision latch
 * Each comparator output drives one inverter, so its load does not depend
 * on the latch's state. A state-dependent load had moved the thresholds
 * away from the taps by 1.7 and 3.2 % of VDDD. Both outputs are high while
-* the strobe is low, so the latch keeps the last decision for as long as
-* the clock stays stopped at either level.
+* CLK is low, so the latch keeps the last decision for as long as the clock
+* stays stopped at either level.
 xabove_p   above  outa   VDDD   VDDD   sg13_lv_pmos  w=0.3u  l=0.13u  ng=1  ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ least load on the comparator
 xabove_n   above  outa   VSS    VSS    sg13_lv_nmos  w=0.15u l=0.13u  ng=1  ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xbelow_p   below  outb   VDDD   VDDD   sg13_lv_pmos  w=0.3u  l=0.13u  ng=1  ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -84,7 +71,6 @@ xlatch_b   good_b above  good_n VDDD   VSS    sg13g2_nor2_1
 xout       GOOD   good_b VDDD   VSS    sg13g2_inv_1
 
 * ---------------------------------------------------------------- wire estimates
-cwire_stb   stb     VSS  1f
 cwire_outa  outa    VSS  1f
 cwire_outb  outb    VSS  1f
 cwire_good  good_n  VSS  2f

@@ -1,6 +1,5 @@
 // ----------------------------------------------------------------------------
-// lulvox_seq_reset_tb.sv    Reset test: no unknown RUN after reset, and the
-//                           VDD-good strobe while the clear toggles
+// lulvox_seq_reset_tb.sv    Reset test: no unknown RUN after reset
 // ----------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
@@ -21,21 +20,17 @@ module lulvox_seq_reset_tb;
   logic en      = 1'bx;
   logic hold1   = 1'bx;
   logic hold0   = 1'bx;
-  logic good    = 1'bx;      // VDD_GOOD, which clears the hold but not the strobe
   wire  run;
-  wire  strobe;
 
   always #(PERIOD / 2) clk = ~clk;
 
   lulvox_seq dut (
     .CLK     (clk),
-    .RESET_B        (reset_b),
-    .VDD_GOOD       (good),
-    .EN             (en),
-    .HOLD1          (hold1),
-    .HOLD0          (hold0),
-    .RUN            (run),
-    .STROBE         (strobe)
+    .RESET_B (reset_b),
+    .EN      (en),
+    .HOLD1   (hold1),
+    .HOLD0   (hold0),
+    .RUN     (run)
   );
 
   // ---------------------------------------------------------------- checks
@@ -48,7 +43,7 @@ module lulvox_seq_reset_tb;
     if (!good) begin
       failures++;
       if (failures <= 20)
-        $display("FAIL at %0.1f ns: %s (RUN %b EN %b RESET_B %b VDD_GOOD %b)", $realtime, what, run, en, reset_b, good);
+        $display("FAIL at %0.1f ns: %s (RUN %b EN %b RESET_B %b)", $realtime, what, run, en, reset_b);
     end
   endtask
 
@@ -59,40 +54,9 @@ module lulvox_seq_reset_tb;
     armed = 1'b1;
     forever begin
       check(run === 1'b0 || run === 1'b1, "RUN unknown or floating");
-      if (reset_b !== 1'b1 || en !== 1'b1 || good !== 1'b1)
-        check(run === 1'b0, "RUN high while EN, RESET_B or VDD_GOOD is low");
+      if (reset_b !== 1'b1 || en !== 1'b1)
+        check(run === 1'b0, "RUN high while EN or RESET_B is low");
       #5;
-    end
-  end
-
-  // The strobe is high only in CLK's high phase and never unknown once
-  // RESET_B has cleared it.
-  localparam int STROBE_EVERY = 8;
-
-  initial begin
-    #(RESET_AT + SETTLE);
-    forever begin
-      check(strobe === 1'b0 || strobe === 1'b1, "STROBE unknown or floating");
-      if (clk === 1'b0) check(strobe === 1'b0, "STROBE high while CLK is low");
-      #5;
-    end
-  end
-
-  // Rising edges since RESET_B rose: the strobe rises on every edge while
-  // RESET_B is low and on the first edge after, then on every eighth.
-  int strobes = 0;
-  int held    = 0;   // strobes that rose while VDD_GOOD held the clear
-  int since   = 0;
-  bit due_strobe;
-
-  always @(posedge clk) if (armed) begin
-    since      = (reset_b === 1'b1) ? since + 1 : 0;
-    due_strobe = since <= 1 || since % STROBE_EVERY == 0;
-    #(SETTLE);
-    check(strobe === due_strobe, due_strobe ? "no STROBE on a due edge" : "STROBE on an edge not due");
-    if (strobe === 1'b1) begin
-      strobes++;
-      if (good !== 1'b1) held++;
     end
   end
 
@@ -110,7 +74,6 @@ module lulvox_seq_reset_tb;
   initial begin
     #(RESET_AT);
     reset_b = 1'b0;
-    good    = 1'b0;
     #(3 * PERIOD);
     en    = 1'b0;
     hold1 = 1'b0;
@@ -122,19 +85,16 @@ module lulvox_seq_reset_tb;
       wait_clocks = 1 + $unsigned($random(seed)) % 50;
       repeat (wait_clocks) @(posedge clk);
       #(20 + $unsigned($random(seed)) % 50);
-      case ($unsigned($random(seed)) % 5)
+      case ($unsigned($random(seed)) % 4)
         0: en      = ~en;
         1: reset_b = ~reset_b;
-        2: begin en = 1'b1; reset_b = 1'b1; good = 1'b1; end
+        2: begin en = 1'b1; reset_b = 1'b1; end
         3: en      = 1'b1;
-        4: good    = ~good;
       endcase
     end
 
     // The sequence must have reached RUN high too
     check(rises > 0, "RUN never rose");
-    check(strobes > 0, "no strobe");
-    check(held > 0, "no strobe while VDD_GOOD was low");
 
     $display("SUMMARY bench lulvox_seq_reset_tb checks %0d failures %0d", checks, failures);
     $finish;

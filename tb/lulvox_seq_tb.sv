@@ -20,7 +20,6 @@ module lulvox_seq_tb;
   logic hold1   = 1'b0;
   logic hold0   = 1'b0;
   logic run;
-  logic strobe;
   logic bs;
   real  vin;               // source level, +vin=VOLTS
   real  out_v;
@@ -29,13 +28,11 @@ module lulvox_seq_tb;
 
   lulvox_seq dut (
     .CLK     (clk),
-    .RESET_B        (reset_b),
-    .VDD_GOOD       (1'b1),
-    .EN             (en),
-    .HOLD1          (hold1),
-    .HOLD0          (hold0),
-    .RUN            (run),
-    .STROBE         (strobe)
+    .RESET_B (reset_b),
+    .EN      (en),
+    .HOLD1   (hold1),
+    .HOLD0   (hold0),
+    .RUN     (run)
   );
 
   // The loop closes around the bridge while the sequencer's RUN is high.
@@ -112,12 +109,6 @@ module lulvox_seq_tb;
   end
 
   always @(posedge run) runs++;
-
-  // The VDD-good strobe is a gated copy of the clock's high phase
-  always @(negedge clk) begin
-    #(SETTLE);
-    check(strobe === 1'b0, "STROBE high or unknown while CLK is low");
-  end
 
   // With RUN high the bridge follows the bitstream, and a stuck bitstream
   // would hold one diagonal on and drive DC into the receiver.

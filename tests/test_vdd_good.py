@@ -183,7 +183,7 @@ def test_refuses_good_before_the_ramp():
     profile = ([0.0, 4.5e-6, 16.5e-6, 21e-6, 33e-6, STOP], [0.95, 0.95, 1.0, 1.0, 0.88, 0.88])
     table = record()
     table["v(vdd)"] = VDD * np.interp(table["time"], *profile)
-    table["v(vddgood)"] = np.where((table["time"] > 1.5e-6) & (table["time"] < 25e-6), VDD, 0.0)
+    table["v(vddgood)"] = np.where((table["time"] > 1e-6) & (table["time"] < 25e-6), VDD, 0.0)
     with pytest.raises(MeasureError, match="before VDD ramps"):
         vdd_good.vdd_good(table)
 
@@ -211,7 +211,7 @@ def test_refuses_a_short_plateau():
     profile = ([0.0, 4.5e-6, 16.5e-6, 16.8e-6, 28.8e-6, STOP], [0.88, 0.88, 1.0, 1.0, 0.88, 0.88])
     table = record()
     table["v(vdd)"] = VDD * np.interp(table["time"], *profile)
-    with pytest.raises(MeasureError, match="fewer than 16 whole clocks on the plateau"):
+    with pytest.raises(MeasureError, match="fewer than 10 whole clocks on the plateau"):
         vdd_good.vdd_good(table)
 
 
