@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/lulvox.toml
 SIM     := signoff sim $(CONFIG)
 
-.PHONY: all typical signoff crossings test trim-sweep plots spectrum sndr-sweep cell-sweep layout layout-plot seq-vvp flow powerup core-parts run-table clean
+.PHONY: all typical signoff crossings test trim-sweep plots spectrum sndr-sweep cell-sweep layout layout-plot seq-vvp flow powerup receiver-open core-parts run-table clean
 
 all: test signoff
 
@@ -46,6 +46,11 @@ flow:
 powerup: seq-vvp layout
 	$(SIM) powerup --corner tt --out build/powerup
 	$(PYTHON) -m lulvox.measure powerup --data build/powerup/spec/powerup/tt/powerup.data --plot doc/plots/powerup.png
+
+# Receiver current of the output stage driven open-loop by the model's
+# bitstream, every corner, about 10 minutes a corner on one core
+receiver-open: seq-vvp layout
+	$(SIM) receiver --out build/receiver_open
 
 # Core current of each block at tt, 0 FS, on the schematic, about 2 minutes
 core-parts: seq-vvp

@@ -386,8 +386,9 @@ lulvox_clkdet       Two timers of a 0.3/0.13 um PMOS switch, four rhigh
                     units of 0.5/154 um, a 22.4 um square cap_cmim and a
                     0.5/0.13 um NMOS reset, sg13g2_inv_1 and sg13g2_nor2_1
 lulvox_vddgood      rhigh ladder of 40 units of 0.5/100 um in three strips,
-                    two 0.5 pF cap_cmim, a StrongARM latch of 1/1 um input
-                    pair, two sg13g2_nor2_1 and an sg13g2_inv_1
+                    two 0.5 pF cap_cmim, a StrongARM latch of 4/2 um input
+                    pair and 2/0.5 um latch, two sg13g2_nor2_1 and an
+                    sg13g2_inv_1
 lulvox (top)        lulvox_core, lulvox_seq, lulvox_clkdet, lulvox_vddgood,
                     lulvox_nog, lulvox_bridge, sg13g2_and3_1 joining
                     RESET_B, CLKGOOD and VDDGOOD

@@ -1077,7 +1077,9 @@ and sample count:
    its header and cells are theirs, and characterise for themselves
    otherwise, as under a planted fault;
 6. the receiver runs, the longest of the configuration, start first among
-   the project's rows, since signoff starts runs in the order of the rows.
+   the project's rows, since signoff starts runs in the order of the rows;
+7. the open-loop receiver row retired (note 9.16): its five runs of 16448
+   clocks took 56 CPU minutes in the CI run of 6319dcd.
 
 A bench that reads a density run waits for it while it is still going, and
 fails where none of this sign-off run serves (another header or core, a
@@ -1197,8 +1199,154 @@ at every clock, and vdd_good_current stands in ``signoff/pending`` at
 1.92 uA. A strobe of one clock in eight taken from the sequencer's RTL, which
 the benches run in Icarus at no transistor cost, would keep the saving
 without the devices. It needs a count that the detector's own clear does not
-stop, since the sequencer is held in reset until GOOD rises, and it was not
-built.
+stop, since the sequencer is held in reset until GOOD rises.
+
+Second attempt, not kept: the strobe came from the sequencer (commit
+e002f34, reverted in the next). Three changes made it work.
+
+* VDDGOOD no longer entered the sequencer through the AND gate of its
+  RESET_B. The gate became an sg13g2_and2_1 of RESET_B and CLKGOOD, and
+  VDDGOOD an input of the sequencer that joined EN and RESET_B in the hold's
+  clear only. The strobe was cleared by RESET_B alone, so it ran while
+  VDDGOOD held the hold.
+* A first version stepped its count on the falling edge with a clear on the
+  RESET_B pin. In every bench the pin rises at 31 ns, before the first
+  falling edge, and d_cosim gives the RTL no event for a level that holds
+  from time zero, so the count stayed unknown and the output bridge put
+  STROBE at 0.55 V on every clock (vdd_good bench at tt: 3.05 uA). The
+  strobe's clear then took effect on the first rising edge at which RESET_B
+  was low, which every bench has, because CLKGOOD rises only after the
+  first edge.
+* A second version decided first on the ninth clock after that edge. In the
+  whole-circuit benches GOOD starts low from the operating point, so the
+  hold, and RUN, would have started some eight clocks later, which would
+  have moved the window of every whole-circuit run. The strobe then passed
+  every rising edge while RESET_B was low and the first edge after it rose,
+  and one edge in eight from there. Every term that could end a strobe
+  changed on the falling edge, so the strobe was whole high phases.
+
+The detector buffered STROBE with two minimum inverters on VDDD. The
+sequencer's benches passed on the RTL and on the synthesised netlist
+(``python3 -m lulvox.logic --params tests/cases/logic_loop_tt.params``: 0
+failures in 652253 and 490587 checks). A copy whose strobe was cleared by
+the hold's clear gave 36 failures in each reset bench, and a copy whose
+strobe was not gated by CLK gave 9610. The density bench at tt and +0.5 FS
+(``signoff sim signoff/lulvox.toml density --corner tt --at xfs=0.5
+--samples 0``, extracted core) raised RUN 1 ps later than before, BS, INT
+and OUTP moved by under 1 mV, and the run took 124080 time points against
+133502. The vdd_good bench at every corner (``signoff sim
+signoff/lulvox.toml vdd_good --corner tt,slow,fast,sf,fs --schematic``)
+gave the figures below.
+
+=====================================  ======  ======  ======  ======  ======
+Figure                                 tt      slow    fast    sf      fs
+=====================================  ======  ======  ======  ======  ======
+VDD/VDDD at which GOOD rises           0.9555  0.9556  0.9555  0.9555  0.9555
+VDD/VDDD at which GOOD falls           0.9215  0.9214  0.9215  0.9215  0.9215
+Clocks of RUN high under the ratio     0       0       0       0       0
+Clocks from GOOD to RUN, HOLD 00       34      34      34      34      34
+VDDD current (uA)                      0.317   0.225   0.490   0.311   0.324
+=====================================  ======  ======  ======  ======  ======
+
+The ratios were the same at every corner because the bench ramps VDD by 1 %
+of VDDD a microsecond and the detector decided every 0.8 us, so each ratio
+is that of the decision at which GOOD changed, a step of 0.8 % of VDDD.
+
+The count had only moved. The strobe took six kit flip-flops (the count of
+three, its enable, and two that bring the strobe out of its clear), all
+clocked on every edge. An ngspice deck of the synthesised netlists of both
+sequencers at tt (yosys output of the stock flow as kit cell instances, 5 fF
+on RUN and STROBE, EN and RESET_B released at 131 ns, VDDD current averaged
+over 64 clocks after RUN as built and 32 with the strobe) gave 2.78 uA for the sequencer as built and
+4.63 uA with the strobe. The detector saved 1.60 uA and the sequencer spent
+1.85 uA, so the macro's VDDD current rose by 0.25 uA, and the change was
+reverted. Most of the sequencer's current is the clocking of registers that
+hold still after RUN, which a clock gate could stop; that was not tried, and
+it would lower the sequencer's current with or without the strobe, so it
+would not make the strobe a saving.
+
+What is left, by the figures above: a decision costs 183 fC, of which the
+pair's channel charge is the larger part and the precharged drains and
+latch about 60 to 70 fC. At one decision a clock the latch and drains alone
+would draw about 0.7 uA, over the budget of 0.5 uA, whatever the pair, so a
+comparator that decides on every clock cannot meet the row, and a lower
+decision rate needs a count. The count costs 0.14 uA as 48 minimum devices
+in the cell (first attempt, a quarter more time in every whole-circuit run)
+and 1.85 uA as kit flip-flops in the sequencer (second attempt).
+
+9.13 The stop of mismatch sample 1 was the solver's
+---------------------------------------------------
+
+Mismatch sample 1 of the density bench at tt and 0 FS stopped with "timestep
+too small" at 3.62804 us, naming node IN (``signoff sim signoff/lulvox.toml
+density --corner tt --samples 2 --at xfs=0``, with abstol 10 pA and vntol
+10 uV). RUN had risen at 3.453 us. The stop came 27.8 ns after a falling
+clock edge, while the comparator decided. In its last 2 ns S1 rose through
+the second stage's trip point (0.48 to 0.50 V), S2 fell from 0.82 to 0.55 V
+and D rose from 0 to 0.35 V into the flip-flop's open master. IN moved by
+less than 6 uV over the last 20 ns, and DAC and OUTN by less than 0.2 mV, so
+neither the input network nor the select was switching. ngspice names the
+last node that failed its convergence test, and that test stops at the first
+failing node in matrix order. IN is the first node after the supplies and the
+source, so its name points at no device. The step fell from 0.28 ns to
+1.25e-21 s, an eighth of the smallest step of 1e-20 s, so the last cut was a
+failed Newton solve.
+
+The runs below were made on the deck of that sample by hand, one ngspice
+thread each, to 3.7 us. The resumed runs continue from the state stored at
+3.628035 us, the last point before the stop, so only the named change differs
+from there on.
+
+==========================================================  =====================
+Change to the sample-1 deck                                 Result
+==========================================================  =====================
+none                                                        stopped at 3.62804 us
+itl4 of 3, or of 100                                        stopped, the same run
+ngspice's default abstol of 1 pA and vntol of 1 uV          through
+XDUT ahead of the sources (the same devices reordered)      through
+1 pF from IN to ground, either option set                   through
+PSP103 compiled here from the kit's source                  through
+resumed, BS load altered to its own 20 fF or to 20.0001 fF  stopped at 3.62804 us
+resumed, BS load at 25 fF                                   through
+resumed, 0.25 fF more on the VDD-good comparator's OUTA     through
+==========================================================  =====================
+
+OUTA sits precharged at VDDD while CLK is low and takes no part in the
+decision, so 0.25 fF on it moves no waveform of the core. That change alone
+carried the step through. The stop is therefore not a property of any node
+or waveform of the circuit but of the rounding inside Newton's solve at that
+step, and no capacitance or device change can be judged by it, because every
+change moves it. itl4 of 3 gave the same run to the last time point, so this
+ngspice build does not take itl4 as its transient iteration limit, and the
+itl4 rows of notes 9.2 and 9.7 say nothing of the Newton loop.
+
+The full runs below give the density error and the coupled error at both
+values of abstol (vntol 10 uV with 10 pA, 1 uV with 1 pA). The two nominal
+runs took 205799 and 205760 time points, so the options no longer shorten
+the deck, and their times differ by the machine's load.
+
+=====================================  ======  =======  ========  ========
+Run (29.7 us, tt unless named)         abstol  Error    Coupled   Time (s)
+=====================================  ======  =======  ========  ========
+0 FS, nominal, ``--samples 2``         10 pA   0        -0.00056  703
+0 FS, nominal, ``--samples 0``         1 pA    0        -0.00056  732
+0 FS, sample 1, deck by hand           10 pA   stopped  -         -
+0 FS, sample 1, deck by hand           1 pA    0        +0.0022   632
+sf, -0.5 FS, nominal, ``--samples 0``  1 pA    -0.0078  -         598
+=====================================  ======  =======  ========  ========
+
+The stop of note 9.7 (sf, -0.5 FS) did not recur at ngspice's default abstol
+and vntol on the circuit as now drawn. The sf run with the options was not
+repeated here.
+
+Not changed. The runs above were made on the core before the balance of
+note 9.14. With that balance, the same sample at tt and 0 FS and the sf
+-0.5 FS run both ran through with the options (note 9.14), so no stop is
+known on the circuit as now drawn with either set, and the options stay as
+they are, which leaves every other run's figure as it was. A stop of this
+kind can recur at another instant in another run. It is recognised by a
+named node that is not moving and by a stop that a change elsewhere in the
+circuit removes, and it says nothing of the circuit.
 
 9.14 The balance on the bridge's common mode
 --------------------------------------------
@@ -1354,3 +1502,19 @@ These runs were made on the core before the common-mode balance of note
 9.14, with which the floor at fast meets the row (-61.5 dBFS) and the floor
 at tt fell to -63.5 dBFS. Both moves follow from where the loop balances at
 0 FS, which is why a dither, not the balance point, is the cure that holds.
+
+9.16 The open-loop receiver row retired
+---------------------------------------
+
+The receiver bench drives the output stage open-loop with the model's
+bitstream and compares the receiver current with that bitstream
+(receiver_sndr, at least -1 dB). With the loop closed around the bridge the
+bitstream already carries the output stage's correction, so that comparison
+no longer describes the macro, and receiver_loop_sndr judges the receiver
+current of the closed loop on the application's supplies in its place. The
+open-loop row was kept until the closed-loop row was met at every corner:
+with the balance of note 9.14 the model bench gave 62.49 dB at tt, 60.73 at
+slow, 63.43 at fast, 62.58 at sf and 61.68 at fs, against 60 dB (note 9.14,
+``signoff sim signoff/lulvox.toml model --corner C`` on the extracted core).
+The row was then removed from the configuration. The receiver bench stays,
+with no row, and ``make receiver-open`` runs it at every corner.
