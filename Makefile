@@ -11,12 +11,13 @@ SIM     := signoff sim $(CONFIG)
 all: test signoff
 
 # ---------------------------------------------------------------- whole circuit at typical
+# The efficiency bench reads the density run at +0.5 FS of the same folder.
 typical: seq-vvp
-	$(SIM) density --corner tt --at xfs=-0.5,0,0.5 --samples 0 -j 3
-	$(SIM) efficiency --corner tt
-	$(SIM) core_current --corner tt
+	$(SIM) density --corner tt --at xfs=-0.5,0 --samples 0 -j 2 --out build/typical/density
+	$(SIM) density efficiency --corner tt --at xfs=0.5 --samples 0 --out build/typical/efficiency
+	$(SIM) core_current --corner tt --out build/typical/core_current
 	@$(PYTHON) scripts/results_table.py --measured-only --values \
-	  $(foreach bench,density efficiency core_current,build/signoff/lulvox.sim.$(bench)/spec/values.csv)
+	  $(foreach run,density efficiency core_current,build/typical/$(run)/spec/values.csv)
 
 # ---------------------------------------------------------------- sign-off, every corner
 signoff: layout seq-vvp

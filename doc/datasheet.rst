@@ -303,10 +303,10 @@ Clocks from VDDGOOD to RUN, HOLD 00      34          34          34
 VDDD current of the detector (uA)        1.92        1.40        2.70
 =======================================  ==========  ==========  ==========
 
-These figures come from ``signoff sim signoff/lulvox.toml vdd_good --corner
-tt,slow,fast`` on the present schematic, whose ladder is three strips of
-rhigh (3700, 100 and 200 um long, in place of 37, one and two units in
-series). The CI run gives every corner (section 8).
+These figures come from the vdd_good bench in the fresh-clone CI run of
+commit 5c845ef (section 9), on the present schematic, whose ladder is three
+strips of rhigh (3700, 100 and 200 um long, in place of 37, one and two units
+in series). Section 8.1 gives every corner.
 
 The comparator's pair is 4/2 um and its latch 2/0.5 um, because the inputs
 sit near VDDD, where the pair has little gain, and the latch's mismatch
@@ -317,7 +317,10 @@ under VDDD. The first sizes (1/1 and 0.3/0.13 um) spread it by 3 % and held
 RUN low in one density mismatch sample of eight (design notes 9.8). Each
 decision moves the pair's channel charge through the ladder, so the
 detector draws 1.9 uA from VDDD at tt, over the 0.5 uA budgeted for it
-(``signoff/pending``).
+(``signoff/pending``). Deciding once in eight clocks met the budget both
+times it was tried, but the count cost either a quarter more time in every
+whole-circuit run (48 devices in the cell) or 1.85 uA more in the sequencer
+(six kit flip-flops), so neither was kept (design notes 9.12).
 
 3.6 Application rules
 ---------------------
@@ -425,7 +428,7 @@ less than the sum above.
 
 lulvox_core is drawn by ``scripts/draw_core.py`` (``make layout``) from the
 kit's PCells and the kit's flip-flop layout, and ``make layout-plot`` writes
-the picture below. The cell is 173.7 um by 171.6 um (29814 um2).
+the picture below. The cell is 188.7 um by 174.4 um (32917 um2).
 
 * The integrator (6 + 6), replica (6 + 6), VMID reference (1 + 1) and
   comparator first-stage (2 + 2) units form one common-centroid row of each
@@ -440,7 +443,8 @@ the picture below. The cell is 173.7 um by 171.6 um (29814 um2).
   centre and each copy sits beside its original, with two dummies at each
   end. At a 0.86 um pitch a short unit's head met its longer neighbour's
   salicide block (Sal.d), so the row keeps the rppd pitch.
-* The DAC's inverter, transmission gates and RUN inverter sit beside the
+* The DAC's inverter, transmission gates and RUN inverter, and the
+  replica's end switches with their own RUN inverter, sit beside the
   comparator's small devices. A device whose source is a signal net reaches
   it through the gate channel rather than a rail stub.
 * The two cap_cmim (BAL decoupling, integrating C) sit above the devices,
@@ -449,16 +453,16 @@ the picture below. The cell is 173.7 um by 171.6 um (29814 um2).
   under the VDD rail. The rails are 1.6 um Metal1 with 1.2 um Metal3 risers.
 
 The table below gives the sign-off of the drawn core, from ``signoff run
-signoff/lulvox_core.toml`` on the core as now drawn (run of 2026-12-24 while
-designing; the CI run of section 9 repeats it).
+signoff/lulvox_core.toml`` in the fresh-clone CI run of commit 5c845ef
+(section 9).
 
 ==================================  ==========================================
 Check                               Result
 ==================================  ==========================================
 DRC (kit KLayout deck)              no violation
-LVS (Magic and Netgen)              match, 165 devices and 12 ports in order
-PEX (capacitance only)              1453 fF of wiring in 1270 capacitors
-Quiescent current, tt, extracted    23.8 uA, limit 30 uA (23.3 uA schematic)
+LVS (Magic and Netgen)              match, 186 devices and 13 ports in order
+PEX (capacitance only)              1527 fF of wiring in 1354 capacitors
+Quiescent current, tt, extracted    23.6 uA, limit 30 uA
 Planted layout slip                 caught by LVS
 ==================================  ==========================================
 
@@ -569,8 +573,9 @@ rin, rb          Source current against IN-X and IN-VMID             181.8 k, 1.
 dac_high_v/r     X against the DAC current, Q held low               1.100 V, 201.2 k
 dac_low_v/r      X against the DAC current, Q held high              0.0 V, 200.8 k
 fb_high/low_r    Rdac and the gate from FB, RUN high, FB held        200.6 k, 200.4 k
-bias_v/r         Balance branch against X, both sweeps, Rb apart     233.6 mV, 411.1 k
+bias_v/r         Balance branch against X, both sweeps, Rb apart     235.2 mV, 411.1 k
 bias_vddo        Balance level against VDDO, a sweep of VDDO         -1.009 V/V
+bias_bridge      Balance level against FBP, a sweep with RUN high    -1.007 V/V
 vmid, r_vmid     VMID against the currents of Rb and BAL, at rest    446.2 mV, 55.8 k
 vth              DC sweep of OUT: D crosses half the supply          446.1 mV
 cmp_trip/gain    S1 at vth, slope of S1 against OUT                  469.4 mV, 77.8
@@ -617,7 +622,9 @@ the core as now drawn, the run that gave the table above).
 6.4 Output stage in the loop
 ----------------------------
 
-While RUN is high the model takes its feedback from OUTN, as the macro does.
+While RUN is high the model takes its feedback from OUTN, as the macro does,
+and the replica's copy of the feedback ends on OUTP and OUTN, so the balance
+follows the bridge's common mode (bias_bridge, section 6.3).
 The output-stage deck (``benches/model_output.sp``) drives lulvox_nog and
 lulvox_bridge at the committed trim code from Q and QB sources, with a DC
 current source between OUTP and OUTN in place of the coil, which holds its
@@ -638,7 +645,9 @@ from OUTP to OUTN.
     I_cell        = s i + I_edge + I_logic + I_vdd
     VDDO = VDDD   = vdd - (R_cell + R_gnd) I_cell
     C_f dVDD/dt   = (VDDO - VDD) / 47 ohm - core_a       (with the filter)
-    V_bias        = bias_v VDD / vdd + bias_vddo (VDDO - VDD)
+    V_bias        = bias_v VDD / vdd + bias_vddo (VDDO - VDD)                   (RUN low)
+    V_bias        = bias_v VDD / vdd + bias_bridge (OUTP + OUTN - VDD)          (RUN high)
+    OUTP + OUTN   = VDDO - s (ron_p - ron_n) i
     source seen   = vin - R_gnd I_cell
 
 The interval solutions of section 6.1 stay exact for the nominal edge time.
@@ -873,7 +882,7 @@ tests/test_trim.py``).
 -----------------
 
 The table below gives the worst value of each row at each corner, from
-``signoff run signoff/lulvox.toml`` in the final CI run of 2026-12-24 on a
+``signoff run signoff/lulvox.toml`` in the final CI run of 2026-12-25 on a
 fresh clone. The corners are tt (1.1 V, 27 C), slow (ss, 0.95 V, -20 C, wcs
 passives), fast (ff, 1.3 V, 85 C, bcs passives), and sf and fs (1.1 V, 27 C,
 typical passives). The last column gives the netlists that each row's runs
@@ -882,14 +891,14 @@ of 1/256. Rows with no value stand in ``signoff/pending``.
 
 .. include:: results.rst
 
-The table and plots come from the fresh-clone CI run of commit 6319dcd (section
-9). The density error lay between -0.0078 and +0.0156 at every corner and
-input, the coupled density at 0 FS between -0.0006 and +0.0033, and seven of
-the 8 mismatch samples at 0 FS read 0 to +-0.0039 (coupled -0.0036 to
-+0.0023); sample 1 stopped in ngspice with "timestep too small" and gave no
-value, so both mismatch rows stand in ``signoff/pending``. Every density run
-has the bridge switching in the loop from clock 34. The density_running row
-counts the bitstream over the efficiency window (200 clocks, steps of 0.005).
+The table and plots come from the fresh-clone CI run of commit 5c845ef
+(section 9). The density error lay between -0.0117 and +0.0156 at every
+corner and input, the coupled density at 0 FS between -0.0015 and +0.0032,
+and the 8 mismatch samples at 0 FS read 0 to +0.0039 (coupled -0.0012 to
++0.0043). Every density run has the bridge switching in the loop from clock
+34. The density_running row counts the bitstream over the efficiency window
+(200 clocks, steps of 0.005) of the density run at +0.5 FS, which runs on to
+33.6 us for it, and the efficiency row reads the same window of the same run.
 The planted Rin fault moved the full_scale row past its limit, the replica
 fault density_silence, and the hold-counter fault logic_bench.
 
@@ -996,44 +1005,46 @@ takes the step of OUTN's two currents at the trip point over C
 
 The table below gives the density difference (model less transistors) and the
 rising edges of both in the window, from the agreement bench in the
-fresh-clone CI run of commit a35a63e. Where the transistors ran the strict
-1010 pattern (fast, 0 FS) the step cannot be measured, and the bench takes the
-step of the DAC currents. The limit of model_agreement is 0.01 and that of the
-project row model_edges 10 %.
+fresh-clone CI run of commit 5c845ef. Where the transistors ran the strict
+1010 pattern (tt, fast and fs at 0 FS) the step cannot be measured, and the
+bench takes the step of the feedback's currents. The limit of
+model_agreement is 0.01 and that of the project row model_edges 10 %.
 
 ======  ======  ============  ===========  =================  ==========  =========
 Corner  xfs     density_diff  Edges model  Edges transistors  Difference  Step (mV)
 ======  ======  ============  ===========  =================  ==========  =========
-tt      -0.5    -0.0017       64           64                 +0.0 %      91.4
-tt      +0.0    -0.0006       63           106                -40.6 %     92.2
-tt      +0.5    -0.0005       64           64                 +0.0 %      95.3
-slow    -0.5    -0.0027       63           32                 +96.9 %     63.5
-slow    +0.0    -0.0022       62           51                 +21.6 %     63.0
-slow    +0.5    -0.0027       36           32                 +12.5 %     62.7
-fast    -0.5    +0.0007       64           64                 +0.0 %      133.9
-fast    +0.0    +0.0001       127          128                -0.8 %      161.4
-fast    +0.5    +0.0008       65           64                 +1.6 %      138.0
-sf      -0.5    -0.0015       63           63                 +0.0 %      91.4
-sf      +0.0    +0.0003       99           103                -3.9 %      93.1
-sf      +0.5    -0.0014       65           65                 +0.0 %      95.4
-fs      -0.5    -0.0016       65           65                 +0.0 %      91.3
-fs      +0.0    -0.0012       93           102                -8.8 %      93.1
-fs      +0.5    -0.0006       63           63                 +0.0 %      95.0
+tt      -0.5    -0.0024       31           31                 +0.0 %      90.9
+tt      +0.0    -0.0000       32           63                 -49.2 %     111.2
+tt      +0.5    -0.0004       31           30                 +3.3 %      93.9
+slow    -0.5    -0.0015       16           15                 +6.7 %      63.9
+slow    +0.0    -0.0043       25           25                 +0.0 %      63.3
+slow    +0.5    -0.0024       15           15                 +0.0 %      63.0
+fast    -0.5    +0.0018       31           32                 -3.1 %      130.0
+fast    +0.0    +0.0002       63           64                 -1.6 %      160.4
+fast    +0.5    +0.0004       32           31                 +3.2 %      132.8
+sf      -0.5    +0.0035       31           31                 +0.0 %      91.1
+sf      +0.0    -0.0003       64           48                 +33.3 %     93.8
+sf      +0.5    -0.0001       31           31                 +0.0 %      93.7
+fs      -0.5    -0.0003       31           31                 +0.0 %      90.8
+fs      +0.0    -0.0001       63           63                 +0.0 %      111.1
+fs      +0.5    -0.0004       31           31                 +0.0 %      94.0
 ======  ======  ============  ===========  =================  ==========  =========
 
-The density agrees within 0.0027 in every case, so model_agreement is met at
-every corner and input. The edges agree within 10 % in 11 of the 15 cases. The
-model_edges row is missed at tt and 0 FS (41 % low), where the transistors
-run close to the 1010 pattern and the model keeps runs of two, and at slow
-(12.5 to 97 % high), where the transistors run in pairs at +-0.5 FS and the
-model does not. The row stands in signoff/pending with these figures.
+The density agrees within 0.0043 in every case, so model_agreement is met at
+every corner and input. The edges agree within 10 % in 13 of the 15 cases.
+The model_edges row is missed at 0 FS at tt (49 % low), where the
+transistors run the 1010 pattern and the model keeps runs of two, and at sf
+(33 % high), where the model runs the 1010 pattern and the transistors
+partly run in pairs. At 0 FS the loop sits between these limit cycles, and a
+few mV at the comparator decide which one it keeps. The row stands in
+signoff/pending with these figures.
 
 ngspice has no periodic noise analysis, so the noise of the clocked loop is an
 estimate. The model bench runs .noise on the extracted core with OUT held at
 its trip point by a bench-only 1 GH inductor, which is open in the band, and
 integrates the input-referred noise from 100 Hz to 10 kHz. In the CI run of
-commit a35a63e it gave 16.6 uV rms at tt, 14.8 uV at slow, 19.3 uV at fast,
-16.7 uV at sf and 16.5 uV at fs, more than the earlier core's 11.5 uV at tt
+commit 5c845ef it gave 17.4 uV rms at tt, 14.9 uV at slow, 21.7 uV at fast,
+17.5 uV at sf and 17.2 uV at fs, more than the earlier core's 11.5 uV at tt
 because the balance branch and the replica now reach X. A lone rppd unit in the same deck must show 0.9 to 1.3
 times its thermal noise, or the bench fails.
 
@@ -1043,8 +1054,8 @@ density of 2 v^2 T sinc^2(f T), which is flat within 3 ppm up to 10 kHz at T =
 100 ns, so the power from 100 Hz to 10 kHz is 2 v^2 T (9900 Hz). The deviation
 that gives the .noise power is therefore
 
-    v = v_band / sqrt(2 T (B - f_low)) = 16.58 uV / sqrt(2 x 100 ns x 9900 Hz)
-      = 16.58 uV / 0.0445 = 372 uV
+    v = v_band / sqrt(2 T (B - f_low)) = 17.36 uV / sqrt(2 x 100 ns x 9900 Hz)
+      = 17.36 uV / 0.0445 = 390 uV
 
 at tt. The band power lies some 81 dB below the -6 dBFS tone.
 
@@ -1281,9 +1292,11 @@ fast    15     0.22            212
 A switch counts as on once its gate is 0.3 V past its off rail, which is below
 the switch threshold at every corner, so any conduction shows as overlap.
 
-The bitstream reaches the listener through the latch, its dead time and the
-bridge, all outside the loop, so the command bench receiver (``python3 -m
-lulvox.receiver``) judges the receiver current itself. It characterises the
+Before the loop was closed around the bridge, the bitstream reached the
+listener through the latch, its dead time and the bridge, all outside the
+loop, so the command bench receiver (``python3 -m lulvox.receiver``) judged
+the receiver current itself. The bench has no row now and ``make
+receiver-open`` runs it. It characterises the
 extracted core at its corner as the model bench does, runs the loop model for
 a -6 dBFS tone on bin 3 of a 16384-clock record (1.83 kHz) after 64 clocks of
 settling, and drives the schematic of lulvox_nog and lulvox_bridge with that
@@ -1292,8 +1305,12 @@ come from sources with 0.2 ns edges 0.15 ns after each clock edge, because in
 a record this long the kit flip-flop at trtol 7 held Q through single-clock
 pulses. Both N gates are read 60 ns after every clock edge, and the bench fails
 when one of them does not follow its bit. The figure is the SNDR in 10 kHz
-(Hann window) of the clock-mean receiver current less that of the bitstream,
-and the project row receiver_sndr holds it at -1 dB or more at every corner.
+(Hann window) of the clock-mean receiver current less that of the bitstream.
+The project row receiver_sndr held it at -1 dB or more at every corner. With
+the loop closed around the bridge the bitstream carries the output stage's
+correction, so that comparison no longer describes the macro, and the row was
+retired once receiver_loop_sndr (section 8.11) was met at every corner
+(design notes 9.16).
 
 The results at code 15 with the present bank and the present core are given
 in the next table, from the fresh-clone CI run of commit a35a63e.
@@ -1310,11 +1327,11 @@ fs      62.78           62.75          -0.03       -64.0 / -63.7
 
 Behind the present core's bitstream the receiver current holds its SNDR within
 1 dB at tt, fast, sf and fs, and misses it at slow by 6.7 dB, where its third
-harmonic rises to -56.8 dBc. The row stands in signoff/pending (design notes
-8.3). On the earlier core the receiver current read above the bitstream at tt, sf
+harmonic rises to -56.8 dBc (design notes 8.3); closing the loop around the
+bridge answered it. On the earlier core the receiver current read above the bitstream at tt, sf
 and fs, with a lower HD3. The cause was not looked into further. Each run took 408 to 631 s of
 ngspice CPU time for the output stage and 21 to 27 s for the characterisation
-and the model, so the bench runs in CI at every corner.
+and the model. The bench no longer runs in CI.
 
 The same bench with the earlier bank of 6.6 fF units lost 0.35 dB at tt and
 4.58 dB at slow at code 15, with an HD3 of -52.7 dBc at slow. At slow it lost
@@ -1592,28 +1609,31 @@ of the deck give both at the corner). The model bench runs the source at rest
 with the 10 nF capacitor fitted over five of its time constants after 4000
 clocks, so that where the run starts cannot set the figure. The table below
 gives both figures, the in-band noise and distortion at speech levels and the
-receiver's figures at -6 dBFS, from the sign-off run of commit 7129075 (``signoff run
-signoff/lulvox.toml``, on 8 cores with signoff/lulvox_core.toml beside it, as
-CI runs them).
+receiver's figures at -6 dBFS, from the fresh-clone CI run of commit 5c845ef
+(section 9).
 
 ======  =======  ======  =======  ======  ======  ====  ====  ========  ========  ==========
 Corner  Coupled  Source  Silence  Floor   At      SNDR  SNDR  SNDR      Receiver  Receiver
         density  (nA)    model    (dBFS)  (dBFS)  (dB)  cell  filtered  (dB)      ideal (dB)
 ======  =======  ======  =======  ======  ======  ====  ====  ========  ========  ==========
-tt      -0.0006  3.6     -0.0004  -70.2   -50     57.7  45.4  57.2      62.32     64.54
-slow    +0.0021  8.7     +0.0005  -69.7   -60     53.4  45.4  52.9      60.21     63.24
-fast    -0.0000  0.0     +0.0005  -58.9   -50     57.4  44.2  56.3      57.51     65.87
-sf      +0.0033  3.9     +0.0000  -61.8   -60     56.5  44.2  55.9      59.35     65.20
-fs      -0.0005  3.5     -0.0004  -70.3   -50     57.4  46.7  56.8      60.88     64.36
+tt      -0.0005  3.0     +0.0000  -63.5   -60     57.8  45.8  57.4      62.48     64.64
+slow    -0.0015  7.2     +0.0014  -69.1   -50     53.3  45.4  53.0      60.73     63.34
+fast    +0.0001  -0.7    +0.0011  -61.5   -50     62.0  45.9  61.0      63.43     65.36
+sf      +0.0032  4.4     +0.0000  -63.6   -60     57.8  45.3  57.4      62.58     65.12
+fs      -0.0006  3.6     +0.0004  -68.3   -50     57.7  46.4  57.0      61.68     64.08
 ======  =======  ======  =======  ======  ======  ====  ====  ========  ========  ==========
 
 The SNDR columns judge the bitstream, which with the loop around the bridge
 carries the correction of the output stage's errors, so it is no longer what
 the listener hears. The receiver columns give the receiver current with
 every supply on the 10 ohm cell and VDD through the filter, and with an
-ideal output stage on ideal supplies; their difference is the
-receiver_loop_loss row, missed at every corner (design notes 9.9). The floor
-at fast misses its -60 dBFS (design notes 9.10).
+ideal output stage on ideal supplies. The first meets receiver_loop_sndr
+(60 dB) at every corner since the balance follows the bridge's common mode
+(design notes 9.14). Their difference is the receiver_loop_loss row, -1.9 to
+-2.6 dB against -1 dB, missed at every corner: the ideal stage on the cell
+and the filter loses about as much, so the loss left is the supply term
+(design notes 9.9). The floor meets its -60 dBFS at every corner, -61.5
+dBFS at fast (design notes 9.10 and 9.14).
 
 The floor is the worst of the five tones at -60, -50, -40, -30 and -20 dBFS,
 each 131072 clocks with the measurement of section 8.3, given as the level
@@ -1628,20 +1648,20 @@ alone with the source held at its rest level and steps VDD by 100 mV toward
 1.1 V at clock 300. It counts the bitstream over clocks 32 to 287 and 332 to
 587 and gives the input change that would move the density as much, per volt
 of supply. The model takes every level of the core in proportion to its
-supply, which gives about -0.41 V/V, and the transistors give -0.40 to -0.47
+supply, which gives about -0.41 V/V, and the transistors give -0.40 to -0.51
 V/V in the run below.
 
-The next table gives the supply_step bench in the sign-off run of commit 7129075, where the
+The next table gives the supply_step bench in the fresh-clone CI run of commit 5c845ef, where the
 project row supply_rejection holds it at 5 dB or more.
 
 ======  =========  ======  ======  ===========  ==============
 Corner  Step (mV)  Before  After   Input (V/V)  Rejection (dB)
 ======  =========  ======  ======  ===========  ==============
-tt      -100       0.5000  0.5469  -0.469       6.6
-slow    +100       0.5039  0.4570  -0.405       7.9
-fast    -100       0.5000  0.5391  -0.462       6.7
+tt      -100       0.5039  0.5508  -0.469       6.6
+slow    +100       0.5000  0.4531  -0.405       7.9
+fast    -100       0.5000  0.5430  -0.508       5.9
 sf      -100       0.5039  0.5508  -0.469       6.6
-fs      -100       0.5000  0.5469  -0.469       6.6
+fs      -100       0.5039  0.5469  -0.430       7.3
 ======  =========  ======  ======  ===========  ==============
 
 With all three supplies on one zinc-air cell of 10 ohm, the bridge's supply
@@ -1716,38 +1736,40 @@ common path.
 
 The following was run for this datasheet:
 
-* ``bash .ci/run`` in a fresh clone of commit 6319dcd with an empty HOME,
+* ``bash .ci/run`` in a fresh clone of commit 5c845ef with an empty HOME,
   once: ``signoff run`` on signoff/lulvox.toml (tt, slow, fast, sf and fs, 8
   mismatch samples of the density at tt, and the planted Rin, replica and
   hold-counter faults) and on signoff/lulvox_core.toml (drc, lvs, pex, the
   quiescent row and the planted layout slip), and ``make test``. It exited
-  0 in 68 minutes on 8 cores (4085 s from the start of .ci/run to its end),
-  over the 60 minutes aimed at. signoff/lulvox.toml ended in SIGNOFF OPEN,
-  with every failure on ``signoff/pending`` and every fault caught,
-  signoff/lulvox_core.toml in SIGNOFF PASS, and ``make test`` passed 394
-  tests. Every figure of its results table equals that of the sign-off run
-  of 7129075 below;
-* ``signoff run`` of both configurations side by side on commit 7129075
-  (the sign-off run of 7129075), which differs from 6319dcd only in
-  documents, ``signoff/pending``, the run table's reader and the name of the
-  agreement's model record; its model parameters gave ``make ground-sweep``
-  and ``make cell-sweep`` (section 8.11) and the loss analysis of design
-  notes 9.9;
-* an earlier ``signoff run`` of signoff/lulvox.toml the same day, before the
-  VDD-good comparator was resized and the solver options changed, which
-  found the two stops of design notes 9.7 and 9.8;
+  0 in 61.7 minutes on 8 cores (3703 s from the start of .ci/run to its
+  end), over the 60 minutes aimed at; the sign-off of signoff/lulvox.toml
+  took 3484 s for its rows and 213 s for its faults. signoff/lulvox.toml
+  ended in SIGNOFF OPEN, with every failure on ``signoff/pending`` and every
+  fault caught, signoff/lulvox_core.toml in SIGNOFF PASS, and ``make test``
+  passed 409 tests. The figures of sections 5, 6.3 (noise), 8.1, 8.3 and
+  8.11 come from this run;
+* the sign-off run of commit 7129075 and the fresh-clone CI run of 6319dcd,
+  before the balance on the bridge's common mode, for the figures that
+  name them (sections 8.11 and design notes 9.9 and 9.11);
 * while designing, one bench at one corner at a time, as named where each
   figure is given (design notes 9).
 
-The commits after 6319dcd change documents, plots, the results and run
-tables, and the layout of the run table's total row in
-``scripts/run_table.py``; CI was not run on them.
+The commits after 5c845ef change documents, plots, the results and run
+tables, ``signoff/pending``, ``make typical`` (which the shared density run
+broke, as the efficiency bench had no density run of its own folder to
+read), and ``scripts/run_table.py`` with its tests: the run table now counts
+the trim search's stop from its decks' ``.param stop`` and the planted
+faults' runs in their own rows. CI was not run on them; the run table below
+was written from the CI run's folder by the changed script.
 
 The run table below lists every transistor run of the CI run: bench, corners,
 runs, clocks simulated in each run and the CPU minutes that ngspice's own
 ``rusage all`` reports in the run's logs (``python3 scripts/run_table.py``,
 which writes ``doc/run_table.rst``). Command benches count every deck that
-their command ran; the model's own runs in Icarus are not counted.
+their command ran; the model's own runs in Icarus are not counted. The
+silence bench reads the model bench's characterisation of its corner and
+runs no transistor deck of its own, so it stands in the table only under the
+planted faults, whose patched cores it characterises itself.
 
 .. include:: run_table.rst
 
@@ -1759,7 +1781,11 @@ earlier core, with its run named where its figures are given:
 * the crossings of section 8.10;
 * ``make spectrum`` and ``make sndr-sweep`` (section 8.4);
 * ``make powerup`` with the application filter (section 8.9), about ten
-  hours on one core; it stands in ``signoff/pending``.
+  hours on one core; it stands in ``signoff/pending``;
+* ``make ground-sweep`` and ``make cell-sweep`` (section 8.11), made with the
+  model parameters of the sign-off run of 7129075;
+* the receiver bench (section 8.5), whose row was retired; ``make
+  receiver-open`` runs it.
 
 The cases below are not covered by any run:
 
@@ -1773,11 +1799,9 @@ The cases below are not covered by any run:
   the density mismatch samples; its own Monte Carlo (design notes 9.8) ran
   the detector alone.
 
-``signoff/pending`` holds these rows: receiver_loop_loss (every corner) and
-receiver_loop_sndr (fast and sf), with two attempts recorded; noise_floor at
-fast, which closing the loop around the bridge moved from -63.1 to -58.9
-dBFS; density_mismatch and density_coupled_mismatch, where one sample's run
-stopped in the solver; model_edges, with four earlier attempts; and
-vdd_good_current, which the resized comparator misses. It also holds three
-parts not built: CI within 60 minutes, the filtered power-up run and the
-second-order mode.
+``signoff/pending`` holds these rows: receiver_loop_loss (every corner,
+-1.9 to -2.6 dB against -1 dB), with three attempts recorded; model_edges at
+0 FS at tt and sf, with four earlier attempts; and vdd_good_current (1.9 uA
+against 0.5 uA), with two attempts recorded, each of which met the budget but
+cost more elsewhere. It also holds three parts not built: CI within 60
+minutes, the filtered power-up run and the second-order mode.

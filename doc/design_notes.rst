@@ -1093,6 +1093,24 @@ agreement --corner tt --at xfs=0.5 --samples 0``) the efficiency read
 decks raise EN at different instants, and the agreement 0.0014 against
 0.0015 with no difference of edges.
 
+The fresh-clone CI run of 5c845ef, with all seven changes and the balance of
+note 9.14, took 61.7 minutes on 8 cores (3703 s), the sign-off of
+signoff/lulvox.toml 3484 s for its rows and 213 s for its faults. Its
+transistor runs took 459.6 CPU minutes against 481.5 in the run of 6319dcd.
+The density runs took 303.6 CPU minutes against 204.6 for the density runs
+and 99.5 for the agreement's and efficiency's own runs in the run of
+6319dcd, so sharing them saved little CPU: each density run is dearer, since
+the runs at +0.5 FS go on to 33.6 us and the core has grown by the replica's
+end switches, and the CPU time of a run grows with the load beside it. The
+runs that the sharing removed were, however, the ones that had set the
+critical path. 459.6 CPU minutes are 57.5 minutes on 8 cores if packed with
+no gap, so the hour needs fewer transistor time points, not a better order.
+The density runs are the lever (304 of the 460 CPU minutes); the VDD-good
+comparator's decisions at every clock are one part of their time points (a
+density run with the comparator deciding once in eight clocks took 124080
+time points against 133502, note 9.12). ``ci_time`` stays in
+``signoff/pending``.
+
 9.12 The VDD-good detector's current
 ------------------------------------
 
@@ -1455,8 +1473,16 @@ planted layout slip).
 Not run: the whole sign-off run, the density bench at the other corners and
 levels and its mismatch samples, the agreement bench at the other corners and
 levels, the silence bench at slow and fs, and the efficiency, supply-step,
-receiver, trim and logic benches. The datasheet and ``signoff/pending``
-still give the figures from before this change.
+receiver, trim and logic benches, while the change was made.
+
+The fresh-clone CI run of 5c845ef then ran every row on this core. Every
+row of the specification was met at every corner, receiver_loop_sndr and
+noise_floor included (60.73 dB and -61.5 dBFS at their worst corners), and
+all eight mismatch samples of the density ran through (0 to +0.0039). Two
+figures moved in ways not looked into: the efficiency at tt read 93.70 %
+against 95.27 % in the run of 6319dcd (93.2 to 95.4 % over the corners,
+limit 80 %, stretch 90 % at tt), and model_edges now misses at 0 FS at tt
+and sf, where it missed at tt, slow, sf and fs before.
 
 9.15 The speech-level floor against offset and dither, on the model
 -------------------------------------------------------------------
@@ -1518,3 +1544,6 @@ slow, 63.43 at fast, 62.58 at sf and 61.68 at fs, against 60 dB (note 9.14,
 ``signoff sim signoff/lulvox.toml model --corner C`` on the extracted core).
 The row was then removed from the configuration. The receiver bench stays,
 with no row, and ``make receiver-open`` runs it at every corner.
+
+The fresh-clone CI run of 5c845ef repeated the closed-loop figures at every
+corner (62.48, 60.73, 63.43, 62.58 and 61.68 dB).

@@ -227,8 +227,12 @@ reason for none. No limit was eased.
      - Medium
      - The specification sets the SNDR row on the loop model. The receiver
        bench now drives the output stage with the model's bitstream and
-       judges the receiver current against it (row 38).
-     - receiver bench and receiver_sndr row.
+       judges the receiver current against it (row 38). With the loop
+       closed around the bridge the receiver_loop_sndr row judges the
+       receiver current on the model (row 39).
+     - receiver_loop_sndr row at every corner; the receiver bench, with no
+       row since receiver_sndr was retired (design notes 9.16), by make
+       receiver-open.
    * - 21
      - A coupling capacitor that starts discharged leaves a decaying term in
        the SNDR record worth 22 to 28 dB.
@@ -398,9 +402,10 @@ repaired. The rows below give the case, the fix and the run that covers it.
      - Medium
      - A dead-time bank of 20 fF in all (1.33 fF unit), which adds little to
        the latch's own gap, so the trim still picks code 15 by its rule.
-     - receiver bench and receiver_sndr row at every corner, which drive
-       the latch from sources with the model's bitstream; efficiency,
-       nog_gap and trim_code rows.
+     - receiver_loop_sndr row at every corner; efficiency, nog_gap and
+       trim_code rows. The receiver bench, which drives the latch from
+       sources with the model's bitstream, has no row since receiver_sndr
+       was retired (design notes 9.16).
 
 4. The receiver inside the loop
 ===============================
@@ -427,7 +432,10 @@ the run that covers it.
      - High
      - The loop closes around the bridge: OUTN takes the DAC inverter's place
        at Rdac while RUN is high (datasheet section 3.1). The model carries
-       OUTN's edge times against the coil current (section 6.4).
+       OUTN's edge times against the coil current (section 6.4). The
+       replica's copy of the feedback ends on OUTP and OUTN while RUN is
+       high, so the balance follows the bridge's common mode (design notes
+       9.14).
      - receiver_loop_sndr and receiver_loop_loss rows at every corner on the
        model; density, efficiency, density_running and model_agreement rows
        with the bridge switching
@@ -462,7 +470,9 @@ the run that covers it.
      - vdd_good bench and its seven rows at every corner; the density
        mismatch samples, which found the comparator's offset (design notes
        9.8). The power-up run with the filter was not made (about ten hours
-       on one core) and stands in ``signoff/pending``
+       on one core) and stands in ``signoff/pending``, as does the
+       detector's current, 1.92 uA against its 0.5 uA budget, after two
+       attempts that each cost more elsewhere (design notes 9.12)
    * - 43
      - The core drew 25.0 uA of the 30 uA, leaving no room for a second
        integrator.
@@ -479,8 +489,12 @@ the run that covers it.
        shorter settling in the efficiency, reset and agreement runs; the
        network faults rerun the short silence bench; every long bench sets
        its minutes to twice its time under load.
-     - The fresh-clone CI run and the run table (datasheet section 9). The
-       hour is not met (design notes 9.3 and 9.11).
+     - The fresh-clone CI run of 5c845ef, 61.7 minutes on 8 cores, and the
+       run table (datasheet section 9). The density runs now serve the
+       agreement and efficiency rows, one characterisation serves each
+       corner, and the open-loop receiver row is retired. The hour is still
+       not met, by 1.7 minutes: the runs take 459.6 CPU minutes, 57.5
+       minutes at 8 cores with no gap (design notes 9.11).
 
 5. Cases of the model, sequencer and trim
 =========================================
@@ -501,7 +515,8 @@ datasheet records.
      - model bench at tt, slow, fast, sf and fs
      - sndr row, datasheet section 8.3
    * - Model against transistors, density and rising edges
-     - agreement bench at every corner and at -0.5, 0 and +0.5 FS
+     - agreement bench at every corner and at -0.5, 0 and +0.5 FS, on the
+       density bench's run of each case
      - model_agreement and model_edges rows
    * - Replica fault, its network without the copy of Rx
      - [[fault]] tests/faults/replica_without_rx.patch
@@ -523,7 +538,8 @@ datasheet records.
      - [[fault]] tests/faults/hold_count_short.patch
      - caught by the logic_bench row
    * - Sequencer in the whole circuit
-     - efficiency, reset and core_current benches through d_cosim
+     - density, reset and core_current benches through d_cosim; the
+       efficiency bench reads the density run at +0.5 FS
      - efficiency, density_running, reset_off_clocks, reset_load_ua rows
    * - Power-up with the coupling capacitor and the filter fitted
      - make powerup at tt, not run for the present core

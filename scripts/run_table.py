@@ -65,7 +65,9 @@ def folder_cost(folder):
              for stop in STOP.findall(path.read_text(errors="replace"))]
     stops = [seconds(stop) for path in decks for _, stop in TRAN.findall(path.read_text(errors="replace"))]
     stops += [stop for stop in given if stop]
-    if None in stops:
+    # A stop given as {stop} counts by its .param line; one that the control
+    # block computes is read from the record.
+    if None in stops and not any(given):
         stops.append(record_end(folder))
     ran_spice = any("ngspice" in path.read_text(errors="replace")[:4000].lower() or "Circuit:" in path.read_text(errors="replace")[:4000]
                     for path in logs)
@@ -87,7 +89,10 @@ def run_folders(top):
         if "spec" not in parts:
             continue
         where = parts.index("spec")
-        group = "faults/" + parts[where - 1] if where >= 2 and parts[where - 2] == "faults" else "spec"
+        # a fault's runs lie in faults/NAME/spec or faults/NAME/run/spec
+        group = "spec"
+        if "faults" in parts[:where]:
+            group = "faults/" + parts[parts.index("faults") + 1]
         if len(parts) < where + 3:
             continue
         found.append((group, parts[where + 1], parts[where + 2], folder))

@@ -43,6 +43,14 @@ def test_fault_runs_are_their_own_rows(tmp_path):
     assert rows[("spec", "silence")]["cpu"] == pytest.approx(60)
 
 
+def test_fault_runs_in_a_run_folder_are_their_own_rows(tmp_path):
+    run(tmp_path / "spec/silence/tt", 60)
+    run(tmp_path / "faults/rin/run/spec/silence/tt", 90)
+    rows = run_table.table(tmp_path)
+    assert rows[("faults/rin", "silence")]["cpu"] == pytest.approx(90)
+    assert rows[("spec", "silence")]["cpu"] == pytest.approx(60)
+
+
 def test_table_orders_by_cost_and_sums(tmp_path):
     run(tmp_path / "spec/cheap/tt", 60)
     run(tmp_path / "spec/dear/tt", 600)
@@ -76,3 +84,16 @@ def test_computed_stop_without_a_record_fails(tmp_path):
     run(tmp_path / "spec/density/tt_xfs_0.5", 120, stop="$&stop_s")
     with pytest.raises(run_table.TableError):
         run_table.table(tmp_path)
+
+
+def test_stop_parameter_counts_in_each_sub_run(tmp_path):
+    # as the trim search: one deck a code, each with ".param stop" and ".tran 10n {stop}"
+    folder = tmp_path / "spec/trim_search/tt"
+    for code in range(3):
+        sub = folder / f"code_{code:02d}"
+        sub.mkdir(parents=True)
+        (sub / "trim_search.sp").write_text("title\n.param stop   = 25.1u\n.tran 10n {stop}\n.end\n")
+        (sub / "run.log").write_text("Circuit: * run\nTotal analysis time (seconds) = 10\n")
+    row = run_table.table(tmp_path)[("spec", "trim_search")]
+    assert row["cpu"] == pytest.approx(30)
+    assert sum(row["clocks"]) == pytest.approx(3 * 251)

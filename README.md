@@ -57,7 +57,7 @@ the design failures met so far are in
 ## Results
 
 The table below gives the worst value of each locked and project row at each corner, as made by
-the final `bash .ci/run` in a fresh clone with an empty HOME (commit 6319dcd, `signoff run` of both
+the final `bash .ci/run` in a fresh clone with an empty HOME (commit 5c845ef, `signoff run` of both
 configurations) and written out by `scripts/results_table.py`. The last column says what each row's
 runs simulated. The modulator core is its extracted layout (capacitance only) wherever a bench
 instantiates it, the output stage and the detectors stay schematic, and the stability rows come
@@ -70,40 +70,40 @@ logic rows come from Icarus and the OpenROAD flow.
 | Row | Limit | Unit | tt | slow | fast | sf | fs | From |
 |---|---|---|---|---|---|---|---|---|
 | density_typical | >= -0.02 and <= 0.02 |  | -0.007812 |  |  |  |  | lulvox_core extracted, output stage schematic |
-| density | >= -0.02 and <= 0.02 |  | -0.007812 | 0.01562 | 0.007812 | -0.007812 | -0.007812 | lulvox_core extracted, output stage schematic |
-| density_mismatch | >= -0.02 and <= 0.02 |  |  |  |  |  |  | not measured |
-| efficiency | >= 80 | % | 95.27 | 95.03 | 95.1 | 93.81 | 93.53 | lulvox_core extracted, output stage schematic |
-| efficiency_typical (stretch) | >= 90 | % | 95.27 |  |  |  |  | lulvox_core extracted, output stage schematic |
+| density | >= -0.02 and <= 0.02 |  | -0.007812 | 0.01562 | 0.007812 | -0.007812 | 0.007812 | lulvox_core extracted, output stage schematic |
+| density_mismatch | >= -0.02 and <= 0.02 |  | 0.003906 |  |  |  |  | lulvox_core extracted, output stage schematic |
+| efficiency | >= 80 | % | 93.7 | 95.4 | 93.18 | 93.82 | 93.87 | lulvox_core extracted, output stage schematic |
+| efficiency_typical (stretch) | >= 90 | % | 93.7 |  |  |  |  | lulvox_core extracted, output stage schematic |
 | integrator_gain | >= 30 | dB | 37.61 | 38.29 | 36.64 | 37.79 | 37.42 | lulvox_core extracted |
-| core_current | <= 30 | uA | 20.12 |  |  |  |  | lulvox_core extracted, output stage schematic |
-| integrator_phase_margin | >= 45 | deg | 78.88 | 89.69 | 77.2 | 78.85 | 78.85 | schematic |
-| replica_phase_margin | >= 45 | deg | 66.2 | 84.4 | 60.45 | 65.27 | 68.15 | schematic |
-| replica_startup | <= 10 | us | 0.1635 | 0.3746 | 0.07266 | 0.164 | 0.1617 | lulvox_core extracted |
-| sndr | >= 50 | dB | 57.68 | 53.44 | 57.39 | 56.45 | 57.44 | model, parameters from lulvox_core extracted, output stage schematic |
-| sndr_stretch (stretch) | >= 60 | dB | 57.68 | 53.44 | 57.39 | 56.45 | 57.44 | model, parameters from lulvox_core extracted, output stage schematic |
-| model_agreement | >= -0.01 and <= 0.01 |  | -0.002303 | -0.002777 | -0.002001 | 0.00372 | -0.0002391 | model against lulvox_core extracted, output stage schematic |
+| core_current | <= 30 | uA | 20.14 |  |  |  |  | lulvox_core extracted, output stage schematic |
+| integrator_phase_margin | >= 45 | deg | 78.85 | 89.64 | 77.18 | 78.83 | 78.82 | schematic |
+| replica_phase_margin | >= 45 | deg | 66.02 | 84.08 | 60.38 | 65.12 | 67.88 | schematic |
+| replica_startup | <= 10 | us | 0.1624 | 0.3727 | 0.07194 | 0.163 | 0.1606 | lulvox_core extracted |
+| sndr | >= 50 | dB | 57.84 | 53.26 | 61.96 | 57.85 | 57.7 | model, parameters from lulvox_core extracted, output stage schematic |
+| sndr_stretch (stretch) | >= 60 | dB | 57.84 | 53.26 | 61.96 | 57.85 | 57.7 | model, parameters from lulvox_core extracted, output stage schematic |
+| model_agreement | >= -0.01 and <= 0.01 |  | -0.002438 | -0.004335 | 0.001799 | 0.003515 | -0.0004251 | model against lulvox_core extracted, output stage schematic |
 | logic_bench | <= 0 |  | 0 |  |  |  |  | RTL and synthesised netlist, Icarus |
 | logic_setup_slack | >= 0 | ns | 73.76 |  |  |  |  | routed block, OpenROAD |
 | logic_hold_slack | >= 0 | ns | 0.159 |  |  |  |  | routed block, OpenROAD |
 | logic_violations | <= 0 |  | 0 |  |  |  |  | routed block, OpenROAD |
 | leg_gap_a | >= 0 | ps |  |  | 189 |  |  | schematic |
 | leg_gap_b | >= 0 | ps |  |  | 188.6 |  |  | schematic |
-| reset_off_clocks | <= 2 | clocks | 0.03206 | 0.04034 | 0.02783 | 0.03189 | 0.03231 | lulvox_core extracted, output stage schematic |
-| reset_load_ua | <= 10 | uA | 0.007787 | 0.004403 | 0.0006911 | 0.001026 | 0.004907 | lulvox_core extracted, output stage schematic |
-| density_running | >= -0.02 and <= 0.02 |  | 0.01 | 0.015 | 0.005 | 0.005 | 0.01 | lulvox_core extracted, output stage schematic |
-| supply_rejection | >= 5 | dB | 6.581 | 7.855 | 6.714 | 6.581 | 6.581 | lulvox_core extracted |
-| density_coupled | >= -0.02 and <= 0.02 |  | -0.0005588 | 0.002149 | -2.845e-07 | 0.003305 | -0.0005459 | lulvox_core extracted, output stage schematic |
-| density_coupled_mismatch | >= -0.02 and <= 0.02 |  |  |  |  |  |  | not measured |
+| reset_off_clocks | <= 2 | clocks | 0.03254 | 0.04192 | 0.02814 | 0.03239 | 0.03274 | lulvox_core extracted, output stage schematic |
+| reset_load_ua | <= 10 | uA | 0.002523 | 0.008796 | 0.0002586 | 0.008942 | 0.007631 | lulvox_core extracted, output stage schematic |
+| density_running | >= -0.02 and <= 0.02 |  | 0.01 | 0.01 | 0.005 | 0.01 | 0.005 | lulvox_core extracted, output stage schematic |
+| supply_rejection | >= 5 | dB | 6.581 | 7.855 | 5.886 | 6.581 | 7.337 | lulvox_core extracted |
+| density_coupled | >= -0.02 and <= 0.02 |  | -0.0004606 | -0.001452 | 7.796e-05 | 0.003228 | -0.0005556 | lulvox_core extracted, output stage schematic |
+| density_coupled_mismatch | >= -0.02 and <= 0.02 |  | 0.004267 |  |  |  |  | lulvox_core extracted, output stage schematic |
 | trim_code | >= 0 and <= 0 |  | 0 |  |  |  |  | schematic |
-| receiver_loop_sndr | >= 60 | dB | 62.32 | 60.21 | 57.51 | 59.35 | 60.88 | model, parameters from lulvox_core extracted, output stage schematic |
-| receiver_loop_loss | >= -1 | dB | -2.223 | -3.03 | -8.362 | -5.853 | -3.483 | model, parameters from lulvox_core extracted, output stage schematic |
-| full_scale | >= -2 and <= 2 | % | -0.0003736 | -0.000217 | 0.000793 | -0.0005896 | -0.000137 | model, parameters from lulvox_core extracted, output stage schematic |
-| noise_floor | <= -60 | dBFS | -70.2 | -69.72 | -58.91 | -61.82 | -70.28 | model, parameters from lulvox_core extracted, output stage schematic |
-| density_silence | >= -0.02 and <= 0.02 |  | -0.0004288 | 0.0005331 | 0.0005114 | 0 | -0.0004352 | model, parameters from lulvox_core extracted, output stage schematic |
-| sndr_filtered | >= 50 | dB | 57.24 | 52.89 | 56.34 | 55.9 | 56.76 | model, parameters from lulvox_core extracted, output stage schematic |
-| model_edges | >= -10 and <= 10 | % | -49.21 | -16 | -3.125 | 100 | 96.88 | model against lulvox_core extracted, output stage schematic |
-| clock_loss_off_us | <= 5 | us | 1.117 | 1.71 | 0.6526 | 1.211 | 1.025 | lulvox_core extracted, output stage schematic |
-| clock_loss_load_ua | <= 10 | uA | 8.682e-05 | 1.219e-05 | 0.004387 | 0.000325 | 8.627e-05 | lulvox_core extracted, output stage schematic |
+| receiver_loop_sndr | >= 60 | dB | 62.48 | 60.73 | 63.43 | 62.58 | 61.68 | model, parameters from lulvox_core extracted, output stage schematic |
+| receiver_loop_loss | >= -1 | dB | -2.154 | -2.616 | -1.934 | -2.546 | -2.405 | model, parameters from lulvox_core extracted, output stage schematic |
+| full_scale | >= -2 and <= 2 | % | -0.0003722 | -0.0002168 | 0.0007972 | -0.0005891 | -0.000135 | model, parameters from lulvox_core extracted, output stage schematic |
+| noise_floor | <= -60 | dBFS | -63.55 | -69.1 | -61.5 | -63.63 | -68.31 | model, parameters from lulvox_core extracted, output stage schematic |
+| density_silence | >= -0.02 and <= 0.02 |  | 6.401e-06 | 0.001429 | 0.00109 | 2.56e-05 | 0.0004224 | model, parameters from lulvox_core extracted, output stage schematic |
+| sndr_filtered | >= 50 | dB | 57.35 | 53.01 | 60.99 | 57.38 | 56.98 | model, parameters from lulvox_core extracted, output stage schematic |
+| model_edges | >= -10 and <= 10 | % | -49.21 | 6.667 | 3.226 | 33.33 | 0 | model against lulvox_core extracted, output stage schematic |
+| clock_loss_off_us | <= 5 | us | 1.117 | 1.711 | 0.6526 | 1.211 | 1.025 | lulvox_core extracted, output stage schematic |
+| clock_loss_load_ua | <= 10 | uA | 4.866e-05 | 1.508e-05 | 0.005978 | 0.0001329 | 3.181e-05 | lulvox_core extracted, output stage schematic |
 | clock_loss_restart_clocks | >= 34 and <= 34 | clocks | 34 | 34 | 34 | 34 | 34 | lulvox_core extracted, output stage schematic |
 | vdd_good_rise | >= 0.93 and <= 0.97 |  | 0.9485 | 0.9515 | 0.9465 | 0.9495 | 0.9485 | schematic |
 | vdd_good_fall | >= 0.9 and <= 0.95 |  | 0.9155 | 0.9155 | 0.9165 | 0.9155 | 0.9145 | schematic |
@@ -112,24 +112,27 @@ logic rows come from Icarus and the OpenROAD flow.
 | vdd_good_hold_clocks | >= 34 and <= 34 | clocks | 34 | 34 | 34 | 34 | 34 | schematic |
 | vdd_good_current | <= 0.5 | uA | 1.915 |  |  |  |  | schematic |
 | vdd_good_core_load | <= 100 | nA | 0.7837 | 0.09631 | 9.69 | 0.4277 | 1.476 | schematic |
-| receiver_sndr | >= -1 | dB | 5.756 | 7.668 | 0.5132 | 2.967 | 4.819 | model's bitstream into the output stage, lulvox_core extracted, output stage schematic |
 
-The run exited 0 in 68 minutes on 8 cores (4085 s), over the 60 minutes aimed at. The loop is
-closed around the bridge in every whole-circuit run, and every row of the specification's lock
-that gave a value is met at every corner: density (-0.0078 to +0.0156), efficiency (93.5 to
-95.3 %), core current (20.1 uA), agreement and the rest, but the stretch row sndr_stretch, which
-gates nothing: the bitstream's SNDR is 53.4 to 57.7 dB against 60 dB, since the bitstream now
-carries the correction of the output stage's errors. signoff/lulvox.toml ends in SIGNOFF OPEN
-with these rows in `signoff/pending`: density_mismatch and density_coupled_mismatch (one of the
-eight mismatch samples stopped in ngspice with "timestep too small"; the other seven are within
-0.004), receiver_loop_loss at every corner (-2.2 dB at tt to -8.4 dB at fast against -1 dB),
-receiver_loop_sndr at fast and sf (57.5 and 59.4 dB against 60 dB), noise_floor at fast (-58.9
-dBFS), model_edges and vdd_good_current (1.9 uA against its 0.5 uA budget). Design notes 9.7 to
-9.11 give the causes and what was tried. signoff/lulvox_core.toml ends in SIGNOFF PASS with zero
-DRC errors, an LVS match and its extracted netlist. All four planted faults were caught: Rin of 11
-units by full_scale, the replica network without its copy of Rx by density_silence, the hold
-counter ending one clock early by logic_bench, and the layout slip by LVS. `make test` passed 394
-tests. The datasheet's section 9 tables the CPU time of every transistor run.
+The run exited 0 in 62 minutes on 8 cores (3703 s), over the 60 minutes aimed at: the
+transistor runs took 460 CPU minutes of ngspice, 57 minutes on 8 cores if packed without a gap.
+The loop is closed around the bridge in every whole-circuit run, and the replica's copy of the
+feedback follows the bridge's common mode. Every row of the specification's lock is met at every
+corner: density (-0.0117 to +0.0156), the eight mismatch samples (0 to +0.0039, behind Cc -0.0012
+to +0.0043), efficiency
+(93.2 to 95.4 %), core current (20.1 uA), agreement and the rest, but the stretch row
+sndr_stretch, which gates nothing: the bitstream's SNDR is 53.3 to 62.0 dB against 60 dB, since
+the bitstream carries the correction of the output stage's errors. The receiver current on the
+application's supplies (receiver_loop_sndr) is 60.7 to 63.4 dB against 60 dB, and the floor at
+speech levels -61.5 to -69.1 dBFS. signoff/lulvox.toml ends in SIGNOFF OPEN with these rows in
+`signoff/pending`: receiver_loop_loss at every corner (-1.9 dB at fast to -2.6 dB at slow
+against -1 dB, the supply term; three attempts recorded), model_edges at tt 0 FS and sf, and
+vdd_good_current (1.9 uA against its 0.5 uA budget). Design notes 9.7 to 9.16 give the causes
+and what was tried. signoff/lulvox_core.toml ends in SIGNOFF PASS with zero DRC errors, an LVS
+match, its extracted netlist and a core quiescent current of 23.6 uA. All four planted faults
+were caught: Rin of 11 units by full_scale, the replica network without its copy of Rx by
+density_silence, the hold counter ending one clock early by logic_bench, and the layout slip by
+LVS. `make test` passed 409 tests. The datasheet's section 9 tables the CPU time of every
+transistor run.
 
 ## Use
 
@@ -151,7 +154,8 @@ The longer runs are make targets whose results the datasheet records:
 `make spectrum` and `make sndr-sweep` (the loop model over a long record and
 against input level), `make ground-sweep` and `make cell-sweep` (the
 receiver and the bitstream against a shared ground and the supply cell),
-`make core-parts` (the core current by block), `make powerup` (the whole
+`make core-parts` (the core current by block), `make receiver-open` (the output
+stage driven open-loop by the model's bitstream at every corner), `make powerup` (the whole
 circuit from power-up with the coupling capacitor and the application
 filter fitted, about ten hours on one core, not run for the present core)
 and `make flow` (the sequencer's stock OpenROAD flow). `make run-table`
