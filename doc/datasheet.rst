@@ -1682,20 +1682,22 @@ and X to VDD, so the application filters the core supply:
 
 The limit comes from ``make cell-sweep``, which runs the -6 dBFS tone with
 every supply on a cell of 0 to 10 ohm and the core supply taken from the cell
-directly, with the model parameters of the sign-off run of commit 7129075 (``doc/cell_sweep.csv``, written
-by that target). The sndr row's 50 dB holds at every corner up to 3 ohm
-(earlier core: 5 ohm), whose second harmonic on VDD is about 0.8 mV peak by
-the estimate above. The SNDR in the next table is in dB.
+directly, with the model parameters of the fresh-clone CI run of commit
+5c845ef copied into build/model_runs (``doc/cell_sweep.csv``, written by that
+target). The sndr row's 50 dB holds at every corner up to 5 ohm. Before the
+balance on the bridge's common mode it held up to 3 ohm, whose second
+harmonic on VDD is about 0.8 mV peak by the estimate above, and the ripple
+rule above keeps that margin. The SNDR in the next table is in dB.
 
 ==========  ======  ======  ======  ======  ======
 Cell (ohm)  tt      slow    fast    sf      fs
 ==========  ======  ======  ======  ======  ======
-0           57.68   53.44   57.39   56.45   57.44
-1           56.85   53.21   54.95   54.70   57.52
-2           55.11   52.84   53.03   53.00   56.77
-3           53.59   51.92   51.40   51.40   55.57
-5           50.61   49.97   48.76   48.72   52.42
-10          45.44   45.39   44.24   44.16   46.74
+0           57.84   53.26   61.96   57.85   57.70
+1           57.11   53.26   60.80   57.00   57.38
+2           55.92   52.88   57.85   55.50   56.24
+3           54.31   52.11   55.36   53.79   54.72
+5           51.15   50.07   51.68   50.60   51.86
+10          45.79   45.43   45.94   45.29   46.41
 ==========  ======  ======  ======  ======  ======
 
 The model runs the same -6 dBFS tone with the core supply through that
@@ -1706,30 +1708,28 @@ PGND, the return of the latch, drivers and bridge, joins VSS off the macro
 beside the source's reference. A resistance shared by the two grounds and
 the source's reference lifts the core by the cell's current and enters as an
 input. ``make ground-sweep`` runs the receiver figure of the table above at
-shared resistances of 0 to 1 ohm with the model parameters of the sign-off run of commit 7129075
+shared resistances of 0 to 1 ohm with the same model parameters
 (``doc/ground_sweep.csv``, receiver SNDR in dB):
 
 ==============  ======  ======  ======  ======  ======
 Shared (ohm)    tt      slow    fast    sf      fs
 ==============  ======  ======  ======  ======  ======
-0               62.32   60.21   57.51   59.35   60.88
-0.1             62.42   59.89   58.14   59.71   60.25
-0.2             62.29   59.31   58.74   60.37   59.48
-0.3             62.01   58.83   59.35   60.86   59.20
-0.5             61.22   57.69   60.10   62.11   58.17
-0.7             60.43   56.56   61.48   62.26   56.90
-1               58.59   55.14   62.36   62.02   55.41
+0               62.48   60.73   63.43   62.58   61.68
+0.1             62.11   60.41   63.21   62.46   61.31
+0.2             61.75   59.49   63.17   62.22   60.58
+0.3             61.54   58.83   62.77   61.77   60.27
+0.5             60.47   57.84   61.66   60.87   59.03
+0.7             59.07   56.72   60.44   59.58   58.01
+1               57.62   55.27   59.01   58.04   56.47
 ==============  ======  ======  ======  ======  ======
 
-The receiver row's 60 dB holds at tt up to 0.7 ohm, at fs up to 0.1 ohm and
-at slow only with no shared resistance; at fast and sf it is missed even at
-0 ohm, and the loss row is missed at every corner and resistance, so the
-largest shared resistance for which the receiver row holds is 0 ohm, at the
-corners where it holds at all. At fast and sf a shared resistance improves
-the figure, because its term happens to oppose that of the bridge's unequal
-switches (design notes 9.9); that is not a property to design on. The
+The receiver row's 60 dB holds at every corner up to 0.1 ohm of shared
+resistance, and at slow, the corner that sets it, not at 0.2 ohm (59.49 dB),
+so the largest shared resistance for which the receiver row holds is 0.1
+ohm, at the steps swept. The loss row is missed at every corner and
+resistance (-1.9 to -8.1 dB). Each 0.1 ohm costs 0.1 to 0.9 dB. The
 application therefore joins PGND and VSS at the source's reference with no
-common path.
+common path, and at most 0.1 ohm.
 
 9. Verification status
 ======================
@@ -1748,9 +1748,13 @@ The following was run for this datasheet:
   fault caught, signoff/lulvox_core.toml in SIGNOFF PASS, and ``make test``
   passed 409 tests. The figures of sections 5, 6.3 (noise), 8.1, 8.3 and
   8.11 come from this run;
+* ``make ground-sweep`` and ``make cell-sweep`` (section 8.11) with the
+  model parameters of that CI run copied into build/model_runs, and ``make
+  core-parts`` (section 4), whose figures equal those of the table there,
+  on commit 63e1224, whose circuits and model are those of 5c845ef;
 * the sign-off run of commit 7129075 and the fresh-clone CI run of 6319dcd,
   before the balance on the bridge's common mode, for the figures that
-  name them (sections 8.11 and design notes 9.9 and 9.11);
+  name them (design notes 9.9 and 9.11);
 * while designing, one bench at one corner at a time, as named where each
   figure is given (design notes 9).
 
@@ -1782,8 +1786,6 @@ earlier core, with its run named where its figures are given:
 * ``make spectrum`` and ``make sndr-sweep`` (section 8.4);
 * ``make powerup`` with the application filter (section 8.9), about ten
   hours on one core; it stands in ``signoff/pending``;
-* ``make ground-sweep`` and ``make cell-sweep`` (section 8.11), made with the
-  model parameters of the sign-off run of 7129075;
 * the receiver bench (section 8.5), whose row was retired; ``make
   receiver-open`` runs it.
 

@@ -460,7 +460,8 @@ the run that covers it.
        macro beside the source's reference. The model carries a shared
        ground resistance.
      - make ground-sweep (doc/ground_sweep.csv); datasheet section 8.11
-       gives the largest shared resistance
+       gives the largest shared resistance for which the receiver row
+       holds, 0.1 ohm
    * - 42
      - With the 1 ms filter VDD stands at 55 % when an 8192-clock hold ends,
        below every signed supply, and nothing senses it.
