@@ -55,13 +55,16 @@ def record_end(folder):
     return max(ends)
 
 
-def folder_cost(folder):
+def folder_cost(folder, inner=()):
     """CPU seconds of every ngspice log in a run folder and the clocks of its
-    transients, or None where no ngspice deck ran there."""
-    logs = [path for path in folder.rglob("*.log") if path.is_file()]
-    decks = [path for path in folder.rglob("*.sp") if path.is_file()]
+    transients, or None where no ngspice deck ran there. Files under the
+    inner run folders are theirs, not this folder's."""
+    def own(path):
+        return path.is_file() and not any(inside in path.parents for inside in inner)
+    logs = [path for path in folder.rglob("*.log") if own(path)]
+    decks = [path for path in folder.rglob("*.sp") if own(path)]
     times = [float(value) for path in logs for value in ANALYSIS.findall(path.read_text(errors="replace"))]
-    given = [seconds(stop) for path in list(folder.rglob("*.inc")) + decks if path.is_file()
+    given = [seconds(stop) for path in [path for path in folder.rglob("*.inc") if own(path)] + decks
              for stop in STOP.findall(path.read_text(errors="replace"))]
     stops = [seconds(stop) for path in decks for _, stop in TRAN.findall(path.read_text(errors="replace"))]
     stops += [stop for stop in given if stop]
@@ -71,7 +74,7 @@ def folder_cost(folder):
         stops.append(record_end(folder))
     ran_spice = any("ngspice" in path.read_text(errors="replace")[:4000].lower() or "Circuit:" in path.read_text(errors="replace")[:4000]
                     for path in logs)
-    if not ran_spice and not times:
+    if not times and (inner or not ran_spice):
         return None
     if not times:
         raise TableError(f"{folder}: ngspice ran, but no log gives its analysis time (rusage all)")
@@ -108,8 +111,10 @@ def corner_of(point):
 
 def table(top):
     rows = collections.OrderedDict()
-    for group, bench, point, folder in run_folders(top):
-        cost = folder_cost(folder)
+    found = run_folders(top)
+    folders = [entry[3] for entry in found]
+    for group, bench, point, folder in found:
+        cost = folder_cost(folder, [other for other in folders if folder in other.parents])
         if cost is None:
             continue
         cpu, clocks = cost

@@ -94,6 +94,9 @@ def test_stop_parameter_counts_in_each_sub_run(tmp_path):
         sub.mkdir(parents=True)
         (sub / "trim_search.sp").write_text("title\n.param stop   = 25.1u\n.tran 10n {stop}\n.end\n")
         (sub / "run.log").write_text("Circuit: * run\nTotal analysis time (seconds) = 10\n")
+    # the command's own log in the corner folder holds no deck of its own
+    (folder / "command.log").write_text("ngspice -b code_00/trim_search.sp\npick = 15\n")
     row = run_table.table(tmp_path)[("spec", "trim_search")]
     assert row["cpu"] == pytest.approx(30)
+    assert row["runs"] == 3
     assert sum(row["clocks"]) == pytest.approx(3 * 251)
