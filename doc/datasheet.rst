@@ -1736,18 +1736,21 @@ common path, and at most 0.1 ohm.
 
 The following was run for this datasheet:
 
-* ``bash .ci/run`` in a fresh clone of commit 5c845ef with an empty HOME,
-  once: ``signoff run`` on signoff/lulvox.toml (tt, slow, fast, sf and fs, 8
+* ``bash .ci/run`` in a fresh clone of commit 671f828 with an empty HOME,
+  as the last run: ``signoff run`` on signoff/lulvox.toml (tt, slow, fast, sf and fs, 8
   mismatch samples of the density at tt, and the planted Rin, replica and
   hold-counter faults) and on signoff/lulvox_core.toml (drc, lvs, pex, the
   quiescent row and the planted layout slip), and ``make test``. It exited
-  0 in 61.7 minutes on 8 cores (3703 s from the start of .ci/run to its
+  0 in 62.1 minutes on 8 cores (3726 s from the start of .ci/run to its
   end), over the 60 minutes aimed at; the sign-off of signoff/lulvox.toml
-  took 3484 s for its rows and 213 s for its faults. signoff/lulvox.toml
+  took 3510 s for its rows and 207 s for its faults. signoff/lulvox.toml
   ended in SIGNOFF OPEN, with every failure on ``signoff/pending`` and every
   fault caught, signoff/lulvox_core.toml in SIGNOFF PASS, and ``make test``
-  passed 409 tests. The figures of sections 5, 6.3 (noise), 8.1, 8.3 and
-  8.11 come from this run;
+  passed 411 tests. Its results table equals, figure for figure, that of
+  the same run on commit 5c845ef, from which the figures of sections 5, 6.3
+  (noise), 8.1, 8.3 and 8.11 were taken (3703 s); the commits between them
+  change documents, the run table's script and its tests, and ``make
+  typical``;
 * ``make ground-sweep`` and ``make cell-sweep`` (section 8.11) with the
   model parameters of that CI run copied into build/model_runs, and ``make
   core-parts`` (section 4), whose figures equal those of the table there,
@@ -1758,13 +1761,9 @@ The following was run for this datasheet:
 * while designing, one bench at one corner at a time, as named where each
   figure is given (design notes 9).
 
-The commits after 5c845ef change documents, plots, the results and run
-tables, ``signoff/pending``, ``make typical`` (which the shared density run
-broke, as the efficiency bench had no density run of its own folder to
-read), and ``scripts/run_table.py`` with its tests: the run table now counts
-the trim search's stop from its decks' ``.param stop`` and the planted
-faults' runs in their own rows. CI was not run on them; the run table below
-was written from the CI run's folder by the changed script.
+The commit after 671f828 changes documents, the run table and
+``signoff/pending`` only (design notes 9.17 gives the run table's fixes);
+CI was not run on it.
 
 The run table below lists every transistor run of the CI run: bench, corners,
 runs, clocks simulated in each run and the CPU minutes that ngspice's own

@@ -1108,8 +1108,11 @@ no gap, so the hour needs fewer transistor time points, not a better order.
 The density runs are the lever (304 of the 460 CPU minutes); the VDD-good
 comparator's decisions at every clock are one part of their time points (a
 density run with the comparator deciding once in eight clocks took 124080
-time points against 133502, note 9.12). ``ci_time`` stays in
-``signoff/pending``.
+time points against 133502, note 9.12). The last fresh-clone CI run, of
+671f828 with the same circuits, took 62.1 minutes (3726 s; 3510 s for the
+rows, 207 s for the faults, which follow them), and the corrected run table
+(note 9.17) gives 450.4 CPU minutes, 56.3 minutes at 8 cores. ``ci_time``
+stays in ``signoff/pending``.
 
 9.12 The VDD-good detector's current
 ------------------------------------
@@ -1547,3 +1550,24 @@ with no row, and ``make receiver-open`` runs it at every corner.
 
 The fresh-clone CI run of 5c845ef repeated the closed-loop figures at every
 corner (62.48, 60.73, 63.43, 62.58 and 61.68 dB).
+
+9.17 Two readers broken by the shared density run
+-------------------------------------------------
+
+``make typical`` ran the efficiency bench in a folder of its own, where no
+density run lay, so once the efficiency bench read the density bench's run
+(note 9.11) the target failed. Fix: the target runs the density and
+efficiency benches at +0.5 FS in one folder and the other two levels apart.
+The density_coupled row, defined at 0 FS, is then also printed at +0.5 FS by
+``--at xfs=0.5``, as it was before, and that figure means nothing.
+
+``scripts/run_table.py`` gave the trim search 17 runs and 23.9 CPU minutes in
+the CI run of 5c845ef: the corner folder, which holds the command's log,
+counted again the 16 decks of its code sub-folders, and it read their stop
+times only through a record. Fix: a run folder's files exclude those of the
+run folders inside it, a wrapper folder whose own logs give no analysis time
+is no run, and a stop given as ``.param stop`` counts. The trim search is
+then 16 runs and 12.0 CPU minutes, and the CI run of 5c845ef 447.6 CPU
+minutes in all. The planted faults' runs, which lie under faults/NAME/run/spec,
+had also been read as spec runs; they are now rows of their own. Tests in
+``tests/test_run_table.py`` cover the three cases.

@@ -490,12 +490,13 @@ the run that covers it.
        shorter settling in the efficiency, reset and agreement runs; the
        network faults rerun the short silence bench; every long bench sets
        its minutes to twice its time under load.
-     - The fresh-clone CI run of 5c845ef, 61.7 minutes on 8 cores, and the
-       run table (datasheet section 9). The density runs now serve the
+     - The fresh-clone CI runs of 5c845ef and 671f828, 61.7 and 62.1
+       minutes on 8 cores, and the run table (datasheet section 9). The density runs now serve the
        agreement and efficiency rows, one characterisation serves each
        corner, and the open-loop receiver row is retired. The hour is still
-       not met, by 1.7 minutes: the runs take 459.6 CPU minutes, 57.5
-       minutes at 8 cores with no gap (design notes 9.11).
+       not met, by about 2 minutes: the runs take 450.4 CPU minutes, 56.3
+       minutes at 8 cores with no gap, and the faults follow the rows
+       (design notes 9.11).
 
 5. Cases of the model, sequencer and trim
 =========================================

@@ -57,8 +57,8 @@ the design failures met so far are in
 ## Results
 
 The table below gives the worst value of each locked and project row at each corner, as made by
-the final `bash .ci/run` in a fresh clone with an empty HOME (commit 5c845ef, `signoff run` of both
-configurations) and written out by `scripts/results_table.py`. The last column says what each row's
+the final `bash .ci/run` in a fresh clone with an empty HOME (commit 671f828, `signoff run` of both
+configurations; the same figures as the run of 5c845ef) and written out by `scripts/results_table.py`. The last column says what each row's
 runs simulated. The modulator core is its extracted layout (capacitance only) wherever a bench
 instantiates it, the output stage and the detectors stay schematic, and the stability rows come
 from the schematic, because that bench must open loops that close inside the drawn cell. The loop
@@ -113,8 +113,8 @@ logic rows come from Icarus and the OpenROAD flow.
 | vdd_good_current | <= 0.5 | uA | 1.915 |  |  |  |  | schematic |
 | vdd_good_core_load | <= 100 | nA | 0.7837 | 0.09631 | 9.69 | 0.4277 | 1.476 | schematic |
 
-The run exited 0 in 62 minutes on 8 cores (3703 s), over the 60 minutes aimed at: the
-transistor runs took 460 CPU minutes of ngspice, 57 minutes on 8 cores if packed without a gap.
+The run exited 0 in 62 minutes on 8 cores (3726 s), over the 60 minutes aimed at: the
+transistor runs took 450 CPU minutes of ngspice, 56 minutes on 8 cores if packed without a gap.
 The loop is closed around the bridge in every whole-circuit run, and the replica's copy of the
 feedback follows the bridge's common mode. Every row of the specification's lock is met at every
 corner: density (-0.0117 to +0.0156), the eight mismatch samples (0 to +0.0039, behind Cc -0.0012
@@ -131,7 +131,7 @@ and what was tried. signoff/lulvox_core.toml ends in SIGNOFF PASS with zero DRC 
 match, its extracted netlist and a core quiescent current of 23.6 uA. All four planted faults
 were caught: Rin of 11 units by full_scale, the replica network without its copy of Rx by
 density_silence, the hold counter ending one clock early by logic_bench, and the layout slip by
-LVS. `make test` passed 409 tests. The datasheet's section 9 tables the CPU time of every
+LVS. `make test` passed 411 tests. The datasheet's section 9 tables the CPU time of every
 transistor run.
 
 ## Use
