@@ -141,8 +141,8 @@ Each latch node carries a 4-bit binary bank of cap_cmim units (1.33 fF, 1 to
 8 units, 20 fF in all) switched to ground by the TRIM pins, which lengthens
 the dead time. At +0.5 FS the coil current never reverses, so every rising
 edge is hard-switched and a longer dead time lowers the VDDO current. The
-minimum-current trim therefore picks the top code, which is the committed
-code 15.
+minimum-current trim therefore picks the top code, at a log resolution finer
+than the step between codes (section 7), which is the committed code 15.
 
 Every hard-switched edge that the bank delays also moves the receiver current
 away from the bitstream, outside the loop. The bank is therefore small against
@@ -693,15 +693,19 @@ the first attempt whose count of ones and count of rising edges both equal
 those of code 0, and it refuses the die when a code has no such attempt.
 Readings with other counts cannot be compared. One more 1 in the 40-clock
 window raises the mean VDDO current by 75 to 110 uA, the more the earlier it
-falls (an estimate for an ideal bridge into the receiver). That is 30 to 40
-times the 2.71 uA that separates code 0 from code 15 at tt. One more pair of edges adds the charge of one more
-switching cycle, which is not small against the step between codes (section
-8.5). A window with the same counts in another order is taken.
+falls (an estimate for an ideal bridge into the receiver). That is about 130
+to 190 times the 0.58 uA that separates code 0 from code 15 at tt (section
+8.5). One more pair of edges adds the charge of one more switching cycle,
+which is not small against the step between codes (section 8.5). A window
+with the same counts in another order is taken.
 
 The pick is the code of least mean VDDO current among the attempts taken.
 Each reading is first rounded to whole steps of the resolution stated in the
 log, and codes whose readings fall in the same step are equal, so the lower
-code wins (the shorter dead time).
+code wins (the shorter dead time). At tt the steps between codes are 0.028 to
+0.056 uA (section 8.5), so the pick is code 15 only with a resolution finer
+than the smallest step. A coarser resolution puts codes in one step, and the
+lowest of them is picked.
 
 At +0.5 FS the coil current never reverses, so every rising edge of an output
 is hard-switched, and the bridge is outside the loop. Each added ns of dead

@@ -497,6 +497,12 @@ the run that covers it.
        not met, by about 2 minutes: the runs take 450.4 CPU minutes, 56.3
        minutes at 8 cores with no gap, and the faults follow the rows
        (design notes 9.11).
+   * - 45
+     - Datasheet section 7 gave the earlier bank's 2.71 uA fall; a 0.1 uA
+       log could tie codes.
+     - Low
+     - Sections 3.2 and 7 give 0.58 uA, steps 0.028 to 0.056 uA.
+     - Trim search at tt, datasheet section 8.5
 
 5. Cases of the model, sequencer and trim
 =========================================
