@@ -1740,21 +1740,29 @@ common path, and at most 0.1 ohm.
 
 The following was run for this datasheet:
 
-* ``bash .ci/run`` in a fresh clone of commit 671f828 with an empty HOME,
-  as the last run: ``signoff run`` on signoff/lulvox.toml (tt, slow, fast, sf and fs, 8
+* ``bash .ci/run`` in a fresh clone of commit 60cef44, beside the shared
+  folder so that the lock was compared, with an empty HOME, as the last run:
+  ``signoff run`` on signoff/lulvox.toml (tt, slow, fast, sf and fs, 8
   mismatch samples of the density at tt, and the planted Rin, replica and
   hold-counter faults) and on signoff/lulvox_core.toml (drc, lvs, pex, the
   quiescent row and the planted layout slip), and ``make test``. It exited
-  0 in 62.1 minutes on 8 cores (3726 s from the start of .ci/run to its
-  end), over the 60 minutes aimed at; the sign-off of signoff/lulvox.toml
-  took 3510 s for its rows and 207 s for its faults. signoff/lulvox.toml
-  ended in SIGNOFF OPEN, with every failure on ``signoff/pending`` and every
-  fault caught, signoff/lulvox_core.toml in SIGNOFF PASS, and ``make test``
-  passed 411 tests. Its results table equals, figure for figure, that of
-  the same run on commit 5c845ef, from which the figures of sections 5, 6.3
-  (noise), 8.1, 8.3 and 8.11 were taken (3703 s); the commits between them
-  change documents, the run table's script and its tests, and ``make
-  typical``;
+  0 in 104.8 minutes on 8 cores (6285 s from the start of .ci/run to its
+  end), over the 60 minutes aimed at and inside the 120-minute cap; the
+  sign-off of signoff/lulvox.toml took 5958 s for its rows and 320 s for its
+  faults. signoff/lulvox.toml ended in SIGNOFF OPEN, with the lock compared,
+  every failure on ``signoff/pending`` and every fault caught,
+  signoff/lulvox_core.toml in SIGNOFF PASS, and ``make test`` passed 411
+  tests. Its results table equals, figure for figure, those of the same
+  runs on commits 671f828 (3726 s) and 5c845ef (3703 s), from which the
+  figures of sections 5, 6.3 (noise), 8.1, 8.3 and 8.11 were taken. The
+  commits after 671f828 change documents, the run table and
+  ``signoff/pending`` only, so its decks are those of 671f828, with the
+  same runs and clocks; they took 753.5 CPU minutes of ngspice against
+  450.4, from 1.34 times (model) to 2.26 times (clock_loss) by bench. The
+  cause of the slower runs on this machine was not looked into. A run of
+  the same commit in a clone under /tmp, where the lock was not compared,
+  exited 0 in 82.7 minutes (4961 s) earlier that day, with the same three
+  rows missed at the same worst values and every fault caught;
 * ``make ground-sweep`` and ``make cell-sweep`` (section 8.11) with the
   model parameters of that CI run copied into build/model_runs, and ``make
   core-parts`` (section 4), whose figures equal those of the table there,
@@ -1765,9 +1773,8 @@ The following was run for this datasheet:
 * while designing, one bench at one corner at a time, as named where each
   figure is given (design notes 9).
 
-The commit after 671f828 changes documents, the run table and
-``signoff/pending`` only (design notes 9.17 gives the run table's fixes);
-CI was not run on it.
+The commit after 60cef44 changes documents, the run table and
+``signoff/pending`` only; CI was not run on it.
 
 The run table below lists every transistor run of the CI run: bench, corners,
 runs, clocks simulated in each run and the CPU minutes that ngspice's own

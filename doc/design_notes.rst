@@ -1114,6 +1114,16 @@ rows, 207 s for the faults, which follow them), and the corrected run table
 (note 9.17) gives 450.4 CPU minutes, 56.3 minutes at 8 cores. ``ci_time``
 stays in ``signoff/pending``.
 
+The fresh-clone CI run of 60cef44, whose decks are those of 671f828 (the
+commits between change documents only), took 104.8 minutes on 8 cores
+(6285 s; 5958 s for the rows, 320 s for the faults), 15 minutes inside the
+120-minute cap. Its 93 transistor runs simulated the same clocks and took
+753.5 CPU minutes against 450.4, from 1.34 times (model) to 2.26 times
+(clock_loss) by bench, so ngspice ran slower on this machine that day; the
+cause was not looked into. Its results table was the same figure for
+figure. On a machine that slow the 120-minute cap, not only the hour, is
+near, so cutting the density runs' time points stays the lever.
+
 9.12 The VDD-good detector's current
 ------------------------------------
 

@@ -57,8 +57,8 @@ the design failures met so far are in
 ## Results
 
 The table below gives the worst value of each locked and project row at each corner, as made by
-the final `bash .ci/run` in a fresh clone with an empty HOME (commit 671f828, `signoff run` of both
-configurations; the same figures as the run of 5c845ef) and written out by `scripts/results_table.py`. The last column says what each row's
+the final `bash .ci/run` in a fresh clone with an empty HOME (commit 60cef44, `signoff run` of both
+configurations; the same figures as the runs of 671f828 and 5c845ef) and written out by `scripts/results_table.py`. The last column says what each row's
 runs simulated. The modulator core is its extracted layout (capacitance only) wherever a bench
 instantiates it, the output stage and the detectors stay schematic, and the stability rows come
 from the schematic, because that bench must open loops that close inside the drawn cell. The loop
@@ -113,8 +113,11 @@ logic rows come from Icarus and the OpenROAD flow.
 | vdd_good_current | <= 0.5 | uA | 1.915 |  |  |  |  | schematic |
 | vdd_good_core_load | <= 100 | nA | 0.7837 | 0.09631 | 9.69 | 0.4277 | 1.476 | schematic |
 
-The run exited 0 in 62 minutes on 8 cores (3726 s), over the 60 minutes aimed at: the
-transistor runs took 450 CPU minutes of ngspice, 56 minutes on 8 cores if packed without a gap.
+The run exited 0 in 105 minutes on 8 cores (6285 s), over the 60 minutes aimed at and 15 minutes
+inside the 120-minute cap: the transistor runs took 754 CPU minutes of ngspice, 94 minutes on 8
+cores if packed without a gap. The same runs took 450 CPU minutes (62 minutes on 8 cores) in the
+run of 671f828, whose decks they are; the cause of the slower runs on this machine was not looked
+into.
 The loop is closed around the bridge in every whole-circuit run, and the replica's copy of the
 feedback follows the bridge's common mode. Every row of the specification's lock is met at every
 corner: density (-0.0117 to +0.0156), the eight mismatch samples (0 to +0.0039, behind Cc -0.0012
